@@ -1,0 +1,130 @@
+Block and design-review runs
+============================
+
+Every figure here is from the schematic, run with ``signoff sim`` on the
+configuration ``signoff/ptap.toml`` (the make target named in each heading).
+These runs are outside CI; they are rerun by hand after a change to the block
+and the results recorded here.
+
+Phase detector, pump and filter (``make pdcp``)
+------------------------------------------------
+
+Reference and feedback edges of 20 ps behind 1 kohm at a 2 ns period, vctl
+held at 0.35 V, 20 uA into ``ibias``. About 75 s of CPU a corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - reset pulse (ps)
+     - 19.9
+     - 26.8
+     - 15.1
+   * - detector and pump gain (fC/ps, fit over +-40 ps)
+     - 0.0204
+     - 0.0204
+     - 0.0204
+   * - dead zone (ps)
+     - 0
+     - 0
+     - 0
+   * - offset, zero of the transfer (ps)
+     - -0.41
+     - -0.79
+     - -0.09
+   * - pump current at 0.35 V (uA)
+     - 19.8
+     - 19.6
+     - 20.0
+   * - up/dn mismatch, worst of 0.2, 0.35, 0.5 V (%)
+     - -0.09
+     - -0.21
+     - -0.06
+   * - first event after arming is a feedback edge
+     - yes
+     - yes
+     - yes
+   * - filter leakage, worst (nA)
+     - 0.0045
+     - 0.0044
+     - 0.0060
+
+The reset pulse at ss (26.8 ps) is over its 15 to 25 ps target. Near zero the
+gain is about 6% above the slope at +-10 ps.
+
+Reference buffer, samplers and divider (``make sample``)
+---------------------------------------------------------
+
+Taps as PWL sources behind 500 ohm with 20 ps edges at a 2 ns period. About 8
+to 9 minutes of CPU a corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - refbuf edge, 20 to 80% (ps)
+     - 15.8
+     - 21.5
+     - 11.8
+   * - refbuf p/n skew, worst of 40, 50, 60% duty (ps)
+     - 0.17
+     - 0.12
+     - 0.28
+   * - sampling errors
+     - 0
+     - 2
+     - 0
+   * - early and late window (ps)
+     - -20.0, +20.6
+     - -28.8, +28.8
+     - -14.6, +14.6
+   * - comparator errors at +-10 mV
+     - 0
+     - 0
+     - 0
+   * - comparator offset, rms and worst of 20 draws (mV)
+     - 4.0, 8.7
+     - 4.2, 10.7
+     - 4.0, 8.7
+   * - divider period (ns)
+     - 8.00
+     - 8.00
+     - 8.00
+
+The window widens to +-28.8 ps at ss, so the +-25 ps cases read as inside it
+(the two sampling errors). The divider was shown from power-up only; the kit
+flop's latch nodes are internal, so no other start state was forced. The kit
+flop has no operating point at ff and -40 C, which the decks avoid with uic.
+
+Pulse survival with uneven duty (``make pulses``, ss)
+------------------------------------------------------
+
+Ten ``ptap_stage`` instances at the slow corner, vctl at half the supply, the
+reference at 500 MHz with 40% and 60% duty behind 500 ohm, seven cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code, duty
+     - tap10 rising edges in the last three periods
+     - tap10 high time (% of period)
+   * - 32, 40%
+     - 3
+     - 37.0
+   * - 32, 60%
+     - 3
+     - 56.7
+   * - 63, 40%
+     - 3
+     - 35.4
+
+The case at code 63 and 60% duty did not finish inside the bench's time limit
+in the recorded run, so it has no figure. Every stage takes both output edges
+from slow falls of its two starved halves, so no pulse dies, and the high
+time shrinks by 3 to 5% of the period over the whole line.

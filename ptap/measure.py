@@ -1,0 +1,154 @@
+from typing import NamedTuple
+
+import numpy as np
+
+EDGES_PER_PERIOD = 10
+GOLDEN = (np.sqrt(5.0) - 1.0) / 2.0
+
+
+class Decay(NamedTuple):
+    offset: float      # d
+    amplitude: float   # A
+    gain: float        # K
+    residual: float    # rms
+
+
+def _series(values, name, minimum):
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or array.size < minimum:
+        raise ValueError("%s needs at least %d values in one dimension" % (name, minimum))
+    if not np.all(np.isfinite(array)):
+        raise ValueError("%s is not finite" % name)
+    return array
+
+
+def _increasing(values, name, minimum):
+    array = _series(values, name, minimum)
+    if np.any(np.diff(array) <= 0):
+        raise ValueError("%s is not strictly increasing" % name)
+    return array
+
+
+# EDGES
+
+def edges(time, value, level, rising=True):
+    """Linearly interpolated times at which value crosses level."""
+    time = _series(time, "time", 2)
+    value = _series(value, "value", 2)
+    if time.size != value.size:
+        raise ValueError("time has %d samples and value %d" % (time.size, value.size))
+    if np.any(np.diff(time) < 0):
+        raise ValueError("time goes backwards")
+    if not np.isfinite(level):
+        raise ValueError("level is not finite")
+
+    below = value < level
+    if rising:
+        index = np.flatnonzero(below[:-1] & ~below[1:])
+    else:
+        index = np.flatnonzero(~below[:-1] & below[1:])
+    fraction = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+# PERIOD JITTER
+
+def _periods(edge_times):
+    return np.diff(_increasing(edge_times, "edge times", 3))
+
+
+def period_jitter_pp(edge_times):
+    periods = _periods(edge_times)
+    return float(periods.max() - periods.min())
+
+
+def period_jitter_rms(edge_times):
+    return float(np.std(_periods(edge_times)))
+
+
+# LOOP PHASE ERROR
+
+def cycle_errors(ref_edges, fb_edges):
+    """Per-cycle error e[n] = f[n] - r[n+1], positive when tap10 lags.
+
+    f[n] is the tap10 edge launched by the tap0 edge r[n].
+    """
+    ref = _increasing(ref_edges, "reference edges", 2)
+    fb = _increasing(fb_edges, "feedback edges", 1)
+    if fb.size > ref.size:
+        raise ValueError("%d feedback edges for %d reference edges" % (fb.size, ref.size))
+
+    count = min(fb.size, ref.size - 1)
+    errors = fb[:count] - ref[1:count + 1]
+    # A missed or extra edge shifts the pairing by a whole period.
+    if np.any(fb[:count] <= ref[:count]) or np.any(
+            np.abs(errors) >= np.diff(ref)[:count] / 2):
+        raise ValueError("feedback edges do not pair with reference edges")
+    return errors
+
+
+def fit_decay(errors, start=0):
+    """Least-squares fit of e(n) = offset + amplitude (1 - gain)^n to errors[start:]."""
+    if start < 0:
+        raise ValueError("start must not be negative")
+    record = _series(errors, "error record", start + 4)[start:]
+    steps = np.arange(record.size)
+
+    def solve(gain):
+        shape = (1.0 - gain) ** steps
+        centred = shape - shape.mean()
+        amplitude = centred @ (record - record.mean()) / (centred @ centred)
+        offset = record.mean() - amplitude * shape.mean()
+        residual = record - offset - amplitude * shape
+        return offset, amplitude, residual @ residual
+
+    # Grid scan
+    grid = np.linspace(0.001, 0.999, 999)
+    costs = [solve(gain)[2] for gain in grid]
+    best = int(np.argmin(costs))
+    low, high = grid[max(best - 1, 0)], grid[min(best + 1, grid.size - 1)]
+
+    # Golden section refinement
+    while high - low > 1e-9:
+        left = high - GOLDEN * (high - low)
+        right = low + GOLDEN * (high - low)
+        if solve(left)[2] < solve(right)[2]:
+            high = right
+        else:
+            low = left
+    gain = (low + high) / 2
+
+    if gain < 0.005 or gain > 0.995:
+        raise ValueError("error record is not decaying (best gain %.4f)" % gain)
+    offset, amplitude, cost = solve(gain)
+    return Decay(float(offset), float(amplitude), float(gain), float(np.sqrt(cost / record.size)))
+
+
+# REFERENCE SPUR
+
+def spur_dbc(edge_times, period):
+    """First reference sideband of the combined clock, in dBc, from its rising edges.
+
+    period must be the run's own reference period. A grid spacing that is off
+    by a small amount per edge reads exactly like a static loop error.
+    """
+    times = _increasing(edge_times, "edge times", EDGES_PER_PERIOD)
+    if times.size % EDGES_PER_PERIOD:
+        raise ValueError("%d edges are not whole reference periods" % times.size)
+    if not np.isfinite(period) or period <= 0:
+        raise ValueError("period must be positive")
+
+    output_period = period / EDGES_PER_PERIOD
+    index = np.arange(times.size)
+    deviation = times - index * output_period
+    deviation -= deviation.mean()
+    if np.max(np.abs(deviation)) >= output_period / 4:
+        raise ValueError("edges do not follow a grid of %g" % output_period)
+
+    # For small phases phi_k on a 50% square wave, each sideband over the carrier is
+    # cos(pi/2N) |sum phi_k exp(-j 2 pi k/N)| / N with N edges a period. The cosine
+    # comes from the falling edges, which carry the same shift half a period later.
+    phase = 2 * np.pi * deviation / output_period
+    rotation = np.exp(-2j * np.pi * index / EDGES_PER_PERIOD)
+    ratio = np.cos(np.pi / (2 * EDGES_PER_PERIOD)) * abs(phase @ rotation) / times.size
+    return 20 * np.log10(ratio) if ratio > 0 else -np.inf

@@ -1,0 +1,91 @@
+"""Run ngspice decks for the command benches."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def environment():
+    """Header, cell netlist and run folder that signoff hands a command bench."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SimulationError("not run by signoff: %s unset" % ", ".join(missing))
+    return {name: os.environ[name] for name in names}
+
+
+def corner():
+    return os.environ.get("SIGNOFF_CORNER", "tt")
+
+
+def parameter(name, default=None):
+    value = os.environ.get("SIGNOFF_" + name.upper())
+    if value is None or value == "":
+        if default is None:
+            raise SimulationError("SIGNOFF_%s unset" % name.upper())
+        return default
+    return float(value)
+
+
+def run(deck, name, workdir, timeout=3600, end_marker="PTAP_END"):
+    """Write the deck, run ngspice in batch mode and return its log.
+
+    The deck must echo end_marker as its last control line, because an
+    aborted ASAP7 run can exit with code 0.
+    """
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    path = workdir / (name + ".sp")
+    path.write_text(deck)
+    log = workdir / (name + ".log")
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", path.name],
+            cwd=workdir, capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as exc:
+        raise SimulationError("%s: ngspice timed out after %d s" % (name, timeout)) from exc
+    text = result.stdout + result.stderr
+    log.write_text(text)
+    if result.returncode != 0:
+        raise SimulationError("%s: ngspice exited with %d, see %s" % (name, result.returncode, log))
+    for line in text.splitlines():
+        lowered = line.lower()
+        if "error" in lowered and "model issue" not in lowered:
+            raise SimulationError("%s: %s (see %s)" % (name, line.strip(), log))
+        if "timestep too small" in lowered or "aborted" in lowered:
+            raise SimulationError("%s: %s (see %s)" % (name, line.strip(), log))
+    if end_marker not in text:
+        raise SimulationError("%s: run did not reach its end, see %s" % (name, log))
+    return text
+
+
+def measures(text, names):
+    """Read 'name = value' lines that meas or echo printed; every name must be there."""
+    values = {}
+    for name in names:
+        found = re.findall(r"^\s*%s\s*=\s*(%s)" % (re.escape(name), NUMBER), text, re.M)
+        if not found:
+            raise SimulationError("measure %s missing or failed" % name)
+        values[name] = float(found[-1])
+    return values
+
+
+def read_wrdata(path):
+    """Columns of an ngspice wrdata file (pairs of time and value) as numpy arrays."""
+    import numpy
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError("%s missing" % path)
+    data = numpy.loadtxt(path, ndmin=2)
+    if data.size == 0 or data.shape[1] % 2:
+        raise SimulationError("%s has no usable columns" % path)
+    time = data[:, 0]
+    return time, data[:, 1::2]

@@ -1,0 +1,34 @@
+* ptap_conv
+
+.subckt ptap_conv tin_n tout_p rst pulse chg ctail ttail vload hold vhold trim vdd vss
+
+* INTERVAL PULSE
+* pulse = nor(tin_n, tout_p) starts on the late half of the input edge and ends on the
+* early half of the output edge, so the charging switches of neighbours never overlap.
+Npu_in  nor_mid tin_n vdd vdd pmos_lvt nfin=2      $ series pair, the rise is not timed
+Npu_out pulse tout_p nor_mid vdd pmos_lvt nfin=2     $ as Npu_in
+Npd_in  pulse tin_n vss vss nmos_lvt nfin=4         $ loads tin_n as Npd_out loads tout_p
+Npd_out pulse tout_p vss vss nmos_lvt nfin=4       $ ends the pulse, sized for matching
+Ninv_p pulse_n pulse vdd vdd pmos_lvt nfin=4        $ fast turn-off of the charging switch
+Ninv_n pulse_n pulse vss vss nmos_lvt nfin=4        $ as Ninv_p
+Cw_nor_mid nor_mid vss {cwire}
+Cw_pulse_n pulse_n vss {cwire}
+
+* INTERVAL TO VOLTAGE
+Ncharge ramp pulse_n chg vdd pmos_slvt nfin=8      $ its threshold moves the turn-off, 8 fins for matching
+Nreset ramp rst vss vss nmos_rvt nfin=2             $ rvt for low leakage while holding
+Cs ramp vss {2.6f*cscale}                          $ with the input gate, 1.5 mV/ps
+Cw_ramp ramp vss {cwire}
+
+* MEAN COMPARISON AND INTEGRATOR
+Ninput integ ramp ctail vss nmos_rvt nfin=300       $ 0.7 mV offset, rvt lifts ctail for the tail sink
+Nload integ vload source vdd pmos_slvt nfin=32      $ degenerated, so its mismatch adds about 0.2 mV
+Rload vdd source {100k*rscale}
+Cint integ vss {0.4p*cscale}                       $ trim time constant near two cycles at 500 MHz
+Cw_integ integ vss {cwire}
+Cw_source source vss {cwire}
+
+* TRIM STEERING AND HOLD
+Nsteer trim integ ttail vdd pmos_slvt nfin=4        $ slvt leaves the tail source its headroom
+Nhold integ hold vhold vss nmos_slvt nfin=16       $ about 250 ohm against the branch current
+.ends ptap_conv

@@ -1,0 +1,197 @@
+import numpy as np
+import pytest
+
+from ptap.measure import (cycle_errors, edges, fit_decay, period_jitter_pp,
+                          period_jitter_rms, spur_dbc)
+
+REFERENCE = 2000.0  # ps
+OUTPUT = REFERENCE / 10
+
+
+# EDGES
+
+def test_edges_exact_on_linear_segments():
+    time = [0.0, 1.0, 3.0, 4.0, 8.0, 9.0]
+    value = [0.0, 1.0, 0.0, -1.0, 1.0, 1.0]
+    assert edges(time, value, 0.5) == pytest.approx([0.5, 7.0], abs=1e-12)
+    assert edges(time, value, 0.5, rising=False) == pytest.approx([2.0], abs=1e-12)
+
+
+def test_edges_of_sampled_sine():
+    time = np.linspace(0.0, 3.0, 30001)
+    value = np.sin(2 * np.pi * time)
+    offset = np.arcsin(0.3) / (2 * np.pi)
+    assert edges(time, value, 0.3) == pytest.approx(offset + np.arange(3), abs=1e-6)
+    assert edges(time, value, 0.3, rising=False) == pytest.approx(
+        0.5 - offset + np.arange(3), abs=1e-6)
+
+
+@pytest.mark.parametrize("time, value", [
+    ([], []),
+    ([0.0, 1.0, 2.0], [0.0, 1.0]),
+    ([0.0, 2.0, 1.0], [0.0, 1.0, 0.0]),
+    ([0.0, 1.0, 2.0], [0.0, np.nan, 0.0]),
+    ([0.0, np.nan, 2.0], [0.0, 1.0, 0.0]),
+])
+def test_edges_rejects_bad_waveform(time, value):
+    with pytest.raises(ValueError):
+        edges(time, value, 0.5)
+
+
+# PERIOD JITTER
+
+@pytest.mark.parametrize("periods", [[195.0, 200.0, 206.0], [206.0, 200.0, 195.0],
+                                     [200.0, 206.0, 195.0, 200.0]])
+def test_period_jitter_pp_either_order(periods):
+    times = np.concatenate([[1000.0], 1000.0 + np.cumsum(periods)])
+    assert period_jitter_pp(times) == pytest.approx(11.0, abs=1e-9)
+
+
+def test_period_jitter_rms():
+    times = 1000.0 + np.cumsum([0.0, 199.0, 201.0, 199.0, 201.0])
+    assert period_jitter_rms(times) == pytest.approx(1.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("times", [[], [0.0, 200.0], [0.0, 400.0, 200.0],
+                                   [0.0, np.nan, 400.0]])
+def test_period_jitter_rejects_bad_edges(times):
+    with pytest.raises(ValueError):
+        period_jitter_pp(times)
+    with pytest.raises(ValueError):
+        period_jitter_rms(times)
+
+
+# LOOP PHASE ERROR
+
+def test_cycle_errors_sign_and_pairing():
+    reference = [0.0, 2000.0, 4000.0, 6000.0]
+    feedback = [2003.0, 3998.0, 6001.5]
+    assert cycle_errors(reference, feedback) == pytest.approx([3.0, -2.0, 1.5])
+    assert cycle_errors(reference, feedback[:2]) == pytest.approx([3.0, -2.0])
+
+
+@pytest.mark.parametrize("reference, feedback", [
+    ([0.0], [2003.0]),
+    ([0.0, 2000.0], []),
+    ([0.0, 2000.0, 4000.0], [3998.0, 6001.0]),
+    ([0.0, 2000.0, 4000.0], [-5.0, 2001.0]),
+    ([0.0, 2000.0], [2001.0, 4001.0, 6001.0]),
+    ([0.0, 4000.0, 2000.0], [2001.0]),
+    ([0.0, 2000.0, 4000.0], [2001.0, np.nan]),
+])
+def test_cycle_errors_rejects_garbled_edges(reference, feedback):
+    with pytest.raises(ValueError):
+        cycle_errors(reference, feedback)
+
+
+# DECAY FIT
+
+def test_fit_decay_recovers_offset_where_average_fails():
+    errors = 1.3 + 10.0 * 0.88 ** np.arange(12)
+    fit = fit_decay(errors)
+    assert fit.offset == pytest.approx(1.3, abs=0.1)
+    assert fit.gain == pytest.approx(0.12, abs=0.005)
+    assert fit.amplitude == pytest.approx(10.0, abs=0.1)
+    assert fit.residual < 1e-6
+    assert abs(errors[-4:].mean() - 1.3) > 0.1
+
+
+def phase_step_record(gain, cycles=12):
+    return np.concatenate([[10.0], -(1.0 - gain) ** np.arange(cycles - 1)])
+
+
+def test_fit_decay_skips_step_cycle():
+    slow = fit_decay(phase_step_record(0.1), start=1)
+    assert slow.gain == pytest.approx(0.1, abs=0.005)
+    assert slow.offset == pytest.approx(0.0, abs=0.01)
+    assert slow.amplitude == pytest.approx(-1.0, abs=0.01)
+    fast = fit_decay(phase_step_record(0.2), start=1)
+    assert fast.gain == pytest.approx(0.2, abs=0.005)
+
+    try:
+        whole = fit_decay(phase_step_record(0.1), start=0)
+    except ValueError:
+        return
+    assert abs(whole.gain - 0.1) > 0.02
+
+
+@pytest.mark.parametrize("errors, start", [
+    ([5.0, 4.0, 3.0], 0),
+    ([9.0, 5.0, 4.0, 3.0], 1),
+    ([5.0, 4.0, np.nan, 3.0, 2.5], 0),
+    ([2.0] * 8, 0),
+    (1.0 + 1.1 ** np.arange(10), 0),
+    ([], 0),
+])
+def test_fit_decay_rejects_bad_record(errors, start):
+    with pytest.raises(ValueError):
+        fit_decay(errors, start)
+
+
+# REFERENCE SPUR
+
+def square_wave_sidebands(rising, periods=32, step=1.0):
+    """Lower and upper first sidebands in dBc from an FFT of a 50% square wave.
+
+    Each sample holds the fraction of its step spent high, so edges need not
+    fall on the sample grid.
+    """
+    count = int(round(periods * REFERENCE / step))
+    start = (rising[None, :] + REFERENCE * np.arange(periods)[:, None]).ravel() + OUTPUT / 4
+    change = np.zeros(count + 2)
+    for times, sign in ((start, 1.0), (start + OUTPUT / 2, -1.0)):
+        index = np.floor(times / step).astype(int)
+        fraction = times / step - index
+        np.add.at(change, index, sign * (1 - fraction))
+        np.add.at(change, index + 1, sign * fraction)
+    spectrum = np.abs(np.fft.rfft(np.cumsum(change)[:count]))
+    carrier = spectrum[10 * periods]
+    return (20 * np.log10(spectrum[9 * periods] / carrier),
+            20 * np.log10(spectrum[11 * periods] / carrier))
+
+
+def test_spur_zero_deviation():
+    assert spur_dbc(5000.0 + OUTPUT * np.arange(30), REFERENCE) < -150
+
+
+def test_spur_single_edge_hand_figure():
+    # One edge 2 ps late: 20 log10(cos(pi/20) 2 pi 2/200 / 10)
+    times = OUTPUT * np.arange(10)
+    times[4] += 2.0
+    single = spur_dbc(times, REFERENCE)
+    assert single == pytest.approx(-44.144, abs=0.02)
+
+    times[4] += 2.0
+    assert spur_dbc(times, REFERENCE) - single == pytest.approx(6.02, abs=0.05)
+
+
+def test_spur_static_loop_error():
+    # Line 3.5 ps slow: tap intervals 200.35 ps and a wrap interval 3.15 ps short
+    index = np.arange(20)
+    times = REFERENCE * (index // 10) + (OUTPUT + 0.35) * (index % 10)
+    assert spur_dbc(times, REFERENCE) == pytest.approx(-35.10, abs=0.02)
+    assert spur_dbc(times[:10], REFERENCE) == pytest.approx(-35.10, abs=0.02)
+
+
+@pytest.mark.parametrize("deviation", [
+    [0.8, -0.5, 0.3, 1.1, -0.9, 0.2, -0.4, 0.6, -1.0, 0.0],
+    0.35 * np.arange(10),
+])
+def test_spur_agrees_with_square_wave_fft(deviation):
+    rising = OUTPUT * np.arange(10) + np.asarray(deviation)
+    spur = spur_dbc(rising, REFERENCE)
+    lower, upper = square_wave_sidebands(rising)
+    assert lower == pytest.approx(spur, abs=0.5)
+    assert upper == pytest.approx(spur, abs=0.5)
+
+
+@pytest.mark.parametrize("times, period", [
+    (OUTPUT * np.arange(9), REFERENCE),
+    (OUTPUT * np.arange(10), 0.0),
+    (OUTPUT * np.arange(10)[::-1], REFERENCE),
+    (np.where(np.arange(10) == 3, np.nan, OUTPUT * np.arange(10)), REFERENCE),
+    (OUTPUT * np.delete(np.arange(21), 4), REFERENCE),
+])
+def test_spur_rejects_bad_edges(times, period):
+    with pytest.raises(ValueError):
+        spur_dbc(times, period)
