@@ -3,7 +3,6 @@
 import os
 import resource
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -278,7 +277,6 @@ def settling_run(env, work, cal):
     spice.run(deck, "settle", work)
     cpu = cpu_seconds() - before
     t, columns = spice.read_wrdata(Path(work) / "settle.dat")
-    vdd = spice.parameter("vdd", 0.7)
     ref, fb = loop_edges(t, columns)
     errors = measure.cycle_errors(ref, fb)
     vctl_end = float(columns[-1, 2])

@@ -128,3 +128,75 @@ The case at code 63 and 60% duty did not finish inside the bench's time limit
 in the recorded run, so it has no figure. Every stage takes both output edges
 from slow falls of its two starved halves, so no pulse dies, and the high
 time shrinks by 3 to 5% of the period over the whole line.
+
+Edge detectors, combiner and output buffer at the end codes (``make edges``)
+-----------------------------------------------------------------------------
+
+Eleven ``ptap_stage`` and eleven ``ptap_edge`` instances (so tap10 carries the
+same load as every other tap), ``ptap_comb`` and ``ptap_outbuf`` driving a
+redrawn BUFx12f input (12 and 12 rvt fins on A driving 36 and 36) and 20 fF.
+vctl is 0.35 V from the bench's own bias stand-in, and the reference period
+is set to the measured line delay at each code. One reference period is
+measured after a warm-up period. The ss run used an earlier version of the
+bench on the same blocks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt code 0
+     - tt code 63
+     - ss code 0
+     - ss code 63
+     - ff code 0
+     - ff code 63
+   * - clk_out edges per reference period
+     - 10
+     - 10
+     - 10
+     - 10
+     - 10
+     - 10
+   * - duty, min and max (%)
+     - 52.3, 52.9
+     - 48.2, 48.5
+     - 53.5, 54.4
+     - 48.8, 49.2
+     - 50.9, 51.2
+     - 47.5, 47.7
+   * - shortest low time (ps)
+     - 73.1
+     - 246.4
+     - 82.8
+     - 295.6
+     - 63.6
+     - 198.6
+   * - pulse width, share of the stage delay (%)
+     - 53.0 to 53.7
+     - 48.6 to 49.0
+     - 53.7 to 54.5
+     - 49.1 to 49.5
+     - 51.9 to 52.3
+     - 48.0 to 48.3
+   * - output period spread (ps)
+     - 4.53
+     - 9.36
+     - 6.58
+     - 13.24
+     - 2.73
+     - 6.45
+   * - CPU (s)
+     - 164
+     - 655
+     - 284
+     - 1014
+     - 167
+     - 473
+
+The whole period spread comes from tap0, which the bench drives with a
+sharper edge than a stage gives; the eight periods that do not touch tap0
+spread by under 0.07 ps. In the IP, tap0 comes from ``ptap_refbuf`` with
+edges of about 16 ps against 32 to 60 ps from a stage, so the same offset can
+appear as a static reference spur (listed on ``signoff/pending``). The runs
+did not set vctl for 500 MHz at ss or 400 MHz at ff, so they are not yet the
+end-code cases of the design review at those corners.

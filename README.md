@@ -45,7 +45,7 @@ the third cycle.
 | band code, vctl at lock | code 17 in every stage, 0.3513 V | calibration, whole IP on transistors | schematic |
 | line gain | -8.44 ns/V | calibration | schematic |
 | settling from the preset error | -35.7 ps to -1.5 ps in 40 cycles | settling run, behavioural line | model |
-| loop bench CPU time | 1292 s (transistor run 689 s, settling run 127 s) | whole loop bench at tt | CPU seconds |
+| loop bench CPU time | 1618 s (transistor run 888 s, settling run 182 s) | whole loop bench at tt, in the CI run with ss and ff beside it | CPU seconds |
 | trims, move and distance to the rail | -3.8 to +6.4 mV, at least 315 mV from a rail | transistor run | schematic |
 
 The transistor run's error record is not a single exponential. Converter 1
@@ -56,6 +56,12 @@ after the step cycle, and its K (0.33) is not the main loop's K (about 0.15 in
 the settling run and from the calibrated gain). The static error and the spur
 lean on that fit; the spur meets its limit by 0.6 dB only. Removing the gap
 from converter 1 is the next change to the converters.
+
+The same bench runs at ss and ff in CI. Both corners calibrate (code 6 at
+0.3253 V and code 35 at 0.3697 V) and keep ten output edges a cycle, but
+neither reports lock yet: at ss the settling run had not settled in 40 cycles
+(K 0.086), and at ff converter 1's answer to the step pushed the error out of
+the 20 ps window. Those rows stay on `signoff/pending`.
 
 Block figures and the design-review runs are in `doc/runs.rst`. Random jitter,
 mismatch jitter, range over corners and every model row are not measured yet.
