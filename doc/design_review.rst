@@ -32,8 +32,10 @@ that no test or run covers the case in this tree.
      - The ten trims are steered from one shared tail in ``ptap_convbias``, so
        they sum to zero by construction, and common-mode feedback holds the
        mean integrator voltage (see R15).
-     - ``make convarray`` (offsets of one sign, see ``doc/runs.rst``); the loop
-       bench prints each trim's distance to its rail.
+     - ``make convarray`` (offsets of one sign: trim sum and mean integrator
+       held, line delay moved 1.06 ps against a 1 ps bar, see
+       ``doc/runs.rst``); the loop bench prints each trim's distance to its
+       rail.
    * - R3
      - False lock as an exact tap pattern flagged a true lock.
      - Serious
@@ -67,7 +69,8 @@ that no test or run covers the case in this tree.
      - Serious
      - One charging source in ``ptap_convbias`` is steered to each converter's
        capacitor in turn.
-     - Built; the residual over 20 seeds at ss is not run yet.
+     - Built; one fixed-seed case at tt leaves 0.82 ps rms (``make
+       convarray``). The residual over 20 seeds at ss is not run yet.
    * - R8
      - The mismatch bench set vctl before the trims moved.
      - Serious
@@ -112,7 +115,8 @@ that no test or run covers the case in this tree.
      - Common-mode feedback in ``ptap_convbias`` holds the mean of the ten
        integrator nodes at mid-scale. The long model runs must include
        converter offsets (``doc/model.rst``).
-     - ``make convarray`` with offsets of one sign. The model part is pending.
+     - ``make convarray`` with offsets of one sign (mean integrator 0.3271 V
+       to 0.3255 V over 30 cycles). The model part is pending.
    * - R16
      - At the slow corner a very slow line swallows a 40% duty reference, so
        band search reads it as too fast and ends in cal_fail.

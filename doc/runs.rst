@@ -200,3 +200,50 @@ edges of about 16 ps against 32 to 60 ps from a stage, so the same offset can
 appear as a static reference spur (listed on ``signoff/pending``). The runs
 did not set vctl for 500 MHz at ss or 400 MHz at ff, so they are not yet the
 end-code cases of the design review at those corners.
+
+Converter array with offsets of one sign (``make convarray``)
+--------------------------------------------------------------
+
+Ten ``ptap_stage`` instances at code 20 with vctl at 0.35 V, driven through
+500 ohm with 20 ps edges, and ten converters closed around them, held for four
+cycles and then in correction for the rest of 30 cycles at tt. The reference
+period is matched to the line delay under correction (2.0248 ns and
+2.0116 ns), because converter 1 also reads the gap between tap10 and the next
+tap0. Each case took about 40 minutes of CPU; the two ran side by side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - +5 mV on every comparator input
+     - Fixed-seed mismatch on every converter device, codes 18 to 22
+   * - sum of the ten trim currents (uA), start and end
+     - 30.383, 30.459
+     - change +0.13
+   * - mean integrator voltage (V), start and end
+     - 0.3271, 0.3255
+     - held
+   * - nearest trim to a rail (uA)
+     - 3.02
+     - 2.56
+   * - interval spread, start and end (ps)
+     - 0.79, 0.27
+     - 20.2, 2.42 (rms 6.27, 0.82)
+   * - line delay step at release (ps)
+     - -14.2
+     - about -15
+   * - line delay move after release (ps)
+     - -1.06
+     - not taken
+   * - converter time constant (cycles)
+     - about 2.7
+     - 2.65
+
+The one-sign case keeps the trim sum and the mean integrator voltage where
+they were, so the common mode does not walk. Its line delay still moved by
+1.06 ps after release, over the 1 ps the design review asks for; most of it
+is the release transient, and over the last 20 cycles it moved 0.28 ps. The
+mixed case's residual of 0.82 ps rms is just over the 0.8 ps budget. Both
+misses are listed on ``signoff/pending``. The array was run at tt only; a
+one-converter unit check at ss and ff gave the right sign with gains of 1.24
+and 1.40 mV/ps.
