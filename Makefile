@@ -4,7 +4,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup loop test pytest signoff pending blocks pdcp sample edges convarray pulses clean
+.PHONY: setup loop test pytest signoff pending blocks pdcp sample edges convarray pulses preset balance line noise corners plots clean
 
 # SET-UP
 $(VENV)/ready: requirements.txt
@@ -15,9 +15,18 @@ $(VENV)/ready: requirements.txt
 setup: $(VENV)/ready
 
 # CLOSED LOOP AT TT
+# signoff prints a bench's output only when it ends, so the bench's own progress
+# lines are followed from a file. The table is printed whatever rows are open,
+# and signoff's exit status is kept.
+PROGRESS_LOG := build/loop-progress.log
+
 loop: setup
-	$(SIGNOFF) sim $(CONFIG) loop --corner tt
-	cat build/signoff/ptap.sim.loop/spec/table.md
+	@mkdir -p build && : > $(PROGRESS_LOG)
+	@tail -n +1 -f $(PROGRESS_LOG) & follower=$$!; \
+	PTAP_PROGRESS=$(CURDIR)/$(PROGRESS_LOG) $(SIGNOFF) sim $(CONFIG) loop --corner tt; status=$$?; \
+	sleep 1; kill $$follower; \
+	echo; cat build/signoff/ptap.sim.loop/spec/table.md || echo "no row table was written"; \
+	exit $$status
 
 # TESTS
 pytest: setup
@@ -38,6 +47,27 @@ pdcp sample edges convarray: setup
 # pulse survival at the slow corner with 40 and 60% reference duty
 pulses: setup
 	$(SIGNOFF) sim $(CONFIG) pulses --corner ss
+
+# preset settling from either rail and filter leakage
+preset: setup
+	$(SIGNOFF) sim $(CONFIG) preset
+
+# balance point of the detector inputs and the charge into vctl
+balance: setup
+	$(SIGNOFF) sim $(CONFIG) balance --corner tt
+
+# CI BENCHES ONE AT A TIME, EVERY CORNER
+line noise: setup
+	$(SIGNOFF) sim $(CONFIG) $@
+
+corners: setup
+	$(SIGNOFF) sim $(CONFIG) loop
+
+# PLOTS, from the records of make line and make noise
+plots: setup
+	$(VENV)/bin/pip install --no-cache-dir -q -r requirements-plots.txt
+	$(PYTHON) benches/tuning_plot.py
+	$(PYTHON) doc/phase_noise.py
 
 blocks: pdcp sample edges
 

@@ -1,4 +1,3 @@
-import argparse
 import math
 import os
 import random
@@ -12,319 +11,367 @@ import numpy
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from ptap import spice  # noqa: E402
 
+DECK = Path(__file__).with_suffix(".sp")
 STAGES = 10
 CODE = 20
-VCTL = 0.35
 LEAD = 50e-12
-SOURCE_EDGE = 20e-12
-SOURCE_OHMS = 500
-TAP10_LOAD = 0.3e-15  # next-stage input that tap10 would drive
 HOLD_CYCLES = 4  # the line needs three edges to leave its DC state
-CYCLES = 30  # about nine time constants, under 40 CPU minutes a case
-SETTLE_EDGES = 2  # the edges after release that carry the hold-to-correction step
+SETTLE_EDGES = 2  # edges after release that carry the hold-to-correction step
+RAMP_SETTLE = 40e-12  # after a pulse ends, before its held value is read
+
+PERIOD_GUESS = 2.1e-9  # for the line-delay run only
+DELAY_CYCLES = 3.4  # the line-delay run, held throughout
+PERIOD_OFFSET = 20e-12
 ONE_SIGN_OFFSET = 5e-3
 SEED = 1
-# Mixed case: stage codes around CODE, up to four codes apart
-CODE_STEPS = (-2, 2, -1, 1, 0, 0, 2, -2, 1, -1)
+CODE_STEPS = (-2, 2, -1, 1, 0, 0, 2, -2, 1, -1)  # mixed case, codes around CODE
 
-# Converter 1 counts the time from tap10 to the next tap0 into its interval, as it would
-# count the locked loop's static error. Each period is the line delay of its case at tt
-# under correction, so that gap is near zero once the hold is released.
-PERIODS = {"one_sign": 2.0248e-9, "mixed": 2.0116e-9}
-RAMP_START = 0.33
-
-
-# NETLIST COPIES
-
-def parse_subcircuits(text):
-    blocks = {}
-    lines = text.splitlines()
-    index = 0
-    while index < len(lines):
-        words = lines[index].split()
-        if words and words[0].lower() == ".subckt":
-            start = index
-            while not lines[index].lower().startswith(".ends"):
-                index += 1
-            blocks[words[1]] = lines[start:index]
-        index += 1
-    return blocks
+# Each case's reference period is the held line delay of its codes plus an offset, so the
+# cases follow the stage as it changes. The two reference-offset cases run by default, and
+# CONVARRAY_CASES picks others, for example CONVARRAY_CASES=one_sign,mixed.
+CASES = {
+    "long_reference": {"offset": PERIOD_OFFSET, "cycles": 20, "offsets": "none", "codes": "equal"},
+    "short_reference": {"offset": -PERIOD_OFFSET, "cycles": 20, "offsets": "none", "codes": "equal"},
+    "one_sign": {"offset": 0.0, "cycles": 22, "offsets": "one_sign", "codes": "equal"},
+    "mixed": {"offset": 0.0, "cycles": 22, "offsets": "mixed", "codes": "mixed"},
+}
+DEFAULT_CASES = ("long_reference", "short_reference")
 
 
-def copy_subcircuit(blocks, name, suffix, draw):
-    """Copy of a subcircuit with a threshold offset on every device."""
-    header, *body = blocks[name]
-    new_name = "%s_%s" % (name, suffix)
-    out = [header.replace(".subckt %s " % name, ".subckt %s " % new_name, 1)]
-    for line in body:
+# NETLIST FRAGMENTS
+
+def subcircuit(text, name):
+    found = re.search(r"^\.subckt %s .*?^\.ends[^\n]*$" % re.escape(name), text, re.M | re.S | re.I)
+    if not found:
+        raise spice.SimulationError("subcircuit %s missing from the cell netlist" % name)
+    return found.group(0).splitlines()
+
+
+def converter_copy(lines, k, draw):
+    """ptap_conv as ptap_conv_k, with a threshold offset from draw on every device."""
+    header, *body = lines
+    out = [re.sub(r"^\.subckt ptap_conv ", ".subckt ptap_conv_%d " % k, header, flags=re.I)]
+    for line in body[:-1]:
         words = line.split()
         if words and words[0][0].upper() == "N":
             fins = int(re.search(r"nfin=(\d+)", line).group(1))
             out.append("%s delvtrand=%.6g" % (line.split("$")[0].rstrip(), draw(words[0], fins)))
         else:
             out.append(line)
-    out.append(".ends %s" % new_name)
+    out.append(".ends ptap_conv_%d" % k)
     return "\n".join(out)
 
 
-def one_sign(blocks, sigma):
-    def draw(device, fins):
-        return ONE_SIGN_OFFSET if device == "Ninput" else 0.0
-    texts = []
-    for k in range(1, STAGES + 1):
-        texts.append(copy_subcircuit(blocks, "ptap_conv", str(k), draw))
-    return texts, [CODE] * STAGES
-
-
-def mixed(blocks, sigma):
+def converters(netlist_text, offsets, sigma):
+    lines = subcircuit(netlist_text, "ptap_conv")
     generator = random.Random(SEED)
+    draws = {
+        "none": lambda device, fins: 0.0,
+        "one_sign": lambda device, fins: ONE_SIGN_OFFSET if device.lower() == "ninput" else 0.0,
+        "mixed": lambda device, fins: generator.gauss(0.0, sigma / math.sqrt(fins)),
+    }
+    return "\n\n".join(converter_copy(lines, k, draws[offsets]) for k in range(1, STAGES + 1)) + "\n"
 
-    def draw(device, fins):
-        return generator.gauss(0.0, sigma / math.sqrt(fins))
-    texts = []
-    for k in range(1, STAGES + 1):
-        texts.append(copy_subcircuit(blocks, "ptap_conv", str(k), draw))
-    return texts, [CODE + step for step in CODE_STEPS]
-
-
-# DECK
 
 def bits(code):
     return [(code >> bit) & 1 for bit in range(6)]
 
 
-def deck(header, netlist, codes, period, vdd, stop):
-    codes = [CODE] + list(codes)
-    release = LEAD + HOLD_CYCLES * period
-    high = period / 2 - SOURCE_EDGE
-    lines = [
-        "* convarray bench",
-        ".include %s" % header,
-        ".include %s" % netlist,
-        "",
-        "* SUPPLIES AND CONTROLS",
-        "Vdd vdd 0 {vdd}",
-        "Vss vss 0 0",
-        "Vload load 0 {vdd}",
-        "Vctl vctl 0 %g" % VCTL,
-        "Vpump ibias 0 %g" % VCTL,
-        "Ven conv_en 0 pwl(0 0 %g 0 %g %g)" % (release, release + SOURCE_EDGE, vdd),
-    ]
+def code_pattern(codes):
+    """Band sources and latch states for stage 0 (no converter) and stages 1 to 10."""
+    lines = []
     for k, code in enumerate(codes):
-        lines += ["Vband%d_%d band%d_%d 0 %g" % (k, bit, k, bit, vdd * value) for bit, value in enumerate(bits(code))]
-    lines += [
-        "Xbias vctl vp ibias vmid vfast vlo vhi vdd vss ptap_bias",
-        "",
-        "* REFERENCE",
-        "Vrefp source_p 0 pulse(0 %g %g %g %g %g %g)" % (vdd, LEAD, SOURCE_EDGE, SOURCE_EDGE, high, period),
-        "Vrefn source_n 0 pulse(%g 0 %g %g %g %g %g)" % (vdd, LEAD, SOURCE_EDGE, SOURCE_EDGE, high, period),
-        "Rrefp source_p reference_p %d" % SOURCE_OHMS,
-        "Rrefn source_n reference_n %d" % SOURCE_OHMS,
-        "",
-        "* LINE AND CONVERTERS",
-    ]
-    # A stage without a converter drives tap0, so stage 1 sees the same edges as the others.
-    def band_ports(k):
-        return " ".join("band%d_%d" % (k, bit) for bit in range(6)) + " " + " ".join("q%d_%d" % (k, bit) for bit in range(6))
-    lines.append("Xstage0 reference_p reference_n tap0_p tap0_n vp trim0 load %s vdd vss ptap_stage" % band_ports(0))
-    for k in range(1, STAGES + 1):
-        reset = "pulse%d" % (k - 1 if k > 1 else STAGES)
-        lines += [
-            "Xstage%d tap%d_p tap%d_n tap%d_p tap%d_n vp trim%d load %s vdd vss ptap_stage"
-            % (k, k - 1, k - 1, k, k, k, band_ports(k)),
-            "Vtrim%d trim_conv%d trim%d 0" % (k, k, k),
-            "Xconv%d tap%d_n tap%d_p %s pulse%d chg ctail ttail vload hold vhold trim_conv%d vdd vss ptap_conv_%d"
-            % (k, k - 1, k, reset, k, k, k),
-        ]
-    lines += [
-        "Xconvbias vp conv_en chg ctail ttail vload hold vhold vdd vss ptap_convbias",
-        "Cend_p tap%d_p vss %g" % (STAGES, TAP10_LOAD),
-        "Cend_n tap%d_n vss %g" % (STAGES, TAP10_LOAD),
-        "",
-        "* INITIAL STATE",
-    ]
-    # The code latches have no reset.
-    lines += [".ic %s" % " ".join("v(q%d_%d)=%g" % (k, bit, vdd * value) for bit, value in enumerate(bits(code)))
-              for k, code in enumerate(codes)]
-    # The capacitors start at their held value, except the first, which sees no reset before its pulse.
-    lines.append(".ic v(xconv1.ramp)=0 %s" % " ".join("v(xconv%d.ramp)=%g" % (k, RAMP_START)
-                                                     for k in range(2, STAGES + 1)))
+        lines += ["Vband%d_%d band%d_%d 0 {%d*vdd}" % (k, bit, k, bit, value) for bit, value in enumerate(bits(code))]
+        # The code latches have no reset.
+        lines.append(".ic " + " ".join("v(q%d_%d)={%d*vdd}" % (k, bit, value) for bit, value in enumerate(bits(code))))
+    return "\n".join(lines) + "\n"
 
-    taps = ["v(tap%d_p)" % k for k in range(STAGES + 1)]
-    trims = ["i(vtrim%d)" % k for k in range(1, STAGES + 1)]
-    integrators = ["v(xconv%d.integ)" % k for k in range(1, STAGES + 1)]
-    probes = taps + trims + integrators + ["v(ttail)", "v(ctail)", "v(vload)", "v(chg)"]
-    lines += [
-        "",
-        ".options method=trap",
-        ".control",
-        "save %s" % " ".join(probes),
-        "tran 1p %g 0 1p" % stop,
-        "wrdata waves.txt %s" % " ".join(probes),
-        "echo PTAP_END",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n", probes
+
+def set_parameters(text, values):
+    for name, value in values.items():
+        text, count = re.subn(r"^\.param %s=\S+" % name, ".param %s=%s" % (name, value), text, flags=re.M)
+        if count != 1:
+            raise spice.SimulationError("%s has no .param line for %s" % (DECK.name, name))
+    return text
+
+
+# RUNS
+
+def case_codes(name):
+    if CASES[name]["codes"] == "mixed":
+        return [CODE] + [CODE + step for step in CODE_STEPS]
+    return [CODE] * (STAGES + 1)
+
+
+def start_run(env, folder, netlist_text, converter_text, codes, parameters):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(Path(env["SIGNOFF_HEADER"]).read_text())
+    (folder / "cells.spice").write_text(netlist_text)
+    (folder / "converters.inc").write_text(converter_text)
+    (folder / "codes.inc").write_text(code_pattern(codes))
+    values = {"period": "%.6gn" % (parameters["period"] * 1e9), "cycles": parameters["cycles"],
+              "hold_cycles": parameters["hold_cycles"], "lead": "%gp" % (LEAD * 1e12)}
+    (folder / DECK.name).write_text(set_parameters(DECK.read_text(), values))
+    log = open(folder / (folder.name + ".log"), "w")
+    process = subprocess.Popen(["ngspice", "-b", DECK.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    return folder, process
+
+
+def held_line_delays(env, netlist_text, sigma, names, vdd):
+    """Line delay of each code pattern in hold, from a short run that never releases."""
+    patterns = sorted({CASES[name]["codes"] for name in names})
+    running = {}
+    for pattern in patterns:
+        name = next(name for name in names if CASES[name]["codes"] == pattern)
+        folder = Path(env["SIGNOFF_DIR"]) / ("delay_" + pattern)
+        running[pattern] = start_run(env, folder, netlist_text, converters(netlist_text, "none", sigma),
+                                     case_codes(name), {"period": PERIOD_GUESS, "cycles": DELAY_CYCLES,
+                                                        "hold_cycles": DELAY_CYCLES + 1})
+    delays = {}
+    for pattern, (folder, process) in running.items():
+        time, waves, minutes = finish_case(folder.name, folder, process)
+        edges = [crossings(time, waves["tap%d" % k], vdd / 2) for k in (0, STAGES)]
+        if edges[0].size < 3 or edges[1].size < 3:
+            raise spice.SimulationError("%s: too few edges for the line delay" % folder.name)
+        delays[pattern] = edges[1][2] - edges[0][2]
+        print("line_delay_held_%s_ps = %.6g" % (pattern, 1e12 * delays[pattern]))
+        print("line_delay_run_%s_cpu_minutes = %.2f" % (pattern, minutes))
+    return delays
+
+
+def finish_case(name, folder, process):
+    # Both cases run at once, so each log is checked here the way spice.run checks it.
+    _, status, usage = os.wait4(process.pid, 0)
+    code = os.waitstatus_to_exitcode(status)
+    log = folder / (name + ".log")
+    output = log.read_text()
+    if code != 0:
+        raise spice.SimulationError("%s: ngspice exited with %d, see %s" % (name, code, log))
+    for line in output.splitlines():
+        lowered = line.lower()
+        if ("error" in lowered and "model issue" not in lowered) or "timestep too small" in lowered:
+            raise spice.SimulationError("%s: %s (see %s)" % (name, line.strip(), log))
+        if "aborted" in lowered:
+            raise spice.SimulationError("%s: %s (see %s)" % (name, line.strip(), log))
+    if "PTAP_END" not in output:
+        raise spice.SimulationError("%s: run did not reach its end, see %s" % (name, log))
+    time, columns = spice.read_wrdata(folder / "waves.txt")
+    if columns.shape[1] != len(PROBES):
+        raise spice.SimulationError("%s: %d columns for %d probes" % (name, columns.shape[1], len(PROBES)))
+    return time, dict(zip(PROBES, columns.T)), (usage.ru_utime + usage.ru_stime) / 60
+
+
+PROBES = (["tap%d" % k for k in range(STAGES + 1)]
+          + ["trim%d" % k for k in range(1, STAGES + 1)]
+          + ["integ%d" % k for k in range(1, STAGES + 1)]
+          + ["ramp%d" % k for k in range(1, STAGES + 1)]
+          + ["steer%d" % k for k in range(1, STAGES + 1)]
+          + ["ttail", "vload", "refresh", "vhold"])
 
 
 # MEASUREMENT
 
-def rising(time, wave, level):
+def crossings(time, wave, level, rising=True):
     above = wave > level
-    index = numpy.nonzero(~above[:-1] & above[1:])[0]
+    index = numpy.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
     fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
 def edge_table(time, waves, vdd):
     """Rising edge times, one row per reference edge, one column per tap."""
-    crossings = [rising(time, waves["v(tap%d_p)" % k], vdd / 2) for k in range(STAGES + 1)]
+    edges = [crossings(time, waves["tap%d" % k], vdd / 2) for k in range(STAGES + 1)]
     rows = []
-    for start in crossings[0]:
+    for start in edges[0]:
         row = [start]
         for k in range(1, STAGES + 1):
-            later = crossings[k][crossings[k] > row[-1]]
+            later = edges[k][edges[k] > row[-1]]
             if later.size == 0:
                 break
             row.append(later[0])
         if len(row) == STAGES + 1:
             rows.append(row)
-    if len(rows) < 3:
-        raise spice.SimulationError("fewer than three edges crossed the line")
+    if len(rows) < HOLD_CYCLES + SETTLE_EDGES + 2:
+        raise spice.SimulationError("only %d edges crossed the line" % len(rows))
     return numpy.array(rows)
+
+
+def tiled_intervals(table):
+    """The ten intervals the converters time, from row 1 on: the last tap10 to tap1, then tap k-1 to tap k."""
+    intervals = numpy.diff(table, axis=1)[1:]
+    intervals[:, 0] = table[1:, 1] - table[:-1, -1]
+    return intervals
 
 
 def cycle_mean(time, wave, begin, end):
     inside = (time >= begin) & (time < end)
     if inside.sum() < 10:
-        raise spice.SimulationError("no samples between %.3g and %.3g s" % (begin, end))
+        raise spice.SimulationError("no samples between %.4g and %.4g s" % (begin, end))
     return numpy.trapezoid(wave[inside], time[inside]) / (time[inside][-1] - time[inside][0])
 
 
-def analyse(time, waves, vdd, period):
+def reading_errors(time, waves, table, rows):
+    """Converter 1's reading less the interval from the last tap10 to tap1, against converters 2 to 10.
+
+    Every converter charges from one shared source onto the same capacitor, so the ramp of
+    the converter with the longer interval shows what the other one should hold at the
+    end of its shorter interval. The difference is turned into time with that ramp's slope.
+    """
+    def ramp(k, at):
+        return numpy.interp(at, time, waves["ramp%d" % k])
+
+    errors = []
+    for r in rows:
+        pulses = {1: (table[r - 1, -1], table[r, 1])}
+        pulses.update({k: (table[r, k - 1], table[r, k]) for k in range(2, STAGES + 1)})
+        held = {k: ramp(k, end + RAMP_SETTLE) for k, (begin, end) in pulses.items()}
+        row = []
+        for k in range(2, STAGES + 1):
+            longer, shorter, sign = (k, 1, 1.0) if pulses[k][1] - pulses[k][0] >= pulses[1][1] - pulses[1][0] else (1, k, -1.0)
+            begin, end = pulses[longer]
+            at = begin + pulses[shorter][1] - pulses[shorter][0]
+            expected = ramp(longer, at) + held[longer] - ramp(longer, end)
+            slope = (ramp(longer, at + 5e-12) - ramp(longer, at - 5e-12)) / 10e-12
+            row.append(sign * (held[shorter] - expected) / slope)
+        errors.append(numpy.mean(row))
+    return numpy.array(errors)
+
+
+def ramp_gain(time, waves, table, row):
+    """Mean ramp slope of converters 2 to 10 over the middle half of their pulses in one row."""
+    slopes = []
+    for k in range(2, STAGES + 1):
+        begin, end = table[row, k - 1], table[row, k]
+        inside = (time > begin + 0.25 * (end - begin)) & (time < end - 0.25 * (end - begin))
+        if inside.sum() < 5:
+            raise spice.SimulationError("too few samples on ramp %d in row %d" % (k, row))
+        slopes.append(numpy.polyfit(time[inside], waves["ramp%d" % k][inside], 1)[0])
+    return numpy.mean(slopes)
+
+
+def refresh_timing(time, waves, table, vdd, after):
+    """Lag from tap10 to the refresh rise and the refresh width, for tap10 edges after release.
+
+    The first tap10 edge after release is left out, because hold keeps refresh high into it.
+    """
+    rises = crossings(time, waves["refresh"], vdd / 2)
+    falls = crossings(time, waves["refresh"], vdd / 2, rising=False)
+    lags, widths = [], []
+    for edge in table[:, -1][table[:, -1] > after][1:]:
+        up = rises[(rises > edge) & (rises < edge + 200e-12)]
+        if up.size == 0:
+            raise spice.SimulationError("no refresh pulse after the tap10 edge at %.4g s" % edge)
+        down = falls[falls > up[0]]
+        if down.size == 0:
+            raise spice.SimulationError("refresh pulse after %.4g s never ends" % edge)
+        lags.append(up[0] - edge)
+        widths.append(down[0] - up[0])
+    if not lags:
+        raise spice.SimulationError("no tap10 edge after release")
+    return numpy.array(lags), numpy.array(widths)
+
+
+def analyse(time, waves, vdd, period, release):
     table = edge_table(time, waves, vdd)
-    intervals = numpy.diff(table, axis=1)
+    intervals = tiled_intervals(table)
     delays = table[:, -1] - table[:, 0]
-    first, last = HOLD_CYCLES - 1, len(table) - 1
+    # The first refresh after release follows the tap10 edge of row first, so every stage
+    # of that row still runs on the held trims.
+    first = HOLD_CYCLES - 1
+    last = len(table) - 1
+    if not table[first - 1, -1] < release < table[first, -1]:
+        raise spice.SimulationError("row %d does not end on the first tap10 edge after release" % first)
 
-    # Start figures come from the last held cycle, end figures from the last whole cycle.
-    windows = {"start": (LEAD + first * period, LEAD + HOLD_CYCLES * period),
-               "end": (table[last, 0] - period, table[last, 0])}
     result = {}
+    # Start figures come from the last cycle wholly in hold, end figures from the last whole cycle.
+    windows = {"start": (table[first - 1, 0], table[first, 0]), "end": (table[last - 1, 0], table[last, 0])}
     for moment, (begin, end) in windows.items():
-        trims = numpy.array([cycle_mean(time, waves["i(vtrim%d)" % k], begin, end)
-                             for k in range(1, STAGES + 1)])
-        integrators = numpy.array([cycle_mean(time, waves["v(xconv%d.integ)" % k], begin, end)
-                                   for k in range(1, STAGES + 1)])
+        trims = numpy.array([cycle_mean(time, waves["trim%d" % k], begin, end) for k in range(1, STAGES + 1)])
+        integrators = numpy.array([cycle_mean(time, waves["integ%d" % k], begin, end) for k in range(1, STAGES + 1)])
+        gates = numpy.array([cycle_mean(time, waves["steer%d" % k], begin, end) for k in range(1, STAGES + 1)])
         result["trim_sum_%s_ua" % moment] = 1e6 * trims.sum()
-        result["integ_avg_%s_v" % moment] = integrators.mean()
-        result["integ_min_%s_v" % moment] = integrators.min()
-        result["integ_max_%s_v" % moment] = integrators.max()
-        result["trim_max_%s_ua" % moment] = 1e6 * trims.max()
         result["trim_min_%s_ua" % moment] = 1e6 * trims.min()
+        result["trim_max_%s_ua" % moment] = 1e6 * trims.max()
         result["trim_rail_margin_%s_ua" % moment] = 1e6 * min(trims.min(), trims.sum() - trims.max())
-
+        result["integ_avg_%s_v" % moment] = integrators.mean()
+        result["steer_avg_%s_v" % moment] = gates.mean()
+        result["integ_avg_from_vhold_%s_mv" % moment] = 1e3 * (integrators.mean() - cycle_mean(time, waves["vhold"], begin, end))
     result["trim_sum_change_ua"] = result["trim_sum_end_ua"] - result["trim_sum_start_ua"]
-    result["integ_avg_to_vss_v"] = result["integ_avg_end_v"]
-    result["integ_avg_to_vdd_v"] = vdd - result["integ_avg_end_v"]
-    # Releasing the hold steps every stage alike, so the drift under correction is
-    # measured from the edge after that step.
-    corrected = HOLD_CYCLES + SETTLE_EDGES
+
+    corrected = first + SETTLE_EDGES
     result["line_delay_start_ps"] = 1e12 * delays[first]
     result["line_delay_end_ps"] = 1e12 * delays[last]
     result["line_delay_step_ps"] = 1e12 * (delays[corrected] - delays[first])
     result["line_delay_move_ps"] = 1e12 * (delays[last] - delays[corrected])
     result["wrap_gap_start_ps"] = 1e12 * (table[first + 1, 0] - table[first, -1])
     result["wrap_gap_end_ps"] = 1e12 * (table[last, 0] - table[last - 1, -1])
-    # What the converters compare: the first interval runs from the previous tap10
-    measured = intervals.copy()
-    measured[1:, 0] = table[1:, 1] - table[:-1, -1]
+
+    # intervals[n] holds row n+1, so row r of the table is intervals[r - 1]
     for moment, row in (("start", first), ("end", last)):
-        result["interval_spread_%s_ps" % moment] = 1e12 * (intervals[row].max() - intervals[row].min())
-        result["interval_rms_%s_ps" % moment] = 1e12 * intervals[row].std()
-        result["measured_spread_%s_ps" % moment] = 1e12 * (measured[row].max() - measured[row].min())
-        result["measured_rms_%s_ps" % moment] = 1e12 * measured[row].std()
+        values = intervals[row - 1]
+        result["interval_spread_%s_ps" % moment] = 1e12 * (values.max() - values.min())
+        result["interval_rms_%s_ps" % moment] = 1e12 * values.std()
+        result["interval1_%s_ps" % moment] = 1e12 * values[0]
+        result["interval_others_%s_ps" % moment] = 1e12 * values[1:].mean()
+
+    # Readings from the last held row on
+    errors = 1e12 * reading_errors(time, waves, table, range(first, last + 1))
+    result["conv1_reading_error_worst_ps"] = errors[numpy.argmax(numpy.abs(errors))]
+    result["conv1_reading_error_held_ps"] = errors[0]
+    result["conv1_reading_error_end_ps"] = errors[-1]
+    result["ramp_gain_mv_per_ps"] = 1e3 * 1e-12 * ramp_gain(time, waves, table, first)
+
+    lags, widths = refresh_timing(time, waves, table, vdd, release)
+    result["refresh_lag_ps"] = 1e12 * numpy.median(lags)
+    result["refresh_width_min_ps"] = 1e12 * widths.min()
+    result["refresh_width_max_ps"] = 1e12 * widths.max()
     result["edges"] = len(table)
 
     # Time constant from the decay of every interval towards its final value
-    distance = numpy.sqrt(((intervals - intervals[last]) ** 2).mean(axis=1))
-    usable = [n for n in range(HOLD_CYCLES, last)
-              if 0.05 * distance[HOLD_CYCLES] < distance[n] <= distance[HOLD_CYCLES]]
-    if len(usable) < 3:
-        raise spice.SimulationError("too few cycles to fit the trim time constant")
-    slope = numpy.polyfit(usable, numpy.log(distance[usable]), 1)[0]
-    result["tau_cycles"] = -1.0 / slope if slope < 0 else float("inf")
-    result["run_time_constants"] = (last - HOLD_CYCLES + 1) / result["tau_cycles"]
-    return result, intervals
-
-
-# RUNS
-
-def start_case(env, name, texts, codes, cycles, vdd):
-    folder = Path(env["SIGNOFF_DIR"]) / name
-    folder.mkdir(parents=True, exist_ok=True)
-    netlist = folder / "cells.spice"
-    netlist.write_text(Path(env["SIGNOFF_NETLIST"]).read_text() + "\n" + "\n\n".join(texts) + "\n")
-    period = PERIODS[name]
-    text, probes = deck(env["SIGNOFF_HEADER"], netlist, codes, period, vdd, LEAD + cycles * period)
-    (folder / (name + ".sp")).write_text(text)
-    log = folder / (name + ".log")
-    with open(log, "w") as output:
-        process = subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
-    return folder, probes, process
-
-
-def finish_case(name, folder, probes, process):
-    # Both cases run at once, so each log is checked here the way spice.run checks it.
-    _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
-    log = folder / (name + ".log")
-    output = log.read_text()
-    if process.returncode != 0:
-        raise spice.SimulationError("%s: ngspice exited with %d, see %s" % (name, process.returncode, log))
-    for line in output.splitlines():
-        lowered = line.lower()
-        if ("error" in lowered and "model issue" not in lowered) or "timestep too small" in lowered:
-            raise spice.SimulationError("%s: %s (see %s)" % (name, line.strip(), log))
-    if "PTAP_END" not in output:
-        raise spice.SimulationError("%s: run did not reach its end, see %s" % (name, log))
-    time, columns = spice.read_wrdata(folder / "waves.txt")
-    if columns.shape[1] != len(probes):
-        raise spice.SimulationError("%s: %d columns for %d probes" % (name, columns.shape[1], len(probes)))
-    return time, dict(zip(probes, columns.T)), (usage.ru_utime + usage.ru_stime) / 60
+    distance = numpy.sqrt(((intervals - intervals[-1]) ** 2).mean(axis=1))
+    released = first  # intervals index of the first row after release
+    usable = [n for n in range(released, len(intervals) - 1)
+              if 0.05 * distance[released] < distance[n] <= distance[released]]
+    if len(usable) >= 3:
+        slope_log = numpy.polyfit(usable, numpy.log(distance[usable]), 1)[0]
+        result["tau_cycles"] = -1.0 / slope_log if slope_log < 0 else float("inf")
+    return result, intervals, errors
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--cycles", type=int, default=CYCLES)
-    parser.add_argument("--case", choices=["one_sign", "mixed", "both"], default="both")
-    arguments = parser.parse_args()
-
     env = spice.environment()
     vdd = spice.parameter("vdd")
     header = Path(env["SIGNOFF_HEADER"]).read_text()
     sigma = float(re.search(r"sigvt1\s*=\s*(\S+)", header).group(1))
-    blocks = parse_subcircuits(Path(env["SIGNOFF_NETLIST"]).read_text())
+    netlist_text = Path(env["SIGNOFF_NETLIST"]).read_text()
 
-    cases = ["one_sign", "mixed"] if arguments.case == "both" else [arguments.case]
-    builders = {"one_sign": one_sign, "mixed": mixed}
+    names = [name.strip() for name in os.environ.get("CONVARRAY_CASES", ",".join(DEFAULT_CASES)).split(",") if name.strip()]
+    unknown = [name for name in names if name not in CASES]
+    if unknown or not names:
+        raise spice.SimulationError("unknown case in CONVARRAY_CASES: %s" % ", ".join(unknown or ["(none)"]))
+
+    delays = held_line_delays(env, netlist_text, sigma, names, vdd)
+    periods = {name: delays[CASES[name]["codes"]] + CASES[name]["offset"] for name in names}
     running = {}
-    for name in cases:
-        texts, codes = builders[name](blocks, sigma)
-        running[name] = start_case(env, name, texts, codes, arguments.cycles, vdd)
-    results = {name: finish_case(name, *running[name]) for name in cases}
+    for name in names:
+        case = CASES[name]
+        running[name] = start_run(env, Path(env["SIGNOFF_DIR"]) / name, netlist_text,
+                                  converters(netlist_text, case["offsets"], sigma), case_codes(name),
+                                  {"period": periods[name], "cycles": case["cycles"], "hold_cycles": HOLD_CYCLES})
+    results = {name: finish_case(name, *running[name]) for name in names}
 
-    for name in cases:
+    for name in names:
         time, waves, minutes = results[name]
-        figures, intervals = analyse(time, waves, vdd, PERIODS[name])
+        period = periods[name]
+        release = LEAD + HOLD_CYCLES * period
+        figures, intervals, errors = analyse(time, waves, vdd, period, release)
+        print("%s_period_ps = %.6g" % (name, period * 1e12))
         for key, value in figures.items():
             print("%s_%s = %.6g" % (name, key, value))
         print("%s_cpu_minutes = %.2f" % (name, minutes))
-        numpy.savetxt(Path(env["SIGNOFF_DIR"]) / name / "intervals_ps.txt", 1e12 * intervals, fmt="%.3f")
-        if name == "one_sign":
-            print("trim_sum_ua = %.6g" % figures["trim_sum_end_ua"])
-            print("line_delay_move_ps = %.6g" % figures["line_delay_move_ps"])
+        folder = Path(env["SIGNOFF_DIR"]) / name
+        numpy.savetxt(folder / "intervals_ps.txt", 1e12 * intervals, fmt="%.3f")
+        numpy.savetxt(folder / "conv1_reading_error_ps.txt", errors, fmt="%.3f")
 
 
 if __name__ == "__main__":

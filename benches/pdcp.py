@@ -294,19 +294,21 @@ def filter_figures(env, vdd, workdir):
     if len(rows) != 2 * len(VCTL_POINTS):
         raise spice.SimulationError("filter sweep gave %d of %d points" % (len(rows), 2 * len(VCTL_POINTS)))
     leak = 0.0
-    on_ohms = 0.0
+    on_ohms = []
     for state, vcontrol, vctl_leak, current, vmid, vfast in rows:
         state, vcontrol, current = int(state), float(vcontrol), float(current)
         leak = max(leak, abs(vcontrol - float(vctl_leak)) / SENSE_OHMS)
         tap = float(vmid) if state == 1 else float(vfast)
-        if abs(tap - vcontrol) < 0.02:
-            continue
-        on_ohms = max(on_ohms, (tap - vcontrol) / current)
+        # a point where vctl sits on the tap carries no current to divide by
+        if abs(current) > 1e-9:
+            on_ohms.append((tap - vcontrol) / current)
+    if not on_ohms:
+        raise spice.SimulationError("no filter point carried current through a preset switch")
     droop = leak * PERIOD / (LOOP_CAPACITANCE * header_parameter(env["SIGNOFF_HEADER"], "cscale"))
     return {
         "filter_leak_na": leak * 1e9,
         "filter_leak_ps": droop * LINE_GAIN * 1e12,
-        "filter_ron_kohm": on_ohms / 1e3,
+        "filter_ron_kohm": max(on_ohms) / 1e3,
     }
 
 

@@ -23,8 +23,9 @@ that no test or run covers the case in this tree.
      - Serious
      - The codes alone must cover 200 to 250 ps with vctl 0.29 to 0.41 V; the
        line bench reports range with vctl inside 0.27 to 0.43 V.
-     - None yet. The line bench is not built (``ptap:spec:freq_min`` and the
-       other range rows are pending).
+     - The line bench (``make line``): fmin, fmax and overlap with vctl held
+       at 0.27 and 0.43 V, at every corner and both temperature ends
+       (``doc/runs.rst``).
    * - R2
      - The integrating trims had no common-mode control, so their sum walked
        with the converters' offsets until a trim railed.
@@ -70,18 +71,23 @@ that no test or run covers the case in this tree.
      - One charging source in ``ptap_convbias`` is steered to each converter's
        capacitor in turn.
      - Built; one fixed-seed case at tt leaves 0.82 ps rms (``make
-       convarray``). The residual over 20 seeds at ss is not run yet.
+       convarray``). The mismatch bench at ss leaves 3.76 ps rms for seed
+       alder after 48 cycles, because the converters keep about a tenth of
+       the stage mismatch (``doc/failures/mismatch-residual-at-ss.md``). Open.
    * - R8
      - The mismatch bench set vctl before the trims moved.
      - Serious
      - Correct vctl once after trimming and print the wrap-interval error.
-     - None yet. The mismatch bench is not built.
+     - The mismatch bench prints the error after its one correction (alder
+       56.65 ps before, 2.04 ps after, in a run of the bench script at ss).
    * - R9
      - Band bits changing mid-edge kick the stage.
      - Minor
      - Each stage latches its code only while its input and output are both
        high and ``load`` is high.
-     - None yet. The major-carry run of the line bench is not built.
+     - The line bench's carry cycles (code 31 to 32 and back through
+       ``load``, strobed just after the reference edge, inside the latch
+       window and after it): no cycle off by more than the one-code step.
    * - R10
      - The controller's clock stops with the reference.
      - Minor
@@ -96,17 +102,23 @@ that no test or run covers the case in this tree.
      - The jitter budget used single-draw peak factors.
      - Minor
      - Budget restated at 4 sigma, 10.2 ps of 14 ps.
-     - None yet. The mismatch bench is not built.
+     - The mismatch bench: seed alder reads 14.46 ps at ss, the other four
+       seeds were not run in correction mode. Open.
    * - R13
      - A 5 to 10 ps LSB did not fit a 3.5 delay ratio.
      - Minor
-     - 64 codes a stage.
-     - None yet. The line bench's largest code step is not built.
+     - 64 codes a stage, with the small band capacitors redrawn so that the
+       bits weigh in binary (``doc/failures/stage-band-weights.md``).
+     - The line bench: at most 7.45 ps where a stage sits at 200 to 250 ps.
+       Over the whole 0.27 to 0.43 V grid the largest step is 14.05 ps (ss,
+       -40 C, 0.27 V, near 560 ps a stage). Open.
    * - R14
      - Ten mismatch runs on four workers take three rounds.
      - Minor
      - Five workers.
-     - None yet. The mismatch bench is not built.
+     - The mismatch bench runs up to ten workers, but a correction worker
+       takes about 54 CPU minutes at ss and the whole bench about 4.5 CPU
+       hours against the planned 85 minutes. Open.
    * - R15
      - The shared tail fixes the sum of the trim currents, not the integrator
        voltages. Their mean integrates the mean converter offset and drifts to
@@ -132,8 +144,8 @@ that no test or run covers the case in this tree.
      - ``load`` strobe: each stage latches all six bits together on its own
        quiet phase only while ``load`` is high; the controller raises it a
        cycle after a change (``doc/controller.rst``).
-     - None yet. The stage's latch is built; the strobe sequence is pending
-       with the controller.
+     - The line bench's carry cycles (R9). The controller's strobe sequence is
+       pending.
    * - R18
      - After a reference pause the loop can lock to two periods, and nothing
        restarts it.

@@ -201,49 +201,381 @@ appear as a static reference spur (listed on ``signoff/pending``). The runs
 did not set vctl for 500 MHz at ss or 400 MHz at ff, so they are not yet the
 end-code cases of the design review at those corners.
 
-Converter array with offsets of one sign (``make convarray``)
---------------------------------------------------------------
+Converter array (``make convarray``)
+------------------------------------
 
-Ten ``ptap_stage`` instances at code 20 with vctl at 0.35 V, driven through
-500 ohm with 20 ps edges, and ten converters closed around them, held for four
-cycles and then in correction for the rest of 30 cycles at tt. The reference
-period is matched to the line delay under correction (2.0248 ns and
-2.0116 ns), because converter 1 also reads the gap between tap10 and the next
-tap0. Each case took about 40 minutes of CPU; the two ran side by side.
+Ten ``ptap_stage`` instances at code 20 with vctl at 0.35 V, behind an
+eleventh stage that drives tap0, with the ten converters and
+``ptap_convbias`` closed around them (deck ``benches/convarray.sp``). The bench
+first measures the held line delay (2116.1 ps at tt), then runs the reference
+20 ps longer and 20 ps shorter than it, four cycles in hold and 16 in
+correction, the two cases side by side (5.8 CPU minutes, then 33.5 a case).
+Converter 1's reading is compared with the last tap10 to tap1 through the
+ramps of converters 2 to 10, which share its charging source. Schematic, tt.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - +5 mV on every comparator input
-     - Fixed-seed mismatch on every converter device, codes 18 to 22
-   * - sum of the ten trim currents (uA), start and end
-     - 30.383, 30.459
-     - change +0.13
-   * - mean integrator voltage (V), start and end
-     - 0.3271, 0.3255
-     - held
-   * - nearest trim to a rail (uA)
-     - 3.02
-     - 2.56
+     - long reference
+     - short reference
+   * - reference period (ps)
+     - 2136.1
+     - 2096.1
+   * - gap from the last tap10 to the next tap0 (ps)
+     - +21.7
+     - -17.7
+   * - converter 1 reading error, in hold, at the end, worst (ps)
+     - -0.01, -0.17, 1.83
+     - -0.44, -0.13, 0.98
+   * - line delay step at release, two edges (ps)
+     - -4.30
+     - -8.20
+   * - line delay move after that (ps)
+     - +1.03
+     - +3.55
    * - interval spread, start and end (ps)
-     - 0.79, 0.27
-     - 20.2, 2.42 (rms 6.27, 0.82)
-   * - line delay step at release (ps)
-     - -14.2
-     - about -15
-   * - line delay move after release (ps)
-     - -1.06
-     - not taken
+     - 15.5, 0.65
+     - 23.9, 0.34
+   * - trim sum, start and end (uA)
+     - 30.392, 30.485
+     - 30.398, 30.477
+   * - nearest trim to a rail at the end (uA)
+     - 2.85
+     - 2.26
+   * - mean integrator above vhold, start and end (mV)
+     - 0.08, 6.19
+     - 0.08, 6.18
+   * - refresh lag after tap10, width (ps)
+     - 42.9, 52.6
+     - 42.8, 52.6
    * - converter time constant (cycles)
-     - about 2.7
-     - 2.65
+     - 1.95
+     - 2.21
 
-The one-sign case keeps the trim sum and the mean integrator voltage where
-they were, so the common mode does not walk. Its line delay still moved by
-1.06 ps after release, over the 1 ps the design review asks for; most of it
-is the release transient, and over the last 20 cycles it moved 0.28 ps. The
-mixed case's residual of 0.82 ps rms is just over the 0.8 ps budget. Both
-misses are listed on ``signoff/pending``. The array was run at tt only; a
-one-converter unit check at ss and ff gave the right sign with gains of 1.24
-and 1.40 mV/ps.
+Converter 1 reads its interval within 0.5 ps in hold and at the end, and up
+to 1.8 ps off in the first cycles after release. The line steps by -4.3 and
+-8.2 ps at release, over the 2 ps that the design review asks for
+(``doc/failures/conv-refresh-common-mode-step.md``). This was the third array
+run on the refresh netlists; the first two (release steps of -3.5 and -6.1 ps,
+then -10.2 and -11.8 ps) ran with gaps of +3 and -37 ps and then -54 and
+-94 ps, because the stage's band capacitors changed between them. The common
+mode still holds: the mean integrator sits 6.2 mV above vhold, where it
+cancels the refresh injection. Separate checks of the refresh pulse with ten
+converters as its load gave a lag and width of 40 and 48 ps at tt, 51 and 74 ps
+at ss, and 32 and 32 ps at ff. The cases with offsets of one sign and with
+mixed offsets (recorded before the refresh change as a 1.06 ps line move and
+0.82 ps rms) were not rerun, and the array was not run at ss or ff.
+
+Preset settling and filter leakage (``make preset``)
+-----------------------------------------------------
+
+The real ``ptap_bias``, ``ptap_filter`` and ``ptap_cp`` with the comparator
+input as 200 kohm and 100 fF, preset controls through 1 kohm with 20 ps edges,
+and vctl starting at 0 V or at vdd. Settling is the last time vctl is 5 mV
+from its tap. Leakage is read with both presets off and vctl held at 0.2 to
+0.5 V by a voltage source. About 25 s of CPU a corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - preset_mid from 0 V, from vdd (ns)
+     - 50.0, 50.9
+     - 66.7, 68.4
+     - 36.0, 36.4
+   * - preset_fast from 0 V, from vdd (ns)
+     - 51.5, 41.9
+     - 69.3, 56.8
+     - 36.7, 29.7
+   * - vctl after preset_mid, preset_fast (V)
+     - 0.3500, 0.4600
+     - 0.3325, 0.4370
+     - 0.3675, 0.4830
+   * - off leakage, worst over 0.2 to 0.5 V (nA)
+     - 0.030
+     - 0.224
+     - 0.040
+   * - bias, cp and filter supply at vmid (uW)
+     - 66.1
+     - 51.5
+     - 87.2
+
+Before the change the same deck, run by hand with a 4 us window at ss, took
+1449 ns to preset vctl from 0 V to vmid. The leakage at ss is 0.028 ps of
+static error at 20 uA and 400 MHz, and inside the 0.27 to 0.43 V window it is
+23 pA or less. ss at -40 C gave 69.5 ns and ff at 105 C 37.0 ns
+(``--at temp=...``). The earlier figure of about 5 nA for the old switches was
+the solver's voltage tolerance across a 100 Mohm sense resistor; a held vctl
+reads 5.5 pA for them.
+
+Balance point of the detector and pump (``benches/balance.py``)
+----------------------------------------------------------------
+
+vctl is held at 0.35 V, so the charge entering it each cycle is read, and its
+zero is found against the measured tap10 minus tap0 skew (-10, 0 and +10 ps,
+two cycles each after three warm-up cycles). The equal run drives both taps
+from ``ptap_refbuf``. The real run drives tap0 from ``ptap_refbuf`` and tap10
+from a ``ptap_stage`` at code 20, with stage 1 and the detector and converter
+gate loads on the taps. The kick run is ``ptap_sample`` alone for 30 cycles
+from a uic start. These figures come from the bench script run on the corner's
+signoff header and a netlist joined from the block files, outside
+``signoff sim``, while the configuration's cell list for the bench was being
+changed. About 340 to 520 s of CPU a corner. Figures are equivalent static
+error in ps (charge per cycle over the pump slope), schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Candidate
+     - tt before
+     - tt after
+     - ss before
+     - ss after
+     - ff before
+     - ff after
+   * - detector and pump, equal drivers
+     - -0.80
+     - -0.37
+     - -1.43
+     - -0.64
+     - -0.47
+     - +0.21
+   * - detector and pump, real drivers
+     - -8.04
+     - -0.07
+     - -10.65
+     - -0.64
+     - -5.54
+     - +0.63
+   * - edge-rate share (real minus equal)
+     - -7.2
+     - +0.31
+     - -9.2
+     - 0.00
+     - -5.06
+     - +0.43
+   * - comparator charge in the real run
+     - -1.52
+     - -0.002
+     - -1.33
+     - -0.006
+     - -1.63
+     - 0.000
+   * - real run including comparators
+     - -9.81
+     - -0.07
+     - -12.21
+     - -0.64
+     - -7.32
+     - +0.63
+   * - tap0 and tap10 edge, 20 to 80% (ps)
+     - 4.7, 59.3
+     - 6.3, 65.2
+     - 6.1, 79.5
+     - 8.3, 87.2
+     - 4.0, 45.2
+     - 4.6, 49.7
+
+The old comparator sense filter started 3.9 mV above vctl after the uic start
+and drained back with a 20 ns time constant during the very cycles that the
+loop bench fitted. "Before" is the blocks as they stood before this change; the
+old tt and ss real runs did not yet carry the tap0 detector and converter gate
+loads. Converters were not isolated; they have no DC path to vctl.
+
+After the change the sample bench (``make sample``) gives no comparator error
+at +-10 mV at any corner (the old filter gave 4 at tt when rerun; the earlier
+0 was recorded before the filter was added), comparator offsets of 3.20, 3.67
+and 3.13 mV rms (8.72, 10.74 and 6.69 mV worst) for the comparators alone, and
+238 sampler devices against 217. The offset run does not mismatch the new
+followers, which add an estimated 1.5 to 2.1 mV rms each (fixed-seed draws
+outside the bench). ``make pdcp`` gives offsets of -0.41, -0.78 and -0.06 ps,
+reset pulses of 19.7, 26.7 and 14.95 ps, up/dn mismatch of -0.08, -0.21 and
+-0.06% and filter leakage of 0.029, 0.147 and 0.039 nA at tt, ss and ff. Both
+were run before 0.15 fF of wire load was added to the four follower outputs.
+
+Random jitter estimate (``make noise``)
+---------------------------------------
+
+An estimate from 40 aC kick sensitivities in one transient and ``.noise`` at
+the cycle's bias points (BSIM-CMG default flicker, since the kit's cards set no
+flicker parameters), combined with the first-order sampled loop at the K the
+bench measures at the corner. The converters' steering noise is kT/C on the
+5 fF hold capacitor, sampled once a cycle and referred through the measured
+steering gain. Left out: xn and the edge replica nodes (they time falling
+edges only), the converters' continuous noise into the trim node, and the
+timing noise of the samplers, divider and detector.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (estimate, ps rms, 10 kHz to 100 MHz)
+     - tt
+     - ss
+     - ff
+   * - rj_rms_ps (budget 3.4, limit 4)
+     - 3.23
+     - 3.20
+     - 2.99
+   * - line stages (budget 2.0)
+     - 2.30
+     - 2.51
+     - 1.99
+   * - bias, pump and filter (budget 2.0)
+     - 2.06
+     - 1.88
+     - 1.86
+   * - converters (budget 1.0)
+     - 0.94
+     - 0.61
+     - 1.24
+   * - refbuf, edge, comb and outbuf (budget 1.5)
+     - 0.02
+     - 0.07
+     - 0.01
+   * - K (Icp K_DL / C)
+     - 0.125
+     - 0.071
+     - 0.197
+
+The tt column is from ``signoff sim signoff/ptap.toml noise --corner tt``
+(495 s of CPU). The ss and ff columns come from the same bench script run
+outside signoff on the corner headers, with a netlist joined from the block
+files and a hand-written inverter pair in place of the kit buffer on clk_out
+(418 and 431 s). The total stays under 4 ps, but the line stages at tt and
+ss, the bias at tt and the converters at ff are over their own shares.
+
+Band coverage (``make line``)
+-----------------------------
+
+The line bench measures one ``ptap_stage`` between a driver stage and a next
+stage, with an edge detector on each tap, sampler flops, and the ten
+converters in hold on one ``ptap_convbias``. It takes every code at vctl 0.27
+and 0.43 V, and every eighth code at 0.35 V. The whole line (refbuf,
+``ptap_line``, sampler, comb and outbuf) is run at code 63 and 0.27 V for fmin
+and at code 0 and 0.43 V for fmax. Overlap is, for neighbouring codes where
+either code reaches into 4.0 to 5.0 GHz, the shared frequency range as a
+percentage of the narrower code's range. The code step (R13) is printed over
+the whole grid and over the codes where a stage sits at 200 to 250 ps. The
+stage-bias-mismatch case forces the trim current to zero and to twice its
+held share. Schematic figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - fmin (GHz)
+     - fmax (GHz)
+     - overlap (%)
+     - code step, grid and locked (ps)
+     - carry step, worst cycle (ps)
+     - fmax at trim zero, fmin at trim top (GHz)
+     - CPU (s)
+   * - tt, 25 C
+     - 1.572
+     - 9.804
+     - 96.40
+     - 7.67, 7.40
+     - 2.77, 2.86
+     - 7.72, 1.97
+     - 1277
+   * - ss, -40 C
+     - 0.877
+     - 7.126
+     - 96.95
+     - 14.05, 5.09
+     - 1.99, 2.05
+     - 5.59, 1.10
+     - 2516
+   * - ss, 105 C
+     - 1.412
+     - 7.408
+     - 93.75
+     - 8.55, 8.38
+     - 1.82, 1.98
+     - 5.95, 1.75
+     - 1691
+   * - ff, -40 C
+     - 1.823
+     - 12.691
+     - 97.42
+     - 7.45, 7.45
+     - 3.39, 3.42
+     - 9.88, 2.30
+     - 1543
+   * - ff, 105 C
+     - 2.807
+     - 13.577
+     - 97.09
+     - 4.55, 4.55
+     - 2.79, 2.84
+     - 10.80, 3.49
+     - 1198
+
+The ss and 105 C row is from ``signoff sim signoff/ptap.toml line --corner ss
+--at temp=105`` on the decks as they stand. The other four runs were made with
+the bench script on a header written from the corner table and a netlist
+joined from the block files, outside ``signoff sim``, while the
+configuration's cell list for the bench was being changed; they precede the
+``minbreak`` option that the decks now carry. tt at -40 and 105 C was not run
+before CI. The
+first run at tt through ``signoff sim`` (before the band capacitors were
+redrawn) gave code steps of 27.8 ps at 0.27 V and 13.0 ps at 0.43 V between
+codes 31 and 32 (``doc/failures/stage-band-weights.md``). A first run at ss
+and 105 C through ``signoff sim`` stopped with a time step too small at 50 ns
+on the sampler clock source; the decks then gained ``minbreak=0.1p``. At every
+point run the stage took its new code at all three strobe phases of the carry
+case, and no cycle moved by more than the one-code step. A run takes 20 to 42
+CPU minutes, against the 3 minutes of the plan.
+
+Mismatch jitter at ss (``benches/mismatch.py``)
+-----------------------------------------------
+
+The line is built from ``ptap_refbuf``, ``ptap_bias``, ``ptap_line``,
+``ptap_comb`` and ``ptap_outbuf``, driving a BUFx12f input and 20 fF. Every
+device carries a fixed-seed DELVTRAND of sigvt1/sqrt(nfin), drawn by seed
+name and device path. The band code (6) comes from the nominal line, and vctl
+and K_DL for a 2.0 ns line delay from two held runs per seed. The converters
+are released after one cycle and settle for 48 cycles. vctl is then corrected
+once, and clk_out is measured over two reference cycles 16 cycles later. These
+runs were made with the bench script on the ss header and a netlist joined
+from the block files, outside ``signoff sim``; correction mode on the full
+schedule was run for seed alder only. Schematic figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - period jitter pp (ps)
+     - line delay error before and after correction (ps)
+     - interval residual rms (ps)
+   * - alder, correction, 48 cycles
+     - 14.46
+     - 56.65, 2.04
+     - 3.76
+   * - alder, correction, 22 cycles (too short)
+     - 11.96
+     - 24.67, 3.02
+     - 3.08
+   * - birch, correction, 22 cycles (too short)
+     - 6.34
+     - -5.87, 1.24
+     - 1.78
+   * - fallback: rowan, alder, birch, cedar, hazel
+     - 86.07, 62.47, 45.92, 48.74, 59.65
+     - within +-2.81 after
+     - 13.5 to 22.2
+
+The converter time constant at ss is 6 to 7 cycles, not the 2.7 of the tt
+array run, so the first 22-cycle schedule left the trims unsettled and was
+lengthened to 48 cycles. After 48 cycles the converters still leave about a
+tenth of the stage mismatch (``doc/failures/mismatch-residual-at-ss.md``),
+which sets alder at 14.46 ps against the specification's 14 ps. Each trim
+ended at least 196 mV from its rail (alder). Alder's fallback ratio is 62.47
+over 14.46, 4.3. A correction worker simulates 135 ns and took 3223 CPU
+seconds, a fallback worker about 450, so the whole bench is about 4.5 CPU
+hours. In CI the bench runs two workers and stops at its 20-minute limit, so
+the jitter row is not measured there.

@@ -126,29 +126,42 @@ def fit_decay(errors, start=0):
 
 # REFERENCE SPUR
 
-def spur_dbc(edge_times, period):
-    """First reference sideband of the combined clock, in dBc, from its rising edges.
+def _sideband(rising, falling, omega, span):
+    """Fourier coefficient of a rail-to-rail square wave at omega, from its edges."""
+    phase = np.exp(-1j * omega * rising) - np.exp(-1j * omega * falling)
+    return phase.sum() / (1j * omega * span)
 
-    period must be the run's own reference period. A grid spacing that is off
-    by a small amount per edge reads exactly like a static loop error.
+
+def spur_dbc(rising, falling, period):
+    """Larger first reference sideband of the combined clock over its carrier, in dBc.
+
+    Both edges count. The record must hold whole reference periods, ten rising
+    edges each, and each rising edge is paired with the falling edge after it.
+    period must be the run's own reference period.
     """
-    times = _increasing(edge_times, "edge times", EDGES_PER_PERIOD)
-    if times.size % EDGES_PER_PERIOD:
-        raise ValueError("%d edges are not whole reference periods" % times.size)
+    rising = _increasing(rising, "rising edges", EDGES_PER_PERIOD)
+    falling = _increasing(falling, "falling edges", EDGES_PER_PERIOD)
     if not np.isfinite(period) or period <= 0:
         raise ValueError("period must be positive")
+    if rising.size % EDGES_PER_PERIOD:
+        raise ValueError("%d rising edges are not whole reference periods" % rising.size)
+    if falling.size != rising.size:
+        raise ValueError("%d falling edges for %d rising edges" % (falling.size, rising.size))
+    following = np.append(rising[1:], rising[0] + period * rising.size / EDGES_PER_PERIOD)
+    if np.any(falling <= rising) or np.any(falling >= following):
+        raise ValueError("falling edges do not alternate with rising edges")
 
     output_period = period / EDGES_PER_PERIOD
-    index = np.arange(times.size)
-    deviation = times - index * output_period
-    deviation -= deviation.mean()
-    if np.max(np.abs(deviation)) >= output_period / 4:
+    index = np.arange(rising.size)
+    deviation = rising - rising[0] - index * output_period
+    if np.max(np.abs(deviation - deviation.mean())) >= output_period / 4:
         raise ValueError("edges do not follow a grid of %g" % output_period)
 
-    # For small phases phi_k on a 50% square wave, each sideband over the carrier is
-    # cos(pi/2N) |sum phi_k exp(-j 2 pi k/N)| / N with N edges a period. The cosine
-    # comes from the falling edges, which carry the same shift half a period later.
-    phase = 2 * np.pi * deviation / output_period
-    rotation = np.exp(-2j * np.pi * index / EDGES_PER_PERIOD)
-    ratio = np.cos(np.pi / (2 * EDGES_PER_PERIOD)) * abs(phase @ rotation) / times.size
-    return 20 * np.log10(ratio) if ratio > 0 else -np.inf
+    # The record spans whole reference periods, so the carrier and both sidebands
+    # fall on exact bins of its Fourier series.
+    span = period * rising.size / EDGES_PER_PERIOD
+    carrier = 2 * np.pi / output_period
+    offset = 2 * np.pi / period
+    level = abs(_sideband(rising, falling, carrier, span))
+    worst = max(abs(_sideband(rising, falling, carrier + sign * offset, span)) for sign in (-1, 1))
+    return 20 * np.log10(worst / level) if worst > 0 else -np.inf

@@ -33,3 +33,35 @@ X8 t7 t8 vctl ptap_behline_stage a0={a0} a1={a1} a2={a2} a3={a3}
 X9 t8 t9 vctl ptap_behline_stage a0={a0} a1={a1} a2={a2} a3={a3}
 X10 t9 out vctl ptap_behline_stage a0={a0} a1={a1} a2={a2} a3={a3}
 .ends ptap_behline
+
+* Behavioural line with its ten taps. Every tap leaves through two inverters of the
+* stage's output size, so the samplers see real CMOS edges and load every stage alike.
+.subckt ptap_behline_tapped in tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 vctl vdd vss a0=200p a1=-1n a2=0 a3=0
+X1 in t1 vctl ptap_behline_stage a0={a0} a1={a1} a2={a2} a3={a3}
+X2 t1 t2 vctl ptap_behline_stage a0={a0} a1={a1} a2={a2} a3={a3}
+X3 t2 t3 vctl ptap_behline_stage a0={a0} a1={a1} a2={a2} a3={a3}
+X4 t3 t4 vctl ptap_behline_stage a0={a0} a1={a1} a2={a2} a3={a3}
+X5 t4 t5 vctl ptap_behline_stage a0={a0} a1={a1} a2={a2} a3={a3}
+X6 t5 t6 vctl ptap_behline_stage a0={a0} a1={a1} a2={a2} a3={a3}
+X7 t6 t7 vctl ptap_behline_stage a0={a0} a1={a1} a2={a2} a3={a3}
+X8 t7 t8 vctl ptap_behline_stage a0={a0} a1={a1} a2={a2} a3={a3}
+X9 t8 t9 vctl ptap_behline_stage a0={a0} a1={a1} a2={a2} a3={a3}
+X10 t9 t10 vctl ptap_behline_stage a0={a0} a1={a1} a2={a2} a3={a3}
+X11 t1 tap1 vdd vss ptap_behline_tap
+X12 t2 tap2 vdd vss ptap_behline_tap
+X13 t3 tap3 vdd vss ptap_behline_tap
+X14 t4 tap4 vdd vss ptap_behline_tap
+X15 t5 tap5 vdd vss ptap_behline_tap
+X16 t6 tap6 vdd vss ptap_behline_tap
+X17 t7 tap7 vdd vss ptap_behline_tap
+X18 t8 tap8 vdd vss ptap_behline_tap
+X19 t9 tap9 vdd vss ptap_behline_tap
+X20 t10 tap10 vdd vss ptap_behline_tap
+.ends ptap_behline_tapped
+
+.subckt ptap_behline_tap in out vdd vss
+Np1 mid in vdd vdd pmos_lvt nfin=2
+Nn1 mid in vss vss nmos_lvt nfin=2
+Np2 out mid vdd vdd pmos_lvt nfin=2
+Nn2 out mid vss vss nmos_lvt nfin=2
+.ends ptap_behline_tap

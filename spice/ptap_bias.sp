@@ -15,9 +15,11 @@ Nicp ibias vp vdd vdd pmos_lvt nfin=4 l=42n   $ twice the stage current
 
 * PRESET AND WINDOW LADDER
 * Taps at 0.27, 0.35, 0.43 and 0.46 V at 0.7 V. They follow the supply by design.
-Rl0 vss vlo {270k*rscale}
-Rl1 vlo vmid {80k*rscale}
-Rl2 vmid vhi {80k*rscale}
-Rl3 vhi vfast {30k*rscale}
-Rl4 vfast vdd {240k*rscale}
+* The ladder draws 25 uA so that vmid and vfast sit behind about 7 kohm and a
+* preset settles on the loop capacitor in well under 100 ns at ss.
+Rl0 vss vlo {10.8k*rscale}
+Rl1 vlo vmid {3.2k*rscale}
+Rl2 vmid vhi {3.2k*rscale}
+Rl3 vhi vfast {1.2k*rscale}
+Rl4 vfast vdd {9.6k*rscale}
 .ends ptap_bias

@@ -1,6 +1,6 @@
 * ptap_conv
 
-.subckt ptap_conv tin_n tout_p rst pulse chg ctail ttail vload hold vhold trim vdd vss
+.subckt ptap_conv tin_n tout_p rst pulse chg ctail ttail vload hold vhold refresh refresh_n trim vdd vss
 
 * INTERVAL PULSE
 * pulse = nor(tin_n, tout_p) starts on the late half of the input edge and ends on the
@@ -28,7 +28,18 @@ Cint integ vss {0.4p*cscale}                       $ trim time constant near two
 Cw_integ integ vss {cwire}
 Cw_source source vss {cwire}
 
-* TRIM STEERING AND HOLD
-Nsteer trim integ ttail vdd pmos_slvt nfin=4        $ slvt leaves the tail source its headroom
+* HOLD
 Nhold integ hold vhold vss nmos_slvt nfin=16       $ about 250 ohm against the branch current
+
+* TRIM REFRESH
+* The steering gate follows integ only while refresh is high, once a cycle just after
+* tap10 rises, so every edge crosses one set of trims. Injection and droop are alike in
+* all ten converters and cancel in the shared tail.
+Nrefresh_n integ refresh steer vss nmos_slvt nfin=4       $ with Nrefresh_p, about 10 ps on Csteer
+Nrefresh_p integ refresh_n steer vdd pmos_slvt nfin=4     $ conducts at mid-scale, where the nmos is weak
+Csteer steer vss {5f*cscale}                             $ keeps injection near 10 mV, common to all ten
+Cw_steer steer vss {cwire}
+
+* TRIM STEERING
+Nsteer trim steer ttail vdd pmos_slvt nfin=4        $ slvt leaves the tail source its headroom
 .ends ptap_conv

@@ -1,10 +1,67 @@
 * ptap_convbias
 
-.subckt ptap_convbias vp conv_en chg ctail ttail vload hold vhold vdd vss
+.subckt ptap_convbias vp conv_en tap10 chg ctail ttail vload hold vhold refresh refresh_n vdd vss
 
 * MODE
-Nhold_p hold conv_en vdd vdd pmos_lvt nfin=2         $ drives ten hold gates, no timing
-Nhold_n hold conv_en vss vss nmos_lvt nfin=2         $ as Nhold_p
+* hold = nand(conv_en, synced). Fallback starts at once, but release waits for the end of
+* a refresh window, so the integrators start on a whole cycle before their first sample.
+Nhold_p1 hold conv_en vdd vdd pmos_lvt nfin=4        $ entering fallback is not timed
+Nhold_p2 hold synced vdd vdd pmos_lvt nfin=4
+Nhold_n1 hold conv_en hold_mid vss nmos_lvt nfin=8   $ the release edge drives ten 16-fin hold gates
+Nhold_n2 hold_mid synced vss vss nmos_lvt nfin=8
+Cw_hold_mid hold_mid vss {cwire}
+
+* RELEASE RETIMING
+* TSPC flop, synced = conv_en taken as the refresh window closes
+Nsy1_p sy_t1 conv_en vdd vdd pmos_lvt nfin=1         $ minimum, conv_en is a static level
+Nsy2_p sy_n1 delayed sy_t1 vdd pmos_lvt nfin=1
+Nsy1_n sy_n1 conv_en vss vss nmos_lvt nfin=1
+Nsy3_p sy_n2 delayed vdd vdd pmos_lvt nfin=1
+Nsy2_n sy_n2 sy_n1 sy_t2 vss nmos_lvt nfin=1
+Nsy3_n sy_t2 delayed vss vss nmos_lvt nfin=1
+Nsy4_p sy_n3 sy_n2 vdd vdd pmos_lvt nfin=1
+Nsy4_n sy_n3 delayed sy_t3 vss nmos_lvt nfin=1
+Nsy5_n sy_t3 sy_n2 vss vss nmos_lvt nfin=1
+Nsyq_p synced sy_n3 vdd vdd pmos_lvt nfin=2          $ drives the NAND, restores the dynamic sy_n3
+Nsyq_n synced sy_n3 vss vss nmos_lvt nfin=2
+Cw_sy_t1 sy_t1 vss {cwire}
+Cw_sy_n1 sy_n1 vss {cwire}
+Cw_sy_n2 sy_n2 vss {cwire}
+Cw_sy_t2 sy_t2 vss {cwire}
+Cw_sy_n3 sy_n3 vss {cwire}
+Cw_sy_t3 sy_t3 vss {cwire}
+Cw_synced synced vss {cwire}
+
+* REFRESH PULSE
+* window = nor(late, delayed) opens as tap10 rises and closes three long inverters later.
+* Fallback holds refresh high, so every steering gate sits on vhold with the integrators.
+Nlate_p late tap10 vdd vdd pmos_lvt nfin=2          $ with Nlate_n, three fins on tap10
+Nlate_n late tap10 vss vss nmos_lvt nfin=1
+Nd1_p d1 late vdd vdd pmos_lvt nfin=1 l=42n         $ long, slow on purpose
+Nd1_n d1 late vss vss nmos_lvt nfin=1 l=42n
+Nd2_p d2 d1 vdd vdd pmos_lvt nfin=1 l=42n           $ as Nd1_p
+Nd2_n d2 d1 vss vss nmos_lvt nfin=1 l=42n
+Nd3_p delayed d2 vdd vdd pmos_lvt nfin=1 l=42n      $ as Nd1_p
+Nd3_n delayed d2 vss vss nmos_lvt nfin=1 l=42n
+Cdelay_d1 d1 vss {0.5f*cscale}                     $ pulse near 50 ps at tt
+Cdelay_d2 d2 vss {0.5f*cscale}
+Npu1 pulse_mid late vdd vdd pmos_lvt nfin=2        $ series pair
+Npu2 window delayed pulse_mid vdd pmos_lvt nfin=2
+Npd1 window late vss vss nmos_lvt nfin=1
+Npd2 window delayed vss vss nmos_lvt nfin=1
+Nor_p1 or_mid window vdd vdd pmos_lvt nfin=6       $ series pair into ten pmos switches
+Nor_p2 refresh_n hold or_mid vdd pmos_lvt nfin=6
+Nor_n1 refresh_n window vss vss nmos_lvt nfin=3
+Nor_n2 refresh_n hold vss vss nmos_lvt nfin=3
+Nbuf_p refresh refresh_n vdd vdd pmos_lvt nfin=8   $ ten nmos switches
+Nbuf_n refresh refresh_n vss vss nmos_lvt nfin=4
+Cw_late late vss {cwire}
+Cw_d1 d1 vss {cwire}
+Cw_d2 d2 vss {cwire}
+Cw_delayed delayed vss {cwire}
+Cw_pulse_mid pulse_mid vss {cwire}
+Cw_window window vss {cwire}
+Cw_or_mid or_mid vss {cwire}
 
 * REFERENCE CURRENT
 Nref ref ref vdd vdd pmos_lvt nfin=4 l=42n        $ about 4 uA from Rref

@@ -1,6 +1,6 @@
 * ptap_line
 
-.subckt ptap_line tap0_p tap0_n vp load conv_en b1_0 b1_1 b1_2 b1_3 b1_4 b1_5 b2_0 b2_1 b2_2 b2_3 b2_4 b2_5 b3_0 b3_1 b3_2 b3_3 b3_4 b3_5 b4_0 b4_1 b4_2 b4_3 b4_4 b4_5 b5_0 b5_1 b5_2 b5_3 b5_4 b5_5 b6_0 b6_1 b6_2 b6_3 b6_4 b6_5 b7_0 b7_1 b7_2 b7_3 b7_4 b7_5 b8_0 b8_1 b8_2 b8_3 b8_4 b8_5 b9_0 b9_1 b9_2 b9_3 b9_4 b9_5 b10_0 b10_1 b10_2 b10_3 b10_4 b10_5 tap1_p tap2_p tap3_p tap4_p tap5_p tap6_p tap7_p tap8_p tap9_p tap10_p epulse0 epulse1 epulse2 epulse3 epulse4 epulse5 epulse6 epulse7 epulse8 epulse9 vdd vss
+.subckt ptap_line tap0_p tap0_n vp load conv_en b1_0 b1_1 b1_2 b1_3 b1_4 b1_5 b2_0 b2_1 b2_2 b2_3 b2_4 b2_5 b3_0 b3_1 b3_2 b3_3 b3_4 b3_5 b4_0 b4_1 b4_2 b4_3 b4_4 b4_5 b5_0 b5_1 b5_2 b5_3 b5_4 b5_5 b6_0 b6_1 b6_2 b6_3 b6_4 b6_5 b7_0 b7_1 b7_2 b7_3 b7_4 b7_5 b8_0 b8_1 b8_2 b8_3 b8_4 b8_5 b9_0 b9_1 b9_2 b9_3 b9_4 b9_5 b10_0 b10_1 b10_2 b10_3 b10_4 b10_5 tap1_p tap2_p tap3_p tap4_p tap5_p tap6_p tap7_p tap8_p tap9_p tap10_p epulse1 epulse2 epulse3 epulse4 epulse5 epulse6 epulse7 epulse8 epulse9 epulse10 vdd vss
 
 * STAGES
 Xstage1 tap0_p tap0_n tap1_p tap1_n vp trim1 load b1_0 b1_1 b1_2 b1_3 b1_4 b1_5 q1_0 q1_1 q1_2 q1_3 q1_4 q1_5 vdd vss ptap_stage
@@ -15,21 +15,21 @@ Xstage9 tap8_p tap8_n tap9_p tap9_n vp trim9 load b9_0 b9_1 b9_2 b9_3 b9_4 b9_5 
 Xstage10 tap9_p tap9_n tap10_p tap10_n vp trim10 load b10_0 b10_1 b10_2 b10_3 b10_4 b10_5 q10_0 q10_1 q10_2 q10_3 q10_4 q10_5 vdd vss ptap_stage
 
 * CONVERTERS
-Xconvbias vp conv_en chg ctail ttail vload hold vhold vdd vss ptap_convbias
-Xconv1 tap0_n tap1_p cpulse10 cpulse1 chg ctail ttail vload hold vhold trim1 vdd vss ptap_conv
-Xconv2 tap1_n tap2_p cpulse1 cpulse2 chg ctail ttail vload hold vhold trim2 vdd vss ptap_conv
-Xconv3 tap2_n tap3_p cpulse2 cpulse3 chg ctail ttail vload hold vhold trim3 vdd vss ptap_conv
-Xconv4 tap3_n tap4_p cpulse3 cpulse4 chg ctail ttail vload hold vhold trim4 vdd vss ptap_conv
-Xconv5 tap4_n tap5_p cpulse4 cpulse5 chg ctail ttail vload hold vhold trim5 vdd vss ptap_conv
-Xconv6 tap5_n tap6_p cpulse5 cpulse6 chg ctail ttail vload hold vhold trim6 vdd vss ptap_conv
-Xconv7 tap6_n tap7_p cpulse6 cpulse7 chg ctail ttail vload hold vhold trim7 vdd vss ptap_conv
-Xconv8 tap7_n tap8_p cpulse7 cpulse8 chg ctail ttail vload hold vhold trim8 vdd vss ptap_conv
-Xconv9 tap8_n tap9_p cpulse8 cpulse9 chg ctail ttail vload hold vhold trim9 vdd vss ptap_conv
-Xconv10 tap9_n tap10_p cpulse9 cpulse10 chg ctail ttail vload hold vhold trim10 vdd vss ptap_conv
+* Converter 1 reads from the last tap10 edge, so the ten pulses tile the period and share every boundary.
+Xconvbias vp conv_en tap10_p chg ctail ttail vload hold vhold refresh refresh_n vdd vss ptap_convbias
+Xconv1 tap10_n tap1_p cpulse10 cpulse1 chg ctail ttail vload hold vhold refresh refresh_n trim1 vdd vss ptap_conv
+Xconv2 tap1_n tap2_p cpulse1 cpulse2 chg ctail ttail vload hold vhold refresh refresh_n trim2 vdd vss ptap_conv
+Xconv3 tap2_n tap3_p cpulse2 cpulse3 chg ctail ttail vload hold vhold refresh refresh_n trim3 vdd vss ptap_conv
+Xconv4 tap3_n tap4_p cpulse3 cpulse4 chg ctail ttail vload hold vhold refresh refresh_n trim4 vdd vss ptap_conv
+Xconv5 tap4_n tap5_p cpulse4 cpulse5 chg ctail ttail vload hold vhold refresh refresh_n trim5 vdd vss ptap_conv
+Xconv6 tap5_n tap6_p cpulse5 cpulse6 chg ctail ttail vload hold vhold refresh refresh_n trim6 vdd vss ptap_conv
+Xconv7 tap6_n tap7_p cpulse6 cpulse7 chg ctail ttail vload hold vhold refresh refresh_n trim7 vdd vss ptap_conv
+Xconv8 tap7_n tap8_p cpulse7 cpulse8 chg ctail ttail vload hold vhold refresh refresh_n trim8 vdd vss ptap_conv
+Xconv9 tap8_n tap9_p cpulse8 cpulse9 chg ctail ttail vload hold vhold refresh refresh_n trim9 vdd vss ptap_conv
+Xconv10 tap9_n tap10_p cpulse9 cpulse10 chg ctail ttail vload hold vhold refresh refresh_n trim10 vdd vss ptap_conv
 
 * EDGE DETECTORS
-* Detector k times its pulse with a half-scale copy of stage k+1.
-Xedge0 tap0_p tap0_n trim1 q1_0 q1_1 q1_2 q1_3 q1_4 q1_5 epulse0 vdd vss ptap_edge
+* Detector k times its pulse with a half-scale copy of stage k+1, and detector 10 with stage 1.
 Xedge1 tap1_p tap1_n trim2 q2_0 q2_1 q2_2 q2_3 q2_4 q2_5 epulse1 vdd vss ptap_edge
 Xedge2 tap2_p tap2_n trim3 q3_0 q3_1 q3_2 q3_3 q3_4 q3_5 epulse2 vdd vss ptap_edge
 Xedge3 tap3_p tap3_n trim4 q4_0 q4_1 q4_2 q4_3 q4_4 q4_5 epulse3 vdd vss ptap_edge
@@ -39,6 +39,13 @@ Xedge6 tap6_p tap6_n trim7 q7_0 q7_1 q7_2 q7_3 q7_4 q7_5 epulse6 vdd vss ptap_ed
 Xedge7 tap7_p tap7_n trim8 q8_0 q8_1 q8_2 q8_3 q8_4 q8_5 epulse7 vdd vss ptap_edge
 Xedge8 tap8_p tap8_n trim9 q9_0 q9_1 q9_2 q9_3 q9_4 q9_5 epulse8 vdd vss ptap_edge
 Xedge9 tap9_p tap9_n trim10 q10_0 q10_1 q10_2 q10_3 q10_4 q10_5 epulse9 vdd vss ptap_edge
+Xedge10 tap10_p tap10_n trim1 q1_0 q1_1 q1_2 q1_3 q1_4 q1_5 epulse10 vdd vss ptap_edge
+
+* TAP0 DUMMY DETECTOR
+* A detector with its starving device and band switches off puts the same gates on tap0
+* as detector 10 puts on tap10, so tap0_p and tap10_p carry 26 gate fins each at the
+* phase detector. Its pulse output drives nothing.
+Xedge0 tap0_p tap0_n vss vss vss vss vss vss vss dummy_pulse vdd vss ptap_edge
 
 * WIRE LOAD
 Cw_tap1_n tap1_n vss {cwire}
@@ -137,4 +144,7 @@ Cw_ttail ttail vss {cwire}
 Cw_vload vload vss {cwire}
 Cw_hold hold vss {cwire}
 Cw_vhold vhold vss {cwire}
+Cw_refresh refresh vss {cwire}
+Cw_refresh_n refresh_n vss {cwire}
+Cw_dummy_pulse dummy_pulse vss {cwire}
 .ends ptap_line

@@ -2,16 +2,33 @@
 
 .subckt ptap_pd ref fb arm up upb dn dnb vdd vss
 
+* INPUT INVERTERS
+* tap0 arrives with edges near 5 ps and tap10 with 60 to 90 ps. The flops alone
+* answered the slow edge about 7 ps late, so each input first meets an inverter whose
+* low threshold cancels its own slope delay. The second inverter restores the polarity.
+Nref_ip refb ref vdd vdd pmos_lvt nfin=4        $ 4:7 sets the threshold, tuned on stage edges
+Nref_in refb ref vss vss nmos_lvt nfin=7        $ as Nref_ip
+Nfb_ip fbb fb vdd vdd pmos_lvt nfin=4           $ same as Nref_ip
+Nfb_in fbb fb vss vss nmos_lvt nfin=7           $ same as Nref_in
+Nref_op refi refb vdd vdd pmos_lvt nfin=3       $ drives nine fins of flop clock
+Nref_on refi refb vss vss nmos_lvt nfin=3       $ as Nref_op
+Nfb_op fbi fbb vdd vdd pmos_lvt nfin=3          $ same as Nref_op
+Nfb_on fbi fbb vss vss nmos_lvt nfin=3          $ same as Nref_on
+Cw_refb refb vss {cwire}
+Cw_fbb fbb vss {cwire}
+Cw_refi refi vss {cwire}
+Cw_fbi fbi vss {cwire}
+
 * ARMING
-* The dummy gives fb the same clock load that the retiming flop puts on ref.
-Xretime ref arm armb vdd vss ptap_pd_retime
-Xdummy fb arm dummy_armb vdd vss ptap_pd_retime
+* The dummy gives fbi the same clock load that the retiming flop puts on refi.
+Xretime refi arm armb vdd vss ptap_pd_retime
+Xdummy fbi arm dummy_armb vdd vss ptap_pd_retime
 Cw_armb armb vss {cwire}
 Cw_dummy_armb dummy_armb vss {cwire}
 
 * DETECTOR FLOPS
-Xflop_up ref armb rst upn vdd vss ptap_pd_flop
-Xflop_dn fb armb rst dnn vdd vss ptap_pd_flop
+Xflop_up refi armb rst upn vdd vss ptap_pd_flop
+Xflop_dn fbi armb rst dnn vdd vss ptap_pd_flop
 Cw_upn upn vss {cwire}
 Cw_dnn dnn vss {cwire}
 

@@ -84,15 +84,41 @@ Cw_lateq lateq vss {cwire}
 Cw_lateqn lateqn vss {cwire}
 
 * VCTL COMPARATORS
-* The comparators' kickback moved vctl by 0.8 mV at each tap0 edge, so they see vctl
-* through a 20 ns low-pass that keeps the kick on its own capacitor.
-Rsense vctl vsense {200k*rscale}
-Csense vsense vss {100f*cscale}
-Cw_vsense vsense vss {cwire}
-Xhi vsense vhi clk vc_hi vdd vss ptap_sample_compare
-Xlo vlo vsense clk vc_lo vdd vss ptap_sample_compare
+* Each comparator input has a follower of its own, so the kick lands on a driven node
+* and vctl sees only the gates of two followers. The references pass through the same
+* followers, so their systematic offset drops out of both thresholds.
+Rbias vdd nbias {350k*rscale}
+Nbias nbias nbias vss vss nmos_lvt nfin=2   $ about 1 uA, a quarter of each follower tail
+Cw_nbias nbias vss {cwire}
+Xsense_hi vctl sense_hi nbias vdd vss ptap_sample_follow
+Xsense_lo vctl sense_lo nbias vdd vss ptap_sample_follow
+Xref_hi vhi ref_hi nbias vdd vss ptap_sample_follow
+Xref_lo vlo ref_lo nbias vdd vss ptap_sample_follow
+Xhi sense_hi ref_hi clk vc_hi vdd vss ptap_sample_compare
+Xlo ref_lo sense_lo clk vc_lo vdd vss ptap_sample_compare
+Cw_sense_hi sense_hi vss {cwire}
+Cw_sense_lo sense_lo vss {cwire}
+Cw_ref_hi ref_hi vss {cwire}
+Cw_ref_lo ref_lo vss {cwire}
 
 .ends ptap_sample
+
+.subckt ptap_sample_follow in out nbias vdd vss
+
+* UNITY-GAIN FOLLOWER
+Nin mirror in tail vss nmos_slvt nfin=128         $ offset near 1.6 mV, low Vgs for 0.27 V
+Nout out out tail vss nmos_slvt nfin=128          $ same as Nin
+Nmirror mirror mirror deg_in vdd pmos_slvt nfin=64 $ degenerated, so its mismatch adds little
+Nload out mirror deg_out vdd pmos_slvt nfin=64    $ same as Nmirror
+Rdeg_in vdd deg_in {15k*rscale}
+Rdeg_out vdd deg_out {15k*rscale}
+Ntail tail nbias vss vss nmos_lvt nfin=8          $ slews a 180 mV vctl step in under 0.5 ns
+Cout out vss {5f*cscale}                          $ with the comparator gate, takes the kick
+Cw_mirror mirror vss {cwire}
+Cw_tail tail vss {cwire}
+Cw_deg_in deg_in vss {cwire}
+Cw_deg_out deg_out vss {cwire}
+.ends ptap_sample_follow
 
 .subckt ptap_sample_flop d clk q qn vdd vss
 
@@ -129,9 +155,9 @@ Nk_n qn q vss vss nmos_rvt nfin=1 l=42n   $ weak, loses to the output stage
 .subckt ptap_sample_compare inp inm clk out vdd vss
 
 * STRONGARM LATCH
-Ntail tail clk vss vss nmos_lvt nfin=8      $ a quarter of the pair
-Nin_a da inp tail vss nmos_lvt nfin=32     $ pair offset sigma near 3 mV
-Nin_b db inm tail vss nmos_lvt nfin=32     $ pair offset sigma near 3 mV
+Ntail tail clk vss vss nmos_lvt nfin=16     $ a quarter of the pair
+Nin_a da inp tail vss nmos_lvt nfin=64     $ pair offset sigma near 2 mV
+Nin_b db inm tail vss nmos_lvt nfin=64     $ pair offset sigma near 2 mV
 Nl_na oa ob da vss nmos_lvt nfin=4         $ latch, offset divided by the pair gain
 Nl_nb ob oa db vss nmos_lvt nfin=4         $ latch, offset divided by the pair gain
 Nl_pa oa ob vdd vdd pmos_lvt nfin=4        $ latch, matches the nmos

@@ -39,11 +39,14 @@ Cw_ln ln vss {cwire}
 
 * BAND CAPACITORS
 * Bottom-plate switches, so each capacitor sees the full swing of xp and xn.
-Xb0 xp xn q0 vss ptap_stage_bit cb=0.137f nsw=1
-Xb1 xp xn q1 vss ptap_stage_bit cb=0.274f nsw=1
-Xb2 xp xn q2 vss ptap_stage_bit cb=0.548f nsw=1
-Xb3 xp xn q3 vss ptap_stage_bit cb=1.096f nsw=2
-Xb4 xp xn q4 vss ptap_stage_bit cb=2.192f nsw=4
+* An open switch leaves its capacitor in series with the plate's own load (about 0.14 fF),
+* which hides most of a small capacitor. The small bits are therefore drawn larger than
+* binary, so every bit switches twice the load of the one below it.
+Xb0 xp xn q0 vss ptap_stage_bit cb=0.223f nsw=1
+Xb1 xp xn q1 vss ptap_stage_bit cb=0.376f nsw=1
+Xb2 xp xn q2 vss ptap_stage_bit cb=0.662f nsw=1
+Xb3 xp xn q3 vss ptap_stage_bit cb=1.21f nsw=2
+Xb4 xp xn q4 vss ptap_stage_bit cb=2.27f nsw=4
 Xb5 xp xn q5 vss ptap_stage_bit cb=4.384f nsw=8
 
 * CODE LATCHES
@@ -72,7 +75,7 @@ Xl5 band5 q5 en enb vdd vss ptap_stage_latch
 .subckt ptap_stage_bit xp xn q vss cb=0.137f nsw=1
 Cbp xp bp {cb*cscale}
 Cbn xn bn {cb*cscale}
-Nsp bp q vss vss nmos_lvt nfin={nsw}           $ on-resistance times cb stays under 5 ps
+Nsp bp q vss vss nmos_lvt nfin={nsw}           $ on-resistance times cb stays near 5 ps or under
 Nsn bn q vss vss nmos_lvt nfin={nsw}
 Cw_bp bp vss {cwire}
 Cw_bn bn vss {cwire}

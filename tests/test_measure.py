@@ -130,16 +130,21 @@ def test_fit_decay_rejects_bad_record(errors, start):
 
 # REFERENCE SPUR
 
-def square_wave_sidebands(rising, periods=32, step=1.0):
-    """Lower and upper first sidebands in dBc from an FFT of a 50% square wave.
+def grid(periods=1):
+    return OUTPUT * np.arange(10 * periods)
 
-    Each sample holds the fraction of its step spent high, so edges need not
-    fall on the sample grid.
+
+def square_wave_sidebands(rising, falling, periods=32, step=1.0):
+    """Lower and upper first sidebands in dBc from an FFT of a square wave.
+
+    One reference period of edges is repeated. Each sample holds the fraction
+    of its step spent high, so edges need not fall on the sample grid.
     """
     count = int(round(periods * REFERENCE / step))
-    start = (rising[None, :] + REFERENCE * np.arange(periods)[:, None]).ravel() + OUTPUT / 4
+    repeat = REFERENCE * np.arange(periods)[:, None]
     change = np.zeros(count + 2)
-    for times, sign in ((start, 1.0), (start + OUTPUT / 2, -1.0)):
+    for edges_, sign in ((rising, 1.0), (falling, -1.0)):
+        times = (edges_[None, :] + repeat).ravel() + OUTPUT / 4
         index = np.floor(times / step).astype(int)
         fraction = times / step - index
         np.add.at(change, index, sign * (1 - fraction))
@@ -151,47 +156,78 @@ def square_wave_sidebands(rising, periods=32, step=1.0):
 
 
 def test_spur_zero_deviation():
-    assert spur_dbc(5000.0 + OUTPUT * np.arange(30), REFERENCE) < -150
+    rising = 5000.0 + grid(3)
+    assert spur_dbc(rising, rising + OUTPUT / 2, REFERENCE) < -150
 
 
-def test_spur_single_edge_hand_figure():
-    # One edge 2 ps late: 20 log10(cos(pi/20) 2 pi 2/200 / 10)
-    times = OUTPUT * np.arange(10)
-    times[4] += 2.0
-    single = spur_dbc(times, REFERENCE)
-    assert single == pytest.approx(-44.144, abs=0.02)
+def test_spur_single_edge_hand_figures():
+    # One rising edge 2 ps late: pi 2/2000
+    rising = grid()
+    falling = rising + OUTPUT / 2
+    rising[4] += 2.0
+    assert spur_dbc(rising, falling, REFERENCE) == pytest.approx(-50.059, abs=0.02)
 
-    times[4] += 2.0
-    assert spur_dbc(times, REFERENCE) - single == pytest.approx(6.02, abs=0.05)
+    # Its falling edge too: 2 cos(pi/20) pi 2/2000
+    falling[4] += 2.0
+    pulse = spur_dbc(rising, falling, REFERENCE)
+    assert pulse == pytest.approx(-44.144, abs=0.02)
+
+    rising[4] += 2.0
+    falling[4] += 2.0
+    assert spur_dbc(rising, falling, REFERENCE) - pulse == pytest.approx(6.02, abs=0.05)
 
 
-def test_spur_static_loop_error():
-    # Line 3.5 ps slow: tap intervals 200.35 ps and a wrap interval 3.15 ps short
+def test_spur_only_falling_edges_move():
+    # 1 ps of sinusoidal shift at the reference rate on the falling edges alone
+    # gives pi a / (2 T_out); a rising-edge measurement would see nothing.
+    shift = 1.0 * np.sin(2 * np.pi * np.arange(20) / 10)
+    rising = 700.0 + grid(2)
+    falling = rising + OUTPUT / 2
+    half = 20 * np.log10(np.pi / (2 * OUTPUT))
+    assert spur_dbc(rising, falling + shift, REFERENCE) == pytest.approx(half, abs=0.05)
+    assert spur_dbc(rising + shift, falling, REFERENCE) == pytest.approx(half, abs=0.05)
+    # both together: 2 cos(pi/20) times either alone
+    both = half + 20 * np.log10(2 * np.cos(np.pi / 20))
+    assert spur_dbc(rising + shift, falling + shift, REFERENCE) == pytest.approx(both, abs=0.05)
+
+
+@pytest.mark.parametrize("error, lower_larger", [(0.35, True), (-0.35, False)])
+def test_spur_static_loop_error_either_sideband(error, lower_larger):
+    # Line 3.5 ps slow (or fast): tap intervals 200.35 ps and a wrap interval 3.15 ps
+    # short. The sidebands differ by about 0.29 dB, the slow line's lower one larger.
     index = np.arange(20)
-    times = REFERENCE * (index // 10) + (OUTPUT + 0.35) * (index % 10)
-    assert spur_dbc(times, REFERENCE) == pytest.approx(-35.10, abs=0.02)
-    assert spur_dbc(times[:10], REFERENCE) == pytest.approx(-35.10, abs=0.02)
+    rising = REFERENCE * (index // 10) + (OUTPUT + error) * (index % 10)
+    falling = rising + OUTPUT / 2
+    lower, upper = square_wave_sidebands(rising[:10], falling[:10])
+    assert (lower > upper + 0.2) == lower_larger
+    assert (upper > lower + 0.2) != lower_larger
+    assert spur_dbc(rising, falling, REFERENCE) == pytest.approx(max(lower, upper), abs=0.02)
+    assert spur_dbc(rising[:10], falling[:10], REFERENCE) == pytest.approx(max(lower, upper), abs=0.02)
+    assert max(lower, upper) == pytest.approx(-34.96, abs=0.03)
 
 
-@pytest.mark.parametrize("deviation", [
-    [0.8, -0.5, 0.3, 1.1, -0.9, 0.2, -0.4, 0.6, -1.0, 0.0],
-    0.35 * np.arange(10),
+@pytest.mark.parametrize("rising_shift, falling_shift", [
+    ([0.8, -0.5, 0.3, 1.1, -0.9, 0.2, -0.4, 0.6, -1.0, 0.0], [0.0] * 10),
+    ([0.0] * 10, [0.8, -0.5, 0.3, 1.1, -0.9, 0.2, -0.4, 0.6, -1.0, 0.0]),
+    (0.35 * np.arange(10), 0.35 * np.arange(10)),
 ])
-def test_spur_agrees_with_square_wave_fft(deviation):
-    rising = OUTPUT * np.arange(10) + np.asarray(deviation)
-    spur = spur_dbc(rising, REFERENCE)
-    lower, upper = square_wave_sidebands(rising)
-    assert lower == pytest.approx(spur, abs=0.5)
-    assert upper == pytest.approx(spur, abs=0.5)
+def test_spur_agrees_with_square_wave_fft(rising_shift, falling_shift):
+    rising = grid() + np.asarray(rising_shift)
+    falling = grid() + OUTPUT / 2 + np.asarray(falling_shift)
+    lower, upper = square_wave_sidebands(rising, falling)
+    assert spur_dbc(rising, falling, REFERENCE) == pytest.approx(max(lower, upper), abs=0.2)
 
 
-@pytest.mark.parametrize("times, period", [
-    (OUTPUT * np.arange(9), REFERENCE),
-    (OUTPUT * np.arange(10), 0.0),
-    (OUTPUT * np.arange(10)[::-1], REFERENCE),
-    (np.where(np.arange(10) == 3, np.nan, OUTPUT * np.arange(10)), REFERENCE),
-    (OUTPUT * np.delete(np.arange(21), 4), REFERENCE),
+@pytest.mark.parametrize("rising, falling, period", [
+    (grid()[:9], grid()[:9] + 100.0, REFERENCE),
+    (grid(), grid() + 100.0, 0.0),
+    (grid()[::-1], grid() + 100.0, REFERENCE),
+    (np.where(np.arange(10) == 3, np.nan, grid()), grid() + 100.0, REFERENCE),
+    (OUTPUT * np.delete(np.arange(21), 4), OUTPUT * np.delete(np.arange(21), 4) + 100.0, REFERENCE),
+    (grid(), grid()[:9] + 100.0, REFERENCE),
+    (grid(), grid() - 100.0, REFERENCE),
+    (grid(), grid() + 250.0, REFERENCE),
 ])
-def test_spur_rejects_bad_edges(times, period):
+def test_spur_rejects_bad_edges(rising, falling, period):
     with pytest.raises(ValueError):
-        spur_dbc(times, period)
+        spur_dbc(rising, falling, period)

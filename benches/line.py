@@ -1,0 +1,394 @@
+import csv
+import os
+import resource
+import sys
+import re
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from ptap import bands, spice  # noqa: E402
+from ptap.measure import edges  # noqa: E402
+
+BENCHES = Path(__file__).resolve().parent
+STAGES = 10
+CODES = 64
+VCTL_LOW = 0.27   # tracking window, also the band search's limits
+VCTL_HIGH = 0.43
+PLOT_VCTL = (0.35,)   # band search decides at vmid
+PLOT_CODES = tuple(range(0, CODES, 8)) + (CODES - 1,)
+LOCKED_DELAY = (200e-12, 250e-12)
+CARRY_CODES = (31, 32)
+CARRY_VCTL = 0.35
+CARRY_SLOTS = 9    # codes seen: 31 31 31 32 32 31 31 31 32, the first two settle
+LEAD = 300e-12
+SOURCE_EDGE = 20e-12
+MARGIN = 100e-12
+SETTLE = 60e-12   # vp and the trim nodes after a vctl step
+MAX_STEP = "2p"   # at 5 ps the code latches stopped the run with a time step too small
+
+
+# STIMULUS
+
+class Slot:
+    def __init__(self, code, vctl, delay, high=None):
+        self.code, self.vctl, self.delay = code, vctl, delay
+        self.high = high if high is not None else 1.15 * delay + MARGIN
+        self.low = self.high
+        self.rise = 0.0
+
+
+def pwl(points):
+    return "pwl(%s)" % " ".join("%.6g %.6g" % point for point in points)
+
+
+def step_source(points, time, value):
+    """Add a 20 ps ramp from the last value to value at time."""
+    if value != points[-1][1]:
+        points += [(time, points[-1][1]), (time + SOURCE_EDGE, value)]
+
+
+def bits(code):
+    return [(code >> bit) & 1 for bit in range(6)]
+
+
+def schedule(slots):
+    """Slot start times. A vctl step gets a longer low phase, after the measured fall."""
+    time = LEAD
+    for index, slot in enumerate(slots):
+        slot.rise = time
+        if index + 1 < len(slots) and slots[index + 1].vctl != slot.vctl:
+            delay = max(slot.delay, slots[index + 1].delay)
+            slot.low = max(slot.low, 2.2 * delay + MARGIN + SETTLE)
+        time += slot.high + slot.low
+    return time
+
+
+def stage_pattern(slots, vdd, load=None, carry_events=()):
+    """Sources for the stage deck.
+
+    A stage latches its code while its input and output are high, so the code a slot's
+    rising edge sees is set one slot earlier, in the low phase of that stage's input.
+    """
+    stop = schedule(slots)
+    source = [(0.0, 0.0)]
+    vctl = [(0.0, slots[0].vctl)]
+    for index, slot in enumerate(slots):
+        step_source(source, slot.rise, vdd)
+        step_source(source, slot.rise + slot.high, 0.0)
+        if index + 1 < len(slots) and slots[index + 1].vctl != slot.vctl:
+            step_source(vctl, slot.rise + slot.high + 2.1 * slot.delay + SETTLE / 2, slots[index + 1].vctl)
+
+    lines = ["Vsource_p source_p 0 %s" % pwl(source),
+             "Vsource_n source_n 0 %s" % pwl([(time, vdd - value) for time, value in source]),
+             "Vctl vctl 0 %s" % pwl(vctl)]
+
+    # Driver, measured stage and next stage each change code in their own input's low phase
+    codes = [slot.code for slot in slots] + [slots[-1].code]
+    for stage, name in enumerate(("band", "stage_band", "next_band")):
+        for bit in range(6):
+            points = [(0.0, vdd * bits(codes[1])[bit])]
+            for index in range(1, len(slots)):
+                time = slots[index].rise - slots[index - 1].low / 2 + stage * slots[index].delay
+                step_source(points, time, vdd * bits(codes[index + 1])[bit])
+            if stage == 1:
+                for time, code in carry_events:
+                    step_source(points, time, vdd * bits(code)[bit])
+            lines.append("V%s%d %s_source%d 0 %s" % (name, bit, name, bit, pwl(points)))
+            lines.append("R%s%d %s_source%d %s%d 1k" % (name, bit, name, bit, name, bit))
+
+    lines.append("Vload load_source 0 %s" % pwl(load or [(0.0, vdd)]))
+    lines.append("Rload load_source load 1k")
+
+    # The keeper can still flip a latch from its initial condition, so the first slot
+    # of every run is long and never measured.
+    first = bits(slots[0].code)
+    lines.append(".ic %s" % " ".join("v(q%d_%d)=%g v(%s.xl%d.qb)=%g" % (index + 1, bit, vdd * first[bit], name, bit,
+                                                                      vdd * (1 - first[bit]))
+                                     for index, name in enumerate(("xdriver", "xstage", "xnext")) for bit in range(6)))
+    lines.append(".ic %s" % " ".join("v(tap%d_p)=0 v(tap%d_n)=%g" % (tap, tap, vdd) for tap in range(4)))
+    lines.append(".tran 1p %.6g 0 %s uic" % (stop, MAX_STEP))
+    return "\n".join(lines) + "\n"
+
+
+# RUNS
+
+class Bench:
+    def __init__(self):
+        self.env = spice.environment()
+        self.work = Path(self.env["SIGNOFF_DIR"])
+        self.vdd = spice.parameter("vdd", 0.7)
+        self.analysis = {}
+        self.start = resource.getrusage(resource.RUSAGE_CHILDREN)
+        includes = [self.env["SIGNOFF_HEADER"], self.env["SIGNOFF_NETLIST"], BENCHES.parent / "spice" / "ptap_line.sp"]
+        self.includes = "".join(".include %s\n" % path for path in includes)
+
+    def cpu_total(self):
+        now = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return (now.ru_utime - self.start.ru_utime) + (now.ru_stime - self.start.ru_stime)
+
+    def deck(self, name, template, pattern_name, pattern, params):
+        folder = self.work / name
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "signoff.inc").write_text(self.includes)
+        (folder / pattern_name).write_text(pattern)
+        text = (BENCHES / template).read_text()
+        for key, value in params.items():
+            marker = ".param %s = " % key
+            if marker not in text:
+                raise spice.SimulationError("%s has no .param %s" % (template, key))
+            start = text.index(marker)
+            end = text.index("\n", start)
+            old = text[start:end].split("$")
+            text = text[:start] + marker + str(value) + ("  $" + old[1] if len(old) > 1 else "") + text[end:]
+        return folder, text
+
+    def simulate(self, name, folder, text, data, columns):
+        # Two runs go side by side, so each run's own time comes from its log.
+        spice.run(text, name, folder)
+        self.analysis[name] = run_seconds((folder / (name + ".log")).read_text())
+        time, values = spice.read_wrdata(folder / data)
+        if values.shape[1] != columns:
+            raise spice.SimulationError("%s: %d columns, expected %d" % (name, values.shape[1], columns))
+        return time, values
+
+    def stage_run(self, name, slots, trim_end=0, load=None, carry_events=()):
+        """Stage delay of every slot, nan where a slot or the one before it came out too short.
+
+        A stage whose output never rose also skipped its latch window, so the next slot
+        may have run on the old code.
+        """
+        pattern = stage_pattern(slots, self.vdd, load, carry_events)
+        folder, text = self.deck(name, "line_stage.sp", "line_stage_pattern.inc", pattern, {"trim_end": trim_end})
+        time, values = self.simulate(name, folder, text, "line_stage.dat", 6)
+        level = self.vdd / 2
+        starts = [slot.rise for slot in slots]
+        stops = [slot.rise + slot.high + slot.low for slot in slots]
+        delays = bands.slot_delays(edges(time, values[:, 0], level), edges(time, values[:, 0], level, rising=False),
+                                   edges(time, values[:, 2], level), starts, stops)
+        delays[1:][np.isnan(delays[:-1])] = np.nan
+        return delays
+
+    def whole_run(self, name, code, vctl, period):
+        vdd = self.vdd
+        fall = LEAD
+        rise = LEAD + period / 4
+        stop = rise + 1.1 * period + MARGIN
+        lines = ["Vref ref_source 0 %s" % pwl([(0, vdd), (fall, vdd), (fall + SOURCE_EDGE, 0),
+                                               (rise, 0), (rise + SOURCE_EDGE, vdd)]),
+                 "Vctl vctl 0 %g" % vctl,
+                 "Vload load_source 0 {vdd}", "Rload load_source load 1k"]
+        for stage in range(1, STAGES + 1):
+            for bit, level in enumerate(bits(code)):
+                lines.append("Vb%d_%d b%d_%d_source 0 %g" % (stage, bit, stage, bit, vdd * level))
+                lines.append("Rb%d_%d b%d_%d_source b%d_%d 1k" % (stage, bit, stage, bit, stage, bit))
+                lines.append("Cw_b%d_%d b%d_%d vss {cwire}" % (stage, bit, stage, bit))
+        # Start with the line high, so the measured rising edge runs a quarter period behind a
+        # falling one and meets band plates already charged, as in a running line.
+        lines.append(".ic %s" % " ".join("v(xline.q%d_%d)=%g v(xline.xstage%d.xl%d.qb)=%g"
+                                         % (stage, bit, vdd * level, stage, bit, vdd * (1 - level))
+                                         for stage in range(1, STAGES + 1) for bit, level in enumerate(bits(code))))
+        lines.append(".ic v(tap0_p)=%g v(tap0_n)=0 %s" % (vdd, " ".join(
+            "v(tap%d_p)=%g v(xline.tap%d_n)=0" % (tap, vdd, tap) for tap in range(1, STAGES + 1))))
+        lines.append(".tran 1p %.6g 0 %s uic" % (stop, MAX_STEP))
+        folder, text = self.deck(name, "line_whole.sp", "line_whole_pattern.inc", "\n".join(lines) + "\n", {})
+        time, values = self.simulate(name, folder, text, "line_whole.dat", 12)
+        taps = []
+        for tap in range(STAGES + 1):
+            found = edges(time, values[:, tap], vdd / 2)
+            found = found[found > rise]
+            if found.size != 1:
+                raise spice.SimulationError("%s: tap%d has %d rising edges after the launch" % (name, tap, found.size))
+            taps.append(found[0])
+        taps = np.array(taps)
+        if np.any(np.diff(taps) <= 0):
+            raise spice.SimulationError("%s: tap edges out of order" % name)
+        return taps
+
+
+def run_seconds(log):
+    found = re.findall(r"Total analysis time \(seconds\) = (%s)" % spice.NUMBER, log)
+    return float(found[-1]) if found else float("nan")
+
+
+# BENCH
+
+def estimate(probe, weights):
+    """Stage delay at any code and vctl from the probed points.
+
+    Each bit's share of the delay was probed at the high vctl end and adds up over the
+    code. The low end scales it by the spread of codes 0 and 63 there. The linear fill
+    between the vctl ends lies above the convex curve, so slots built on it are long enough.
+    """
+    spread = (probe[(CODES - 1, VCTL_LOW)] - probe[(0, VCTL_LOW)]) / (probe[(CODES - 1, VCTL_HIGH)] - probe[(0, VCTL_HIGH)])
+
+    def delay(code, vctl):
+        added = sum(weight for bit, weight in enumerate(weights) if code >> bit & 1)
+        high = probe[(0, VCTL_HIGH)] + added
+        low = probe[(0, VCTL_LOW)] + added * spread
+        return high + (low - high) * (VCTL_HIGH - vctl) / (VCTL_HIGH - VCTL_LOW)
+    return delay
+
+
+def guess(code, vctl):
+    return (120e-12 + 8e-12 * code) * (1.6 if vctl < 0.35 else 1.0)
+
+
+def parallel(*calls):
+    workers = int(os.environ.get("LINE_WORKERS", "2"))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(*call) for call in calls]
+        return [future.result() for future in futures]
+
+
+def main():
+    bench = Bench()
+    temp = spice.parameter("temp", 25.0)
+    print("line bench at %s and %g C" % (spice.corner(), temp), file=sys.stderr)
+
+    # Probe the corners of the code and vctl window, with longer slots if a guess was short
+    points = [(0, VCTL_HIGH), (0, VCTL_HIGH), (CODES - 1, VCTL_HIGH), (CODES - 1, VCTL_LOW), (0, VCTL_LOW)]
+    for scale in (1, 2, 4):
+        slots = [Slot(code, vctl, scale * guess(code, vctl)) for code, vctl in points]
+        slots[0] = Slot(0, VCTL_HIGH, scale * guess(CODES - 1, VCTL_HIGH))
+        delays = bench.stage_run("probe", slots)
+        if not np.any(np.isnan(delays[1:])):
+            break
+    else:
+        raise spice.SimulationError("probe: a stage edge is missing with slots four times the guess")
+    probe = {point: value for point, value in zip(points[1:], delays[1:])}
+
+    # Each bit alone, so codes out of order still get long enough slots
+    longest = probe[(CODES - 1, VCTL_HIGH)]
+    bit_codes = [1 << bit for bit in range(6)]
+    delays = bench.stage_run("probe_bits", [Slot(0, VCTL_HIGH, longest)] + [Slot(code, VCTL_HIGH, longest) for code in bit_codes])
+    if np.any(np.isnan(delays[1:])):
+        raise spice.SimulationError("probe_bits: a stage edge is missing")
+    weights = [value - probe[(0, VCTL_HIGH)] for value in delays[1:]]
+    delay = estimate(probe, weights)
+    if os.environ.get("LINE_PROBE_ONLY"):
+        # Design runs outside CI stop here, with the sweep's figures estimated from the probe
+        estimated = np.array([delay(code, VCTL_LOW) for code in range(CODES)])
+        print("probe_fmax_ghz = %.4f" % (1e-9 / probe[(0, VCTL_HIGH)]))
+        print("probe_fmin_ghz = %.4f" % (1e-9 / probe[(CODES - 1, VCTL_LOW)]))
+        print("probe_step_estimate_ps = %.3f" % (bands.largest_step(estimated)[0] * 1e12))
+        print("probe bit weights at %.2f V in ps: %s" % (VCTL_HIGH, " ".join("%.2f" % (w * 1e12) for w in weights)),
+              file=sys.stderr)
+        print("cpu_s = %.0f" % bench.cpu_total())
+        return
+
+    # Every code at the low vctl end, and in a second run every code at the high end,
+    # every eighth code at vmid and the major carry
+    low_slots = [Slot(0, VCTL_LOW, delay(CODES - 1, VCTL_LOW))]
+    low_slots += [Slot(code, VCTL_LOW, delay(code, VCTL_LOW)) for code in range(CODES)]
+    high_slots = [Slot(CODES - 1, VCTL_HIGH, delay(CODES - 1, VCTL_HIGH))]
+    high_slots += [Slot(code, VCTL_HIGH, delay(code, VCTL_HIGH)) for code in reversed(range(CODES))]
+    high_slots += [Slot(code, CARRY_VCTL, delay(code, CARRY_VCTL)) for code in PLOT_CODES]
+
+    # The carry runs at the line's own period. Its strobe rises just after the reference
+    # edge, inside the stage's latch window, and after that window has closed.
+    carry_base = len(high_slots)
+    period = STAGES * delay(CARRY_CODES[0], CARRY_VCTL)
+    high_slots += [Slot(CARRY_CODES[0], CARRY_VCTL, delay(CARRY_CODES[0], CARRY_VCTL), high=period / 2)
+                   for _ in range(CARRY_SLOTS)]
+    schedule(high_slots)
+    load = [(0.0, bench.vdd)]
+    step_source(load, high_slots[carry_base + 1].rise - period / 4, 0.0)
+    events = []
+    for offset, phase, code in ((2, 0.05, CARRY_CODES[1]), (4, 0.35, CARRY_CODES[0]), (6, 0.75, CARRY_CODES[1])):
+        rise = high_slots[carry_base + offset].rise
+        events.append((rise - 0.3 * period, code))
+        step_source(load, rise + phase * period, bench.vdd)
+        step_source(load, rise + (1 + phase) * period, 0.0)
+
+    low_delays, high_delays = parallel((bench.stage_run, "sweep_low", low_slots),
+                                       (bench.stage_run, "sweep_high", high_slots, 0, load, events))
+    measured = {}
+    for slots, values in ((low_slots[1:], low_delays[1:]), (high_slots[1:carry_base], high_delays[1:carry_base])):
+        for slot, value in zip(slots, values):
+            measured[(slot.code, slot.vctl)] = value
+    carry_delays = high_delays[carry_base + 2:]
+    if np.any(np.isnan(carry_delays)):
+        raise spice.SimulationError("sweep_high: a stage edge is missing in the carry cycles")
+
+    # Slots too short for codes slower than the estimate, as with codes out of order
+    missing = [point for point, value in measured.items() if np.isnan(value)]
+    if missing:
+        print("retried %d codes with long slots" % len(missing), file=sys.stderr)
+        longest = {vctl: 1.3 * delay(CODES - 1, vctl) for vctl in (VCTL_LOW, VCTL_HIGH, CARRY_VCTL)}
+        retry = [Slot(missing[0][0], missing[0][1], longest[missing[0][1]])]
+        retry += [Slot(code, vctl, longest[vctl]) for code, vctl in missing]
+        values = bench.stage_run("retry", retry)
+        if np.any(np.isnan(values[1:])):
+            raise spice.SimulationError("retry: a stage edge is missing with long slots")
+        measured.update(zip(missing, values[1:]))
+
+    sweep = np.array([measured[(code, VCTL_LOW)] for code in range(CODES)])
+    fast = np.array([measured[(code, VCTL_HIGH)] for code in range(CODES)])
+    low_ghz, high_ghz = bands.frequency_ranges(sweep, fast)
+    overlap = bands.overlap_pct(low_ghz, high_ghz)
+    step_low, code_low = bands.largest_step(sweep)
+    step_high, code_high = bands.largest_step(fast)
+
+    # Tracking moves a code while locked, where a stage takes 200 to 250 ps
+    locked = [bands.largest_step_within(values, *LOCKED_DELAY) for values in (sweep, fast)
+              if np.any((values >= LOCKED_DELAY[0]) & (values <= LOCKED_DELAY[1]))]
+    if not locked:
+        raise ValueError("no code gives %.0f to %.0f ps at either vctl end" % tuple(value * 1e12 for value in LOCKED_DELAY))
+    step_locked = max(step for step, _ in locked)
+    reference = carry_delays[0]
+    changed = carry_delays[1] - reference
+    worst = bands.worst_deviation([reference], carry_delays[1:, None])
+
+    # Stage at the ends of its trim range, then the whole line at the end codes
+    trim_zero, trim_top = parallel(
+        (bench.stage_run, "trim_zero", [Slot(0, VCTL_HIGH, fast[-1]), Slot(0, VCTL_HIGH, 1.5 * fast[0])], 1),
+        (bench.stage_run, "trim_top", [Slot(CODES - 1, VCTL_LOW, sweep[-1]), Slot(CODES - 1, VCTL_LOW, sweep[-1])], 2))
+    if np.isnan(trim_zero[1]) or np.isnan(trim_top[1]):
+        raise spice.SimulationError("trim runs: a stage edge is missing")
+    slow_taps, fast_taps = parallel((bench.whole_run, "whole_slow", CODES - 1, VCTL_LOW, STAGES * sweep[-1]),
+                                    (bench.whole_run, "whole_fast", 0, VCTL_HIGH, STAGES * fast[0]))
+    slow_line = slow_taps[-1] - slow_taps[0]
+    fast_line = fast_taps[-1] - fast_taps[0]
+
+    # Records
+    with open(bench.work / "tuning.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["code", "vctl", "delay_ps"])
+        for (code, vctl), value in sorted(measured.items()):
+            writer.writerow([code, "%.2f" % vctl, "%.3f" % (value * 1e12)])
+
+    print("fmin_ghz = %.4f" % (STAGES / slow_line * 1e-9))
+    print("fmax_ghz = %.4f" % (STAGES / fast_line * 1e-9))
+    print("overlap_pct = %.2f" % overlap)
+    print("stage_fmin_ghz = %.4f" % (1e-9 / sweep[-1]))
+    print("stage_fmax_ghz = %.4f" % (1e-9 / fast[0]))
+    print("line_stage_gap_slow_pct = %.2f" % (100 * (slow_line / STAGES / sweep[-1] - 1)))
+    print("line_stage_gap_fast_pct = %.2f" % (100 * (fast_line / STAGES / fast[0] - 1)))
+    print("code_step_ps = %.3f" % (max(step_low, step_high) * 1e12))
+    print("code_step_locked_ps = %.3f" % (step_locked * 1e12))
+    print("code_step_low_vctl_ps = %.3f" % (step_low * 1e12))
+    print("code_step_low_vctl_code = %d" % code_low)
+    print("code_step_high_vctl_ps = %.3f" % (step_high * 1e12))
+    print("code_step_high_vctl_code = %d" % code_high)
+    print("carry_code_step_ps = %.3f" % (changed * 1e12))
+    print("carry_worst_ps = %.3f" % (worst * 1e12))
+    print("carry cycles, stage delay in ps: %s" % " ".join("%.2f" % (value * 1e12) for value in carry_delays),
+          file=sys.stderr)
+    print("trim_zero_fmax_ghz = %.4f" % (1e-9 / trim_zero[1]))
+    print("trim_top_fmin_ghz = %.4f" % (1e-9 / trim_top[1]))
+    print("vmid_delay_code0_ps = %.2f" % (measured[(0, CARRY_VCTL)] * 1e12))
+    print("vmid_delay_code63_ps = %.2f" % (measured[(CODES - 1, CARRY_VCTL)] * 1e12))
+    for name, seconds in bench.analysis.items():
+        print("analysis_%s_s = %.0f" % (name, seconds))
+    print("cpu_s = %.0f" % bench.cpu_total())
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError, KeyError, IndexError) as exc:
+        print("line bench failed: %s" % exc, file=sys.stderr)
+        sys.exit(1)

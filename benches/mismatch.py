@@ -1,0 +1,361 @@
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from ptap import mismatch, spice  # noqa: E402
+from ptap.measure import edges  # noqa: E402
+
+ROOT = spice.ROOT
+DECK = ROOT / "benches" / "mismatch.sp"
+HOLD_DECK = ROOT / "benches" / "mismatch_hold.sp"
+SEEDS = ("alder", "birch", "cedar", "hazel", "rowan")
+MODES = ("correction", "fallback")
+TOPS = ("ptap_refbuf", "ptap_bias", "ptap_line", "ptap_comb", "ptap_outbuf")
+
+PERIOD = 2.0e-9            # 500 MHz reference, 5 GHz output
+FIRST_EDGE = 0.5e-9
+STAGES = 10
+CODE_BITS = 6
+WINDOW = (0.27, 0.43)      # vctl that band search and tracking may use
+SEARCH_STEP = 0.015        # vctl either side of vmid in the search runs
+HELD_ROWS = 1              # the first edge is slow, so the converters wait one cycle
+RELEASE_AFTER = 0.1e-9     # past the second tap0 edge, as in the loop bench
+SETTLE_ROWS = 48           # eight converter time constants of six cycles at ss
+RESETTLE_ROWS = 14         # the converters work off the correction's own step
+HELD_SETTLE_ROWS = 4       # the held line still drifts by about 1 ps a cycle after power-up
+MEASURED_ROWS = 2          # whole reference cycles of clk_out periods
+CORRECT_AFTER = 0.15       # of a period after the tap10 edge
+STOP_AFTER = 0.3           # of a period after the last measured row
+WRAP_LIMIT = 3e-12
+RESIDUAL_BUDGET = 0.8e-12
+MIN_TIME_CONSTANTS = 8
+WORKERS = int(os.environ.get("PTAP_MISMATCH_WORKERS", "10"))
+
+TAPS = ["v(tap%d_p)" % k for k in range(STAGES + 1)]
+TRIMS = ["v(xline.xconv%d.integ)" % k for k in range(1, STAGES + 1)]
+PROBES = TAPS + ["v(clk_out)", "v(vctl)"] + TRIMS
+
+
+def log(text):
+    print(text, flush=True)
+
+
+# NETLISTS
+
+def write_drawn(folder, blocks, offset):
+    """Drawn copies of the IP blocks in the run, with names ending in _drawn."""
+    folder.mkdir(parents=True, exist_ok=True)
+    texts = []
+    for name in TOPS:
+        texts += mismatch.mismatch_copy(blocks, name, "drawn", offset)[1]
+    (folder / "drawn.spice").write_text("\n\n".join(texts) + "\n")
+
+
+def write_netlist(env, folder, drawn):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "netlist.spice").write_text(".include %s\n.include %s\n.include %s\n"
+                                          % (env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], drawn / "drawn.spice"))
+
+
+def nominal(path, fins):
+    return 0.0
+
+
+# DECK AND RUNS
+
+def deck_text(template, values):
+    text = template
+    for name, value in values.items():
+        pattern = re.compile(r"(^\.param .*\b%s=)(\S+)" % name, re.M)
+        text, count = pattern.subn(lambda found: found.group(1) + "%.9g" % value, text)
+        if count != 1:
+            raise spice.SimulationError("deck has no single .param %s" % name)
+    return text
+
+
+def code_values(code):
+    return {"bit%d" % bit: (code >> bit) & 1 for bit in range(CODE_BITS)}
+
+
+def simulate(folder, name, text):
+    """Run one deck in its own ngspice process and return the log, waves and CPU seconds."""
+    path = folder / (name + ".sp")
+    path.write_text(text)
+    log_path = folder / (name + ".log")
+    with open(log_path, "w") as output:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder,
+                                   stdout=output, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    code = os.waitstatus_to_exitcode(status)
+    output = log_path.read_text()
+    if code != 0:
+        raise spice.SimulationError("%s: ngspice exited with %d, see %s" % (name, code, log_path))
+    for line in output.splitlines():
+        lowered = line.lower()
+        if ("error" in lowered and "model issue" not in lowered) or "timestep too small" in lowered \
+                or "aborted" in lowered or "failed" in lowered:
+            raise spice.SimulationError("%s: %s (see %s)" % (name, line.strip(), log_path))
+    if "PTAP_END" not in output:
+        raise spice.SimulationError("%s: run did not reach its end, see %s" % (name, log_path))
+    return output, usage.ru_utime + usage.ru_stime
+
+
+def line_run(env, drawn, name, values):
+    """One run of the line deck in a folder of its own beside the drawn copies."""
+    folder = drawn / name
+    write_netlist(env, folder, drawn)
+    output, cpu = simulate(folder, name, deck_text(DECK.read_text(), values))
+    time, columns = spice.read_wrdata(folder / "waves.txt")
+    if columns.shape[1] != len(PROBES):
+        raise spice.SimulationError("%s: %d columns for %d probes" % (name, columns.shape[1], len(PROBES)))
+    return output, time, dict(zip(PROBES, columns.T)), cpu
+
+
+def tap_edges(time, waves, vdd, name):
+    """Rising edges of a tap after the first reference edge, leaving out the power-up settling."""
+    found = edges(time, waves[name], 0.5 * vdd)
+    return found[found > FIRST_EDGE]
+
+
+def tap_table(time, waves, vdd):
+    return mismatch.tap_table([tap_edges(time, waves, vdd, name) for name in TAPS])
+
+
+def hold_level(env, work):
+    folder = work / "nominal" / "hold"
+    write_netlist(env, folder, work / "nominal")
+    output, _ = simulate(folder, "hold", HOLD_DECK.read_text())
+    return spice.measures(output, ["v(vhold)"])["v(vhold)"]
+
+
+# PHASES
+
+def base_values(vhold, code, vctl, stop):
+    values = {"period": PERIOD, "first_edge": FIRST_EDGE, "vctl_start": vctl, "line_gain": -8e-9,
+              "release": stop + 1e-9, "correct_at": stop + 1e-9, "stop_at": stop, "vhold_start": vhold}
+    values.update(code_values(code))
+    return values
+
+
+def stage_delay(env, work, vhold, vdd, code):
+    """Stage delay of the first edge on the nominal line at vmid, from tap1 to tap3."""
+    name = "code%d" % code
+    _, time, waves, cpu = line_run(env, work / "nominal", name, base_values(vhold, code, 0.5 * vdd, FIRST_EDGE + 1.8e-9))
+    times = [tap_edges(time, waves, vdd, "v(tap%d_p)" % k) for k in (1, 3)]
+    if times[0].size == 0 or times[1].size == 0:
+        raise spice.SimulationError("%s: the first edge did not reach tap3" % name)
+    return (times[1][0] - times[0][0]) / 2, cpu
+
+
+def search_point(env, work, seed, vhold, vdd, code, vctl):
+    """Line delay of the second edge with the converters held."""
+    name = "search_%.0fmv" % (vctl * 1e3)
+    stop = FIRST_EDGE + 2.25 * PERIOD
+    _, time, waves, cpu = line_run(env, work / seed, name, base_values(vhold, code, vctl, stop))
+    table = tap_table(time, waves, vdd)
+    return table[1, -1] - table[1, 0], cpu
+
+
+def schedule(mode):
+    """Rows of the correction and of the measurement, and the run's timing."""
+    correct_row = HELD_ROWS + (SETTLE_ROWS if mode == "correction" else HELD_SETTLE_ROWS)
+    first_measured = correct_row + 2 + (RESETTLE_ROWS if mode == "correction" else 0)
+    stop = FIRST_EDGE + (first_measured + MEASURED_ROWS + STOP_AFTER) * PERIOD
+    return {
+        "correct_row": correct_row,
+        "first_measured": first_measured,
+        "correct_at": FIRST_EDGE + (correct_row + 1 + CORRECT_AFTER) * PERIOD,
+        "release": FIRST_EDGE + HELD_ROWS * PERIOD + RELEASE_AFTER if mode == "correction" else stop + 1e-9,
+        "stop": stop,
+    }
+
+
+def main_run(env, work, seed, mode, vhold, vdd, code, vctl, gain):
+    plan = schedule(mode)
+    values = base_values(vhold, code, vctl, plan["stop"])
+    values.update({"line_gain": gain, "release": plan["release"], "correct_at": plan["correct_at"]})
+    output, time, waves, cpu = line_run(env, work / seed, mode, values)
+    return analyse(work, seed, mode, vdd, output, time, waves, cpu)
+
+
+def analyse(work, seed, mode, vdd, output, time, waves, cpu):
+    plan = schedule(mode)
+    step = spice.measures(output, ["correction_step_v", "correction_delay_s"])
+
+    table = tap_table(time, waves, vdd)
+    errors = mismatch.line_delay_errors(table, PERIOD)
+    spans = mismatch.intervals(table)
+    first, rows = plan["first_measured"], MEASURED_ROWS
+    if len(table) < first + rows:
+        raise spice.SimulationError("%s %s: %d rows, %d needed" % (seed, mode, len(table), first + rows))
+    clock = mismatch.clock_edges(time, waves["v(clk_out)"], vdd)
+    start = table[first, 0]
+    jitter = mismatch.window_jitter(clock, start, STAGES * rows)
+    in_window = clock[(clock >= start) & (clock < start + rows * PERIOD)]
+    if in_window.size != STAGES * rows:
+        raise spice.SimulationError("%s %s: %d clk_out edges in %d reference cycles"
+                                    % (seed, mode, in_window.size, rows))
+
+    # the deck's own reading of the error must be the one taken from the waves
+    before = errors[plan["correct_row"]]
+    if abs(before - step["correction_delay_s"]) > 0.05e-12:
+        raise spice.SimulationError("%s %s: deck read %.3f ps, waves %.3f ps before the correction"
+                                    % (seed, mode, step["correction_delay_s"] * 1e12, before * 1e12))
+
+    result = {
+        "seed": seed, "mode": mode, "cpu": cpu, "rows": len(table),
+        "jitter": jitter,
+        "error_before": before,
+        "error_after": max(errors[first:first + rows], key=abs),
+        "step": step["correction_step_v"],
+        "residual": mismatch.residual_rms(spans[first - 1:first - 1 + rows]),
+        "measured": spans[first - 1:first - 1 + rows],
+        "spans": spans, "errors": errors,
+    }
+    end = time >= time[-1] - PERIOD
+    result["rails"] = [mismatch.rail_distance(float(waves[name][end].mean()), vdd) for name in TRIMS]
+    if mode == "correction":
+        release_row = HELD_ROWS + 1
+        # A record that does not decay leaves the time constant unknown, which fails the run later.
+        try:
+            result["tau"] = mismatch.time_constant(spans, release_row - 1, plan["correct_row"] - 1)
+        except ValueError as error:
+            log("%s correction: no converter time constant (%s)" % (seed, error))
+            result["tau"] = float("nan")
+        result["time_constants"] = (plan["correct_row"] + 1 - release_row) / result["tau"]
+    numpy.savetxt(work / seed / (mode + "_intervals_ps.txt"), 1e12 * spans, fmt="%.3f")
+    log("%s %s finished: period jitter %.3f ps, line delay error %.3f ps, cpu %.0f s"
+        % (seed, mode, jitter * 1e12, result["error_after"] * 1e12, cpu))
+    return result
+
+
+def run_all(jobs):
+    with ThreadPoolExecutor(max_workers=max(1, min(WORKERS, 10))) as pool:
+        futures = [pool.submit(function, *arguments) for function, arguments in jobs]
+        return [future.result() for future in futures]
+
+
+# MAIN
+
+def main():
+    env = spice.environment()
+    work = Path(env["SIGNOFF_DIR"])
+    vdd = spice.parameter("vdd")
+    sigma = spice.parameter("sigvt1")
+    seeds = SEEDS[:int(os.environ.get("PTAP_MISMATCH_SEEDS", len(SEEDS)))]
+    modes = os.environ.get("PTAP_MISMATCH_MODES", ",".join(MODES)).split(",")
+    blocks = mismatch.parse_subcircuits(Path(env["SIGNOFF_NETLIST"]).read_text())
+    blocks.update(mismatch.parse_subcircuits((ROOT / "spice" / "ptap_line.sp").read_text()))
+    write_drawn(work / "nominal", blocks, nominal)
+    vhold = hold_level(env, work)
+    log("mid-scale hold level %.4f V, %d parallel workers" % (vhold, max(1, min(WORKERS, 10))))
+    for mode in modes:
+        log("%s runs simulate %.1f ns each" % (mode, schedule(mode)["stop"] * 1e9))
+    cpu = {}
+
+    # Band code on the nominal line
+    (d0, c0), (d63, c63) = run_all([(stage_delay, (env, work, vhold, vdd, 0)),
+                                     (stage_delay, (env, work, vhold, vdd, 63))])
+    cpu["code"] = c0 + c63
+    code = int(round((PERIOD / STAGES - d0) / ((d63 - d0) / 63)))
+    code = min(max(code, 0), 63)
+    log("band code %d from stage delays of %.1f ps (code 0) and %.1f ps (code 63) at vmid"
+        % (code, d0 * 1e12, d63 * 1e12))
+
+    # Draws, then vctl for one period with the converters held
+    for seed in seeds:
+        write_drawn(work / seed, blocks, mismatch.gaussian_offsets(seed, sigma))
+    levels = (0.5 * vdd + SEARCH_STEP, 0.5 * vdd - SEARCH_STEP)
+    jobs = [(search_point, (env, work, seed, vhold, vdd, code, vctl)) for seed in seeds for vctl in levels]
+    found = iter(run_all(jobs))
+    search = {}
+    for seed in seeds:
+        points = [(vctl, next(found)) for vctl in levels]
+        cpu["search_" + seed] = sum(cost for _, (_, cost) in points)
+        points = [(vctl, delay) for vctl, (delay, _) in points]
+        gain = mismatch.line_gain(points)
+        vctl = mismatch.vctl_for(points, PERIOD)
+        log("%s: line delay %.1f ps at %.4f V and %.1f ps at %.4f V, K_DL %.3f ns/V, vctl %.4f V"
+            % (seed, points[0][1] * 1e12, points[0][0], points[1][1] * 1e12, points[1][0], gain * 1e9, vctl))
+        if not WINDOW[0] <= vctl <= WINDOW[1]:
+            raise spice.SimulationError("%s: vctl %.4f V for one period is outside the window" % (seed, vctl))
+        search[seed] = (vctl, gain)
+
+    # Correction and fallback runs, the long ones first
+    jobs = [(main_run, (env, work, seed, mode, vhold, vdd, code) + search[seed]) for mode in modes for seed in seeds]
+    results = {(result["seed"], result["mode"]): result for result in run_all(jobs)}
+    report(results, search, seeds, modes, code, cpu)
+
+
+def report(results, search, seeds, modes, code, cpu):
+    for (seed, mode), result in sorted(results.items()):
+        log("%s %s: line delay error %.3f ps before the correction, %.3f ps after (vctl step %.3f mV),"
+            " period jitter %.3f ps, interval residual %.3f ps rms, cpu %.0f s"
+            % (seed, mode, result["error_before"] * 1e12, result["error_after"] * 1e12, result["step"] * 1e3,
+               result["jitter"] * 1e12, result["residual"] * 1e12, result["cpu"]))
+        if mode == "correction":
+            log("%s correction: converter time constant %.2f cycles, %.1f time constants before the vctl correction"
+                % (seed, result["tau"], result["time_constants"]))
+
+    figures = [("band_code", code)]
+    for seed in seeds:
+        vctl, gain = search[seed]
+        figures += [("vctl_%s_v" % seed, vctl), ("line_gain_%s_ns_per_v" % seed, gain * 1e9)]
+        for mode in modes:
+            result = results[(seed, mode)]
+            figures += [("jitter_%s_%s_ps" % (mode, seed), result["jitter"] * 1e12),
+                        ("delay_error_%s_%s_ps" % (mode, seed), result["error_after"] * 1e12),
+                        ("cpu_%s_%s_s" % (mode, seed), result["cpu"])]
+        if "correction" in modes:
+            result = results[(seed, "correction")]
+            figures += [("residual_%s_ps" % seed, result["residual"] * 1e12),
+                        ("time_constant_%s_cycles" % seed, result["tau"])]
+            figures += [("trim_rail_%s_%d_mv" % (seed, k + 1), rail * 1e3) for k, rail in enumerate(result["rails"])]
+    figures += [("cpu_%s_s" % name, value) for name, value in cpu.items()]
+
+    failures = []
+    if "correction" in modes:
+        corrected = {seed: results[(seed, "correction")]["jitter"] for seed in seeds}
+        worst_seed, worst = mismatch.largest(corrected)
+        pooled = numpy.concatenate([results[(seed, "correction")]["measured"] for seed in seeds])
+        residual = mismatch.residual_rms(pooled)
+        log("worst seed in correction: %s" % worst_seed)
+        log("converter residual over %d seeds %.3f ps rms, budget %.1f ps"
+            % (len(seeds), residual * 1e12, RESIDUAL_BUDGET * 1e12))
+        figures += [("jitter_pp_ps", worst * 1e12), ("converter_residual_ps", residual * 1e12)]
+        rails = [min(results[(seed, "correction")]["rails"]) for seed in seeds]
+        figures.append(("trim_rail_min_mv", min(rails) * 1e3))
+        short = [seed for seed in seeds if not results[(seed, "correction")]["time_constants"] >= MIN_TIME_CONSTANTS]
+        if short:
+            failures.append("fewer than %d converter time constants before the vctl correction: %s"
+                            % (MIN_TIME_CONSTANTS, ", ".join(short)))
+        if "fallback" in modes:
+            fallen = {seed: results[(seed, "fallback")]["jitter"] for seed in seeds}
+            # The worst seed for the ratio is the one with the smallest ratio.
+            ratio_seed, ratio = mismatch.smallest(mismatch.ratios(fallen, corrected))
+            log("smallest fallback ratio: %s" % ratio_seed)
+            figures += [("fallback_ratio", ratio),
+                        ("fallback_worst_over_correction_worst", mismatch.largest(fallen)[1] / worst)]
+    for (seed, mode), result in sorted(results.items()):
+        if abs(result["error_after"]) >= WRAP_LIMIT:
+            failures.append("%s %s: line delay error %.2f ps after the correction"
+                            % (seed, mode, result["error_after"] * 1e12))
+
+    for name, value in figures:
+        log("%s = %.6g" % (name, value))
+    if failures:
+        raise spice.SimulationError("; ".join(failures))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError, KeyError) as error:
+        print("mismatch bench failed: %s" % error, file=sys.stderr)
+        sys.exit(1)

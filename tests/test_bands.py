@@ -1,0 +1,132 @@
+import numpy as np
+import pytest
+
+from ptap import bands
+
+
+# FREQUENCY RANGES
+
+def test_frequency_ranges_known_answer():
+    low, high = bands.frequency_ranges([250e-12, 400e-12], [200e-12, 250e-12])
+    assert low == pytest.approx([4.0, 2.5])
+    assert high == pytest.approx([5.0, 4.0])
+
+
+def test_frequency_ranges_swapped_ends_fail():
+    with pytest.raises(ValueError):
+        bands.frequency_ranges([200e-12, 210e-12], [250e-12, 260e-12])
+
+
+def test_frequency_ranges_garbled_input_fails():
+    with pytest.raises(ValueError):
+        bands.frequency_ranges([250e-12, float("nan")], [200e-12, 210e-12])
+    with pytest.raises(ValueError):
+        bands.frequency_ranges([250e-12], [200e-12])
+
+
+# OVERLAP
+
+def test_overlap_known_answer():
+    # 4.0-5.0 and 4.5-5.5 share 0.5 GHz of a 1.0 GHz band
+    assert bands.overlap_pct([4.0, 4.5], [5.0, 5.5]) == pytest.approx(50.0)
+
+
+def test_overlap_uses_narrower_band():
+    # 0.4 GHz shared, narrower band 0.8 GHz wide
+    assert bands.overlap_pct([3.8, 4.6], [5.0, 5.4]) == pytest.approx(50.0)
+
+
+def test_overlap_picks_worst_pair_in_either_order():
+    low = [4.0, 4.4, 4.9]
+    high = [5.0, 5.2, 5.3]
+    forward = bands.overlap_pct(low, high)
+    backward = bands.overlap_pct(low[::-1], high[::-1])
+    assert forward == pytest.approx(100 * 0.3 / 0.4)
+    assert backward == pytest.approx(forward)
+
+
+def test_overlap_gap_is_negative():
+    assert bands.overlap_pct([4.0, 5.2], [5.0, 6.0]) == pytest.approx(-25.0)
+
+
+def test_overlap_counts_pair_with_one_serving_code():
+    # the second code lies above the target band, the gap still counts
+    assert bands.overlap_pct([3.0, 5.5], [4.5, 6.5]) < 0
+
+
+def test_overlap_ignores_pairs_outside_target():
+    # the first pair shares 10% but neither code reaches 4.0 to 5.0 GHz
+    low = [7.0, 5.5, 4.0]
+    high = [8.0, 7.1, 6.0]
+    assert bands.overlap_pct(low, high) == pytest.approx(31.25)
+
+
+def test_overlap_nothing_serves_fails():
+    with pytest.raises(ValueError):
+        bands.overlap_pct([1.0, 1.5], [2.0, 2.5])
+
+
+def test_overlap_garbled_range_fails():
+    with pytest.raises(ValueError):
+        bands.overlap_pct([4.0, 5.5], [5.0, 5.0])
+
+
+# CODE STEP AND CARRY
+
+def test_largest_step_either_order():
+    assert bands.largest_step([100e-12, 104e-12, 113e-12, 115e-12]) == pytest.approx((9e-12, 1))
+    step, code = bands.largest_step([115e-12, 113e-12, 104e-12, 100e-12])
+    assert step == pytest.approx(9e-12)
+    assert code == 1
+
+
+def test_largest_step_needs_two_codes():
+    with pytest.raises(ValueError):
+        bands.largest_step([100e-12])
+
+
+def test_worst_deviation_known_answer():
+    records = np.array([[200e-12, 201e-12], [203e-12, 199e-12]])
+    assert bands.worst_deviation([200e-12, 200e-12], records) == pytest.approx(3e-12)
+    assert bands.worst_deviation([200e-12, 200e-12], records[::-1]) == pytest.approx(3e-12)
+
+
+def test_worst_deviation_shape_mismatch_fails():
+    with pytest.raises(ValueError):
+        bands.worst_deviation([200e-12, 200e-12], np.array([[200e-12]]))
+
+
+# SLOT DELAYS
+
+def test_slot_delays_known_answer_and_short_slot():
+    rises = [1.0e-9, 3.0e-9]
+    falls = [2.0e-9, 3.3e-9]
+    outputs = [1.25e-9, 3.4e-9]
+    delays = bands.slot_delays(rises, falls, outputs, [0.9e-9, 2.9e-9], [2.9e-9, 4.9e-9])
+    assert delays[0] == pytest.approx(0.25e-9)
+    assert np.isnan(delays[1])
+
+
+def test_slot_delays_missing_input_gives_nan():
+    delays = bands.slot_delays([1e-9], [2e-9], [1.2e-9], [0.9e-9, 2.9e-9], [2.9e-9, 4.9e-9])
+    assert delays[0] == pytest.approx(0.2e-9)
+    assert np.isnan(delays[1])
+
+
+def test_slot_delays_two_inputs_fail():
+    with pytest.raises(ValueError):
+        bands.slot_delays([1e-9, 1.5e-9], [1.2e-9, 2e-9], [1.1e-9], [0.9e-9], [2.9e-9])
+
+
+def test_largest_step_within_window_either_order():
+    delays = [190e-12, 198e-12, 212e-12, 260e-12, 300e-12]
+    # 212 to 260 ps counts because 212 ps lies in the window, 260 to 300 ps does not
+    assert bands.largest_step_within(delays, 200e-12, 250e-12) == pytest.approx((48e-12, 2))
+    step, code = bands.largest_step_within(delays[::-1], 200e-12, 250e-12)
+    assert step == pytest.approx(48e-12)
+    assert code == 1
+
+
+def test_largest_step_within_empty_window_fails():
+    with pytest.raises(ValueError):
+        bands.largest_step_within([100e-12, 110e-12], 200e-12, 250e-12)

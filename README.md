@@ -9,10 +9,11 @@ that measures the stage's input-to-output interval, compares it with the mean
 of all ten and trims the stage's starving current. The ten trims are steered
 from one shared tail, so they sum to zero and never fight the main loop.
 
-This tree holds the first closed loop: every analog block on transistors, with
-the converters in correction mode, locking at the typical corner. The
-controller, the model, the other corners and most specification rows are not
-built yet; `signoff/pending` lists them.
+This tree holds every analog block on transistors with the converters in
+correction mode, the loop bench at tt, ss and ff, the line, noise and mismatch
+benches, and the repairs from the review of the first loop. The controller
+and the model are not built yet; `signoff/pending` lists them and every row
+that is still open.
 
 ## Block diagram
 
@@ -21,8 +22,9 @@ ref_in -> refbuf -> tap0 -> stage1 -> tap1 -> ... -> stage10 -> tap10
                      |                                           |
                      +-------------> pd (TSPC, NOR reset) <------+
                                       up/dn -> cp -> vctl (filter) -> bias -> vp
-taps k-1, k -> conv k -> trim k -> stage k     (k = 1..10, shared source, tail, CMFB in convbias)
-taps 0..9 -> edge x10 -> comb -> outbuf -> clk_out
+last tap10 to tap1 -> conv 1, taps k-1, k -> conv k -> trim k -> stage k
+                     (shared source, tails, CMFB and refresh after tap10 in convbias)
+taps 1..10 -> edge x10 -> comb -> outbuf -> clk_out
 tap0 -> refdiv /4 -> clk_ctrl;  taps, vctl -> sample -> q1..q10, early, late, vc_hi, vc_lo
 ```
 

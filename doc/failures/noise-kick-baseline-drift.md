@@ -1,0 +1,5 @@
+# Noise kick run baseline still drifting after the first cycle
+
+Cause: with the converters in hold, vhold and the ten integrators settle through the vhold divider with a time constant near 13 ns, so vhold rose from 0.3220 V to 0.3249 V over the 10.5 ns kick run at tt. Stages 3 to 10 slowed by 0.4 ps a cycle from it. Stage 2 moved by 4.1 ps between the two clean cycles after the first pass, and stages 1 and 2 also differ in the first pass, because converter 1 starts its interval on tap10, which has not yet risen. A repeat limit of 0.1 ps between two cycles could not be met in a run of CPU-budget length.
+
+Fix: cycle 0 is a first pass that is not read, and cycles 1 and 2 form a straight-line baseline for every stage, output path and tap0, which the kicked cycles 3 and 4 are read against. A stage whose baseline moves more than 0.5 ps a cycle is not read and is named in the log. The cycle-to-cycle movement of stage 2 in hold is not explained yet and is left to the converter bench.
