@@ -356,14 +356,20 @@ def settling_run(decks, cal, gain):
     ref, fb = loop_edges(t, columns[:, 0], columns[:, 1])
     errors = measure.cycle_errors(ref, fb)
     vctl_end = float(columns[-1, 2])
+
+    # The uic start moves vctl before the first reference edge (see
+    # doc/failures/loop-follower-start-kick.md), so the transistor run starts that
+    # much lower to meet the settled vctl.
+    kick = float(np.interp(FIRST_EDGE - 0.1e-9, t, columns[:, 2])) - start
     fit = measure.fit_decay(errors * 1e12)
     settled = (abs(errors[0]) >= 30e-12
                and bool(np.all(np.abs(errors[-3:] * 1e12 - fit.offset) < SETTLED_PS)))
     for n, e in enumerate(errors):
         log("settling run (behavioural line): cycle %d, e %.3f ps" % (n, e * 1e12))
-    log("settling run: start vctl %.4f V, end vctl %.4f V, e(0) %.1f ps, fitted d %.3f ps, K %.3f, cpu %.0f s"
-        % (start, vctl_end, errors[0] * 1e12, fit.offset, fit.gain, cpu))
-    return {"vctl": vctl_end, "errors": errors, "fit": fit, "settled": settled, "cpu": cpu, "cycles": cycles}
+    log("settling run: start vctl %.4f V, %.2f mV of start kick, end vctl %.4f V, e(0) %.1f ps, fitted d %.3f ps,"
+        " K %.3f, cpu %.0f s" % (start, kick * 1e3, vctl_end, errors[0] * 1e12, fit.offset, fit.gain, cpu))
+    return {"vctl": vctl_end, "kick": kick, "errors": errors, "fit": fit, "settled": settled, "cpu": cpu,
+            "cycles": cycles}
 
 
 # TRANSISTOR RUN
@@ -376,10 +382,11 @@ def transistor_run(decks, cal, settle, start):
     stimulus = (level("load", 1) + level("preset_mid", 0) + level("preset_fast", 0)
                 + step_level("arm", FIRST_EDGE - 0.2e-9) + step_level("conv_en", release)
                 + band_sources(cal["code"]) + reference(edges_at, stop) + latch_ic(cal["code"]) + start
-                + ".ic v(vctl)=%.6f\n" % settle["vctl"] + bias_start(decks, settle["vctl"], "xtop.")
+                + ".ic v(vctl)=%.6f\n" % (settle["vctl"] - settle["kick"])
+                + bias_start(decks, settle["vctl"], "xtop.")
                 + pd_quiet("xtop."))
-    log("transistor run: %d reference cycles, converters released at %.2f ns, step at edge %d"
-        % (CYCLES, release * 1e9, STEP_EDGE))
+    log("transistor run: %d reference cycles, vctl starts at %.4f V, converters released at %.2f ns,"
+        " step at edge %d" % (CYCLES, settle["vctl"] - settle["kick"], release * 1e9, STEP_EDGE))
     _, cpu = decks.run_fine("loop_transistor", "transistor", {"stop": stop}, stimulus)
     t, columns = decks.data("transistor.dat")
     return analyse(t, columns, cpu, release)

@@ -30,55 +30,51 @@ tap0 -> refdiv /4 -> clk_ctrl;  taps, vctl -> sample -> q1..q10, early, late, vc
 
 ## Results
 
-All figures come from the loop bench at the typical corner (tt, 0.70 V, 25 C),
-`make loop`, on the schematic. The loop bench uses the two-run form: a settling
-run of the transistor refbuf, pd, cp, filter and bias around a behavioural line
-fitted to the transistor line, then 12 reference cycles of the whole IP on
-transistors started from that run's lock state, with a 10 ps reference step at
-the third cycle.
+Every figure below is from the schematic unless it says otherwise. "CI" is
+`signoff run signoff/ptap.toml` on a clean clone (`.ci/run`); the block and
+design-review runs are in `doc/runs.rst` with their commands.
 
-| Figure | Value | Run | Kind |
-|---|---|---|---|
-| locked (lock_tt row) | 1 | transistor and settling runs | schematic |
-| static phase error | -9.4 ps (fitted from cycle 5; the last cycle reads -9.6 ps) | transistor run, fit after the step cycle | schematic |
-| reference spur | -35.6 dBc | transistor run, last cycle, decay removed | schematic |
-| power at 5 GHz | 0.41 mW | transistor run, last four cycles | schematic |
-| loop gain K | 0.33 (fit from cycle 5), 0.15 in the settling run | transistor run, fit | schematic |
-| band code, vctl at lock | code 17 in every stage, 0.3513 V | calibration, whole IP on transistors | schematic |
-| line gain | -8.44 ns/V | calibration | schematic |
-| settling from the preset error | -35.7 ps to -1.5 ps in 40 cycles | settling run, behavioural line | model |
-| loop bench CPU time | 1618 s (transistor run 888 s, settling run 182 s) | whole loop bench at tt, in the CI run with ss and ff beside it | CPU seconds |
-| trims, move and distance to the rail | -3.8 to +6.4 mV, at least 315 mV from a rail | transistor run | schematic |
+| Figure | tt | ss | ff | Run | Kind |
+|---|---|---|---|---|---|
+@LOOP_ROWS@
+| lowest output frequency, slowest code at 0.27 V (GHz, limit 4.0) | not run before CI (-40, 105 C) | 0.877 (-40 C), 1.412 (105 C) | 1.823 (-40 C), 2.807 (105 C) | line bench | schematic |
+| highest output frequency, fastest code at 0.43 V (GHz, limit 5.0) | not run before CI | 7.126 (-40 C), 7.408 (105 C) | 12.691 (-40 C), 13.577 (105 C) | line bench | schematic |
+| least band overlap, 4 to 5 GHz (%, limit 10) | not run before CI | 96.95 (-40 C), 93.75 (105 C) | 97.42 (-40 C), 97.09 (105 C) | line bench | schematic |
+| code step where a stage sits at 200 to 250 ps (ps, bar 10) | 7.40 (25 C) | 5.09 (-40 C), 8.38 (105 C) | 7.45 (-40 C), 4.55 (105 C) | line bench | schematic |
+| random jitter, 10 kHz to 100 MHz (ps rms, limit 4) | 3.23 | 3.20 | 2.99 | noise bench (tt through signoff sim, ss and ff from the bench script) | estimate |
+| peak-to-peak period jitter with mismatch (ps, limit 14) | | 14.46, seed alder only | | mismatch bench script (not measured in CI) | schematic |
+| fallback over correction jitter (stretch, at least 2) | | 4.3, seed alder only | | mismatch bench script | schematic |
+| preset settling within 5 mV from either rail (ns, bar 100) | 51.5 | 69.3 | 36.7 | `make preset` | schematic |
+| detector and pump balance with vctl held (ps) | -0.07 | -0.64 | +0.63 | `benches/balance.py` | schematic |
 
-The transistor run's error record is not a single exponential. Converter 1
-also reads the gap between tap10 and the next tap0, so it answers the phase
-error (and the step cycle) by moving stage 1, which the main loop then works
-off (`doc/failures/conv-wrap-gap.md`). The fit therefore starts two cycles
-after the step cycle, and its K (0.33) is not the main loop's K (about 0.15 in
-the settling run and from the calibrated gain). The static error and the spur
-lean on that fit; the spur meets its limit by 0.6 dB only. Removing the gap
-from converter 1 is the next change to the converters.
+The line bench's frequency figures at ss -40 C, ff -40 C and ff 105 C come
+from the bench script on a corner header outside `signoff sim`; ss 105 C came
+through `signoff sim`. The random-jitter figure is an estimate from kick
+sensitivities and `.noise` with BSIM-CMG's default flicker parameters, never a
+noiseless transient. The mismatch bench needs about 4.5 CPU hours, so CI runs
+it on two workers and stops it at its 20-minute limit, and the jitter row is
+not measured there.
 
-The same bench runs at ss and ff in CI. Both corners calibrate (code 6 at
-0.3253 V and code 35 at 0.3697 V) and keep ten output edges a cycle, but
-neither reports lock yet: at ss the settling run had not settled in 40 cycles
-(K 0.086), and at ff converter 1's answer to the step pushed the error out of
-the 20 ps window. Those rows stay on `signoff/pending`.
-
-Block figures and the design-review runs are in `doc/runs.rst`. Random jitter,
-mismatch jitter, range over corners and every model row are not measured yet.
+@LOOP_TEXT@
 
 ## Commands
 
 Two commands do all set-up (a Python virtual environment in `build/venv`):
 
 ```
-make loop     # the loop bench at tt; prints its figures and the row table
+make loop     # the loop bench at tt; shows its progress and prints its figures and the row table
 make test     # pytest on the measurement code, then signoff run signoff/ptap.toml, whole
 ```
 
-`make pdcp`, `make sample`, `make edges`, `make convarray` and `make pulses`
-rerun the block and design-review runs recorded in `doc/runs.rst`.
+`make loop` follows the bench's progress (calibration, settling run,
+transistor run, each with its CPU time) from `build/loop-progress.log`, prints
+the row table whatever rows are still open, and keeps signoff's exit status.
+`make corners`, `make line` and `make noise` run those benches at every
+corner. `make pdcp`, `make sample`, `make edges`, `make convarray`,
+`make pulses`, `make preset` and `make balance` rerun the block and
+design-review runs recorded in `doc/runs.rst`. `make plots` redraws
+`doc/tuning.png` and `doc/phase_noise.png` from the records of `make line` and
+`make noise` (it installs matplotlib from `requirements-plots.txt`).
 `make pending` prints what is not met or not built.
 
 The project needs `signoff`, the sign-off tool installed on this machine
@@ -86,6 +82,8 @@ The project needs `signoff`, the sign-off tool installed on this machine
 `$PDK_ROOT/asap7`. Only a last line of SIGNOFF PASS from
 `signoff run signoff/ptap.toml` is signed off. Today the run ends SIGNOFF OPEN,
 with every failing item on `signoff/pending`.
+
+@CI_TIME@
 
 ## Blocks
 
@@ -97,16 +95,16 @@ behavioural line of the settling run and is never part of the IP.
 |---|---|---|
 | ptap_refbuf | 16 | reference receiver and split to tap0_p/tap0_n |
 | ptap_stage | 72 | pull-down-starved differential stage with a NAND output latch, 6-bit band capacitors, code latches with a load strobe |
-| ptap_conv | 12 | interval pulse, shared-source ramp, ten-way mean comparison, integrating trim, hold |
-| ptap_convbias | 18 | shared charging source, comparator tail, trim tail, mid-scale reference, common-mode feedback |
+| ptap_conv | 14 | interval pulse, shared-source ramp, ten-way mean comparison, integrating trim, steering gate held on 5 fF and refreshed once a cycle, hold |
+| ptap_convbias | 49 | shared charging source, comparator tail, trim tail, mid-scale reference, common-mode feedback, refresh pulse after tap10, retimed release from hold |
 | ptap_edge | 17 | rising-edge pulse timed by a half-scale replica of the next stage |
 | ptap_comb | 13 | balanced 10-input combiner |
 | ptap_outbuf | 8 | tapered output buffer |
-| ptap_pd | 64 | TSPC phase detector with NOR reset and arming on tap0 |
+| ptap_pd | 72 | input inverters that cancel the edge-rate delay, TSPC phase detector with NOR reset and arming on tap0 |
 | ptap_cp | 21 | charge pump balanced at mid-supply |
 | ptap_filter | 8 | 1.2 pF loop capacitor and preset switches |
-| ptap_bias | 3 + ladder | vctl to current, pump reference, preset and window ladder |
-| ptap_sample | 217 | tap samplers, early/late window and two vctl comparators |
+| ptap_bias | 3 + ladder | vctl to current, pump reference, 28 kohm preset and window ladder |
+| ptap_sample | 238 | tap samplers, early/late window, two vctl comparators behind followers |
 | ptap_refdiv | 2 kit flops | tap0 divided by four for the controller |
 
 ## Where the design departs from the plan
@@ -125,10 +123,30 @@ The plan is the starting point; these changes follow from measurements.
 - Controller outputs reach the IP through 1 kohm in the benches. With ideal
   sources on the code latches ngspice stopped with a time step too small.
 - The decks start with `uic` and initial conditions (code latches, vctl,
-  converters at mid-scale, detector disarmed), because the detector's TSPC
+  converters at mid-scale, the detector disarmed and quiet, and the bias, pump,
+  filter and samplers at their operating point), because the detector's TSPC
   nodes and the kit flops give no operating point. The loop transient uses a
-  2 ps maximum step (100 points a stage interval); at 1 ps the transistor run
-  alone would take about 35 minutes.
+  2 ps maximum step (100 points a stage interval) and reruns at 1 ps where
+  ngspice stops on its step, which the ff settling run needs.
+- The output edges are taps 1 to 10 and converter 1 times the last tap10 to
+  tap1, so the converters equalize exactly the ten output periods. A detector
+  with its switches off sits on tap0 as a load, so tap0 and tap10 carry 26 gate
+  fins each.
+- The trims reach the line once a cycle: each steering gate is held on 5 fF and
+  refreshed just after tap10 rises.
+- The detector's inputs pass a 4:7 inverter first, whose low threshold cancels
+  the later answer to tap10's slow edge (`doc/failures/pd-edge-rate.md`).
+- The vctl comparators see vctl through followers instead of an RC filter,
+  whose stored kick reached vctl as charge
+  (`doc/failures/sample-sense-filter-charge.md`).
+- The preset ladder is 28 kohm, so vctl presets within 5 mV in 70 ns at ss.
+- The band capacitors of bits 0 to 4 are drawn larger than binary, because an
+  open bottom-plate switch hides part of a small capacitor
+  (`doc/failures/stage-band-weights.md`).
+- Measurements disagree with the plan in three places: the converter time
+  constant at ss is 6 to 7 cycles, not near 2; the converters leave about a
+  tenth of the stage mismatch at ss instead of only their own offsets; and the
+  line, mismatch and loop benches take far more CPU than the plan's table.
 
 Design failures met on the way are under `doc/failures/`, and the review of
 the plan with the test or run that covers each finding is in

@@ -1,5 +1,5 @@
-# Loop decks start with a kick on vctl from the samplers
+# Loop decks start with a kick on vctl from the comparator followers
 
-Cause: the tt transistor run of the loop bench started at -33 ps where the settling run had settled at -1.1 ps, and the settling run itself started at -55.8 ps for a preset error of -40 ps. In a 3 ns piece of the tt settling deck, vctl stepped from its initial 0.3594 V to 0.3606 V at the first time point and rose to 0.3627 V within 100 ps, then stayed there. Without `ptap_sample` the same deck held 0.3595 V; without the pump or without the converters' bias it still rose. Starting every node of the bias, pump, filter and sampler from an operating point at the starting vctl, and the detector in its quiet disarmed state, did not remove the step, so its path inside the sampler (around the comparator followers on vctl) is not isolated yet.
+Cause: the tt transistor run of the loop bench started at -33 ps where the settling run had settled at -1.1 ps, and the settling run itself started at -55.8 ps for a preset error of -40 ps. In a 3 ns piece of the tt settling deck, vctl stepped from its initial 0.3594 V to 0.3606 V at the first time point and rose to 0.3627 V within 100 ps, then stayed there. Taking out the two followers that sense vctl in `ptap_sample` held vctl at 0.3595 V; taking out the comparators, the pump or the converters' bias did not. Starting every node of the bias, pump, filter and sampler from an operating point at the starting vctl did not remove the step either, so the charge is thought to come from nodes that `.ic` does not reach inside the followers' 128-fin input devices. That was not shown.
 
-Fix: none yet. The loop bench starts those nodes from the operating point, which leaves the step about 3 mV (some 20 ps of line delay at tt), and the transistor run's record begins that far from lock.
+Fix: the loop bench reads the step from the settling run (vctl just before the first reference edge less its initial value) and starts the transistor run that much lower, so that it meets the settled vctl. The decks still start the bias, pump, filter and samplers from their operating point.
