@@ -33,6 +33,7 @@ CODE_BITS = 6
 STAGES = 10
 WINDOW = (0.27, 0.43)      # vctl range that band search and tracking may use
 SETTLED_PS = 0.25
+SMALL_SIGNAL = 10e-12
 FIT_RESIDUAL_PS = 0.1
 GAIN_AGREEMENT = 0.2       # transistor K within 20% of the settling run's
 LOCK_WINDOW = 20e-12
@@ -361,13 +362,18 @@ def settling_run(decks, cal, gain):
     # doc/failures/loop-follower-start-kick.md), so the transistor run starts that
     # much lower to meet the settled vctl.
     kick = float(np.interp(FIRST_EDGE - 0.1e-9, t, columns[:, 2])) - start
-    fit = measure.fit_decay(errors * 1e12)
+    # The pump and detector are not linear over the first tens of picoseconds, so the
+    # static error and the settling test come from the record once it is within
+    # SMALL_SIGNAL of its end.
+    small = int(np.argmax(np.abs(errors - errors[-1]) < SMALL_SIGNAL))
+    fit = measure.fit_decay(errors * 1e12, start=small)
     settled = (abs(errors[0]) >= 30e-12
                and bool(np.all(np.abs(errors[-3:] * 1e12 - fit.offset) < SETTLED_PS)))
     for n, e in enumerate(errors):
         log("settling run (behavioural line): cycle %d, e %.3f ps" % (n, e * 1e12))
-    log("settling run: start vctl %.4f V, %.2f mV of start kick, end vctl %.4f V, e(0) %.1f ps, fitted d %.3f ps,"
-        " K %.3f, cpu %.0f s" % (start, kick * 1e3, vctl_end, errors[0] * 1e12, fit.offset, fit.gain, cpu))
+    log("settling run: start vctl %.4f V, %.2f mV of start kick, end vctl %.4f V, e(0) %.1f ps, fitted from cycle %d"
+        " d %.3f ps, K %.3f, residual %.3f ps, settled %s, cpu %.0f s"
+        % (start, kick * 1e3, vctl_end, errors[0] * 1e12, small, fit.offset, fit.gain, fit.residual, settled, cpu))
     return {"vctl": vctl_end, "kick": kick, "errors": errors, "fit": fit, "settled": settled, "cpu": cpu,
             "cycles": cycles}
 

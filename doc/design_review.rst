@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had only the
 requirements and the plan, each working concrete cases by hand. Their findings
-(R1 to R14) and the cases of a second reading of the plan (R15 to R19) are
-kept here with the fix and the test or run that covers each. "None yet" means
+(R1 to R14), the cases of a second reading of the plan (R15 to R19) and the
+findings of the review of the first closed loop (R20 to R27) are kept here
+with the fix and the test or run that covers each. "None yet" means
 that no test or run covers the case in this tree.
 
 .. list-table::
@@ -161,3 +162,78 @@ that no test or run covers the case in this tree.
        against the transistors' correction (``doc/model.rst``).
      - ``tests/test_measure.py`` (fit from the cycle after the step). The
        model comparison is pending.
+   * - R20
+     - Converter 1's pulse started at tap0, so the shared charging source
+       stored the gap from tap10 to the next tap0 (the loop's phase error)
+       and converter 1 moved it into stage 1; release from hold stepped the
+       line by -14 ps.
+     - Serious
+     - Converter 1 times the last tap10 to tap1, so the ten pulses tile the
+       period with one boundary everywhere, and the detectors and combiner
+       take taps 1 to 10 (detector 10 with stage 1's code). A detector with
+       its switches off on tap0 keeps tap0 and tap10 at 26 gate fins each.
+     - ``make convarray`` at tt with the reference 21.7 ps long and 17.7 ps
+       short: converter 1 reads within 0.5 ps in hold and in steady state,
+       1.8 ps off in the first cycles after release; release steps of -4.3
+       and -8.2 ps against 2 ps remain open (``converter-release-step``).
+   * - R21
+     - Continuous trims let an edge in flight meet stages 2 to 10 already
+       changed and stage 1 not, a fast second path in the loop (K 0.33
+       against 0.15 at tt).
+     - Serious
+     - Each steering gate is held on 5 fF and all ten are refreshed together
+       by one pulse just after tap10 rises; release from hold waits for the
+       end of a refresh window.
+     - The loop bench's transistor run at tt, ss and ff: no transistor run fits one exponential yet (tt: no decay fits; ss K 0.77 and ff K 0.86 against 0.084 and 0.228 in the settling runs), because release from hold still steps the line and the refresh reaches stage 1 mid-transition. Open.
+   * - R22
+     - The transistor loop settled near -10 ps while the settling run settled
+       at -1.5 ps.
+     - Serious
+     - The detector answered tap10's slow edge 5 to 9 ps late, and the
+       comparators' sense filter returned 0.02 to 0.04 fC a cycle. Each
+       detector input now meets a 4:7 inverter that cancels its slope delay,
+       and the comparators see vctl through followers. The settling run
+       carries the samplers, the bias and the converters' bias.
+     - ``benches/balance.py`` with vctl held (-0.07, -0.64 and +0.63 ps at
+       tt, ss and ff, against -9.8, -12.2 and -7.3 ps before); the loop
+       bench: the settling runs, which now carry the samplers, settle at -0.91, -1.94 and -0.49 ps. The transistor runs give no valid static error yet (R21).
+   * - R23
+     - The static error was printed signed against an upper limit.
+     - Serious
+     - ``phase_error_ps`` is the magnitude of the fitted d; the signed value
+       is logged.
+     - The loop bench's output.
+   * - R24
+     - A 40-cycle settling run and a flattening rule could not pass where the
+       loop is slow.
+     - Serious
+     - The settling run lasts at least 6/K cycles at the K calibrated at the
+       corner (pump current, line gain and loop capacitor), and the
+       transistor run is judged by its fit residual and by its K against the
+       settling run's.
+     - The loop bench: settling runs of 49, 83 and 40 cycles at K 0.124, 0.072 and 0.198; the transistor verdict fails at every corner (R21).
+   * - R25
+     - The presets settled too slowly for the lock-time row.
+     - Serious
+     - A 28 kohm ladder (25 uA) with the same tap ratios, and 8-fin lvt
+       preset switches.
+     - ``make preset`` at tt, ss and ff: 69.3 ns worst (ss) from either
+       rail, 0.22 nA off leakage at ss. Lock time is pending with the model.
+   * - R26
+     - The spur was measured from rising edges only.
+     - Minor
+     - ``spur_dbc`` takes the first sidebands of the square wave from both
+       edges of clk_out over the last two whole reference cycles, with no
+       rescaling, and returns the larger.
+     - ``tests/test_measure.py`` (a train in which only falling edges move,
+       the static-error case with either sideband the larger); the loop
+       bench.
+   * - R27
+     - The mismatch bench could not show a long-run walk of the trims.
+     - Minor
+     - The mismatch bench runs at least eight converter time constants and
+       prints each trim's distance to its rail; the walk over the ramp is
+       left to the model.
+     - The mismatch bench (at least 196 mV from a rail after 48 cycles,
+       seed alder, in a run of the bench script at ss). The model part is
+       pending.

@@ -418,16 +418,16 @@ timing noise of the samplers, divider and detector.
      - ff
    * - rj_rms_ps (budget 3.4, limit 4)
      - 3.23
-     - 3.20
-     - 2.99
+     - 3.22
+     - 3.02
    * - line stages (budget 2.0)
      - 2.30
      - 2.51
-     - 1.99
+     - 2.00
    * - bias, pump and filter (budget 2.0)
      - 2.06
-     - 1.88
-     - 1.86
+     - 1.91
+     - 1.89
    * - converters (budget 1.0)
      - 0.94
      - 0.61
@@ -440,12 +440,13 @@ timing noise of the samplers, divider and detector.
      - 0.125
      - 0.071
      - 0.197
+   * - CPU (s)
+     - 489
+     - 435
+     - 480
 
-The tt column is from ``signoff sim signoff/ptap.toml noise --corner tt``
-(495 s of CPU). The ss and ff columns come from the same bench script run
-outside signoff on the corner headers, with a netlist joined from the block
-files and a hand-written inverter pair in place of the kit buffer on clk_out
-(418 and 431 s). The total stays under 4 ps, but the line stages at tt and
+All three columns are from the CI run (``signoff run``, bench ``noise``).
+The total stays under 4 ps, but the line stages at tt and
 ss, the bias at tt and the converters at ff are over their own shares.
 
 Band coverage (``make line``)
@@ -482,6 +483,22 @@ held share. Schematic figures.
      - 2.77, 2.86
      - 7.72, 1.97
      - 1277
+   * - tt, -40 C
+     - 1.261
+     - 9.589
+     - 97.17
+     - 9.80, 9.29
+     - 
+     - 
+     - 2105
+   * - tt, 105 C
+     - 1.988
+     - 10.119
+     - 95.88
+     - 6.27, 5.70
+     - 
+     - 
+     - 1642
    * - ss, -40 C
      - 0.877
      - 7.126
@@ -515,13 +532,13 @@ held share. Schematic figures.
      - 10.80, 3.49
      - 1198
 
-The ss and 105 C row is from ``signoff sim signoff/ptap.toml line --corner ss
---at temp=105`` on the decks as they stand. The other four runs were made with
-the bench script on a header written from the corner table and a netlist
-joined from the block files, outside ``signoff sim``, while the
-configuration's cell list for the bench was being changed; they precede the
-``minbreak`` option that the decks now carry. tt at -40 and 105 C was not run
-before CI. The
+The tt rows are from the CI run, which repeated the other five points within
+the rounding shown (the carry and trim columns of the tt rows were not read
+out). The ss and 105 C row is from ``signoff sim signoff/ptap.toml line
+--corner ss --at temp=105``. The tt 25 C, ss -40 C and ff rows were first made
+with the bench script on a header written from the corner table and a netlist
+joined from the block files, outside ``signoff sim``, before the decks took
+the ``minbreak`` option. The
 first run at tt through ``signoff sim`` (before the band capacitors were
 redrawn) gave code steps of 27.8 ps at 0.27 V and 13.0 ps at 0.43 V between
 codes 31 and 32 (``doc/failures/stage-band-weights.md``). A first run at ss
@@ -579,3 +596,78 @@ over 14.46, 4.3. A correction worker simulates 135 ns and took 3223 CPU
 seconds, a fallback worker about 450, so the whole bench is about 4.5 CPU
 hours. In CI the bench runs two workers and stops at its 20-minute limit, so
 the jitter row is not measured there.
+
+Closed loop at three corners (``make corners``)
+-----------------------------------------------
+
+The loop bench in the CI run (``signoff run``, bench ``loop``). Calibration is
+on the whole IP with vctl forced; K is the pump current at the lock vctl times
+the line gain over the loop capacitor. The settling run carries the
+transistor refbuf, detector, pump, filter, bias, samplers and converters' bias
+around the behavioural line; the transistor run is the whole IP.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - band code, lock vctl (V)
+     - 16, 0.3546
+     - 5, 0.3326
+     - 34, 0.3726
+   * - line gain (ns/V), pump (uA)
+     - -8.24, 18.05
+     - -6.99, 14.31
+     - -8.79, 23.02
+   * - K calibrated, at cscale 0.85
+     - 0.124, 0.146
+     - 0.072, 0.098
+     - 0.198, 0.198
+   * - settling run cycles, start error (ps), start step of vctl (mV)
+     - 49, -56.2, 3.24
+     - 83, -46.9, 2.61
+     - 40, -67.7, 4.34
+   * - settling run d (ps) and K, small-signal fit
+     - -0.91, 0.123
+     - -1.94, 0.084
+     - -0.49, 0.228
+   * - transistor run error by cycle (ps), step cycle in brackets
+     - -6.5, -2.8, (-13.3), 3.6, 9.5, 5.1, 3.8, 4.4, 4.5, 4.0, 3.5, 3.0
+     - -9.0, -8.5, (-14.3), 0.5, 3.7, 5.0, 6.2, 5.6, 5.2, 4.8, 4.5, 4.2
+     - -4.7, 7.7, (2.8), -1.7, 0.7, 3.8, 0.9, -0.5, 2.3, 3.8, 0.8, 1.4
+   * - transistor run fit: d (ps), K, residual (ps)
+     - no decay fits
+     - 5.08, 0.77, 0.58
+     - 1.73, 0.86, 1.33
+   * - line delay change after the step cycle (ps)
+     - +6.84
+     - +4.79
+     - -14.53
+   * - spur, both edges, last two cycles (dBc)
+     - -38.2
+     - -35.5
+     - -25.6
+   * - power, last four cycles (mW)
+     - 0.45
+     - 0.36
+     - 0.59
+   * - output edges per reference cycle
+     - 10
+     - 10
+     - 10
+   * - CPU: calibration, settling, transistor, whole bench (s)
+     - 553, 863, 816, 2581
+     - 510, 1294, 840, 3123
+     - 547, 615, 877, 2361
+
+The settling-run d and K are the small-signal fit that the bench now makes
+(from the cycle where the record is within 10 ps of its end), applied to the
+CI run's records; that run itself fitted the whole record and read -1.71,
+-2.50 and -0.73 ps with residuals near 1 ps, and judged none of the three
+settled. No transistor run gives one exponential after the release and the
+step, so the loop is not locked by the bench's verdict at any corner. The
+earlier tt run on the refresh netlists, before the start step of vctl was
+compensated, started at -33 ps and fitted K 0.48 with a 2.0 ps residual
+(``doc/failures/loop-follower-start-kick.md``).
