@@ -249,25 +249,30 @@ def ramp_gain(time, waves, table, row):
     return numpy.mean(slopes)
 
 
-def refresh_timing(time, waves, table, vdd, after):
-    """Lag from tap10 to the refresh rise and the refresh width, for tap10 edges after release.
+def refresh_timing(time, waves, vdd, after):
+    """Lag from tap9's rising edge to the refresh rise and the refresh width, for tap9 edges after release.
 
-    The first tap10 edge after release is left out, because hold keeps refresh high into it.
+    Edge detector 9 times the refresh, so it falls in the second half of stage 10.
     """
     rises = crossings(time, waves["refresh"], vdd / 2)
     falls = crossings(time, waves["refresh"], vdd / 2, rising=False)
+    tap9_rises = crossings(time, waves["tap9"], vdd / 2)
     lags, widths = [], []
-    for edge in table[:, -1][table[:, -1] > after][1:]:
-        up = rises[(rises > edge) & (rises < edge + 200e-12)]
+    for edge in tap9_rises[tap9_rises > after]:
+        up = rises[(rises > edge) & (rises < edge + 300e-12)]
         if up.size == 0:
-            raise spice.SimulationError("no refresh pulse after the tap10 edge at %.4g s" % edge)
+            if edge > time[-1] - 300e-12:
+                continue  # the run ends before this refresh could rise
+            raise spice.SimulationError("no refresh pulse after the tap9 edge at %.4g s" % edge)
         down = falls[falls > up[0]]
         if down.size == 0:
+            if edge > time[-1] - 300e-12:
+                continue
             raise spice.SimulationError("refresh pulse after %.4g s never ends" % edge)
         lags.append(up[0] - edge)
         widths.append(down[0] - up[0])
     if not lags:
-        raise spice.SimulationError("no tap10 edge after release")
+        raise spice.SimulationError("no tap9 edge after release")
     return numpy.array(lags), numpy.array(widths)
 
 
@@ -275,8 +280,8 @@ def analyse(time, waves, vdd, period, release):
     table = edge_table(time, waves, vdd)
     intervals = tiled_intervals(table)
     delays = table[:, -1] - table[:, 0]
-    # The first refresh after release follows the tap10 edge of row first, so every stage
-    # of that row still runs on the held trims.
+    # Release takes effect as the refresh window after conv_en closes, late in stage 10 of
+    # row first, so every stage of that row runs on the held trims.
     first = HOLD_CYCLES - 1
     last = len(table) - 1
     if not table[first - 1, -1] < release < table[first, -1]:
@@ -321,7 +326,7 @@ def analyse(time, waves, vdd, period, release):
     result["conv1_reading_error_end_ps"] = errors[-1]
     result["ramp_gain_mv_per_ps"] = 1e3 * 1e-12 * ramp_gain(time, waves, table, first)
 
-    lags, widths = refresh_timing(time, waves, table, vdd, release)
+    lags, widths = refresh_timing(time, waves, vdd, release)
     result["refresh_lag_ps"] = 1e12 * numpy.median(lags)
     result["refresh_width_min_ps"] = 1e12 * widths.min()
     result["refresh_width_max_ps"] = 1e12 * widths.max()

@@ -48,10 +48,15 @@ Xstage10 tap9_p tap9_n tap10_p tap10_n vp trim10 load band10_0 band10_1 band10_2
 Cend_p tap10_p vss {tap10_load}         $ next-stage input that tap10 would drive
 Cend_n tap10_n vss {tap10_load}
 
+* REFRESH TRIGGER
+* Edge detector 9, with its half-scale replica of stage 10, times the refresh as in ptap_line.
+Xedge9 tap9_p tap9_n trim10 q10_0 q10_1 q10_2 q10_3 q10_4 q10_5 epulse9 etrig9 vdd vss ptap_edge
+Cpulse9 epulse9 vss 0.2f                $ a combiner input
+
 * CONVERTERS
 * The zero-volt sources read each trim current. ptap_conv_1 to ptap_conv_10 are the
 * case's copies of ptap_conv, with or without threshold offsets.
-Xconvbias vp conv_en tap10_p chg ctail ttail vload hold vhold refresh refresh_n vdd vss ptap_convbias
+Xconvbias vp conv_en tap10_p etrig9 chg ctail ttail vload hold vhold refresh refresh_n vdd vss ptap_convbias
 Xconv1 tap10_n tap1_p pulse10 pulse1 chg ctail ttail vload hold vhold refresh refresh_n trim_conv1 vdd vss ptap_conv_1
 Xconv2 tap1_n tap2_p pulse1 pulse2 chg ctail ttail vload hold vhold refresh refresh_n trim_conv2 vdd vss ptap_conv_2
 Xconv3 tap2_n tap3_p pulse2 pulse3 chg ctail ttail vload hold vhold refresh refresh_n trim_conv3 vdd vss ptap_conv_3

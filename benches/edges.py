@@ -89,7 +89,7 @@ def deck(env, code, vdd, toggles, stop, stages=STAGES):
     for k in range(stages + 1):
         codes = " ".join("q%d_%d" % (k + 1, bit) for bit in range(6))
         pulse = "pulse%d" % k if k < STAGES else "pulse_load"
-        lines.append("Xedge%d tap%d_p tap%d_n trim%d %s %s vdd vss ptap_edge" % (k, k, k, k + 1, codes, pulse))
+        lines.append("Xedge%d tap%d_p tap%d_n trim%d %s %s trig_%s vdd vss ptap_edge" % (k, k, k, k + 1, codes, pulse, pulse))
 
     probes = TAPS[:stages + 1]
     if stages == STAGES:

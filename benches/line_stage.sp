@@ -32,8 +32,8 @@ Xnext tap2_p tap2_n tap3_p tap3_n vp trim3 load next_band0 next_band1 next_band2
 
 * EDGE DETECTORS
 * The detector on a tap takes the code and trim of the stage after it.
-Xedge1 tap1_p tap1_n trim2 q2_0 q2_1 q2_2 q2_3 q2_4 q2_5 pulse_edge1 vdd vss ptap_edge
-Xedge2 tap2_p tap2_n trim3 q3_0 q3_1 q3_2 q3_3 q3_4 q3_5 pulse_edge2 vdd vss ptap_edge
+Xedge1 tap1_p tap1_n trim2 q2_0 q2_1 q2_2 q2_3 q2_4 q2_5 pulse_edge1 trig_edge1 vdd vss ptap_edge
+Xedge2 tap2_p tap2_n trim3 q3_0 q3_1 q3_2 q3_3 q3_4 q3_5 pulse_edge2 trig_edge2 vdd vss ptap_edge
 
 * SAMPLER INPUTS
 Xflop1 tap1_p sample_clock flop1_q flop1_qn vdd vss ptap_sample_flop
@@ -42,10 +42,10 @@ Xflop2 tap2_p sample_clock flop2_q flop2_qn vdd vss ptap_sample_flop
 * CONVERTERS IN HOLD
 * All ten share the trim tail, so the seven that sit on no measured tap are kept, with
 * static inputs, and feed copies of a stage's diode. The three on the taps still run
-* their pulses in hold, and the comparator tail current that they draw through the hold
-* switches pulls vhold down, which sets the held trim current. In the line ten converters
-* share that current, here three, so the measured stage's trim reads a few percent high.
-Xconvbias vp conv_en vss chg ctail ttail vload hold vhold refresh refresh_n vdd vss ptap_convbias
+* their pulses in hold. The common-mode loop sets the hold bus vhold, and with it the
+* held trim sum, as in the line. The refresh input is tied low, so the steering gates
+* keep their operating-point value, the held integrators' level.
+Xconvbias vp conv_en vss vss chg ctail ttail vload hold vhold refresh refresh_n vdd vss ptap_convbias
 Xconv1 tap0_n tap1_p cpulse3 cpulse1 chg ctail ttail vload hold vhold refresh refresh_n trim1 vdd vss ptap_conv
 Xconv2 tap1_n tap2_p cpulse1 cpulse2 chg ctail ttail vload hold vhold refresh refresh_n trim2_conv vdd vss ptap_conv
 Xconv3 tap2_n tap3_p cpulse2 cpulse3 chg ctail ttail vload hold vhold refresh refresh_n trim3 vdd vss ptap_conv

@@ -23,12 +23,14 @@ START_ERROR = 40e-12       # settling run's initial phase error
 SETTLE_MIN_CYCLES = 40
 SETTLE_TIME_CONSTANTS = 6  # the settling run lasts at least 6/K cycles
 STEP = 10e-12              # phase step of the transistor run
-STEP_EDGE = 3              # first reference edge that carries the step
+STEP_EDGE = 5              # first reference edge that carries the step; the held cycles before it
+                           # let the line and the detector settle from the uic start
 STEP_CYCLE = STEP_EDGE - 1  # error record index that shows the step
 FIT_FROM = STEP_EDGE       # the cycle after the step cycle
-CYCLES = 12
-RELEASE_EDGE = STEP_EDGE - 1   # converters leave hold one cycle before the step
+CYCLES = 14
+RELEASE_EDGE = STEP_EDGE - 2   # conv_en rises here; hold ends at the next refresh, one cycle before the step
 CAL_VCTL = (0.34, 0.36)    # then a third point at the predicted lock
+CAL_CENTRE = 0.35          # held state of the converters for the calibration runs
 CODE_BITS = 6
 STAGES = 10
 WINDOW = (0.27, 0.43)      # vctl range that band search and tracking may use
@@ -47,6 +49,7 @@ FINE_STEP = 1e-12
 GRID_OFFSET = 0.37e-12
 
 PROGRESS = os.environ.get("PTAP_PROGRESS")
+END_STATE = "* state prints"  # the line in loop_settle.sp that the bench replaces
 
 
 def cpu_seconds():
@@ -73,8 +76,12 @@ class Decks:
         includes += [ROOT / "spice" / name for name in ("ptap_line.sp", "ptap_top.sp", "ptap_behline.sp")]
         (self.work / "signoff.inc").write_text("".join(".include %s\n" % path for path in includes))
 
-    def run(self, deck, name, params=None, stimulus=""):
+    def run(self, deck, name, params=None, stimulus="", prints=""):
         text = (BENCHES / (deck + ".sp")).read_text()
+        if prints:
+            if END_STATE not in text:
+                raise spice.SimulationError("%s has no line '%s'" % (deck, END_STATE))
+            text = text.replace(END_STATE, prints.rstrip("\n"))
         for key, value in (params or {}).items():
             pattern = re.compile(r"^(\.param\s.*?\b%s\s*=\s*)(\S+)" % re.escape(key), re.M)
             text, count = pattern.subn(lambda match: match.group(1) + "%.9g" % value, text)
@@ -89,10 +96,10 @@ class Decks:
         log_text = spice.run(text, name, self.work)
         return log_text, cpu_seconds() - before
 
-    def run_fine(self, deck, name, params, stimulus):
+    def run_fine(self, deck, name, params, stimulus, prints=""):
         """Run at the bench's step, and once more at half of it if ngspice stops on its step."""
         try:
-            return self.run(deck, name, dict(params, maxstep=MAX_STEP), stimulus)
+            return self.run(deck, name, dict(params, maxstep=MAX_STEP), stimulus, prints)
         except spice.SimulationError as exc:
             record = self.work / (name + ".log")
             text = record.read_text() if record.exists() else str(exc)
@@ -100,7 +107,7 @@ class Decks:
                 raise
             log("%s: ngspice stopped with a time step too small; run again at a %g ps maximum step"
                 % (name, FINE_STEP * 1e12))
-            return self.run(deck, name, dict(params, maxstep=FINE_STEP), stimulus)
+            return self.run(deck, name, dict(params, maxstep=FINE_STEP), stimulus, prints)
 
     def data(self, name):
         return spice.read_wrdata(self.work / name)
@@ -164,18 +171,28 @@ def pd_quiet(prefix):
 
 # CALIBRATION
 
-def mid_scale(decks):
-    """Initial conditions that put every converter at mid-scale and in hold.
+HELD_NODES = re.compile(r"^((?:xconvbias|xconv\d+)\.\S+|vhold|ttail|vload|ctail|chg|hold)\[last\]\s*=\s*(%s)\s*$"
+                        % spice.NUMBER, re.M)
 
-    The decks start with uic, because the detector's and divider's dynamic nodes
-    give no operating point, so the integrators would otherwise start at 0 V.
+
+def held_state(decks, vctl, name):
+    """Initial conditions that put every converter in hold at the state the IP keeps there.
+
+    The decks start with uic, because the detector's and divider's dynamic nodes give no
+    operating point. The converter array runs in hold on an even tap pattern at this vctl
+    until its common-mode loop has settled with the refresh running, and its integrators,
+    steering gates and bias nodes start the whole IP.
     """
-    text, _ = decks.run("loop_midscale", "midscale")
-    vhold = spice.measures(text, ["vhold"])["vhold"]
-    lines = [".ic v(xtop.xline.vhold)=%.6f v(xtop.xline.hold)={vdd}" % vhold]
-    lines += [".ic v(xtop.xline.xconv%d.integ)=%.6f" % (k, vhold) for k in range(1, STAGES + 1)]
-    lines += [".ic v(xtop.xline.xconv%d.steer)=%.6f" % (k, vhold) for k in range(1, STAGES + 1)]
-    return "\n".join(lines) + "\n", vhold
+    text, cpu = decks.run("loop_midscale", name, {"vc": vctl})
+    found = HELD_NODES.findall(text)
+    if len(found) < 45:
+        raise spice.SimulationError("held-state run gave %d nodes" % len(found))
+    values = dict(found)
+    lines = [".ic v(xtop.xline.%s)=%s" % (node, value) for node, value in found]
+    steer = np.mean([float(values["xconv%d.steer" % k]) for k in range(1, STAGES + 1)])
+    log("held state at vctl %.4f V: hold bus %.4f V, mean steering gate %.4f V, vcm %.4f V, cpu %.0f s"
+        % (vctl, float(values["vhold"]), steer, float(values["xconvbias.vcm"]), cpu))
+    return "\n".join(lines) + "\n"
 
 
 BIAS_NODES = re.compile(r"^(ibias|vmid|vfast|vlo|vhi|vp|(?:xbias|xcp|xfilter|xsample)\.\S+)\s*=\s*(%s)\s*$"
@@ -193,7 +210,23 @@ def bias_start(decks, vctl, prefix):
     found = BIAS_NODES.findall(text)
     if len(found) < 20:
         raise spice.SimulationError("bias operating point gave %d nodes" % len(found))
-    return "".join(".ic v(%s%s)=%s\n" % (prefix, node, value) for node, value in found)
+    return "".join(".ic v(%s%s)=%s\n" % (prefix, node, value) for node, value in found), [n for n, _ in found]
+
+
+def state_prints(names, at):
+    """meas lines that print each node's voltage at one time, as state0, state1, ..."""
+    return "".join("meas tran state%d find v(%s) at=%.6gps\n" % (k, name, at * 1e12) for k, name in enumerate(names))
+
+
+def read_state(text, names):
+    """The values that state_prints asked for, by node name."""
+    values = {}
+    for k, name in enumerate(names):
+        found = re.findall(r"^\s*state%d\s*=\s*(%s)" % (k, spice.NUMBER), text, re.M)
+        if not found:
+            raise spice.SimulationError("settling run gave no value of %s" % name)
+        values[name] = float(found[-1])
+    return values
 
 
 def calibrate(decks, start):
@@ -347,20 +380,28 @@ def settling_run(decks, cal, gain):
     start = cal["vctl"] - START_ERROR / cal["gain"]
     stop = FIRST_EDGE + (cycles + 1) * PERIOD
     edges_at = [FIRST_EDGE + n * PERIOD for n in range(cycles + 2)]
+    # Every node of the blocks on vctl is read FIRST_EDGE before the last whole cycle's
+    # reference edge, the transistor run's starting phase, for the transistor run to start from.
+    bias_ic, names = bias_start(decks, start, "")
+    names = ["vctl"] + names
+    prints = state_prints(names, edges_at[cycles] - FIRST_EDGE)
     stimulus = (reference(edges_at, stop) + step_level("arm", FIRST_EDGE - 0.2e-9)
                 + level("preset_mid", 0) + level("preset_fast", 0)
-                + ".ic v(vctl)=%.6f\n" % start + bias_start(decks, start, "")
+                + ".ic v(vctl)=%.6f\n" % start + bias_ic
                 + pd_quiet(""))
     log("settling run: %d cycles (6/K at K %.3f, at least %d)" % (cycles, gain["gain"], SETTLE_MIN_CYCLES))
-    _, cpu = decks.run_fine("loop_settle", "settle", {"a0": a0, "a1": a1, "a2": a2, "stop": stop}, stimulus)
+    text, cpu = decks.run_fine("loop_settle", "settle", {"a0": a0, "a1": a1, "a2": a2, "stop": stop},
+                               stimulus, prints)
+    state = read_state(text, names)
     t, columns = decks.data("settle.dat")
     ref, fb = loop_edges(t, columns[:, 0], columns[:, 1])
     errors = measure.cycle_errors(ref, fb)
     vctl_end = float(columns[-1, 2])
 
-    # The uic start moves vctl before the first reference edge (see
-    # doc/failures/loop-follower-start-kick.md), so the transistor run starts that
-    # much lower to meet the settled vctl.
+    # The uic start moves vctl before the first reference edge and the samplers' followers
+    # go on settling for several cycles (doc/failures/loop-follower-start-kick.md), so the
+    # transistor run starts from this run's state one cycle before its end, not from an
+    # operating point.
     kick = float(np.interp(FIRST_EDGE - 0.1e-9, t, columns[:, 2])) - start
     # The pump and detector are not linear over the first tens of picoseconds, so the
     # static error and the settling test come from the record once it is within
@@ -375,7 +416,7 @@ def settling_run(decks, cal, gain):
         " d %.3f ps, K %.3f, residual %.3f ps, settled %s, cpu %.0f s"
         % (start, kick * 1e3, vctl_end, errors[0] * 1e12, small, fit.offset, fit.gain, fit.residual, settled, cpu))
     return {"vctl": vctl_end, "kick": kick, "errors": errors, "fit": fit, "settled": settled, "cpu": cpu,
-            "cycles": cycles}
+            "cycles": cycles, "state": state}
 
 
 # TRANSISTOR RUN
@@ -388,11 +429,12 @@ def transistor_run(decks, cal, settle, start):
     stimulus = (level("load", 1) + level("preset_mid", 0) + level("preset_fast", 0)
                 + step_level("arm", FIRST_EDGE - 0.2e-9) + step_level("conv_en", release)
                 + band_sources(cal["code"]) + reference(edges_at, stop) + latch_ic(cal["code"]) + start
-                + ".ic v(vctl)=%.6f\n" % (settle["vctl"] - settle["kick"])
-                + bias_start(decks, settle["vctl"], "xtop.")
+                + "".join(".ic v(%s)=%.7g\n" % (name if name == "vctl" else "xtop." + name, value)
+                          for name, value in settle["state"].items())
                 + pd_quiet("xtop."))
-    log("transistor run: %d reference cycles, vctl starts at %.4f V, converters released at %.2f ns,"
-        " step at edge %d" % (CYCLES, settle["vctl"] - settle["kick"], release * 1e9, STEP_EDGE))
+    log("transistor run: %d reference cycles, vctl and the blocks on it start from the settling run's state one cycle before its end"
+        " (vctl %.4f V), converters released at %.2f ns, step at edge %d"
+        % (CYCLES, settle["state"]["vctl"], release * 1e9, STEP_EDGE))
     _, cpu = decks.run_fine("loop_transistor", "transistor", {"stop": stop}, stimulus)
     t, columns = decks.data("transistor.dat")
     return analyse(t, columns, cpu, release)
@@ -460,11 +502,10 @@ def main():
     vdd = spice.parameter("vdd", 0.7)
     began = cpu_seconds()
 
-    start, vhold = mid_scale(decks)
-    cal = calibrate(decks, start)
+    cal = calibrate(decks, held_state(decks, CAL_CENTRE, "held_cal"))
     gain = loop_gain(env, decks, cal)
     settle = settling_run(decks, cal, gain)
-    run = transistor_run(decks, cal, settle, start)
+    run = transistor_run(decks, cal, settle, held_state(decks, cal["vctl"], "held_lock"))
     fit = run["fit"]
 
     edges_ok = bool(run["counts"]) and min(run["counts"]) == STAGES and max(run["counts"]) == STAGES

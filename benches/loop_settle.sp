@@ -22,7 +22,7 @@ Xbias vctl vp ibias vmid vfast vlo vhi vdd 0 ptap_bias
 * EVERYTHING ELSE ON VCTL AND VP
 Xsample tap0_p tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10_p vctl vhi vlo
 + q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 early late vc_hi vc_lo vdd 0 ptap_sample
-Xconvbias vp conv_en tap10_p chg ctail ttail vload hold vhold refresh refresh_n vdd 0 ptap_convbias
+Xconvbias vp conv_en tap10_p 0 chg ctail ttail vload hold vhold refresh refresh_n vdd 0 ptap_convbias
 Vconv_en conv_en 0 0
 
 .tran {maxstep} {stop} uic
@@ -30,6 +30,7 @@ Vconv_en conv_en 0 0
 set noaskquit
 run
 wrdata settle.dat v(tap0_p) v(tap10_p) v(vctl)
+* state prints
 echo PTAP_END
 .endc
 .end

@@ -29,6 +29,8 @@ wrdata transistor.dat v(xtop.tap0_p) v(xtop.tap10_p) v(clk_out) v(vctl) i(vdd)
 + v(xtop.xline.xconv4.integ) v(xtop.xline.xconv5.integ) v(xtop.xline.xconv6.integ)
 + v(xtop.xline.xconv7.integ) v(xtop.xline.xconv8.integ) v(xtop.xline.xconv9.integ)
 + v(xtop.xline.xconv10.integ)
++ v(xtop.xline.xconv1.steer) v(xtop.xline.xconv2.steer) v(xtop.xline.xconv9.steer) v(xtop.xline.xconv10.steer)
++ v(xtop.xline.ttail) v(xtop.xline.refresh)
 echo PTAP_END
 .endc
 .end

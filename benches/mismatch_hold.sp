@@ -8,7 +8,7 @@ Vibias ibias 0 {0.5*vdd}
 Ven conv_en 0 0
 Xbias vctl vp ibias vmid vfast vlo vhi vdd 0 ptap_bias
 Vtap10 tap10 0 0
-Xconvbias vp conv_en tap10 chg ctail ttail vload hold vhold refresh refresh_n vdd 0 ptap_convbias
+Xconvbias vp conv_en tap10 tap10 chg ctail ttail vload hold vhold refresh refresh_n vdd 0 ptap_convbias
 
 .control
 op

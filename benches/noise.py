@@ -96,18 +96,40 @@ class Decks:
 
 # CALIBRATION
 
-def mid_scale(decks, prefix, converters):
-    """Initial conditions for converters at mid-scale and in hold, with vhold from an operating point.
+HELD_NODES = re.compile(r"^((?:xconvbias|xconv\d+)\.\S+|vhold|ttail|vload|ctail|chg|hold)\[last\]\s*=\s*(%s)\s*$"
+                        % spice.NUMBER, re.M)
 
-    The decks start with uic, so the integrators would otherwise start at 0 V and take
-    tens of nanoseconds to reach vhold.
+
+def held_state(decks):
+    """The converter array's held state at mid-scale vctl, from a run with the refresh running.
+
+    The common-mode loop sets the hold bus, so an operating point of the bias alone no
+    longer gives it, and the decks start with uic.
     """
-    text, _ = decks.run("noise_op", "noise_midscale", {"vc": VDD / 2})
-    vhold = spice.measures(text, ["v(vhold)"])["v(vhold)"]
-    lines = [".ic v(%svhold)=%.6f v(%shold)=%g" % (prefix, vhold, prefix, VDD)]
-    lines += [".ic v(%s%s.integ)=%.6f v(%s%s.steer)=%.6f" % (prefix, name, vhold, prefix, name, vhold)
-              for name in converters]
-    return "\n".join(lines) + "\n", vhold
+    text, seconds = decks.run("noise_held", "noise_held", {"vc": VDD / 2})
+    found = HELD_NODES.findall(text)
+    if len(found) < 45:
+        raise spice.SimulationError("held-state run gave %d nodes" % len(found))
+    return dict(found), seconds
+
+
+def mid_scale(held, prefix, bias, converters):
+    """Initial conditions for converters in hold at the held state, named as in a deck.
+
+    prefix is the line's instance path, bias the converters' bias instance and converters
+    the ten converter instances.
+    """
+    lines = []
+    for node, value in held.items():
+        head, _, rest = node.partition(".")
+        if not rest:
+            name = prefix + node
+        elif head == "xconvbias":
+            name = prefix + bias + "." + rest
+        else:
+            name = prefix + converters[int(head[len("xconv"):]) - 1] + "." + rest
+        lines.append(".ic v(%s)=%s" % (name, value))
+    return "\n".join(lines) + "\n", float(held["vhold"])
 
 
 def chain_taps(decks, cal, code, vctl, guess, steer=None):
@@ -143,8 +165,9 @@ def chain_taps(decks, cal, code, vctl, guess, steer=None):
 
 def calibrate(decks):
     """Band code for 200 ps at vmid, then lock vctl, line gain and steering gain, on a short line."""
-    start, vhold = mid_scale(decks, "", ["xc%d" % k for k in range(1, STAGES + 1)])
-    cal = {"chain_start": start, "vhold": vhold, "cpu": 0.0}
+    held, seconds = held_state(decks)
+    start, vhold = mid_scale(held, "", "xcb", ["xc%d" % k for k in range(1, STAGES + 1)])
+    cal = {"chain_start": start, "vhold": vhold, "held": held, "cpu": seconds}
     vmid = VDD / 2
     target = PERIOD / STAGES
     ends = {}
@@ -268,7 +291,7 @@ def cycle_edges(values, count, name):
 
 def run_kicks(decks, cal, vp):
     kicks = plan_kicks(cal)
-    start, _ = mid_scale(decks, "xline.", ["xconv%d" % k for k in range(1, STAGES + 1)])
+    start, _ = mid_scale(cal["held"], "xline.", "xconvbias", ["xconv%d" % k for k in range(1, STAGES + 1)])
     decks.include("kicks.inc", kick_deck(cal, kicks, start, vp))
     stop = EDGE_AT + (max(KICKED) + 1) * PERIOD + 0.25e-9
     _, seconds = decks.run("noise_kick", "noise_kick", {"vc": cal["vctl"], "period": PERIOD,

@@ -40,7 +40,7 @@ Xsb hi 0 sb_op sb_on vp_b sb_trim 0 0 0 0 0 0 0 sb_q0 sb_q1 sb_q2 sb_q3 sb_q4 sb
 Itrim_b 0 sb_trim dc 0 ac 1
 
 * EDGE DETECTOR, TAP JUST RISEN, REPLICA STILL HIGH
-Xea hi 0 vnsrc 0 0 0 0 0 0 ea_pulse vdd 0 ptap_edge
+Xea hi 0 vnsrc 0 0 0 0 0 0 ea_pulse ea_trig vdd 0 ptap_edge
 Rxr xea.xr hi 1 noisy=0
 Rpb xea.pb held 1 noisy=0
 Ipb 0 xea.pb dc 0 ac 1

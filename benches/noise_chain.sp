@@ -46,10 +46,10 @@ Xs4 tap3_p tap3_n tap4_p tap4_n vp trim4 load b0 b1 b2 b3 b4 b5 q4_0 q4_1 q4_2 q
 
 * TAP LOADS
 * An edge detector on every tap as in ptap_line
-Xe1 tap1_p tap1_n trim2 q2_0 q2_1 q2_2 q2_3 q2_4 q2_5 pulse1 vdd 0 ptap_edge
-Xe2 tap2_p tap2_n trim3 q3_0 q3_1 q3_2 q3_3 q3_4 q3_5 pulse2 vdd 0 ptap_edge
-Xe3 tap3_p tap3_n trim4 q4_0 q4_1 q4_2 q4_3 q4_4 q4_5 pulse3 vdd 0 ptap_edge
-Xe4 tap4_p tap4_n trim4 q4_0 q4_1 q4_2 q4_3 q4_4 q4_5 pulse4 vdd 0 ptap_edge
+Xe1 tap1_p tap1_n trim2 q2_0 q2_1 q2_2 q2_3 q2_4 q2_5 pulse1 trig1 vdd 0 ptap_edge
+Xe2 tap2_p tap2_n trim3 q3_0 q3_1 q3_2 q3_3 q3_4 q3_5 pulse2 trig2 vdd 0 ptap_edge
+Xe3 tap3_p tap3_n trim4 q4_0 q4_1 q4_2 q4_3 q4_4 q4_5 pulse3 trig3 vdd 0 ptap_edge
+Xe4 tap4_p tap4_n trim4 q4_0 q4_1 q4_2 q4_3 q4_4 q4_5 pulse4 trig4 vdd 0 ptap_edge
 Cw_tap1 tap1_p 0 {cwire}
 Cw_tap2 tap2_p 0 {cwire}
 Cw_tap3 tap3_p 0 {cwire}
@@ -58,7 +58,7 @@ Cw_tap4 tap4_p 0 {cwire}
 * CONVERTERS IN HOLD
 * All ten share the trim tail as in the IP, so each stage gets its tenth of it.
 * Converters 5 to 10 steer into copies of a stage's diode node.
-Xcb vp conv_en tap4_p chg ctail ttail vload hold vhold refresh refresh_n vdd 0 ptap_convbias
+Xcb vp conv_en tap4_p trig3 chg ctail ttail vload hold vhold refresh refresh_n vdd 0 ptap_convbias
 Xc1 0 tap1_p cp10 cp1 chg ctail ttail vload hold vhold refresh refresh_n trim1 vdd 0 ptap_conv
 Xc2 tap1_n tap2_p cp1 cp2 chg ctail ttail vload hold vhold refresh2 refresh2_n trim2 vdd 0 ptap_conv
 Xc3 tap2_n tap3_p cp2 cp3 chg ctail ttail vload hold vhold refresh refresh_n trim3 vdd 0 ptap_conv

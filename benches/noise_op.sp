@@ -9,7 +9,7 @@ Vhi hi 0 {vdd}
 Vctl vctl 0 {vc}
 Xbias vctl vp ibias vmid vfast vlo vhi vdd 0 ptap_bias
 Xstage hi 0 op on vp trim 0 0 0 0 0 0 0 q0 q1 q2 q3 q4 q5 vdd 0 ptap_stage
-Xconvbias vp 0 0 chg ctail ttail vload hold vhold refresh refresh_n vdd 0 ptap_convbias
+Xconvbias vp 0 0 0 chg ctail ttail vload hold vhold refresh refresh_n vdd 0 ptap_convbias
 
 .control
 set noaskquit

@@ -172,19 +172,30 @@ that no test or run covers the case in this tree.
        period with one boundary everywhere, and the detectors and combiner
        take taps 1 to 10 (detector 10 with stage 1's code). A detector with
        its switches off on tap0 keeps tap0 and tap10 at 26 gate fins each.
-     - ``make convarray`` at tt with the reference 21.7 ps long and 17.7 ps
-       short: converter 1 reads within 0.5 ps in hold and in steady state,
-       1.8 ps off in the first cycles after release; release steps of -4.3
-       and -8.2 ps against 2 ps remain open (``converter-release-step``).
+     - ``make convarray`` at tt with the reference 19.4 ps long and 20.7 ps
+       short (fifth array run): release moves the line by +0.26 and -0.52 ps
+       (2 ps bar), now that the integrators share a hold bus that the
+       common-mode loop sets and the refresh runs in both modes
+       (``doc/failures/conv-hold-bus.md``). Converter 1 reads within 0.5 ps at
+       the end, but 1.14 ps off in hold in the long case and 1.35 ps in the
+       first cycles after release (``converter-reading-transient``, open).
    * - R21
      - Continuous trims let an edge in flight meet stages 2 to 10 already
        changed and stage 1 not, a fast second path in the loop (K 0.33
        against 0.15 at tt).
      - Serious
      - Each steering gate is held on 5 fF and all ten are refreshed together
-       by one pulse just after tap10 rises; release from hold waits for the
-       end of a refresh window.
-     - The loop bench's transistor run at tt, ss and ff: no transistor run fits one exponential yet (tt: no decay fits; ss K 0.77 and ff K 0.86 against 0.084 and 0.228 in the settling runs), because release from hold still steps the line and the refresh reaches stage 1 mid-transition. Open.
+       once a cycle; release from hold waits for the end of a refresh window.
+       The refresh opens as edge detector 9's pulse falls, in the second half
+       of stage 10, because a refresh just after tap10 rose reached stage 1 40
+       to 90 ps into its ramp and one at tap10's fall split a cycle between two
+       sets of trims (``doc/failures/conv-refresh-stage-straddle.md``).
+     - The loop bench's transistor run at tt, ss and ff (local runs on this
+       tree): the records now fit one exponential closely at tt (residual
+       0.08 and 0.12 ps in two runs) and at ss (0.18 ps), but with K 0.070 and
+       0.159 against 0.121 at tt and 0.431 against 0.084 at ss; ff fits no
+       decay. The uic start kick on vctl and an extra 1 to 2 ps in the first
+       cycle after the step remain (``loop-start-kick``). Open.
    * - R22
      - The transistor loop settled near -10 ps while the settling run settled
        at -1.5 ps.

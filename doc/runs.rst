@@ -55,6 +55,12 @@ held at 0.35 V, 20 uA into ``ibias``. About 75 s of CPU a corner.
 The reset pulse at ss (26.8 ps) is over its 15 to 25 ps target. Near zero the
 gain is about 6% above the slope at +-10 ps.
 
+The table predates the 8-fin preset switches. ``make pdcp`` at tt on the
+present ``ptap_filter`` (79 s of CPU) reads the preset switch at 1.26 kohm on,
+filter leakage 0.029 nA and the rest of the tt column within 0.2 ps and 1% of
+it (reset pulse 19.7 ps, offset -0.41 ps, pump 19.8 uA); ss and ff were not
+rerun.
+
 Reference buffer, samplers and divider (``make sample``)
 ---------------------------------------------------------
 
@@ -202,16 +208,18 @@ did not set vctl for 500 MHz at ss or 400 MHz at ff, so they are not yet the
 end-code cases of the design review at those corners.
 
 Converter array (``make convarray``)
-------------------------------------
+-------------------------------------
 
 Ten ``ptap_stage`` instances at code 20 with vctl at 0.35 V, behind an
 eleventh stage that drives tap0, with the ten converters and
-``ptap_convbias`` closed around them (deck ``benches/convarray.sp``). The bench
-first measures the held line delay (2116.1 ps at tt), then runs the reference
-20 ps longer and 20 ps shorter than it, four cycles in hold and 16 in
-correction, the two cases side by side (5.8 CPU minutes, then 33.5 a case).
-Converter 1's reading is compared with the last tap10 to tap1 through the
-ramps of converters 2 to 10, which share its charging source. Schematic, tt.
+``ptap_convbias`` closed around them and edge detector 9 timing the refresh
+(deck ``benches/convarray.sp``). The bench first measures the held line delay
+(2111.9 ps at tt), then runs the reference 20 ps longer and 20 ps shorter than
+it, four cycles in hold and 16 in correction, the two cases side by side (6.2
+CPU minutes, then 38 a case). Converter 1's reading is compared with the last
+tap10 to tap1 through the ramps of converters 2 to 10, which share its
+charging source. Schematic, tt. This is the fifth array run on the refreshed
+trims; the hold bus and the refresh timed by detector 9 are in it.
 
 .. list-table::
    :header-rows: 1
@@ -220,52 +228,70 @@ ramps of converters 2 to 10, which share its charging source. Schematic, tt.
      - long reference
      - short reference
    * - reference period (ps)
-     - 2136.1
-     - 2096.1
-   * - gap from the last tap10 to the next tap0 (ps)
-     - +21.7
-     - -17.7
+     - 2131.9
+     - 2091.9
+   * - gap from the last tap10 to the next tap0, start and end (ps)
+     - +19.4, +17.3
+     - -20.7, -24.5
    * - converter 1 reading error, in hold, at the end, worst (ps)
-     - -0.01, -0.17, 1.83
-     - -0.44, -0.13, 0.98
+     - 1.14, -0.27, 1.35
+     - 0.16, -0.22, -1.03
    * - line delay step at release, two edges (ps)
-     - -4.30
-     - -8.20
+     - +0.26
+     - -0.52
    * - line delay move after that (ps)
-     - +1.03
-     - +3.55
+     - +1.85
+     - +4.45
    * - interval spread, start and end (ps)
-     - 15.5, 0.65
-     - 23.9, 0.34
+     - 17.1, 0.41
+     - 27.3, 1.01
    * - trim sum, start and end (uA)
-     - 30.392, 30.485
-     - 30.398, 30.477
+     - 30.595, 30.497
+     - 30.622, 30.493
    * - nearest trim to a rail at the end (uA)
-     - 2.85
-     - 2.26
-   * - mean integrator above vhold, start and end (mV)
-     - 0.08, 6.19
-     - 0.08, 6.18
-   * - refresh lag after tap10, width (ps)
-     - 42.9, 52.6
-     - 42.8, 52.6
+     - 2.88
+     - 1.68
+   * - mean integrator above the hold bus, start and end (mV)
+     - 0.00, 5.86
+     - 0.00, 6.26
+   * - refresh lag after tap9, width (ps)
+     - 143.4, 55.6
+     - 141.4, 55.6
    * - converter time constant (cycles)
-     - 1.95
-     - 2.21
+     - 1.77
+     - 2.32
 
-Converter 1 reads its interval within 0.5 ps in hold and at the end, and up
-to 1.8 ps off in the first cycles after release. The line steps by -4.3 and
--8.2 ps at release, over the 2 ps that the design review asks for
-(``doc/failures/conv-refresh-common-mode-step.md``). This was the third array
-run on the refresh netlists; the first two (release steps of -3.5 and -6.1 ps,
-then -10.2 and -11.8 ps) ran with gaps of +3 and -37 ps and then -54 and
--94 ps, because the stage's band capacitors changed between them. The common
-mode still holds: the mean integrator sits 6.2 mV above vhold, where it
-cancels the refresh injection. Separate checks of the refresh pulse with ten
-converters as its load gave a lag and width of 40 and 48 ps at tt, 51 and 74 ps
-at ss, and 32 and 32 ps at ff. The cases with offsets of one sign and with
-mixed offsets (recorded before the refresh change as a 1.06 ps line move and
-0.82 ps rms) were not rerun, and the array was not run at ss or ff.
+Release from hold now moves the line by +0.26 and -0.52 ps, under the 2 ps
+that the design review asks for. The refresh opens 142 ps after tap9 rises and
+closes about 13 ps before tap10 rises, in the second half of stage 10. Over
+the 16 corrected cycles the trim sum falls by 0.10 and 0.13 uA and the line
+delay by +1.8 and +4.4 ps: the 20 ps gap spreads the trims far apart (1.7 to
+4.0 uA), and the common-mode loop holds the trim tail about 2 mV higher there
+than in hold. This spread is forced by the case; in lock converter 1 carries
+only the static error. Converter 1 reads within 0.5 ps at the end, but 1.14 ps
+off in hold in the long case and up to 1.35 ps off in the first cycles after
+release (``converter-reading-transient``).
+
+Earlier array runs, on the way to this circuit:
+
+- Refresh just after tap10 rose, hold on a stiff divider (third run): release
+  steps of -4.3 and -8.2 ps, trim sum 30.392 to 30.485 uA, reading errors
+  within 0.5 ps in hold and at the end and 1.8 ps in the first cycles
+  (``doc/failures/conv-hold-bus.md``). The first two runs on the refresh
+  netlists (release steps of -3.5 and -6.1 ps, then -10.2 and -11.8 ps) ran
+  with gaps of +3 and -37 ps and then -54 and -94 ps, because the stage's band
+  capacitors changed between them.
+- Hold bus, refresh as tap10 fell (fourth run): -1.77 ps at release in the
+  short case, but +12.0 ps two edges after release in the long case, coming
+  back by 7.5 ps, because a cycle then ran stages 1 to 5 and 6 to 10 on
+  different trims (``doc/failures/conv-refresh-stage-straddle.md``). The first
+  attempt at this run started from an operating point with every steering gate
+  at 0.17 V and was stopped; the 1 Gohm operating-point path in ``ptap_conv``
+  came from it.
+
+The cases with offsets of one sign and with mixed offsets (recorded before
+the refresh change as a 1.06 ps line move and 0.82 ps rms) were not rerun, and
+the array was not run at ss or ff.
 
 Preset settling and filter leakage (``make preset``)
 -----------------------------------------------------
@@ -671,3 +697,61 @@ step, so the loop is not locked by the bench's verdict at any corner. The
 earlier tt run on the refresh netlists, before the start step of vctl was
 compensated, started at -33 ps and fitted K 0.48 with a 2.0 ps residual
 (``doc/failures/loop-follower-start-kick.md``).
+
+The table above is the CI run of the last landing. On this tree (hold bus,
+refresh timed by detector 9, converters started from ``loop_midscale.sp``)
+the loop bench was run once at each corner with ``signoff sim signoff/ptap.toml
+loop --corner C`` and the blocks on vctl started from the settling run's state;
+the transistor run has 14 cycles with the step at edge 5. Schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - band code, lock vctl (V), K calibrated
+     - 16, 0.3546, 0.123
+     - 5, 0.3324, 0.072
+     - 33, 0.3696, 0.197
+   * - settling run d (ps) and K
+     - -0.89, 0.121
+     - -1.97, 0.084
+     - -0.52, 0.227
+   * - transistor run error by cycle (ps), step cycle in brackets
+     - -32.5, -27.6, -20.2, -14.1, (-19.9), -7.4, -6.3, -5.7, -5.2, -4.8,
+       -4.4, -4.1, -3.7, -3.3
+     - -27.0, -22.1, -17.7, -13.6, (-20.1), -6.4, -4.7, -4.4, -4.2, -4.0, -3.8, -3.6,
+       -3.4, -3.3
+     - -42.1, -35.9, -23.5, -16.2, (-24.5), -6.1, -2.6, -4.5, -4.9, -5.5,
+       -5.1, -2.8, -1.1, -1.0
+   * - transistor run fit: d (ps), K, residual (ps)
+     - -2.17, 0.159, 0.122
+     - -3.49, 0.431, 0.182
+     - no decay fits
+   * - spur, both edges, last two cycles (dBc)
+     - -41.5
+     - -44.9
+     - none: 19 falling edges for 20 rising
+   * - power, last four cycles (mW)
+     - 0.42
+     - 0.33
+     - 0.54
+   * - whole bench CPU (s)
+     - 3140
+     - 3708
+     - 4053
+
+The start still kicks vctl about 3 mV up, since the kick comes from the uic
+start of the samplers' followers and not from their initial values, and vctl
+then falls about 0.5 mV a cycle more than the pump explains for some five
+cycles. The earlier runs on this tree, with the blocks on vctl started from an
+operating point less the kick, started near -6.5 and -9.0 ps at tt and ss but
+drifted by 12.5 and 12.6 ps over the held cycles; at tt that run fitted K
+0.070, residual 0.080 ps and d -5.67 ps, and at ss no decay. After the step
+the first cycle corrects 1 to 2 ps more than the loop alone at tt and ss. The
+settling run at tt read settled False in the run above, because an extra last
+cycle of that version of the bench read -0.50 ps against -0.87 ps before it;
+the bench now reads the state one cycle before the end and keeps the record
+as before.

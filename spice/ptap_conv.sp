@@ -29,15 +29,19 @@ Cw_integ integ vss {cwire}
 Cw_source source vss {cwire}
 
 * HOLD
+* vhold is the hold bus shared by all ten: held integrators sit at one level, which the
+* common-mode loop in ptap_convbias sets, as it sets their mean in correction.
 Nhold integ hold vhold vss nmos_slvt nfin=16       $ about 250 ohm against the branch current
 
 * TRIM REFRESH
-* The steering gate follows integ only while refresh is high, once a cycle just after
-* tap10 rises, so every edge crosses one set of trims. Injection and droop are alike in
-* all ten converters and cancel in the shared tail.
+* The steering gate follows integ only while refresh is high, once a cycle as tap10
+* tap10 rises, in hold and in correction, so every edge crosses one set of trims.
+* Injection and droop are alike in all ten converters and in both modes, and the
+* common-mode loop takes them out of the trim sum.
 Nrefresh_n integ refresh steer vss nmos_slvt nfin=4       $ with Nrefresh_p, about 10 ps on Csteer
 Nrefresh_p integ refresh_n steer vdd pmos_slvt nfin=4     $ conducts at mid-scale, where the nmos is weak
 Csteer steer vss {5f*cscale}                             $ keeps injection near 10 mV, common to all ten
+Rsteer integ steer {1g*rscale}                          $ DC path for the operating point, as the switches' leakage; 5 us with Csteer
 Cw_steer steer vss {cwire}
 
 * TRIM STEERING

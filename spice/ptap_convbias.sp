@@ -1,6 +1,6 @@
 * ptap_convbias
 
-.subckt ptap_convbias vp conv_en tap10 chg ctail ttail vload hold vhold refresh refresh_n vdd vss
+.subckt ptap_convbias vp conv_en tap10_p trig chg ctail ttail vload hold vhold refresh refresh_n vdd vss
 
 * MODE
 * hold = nand(conv_en, synced). Fallback starts at once, but release waits for the end of
@@ -33,35 +33,39 @@ Cw_sy_t3 sy_t3 vss {cwire}
 Cw_synced synced vss {cwire}
 
 * REFRESH PULSE
-* window = nor(late, delayed) opens as tap10 rises and closes three long inverters later.
-* Fallback holds refresh high, so every steering gate sits on vhold with the integrators.
-Nlate_p late tap10 vdd vdd pmos_lvt nfin=2          $ with Nlate_n, three fins on tap10
-Nlate_n late tap10 vss vss nmos_lvt nfin=1
-Nd1_p d1 late vdd vdd pmos_lvt nfin=1 l=42n         $ long, slow on purpose
-Nd1_n d1 late vss vss nmos_lvt nfin=1 l=42n
+* trig is edge detector 9's pulse, which falls about half a stage after tap9 rises, as its
+* half-scale replica of stage 10 crosses. window = nor(trig, delayed) opens as trig falls
+* and closes three long inverters later, so the trims change in the second half of stage
+* 10's transition, before tap10 rises and stage 1 starts. A stage that takes
+* a trim change part-way through its ramp passes part of it into one cycle's line delay;
+* stage 10's converter answers a phase error with a ninth of converter 1's move, so the
+* refresh is placed early in stage 10 rather than late in stage 1. The refresh runs in
+* hold and in correction alike, so every steering gate carries the same switch injection
+* in both modes and release from hold moves no trim.
+Nbal_p balance tap10_p vdd vdd pmos_lvt nfin=2      $ keeps tap10_p's load, which the detector compares with tap0_p's
+Nbal_n balance tap10_p vss vss nmos_lvt nfin=1
+Cw_balance balance vss {cwire}
+Nd1_p d1 trig vdd vdd pmos_lvt nfin=1 l=42n         $ long, slow on purpose
+Nd1_n d1 trig vss vss nmos_lvt nfin=1 l=42n
 Nd2_p d2 d1 vdd vdd pmos_lvt nfin=1 l=42n           $ as Nd1_p
 Nd2_n d2 d1 vss vss nmos_lvt nfin=1 l=42n
 Nd3_p delayed d2 vdd vdd pmos_lvt nfin=1 l=42n      $ as Nd1_p
 Nd3_n delayed d2 vss vss nmos_lvt nfin=1 l=42n
 Cdelay_d1 d1 vss {0.5f*cscale}                     $ pulse near 50 ps at tt
 Cdelay_d2 d2 vss {0.5f*cscale}
-Npu1 pulse_mid late vdd vdd pmos_lvt nfin=2        $ series pair
+Npu1 pulse_mid trig vdd vdd pmos_lvt nfin=2        $ series pair
 Npu2 window delayed pulse_mid vdd pmos_lvt nfin=2
-Npd1 window late vss vss nmos_lvt nfin=1
+Npd1 window trig vss vss nmos_lvt nfin=1
 Npd2 window delayed vss vss nmos_lvt nfin=1
-Nor_p1 or_mid window vdd vdd pmos_lvt nfin=6       $ series pair into ten pmos switches
-Nor_p2 refresh_n hold or_mid vdd pmos_lvt nfin=6
-Nor_n1 refresh_n window vss vss nmos_lvt nfin=3
-Nor_n2 refresh_n hold vss vss nmos_lvt nfin=3
+Nor_p refresh_n window vdd vdd pmos_lvt nfin=3      $ inverter into ten pmos switches
+Nor_n refresh_n window vss vss nmos_lvt nfin=3
 Nbuf_p refresh refresh_n vdd vdd pmos_lvt nfin=8   $ ten nmos switches
 Nbuf_n refresh refresh_n vss vss nmos_lvt nfin=4
-Cw_late late vss {cwire}
 Cw_d1 d1 vss {cwire}
 Cw_d2 d2 vss {cwire}
 Cw_delayed delayed vss {cwire}
 Cw_pulse_mid pulse_mid vss {cwire}
 Cw_window window vss {cwire}
-Cw_or_mid or_mid vss {cwire}
 
 * REFERENCE CURRENT
 Nref ref ref vdd vdd pmos_lvt nfin=4 l=42n        $ about 4 uA from Rref
@@ -82,16 +86,25 @@ Cchg chg vss {1f*cscale}                          $ keeps the source saturated b
 Ntrim ttail vp vdd vdd pmos_lvt nfin=8 l=42n         $ four stage mirrors
 
 * MID-SCALE REFERENCE
-Rhold_top vdd vhold {6.8k*rscale}               $ low enough to absorb the integrators' mismatch in hold
-Rhold_bottom vhold vss {5.8k*rscale}
-Chold vhold vss {200f*cscale}
+* Only the replica's steering gates read vcm, so the divider can be light.
+Rcm_top vdd vcm {68k*rscale}                    $ 5.5 uA
+Rcm_bottom vcm vss {58k*rscale}
+Ccm vcm vss {200f*cscale}                       $ pole near 25 MHz, filters the divider's noise
+Cw_vcm vcm vss {cwire}
+
+* HOLD BUS
+* In hold every integrator is tied to vhold, which nothing else drives: the common-mode
+* loop below sets its level as it sets the integrators' mean in correction, so both modes
+* end at the same trim sum and release from hold moves only the differences.
+Rtie vhold vcm {1meg*rscale}                    $ defines vhold with no converter held; a few uV against the loop
 
 * COMMON-MODE FEEDBACK
-* The replica carries half the trim tail through five steering devices held at vhold,
-* so ttail equals replica when the integrators average mid-scale. The bleed sources take
-* most of the pair current off the master, which raises the loop gain eightfold.
+* The replica carries half the trim tail through five steering devices held at vcm,
+* so ttail equals replica when the steering gates average vcm, in hold and in correction.
+* The bleed sources take most of the pair current off the master, which raises the loop
+* gain eightfold.
 Nreplica_tail replica vp vdd vdd pmos_lvt nfin=4 l=42n     $ half of Ntrim
-Nreplica_steer replica_drain vhold replica vdd pmos_slvt nfin=20  $ five steering devices
+Nreplica_steer replica_drain vcm replica vdd pmos_slvt nfin=20  $ five steering devices
 Nreplica_diode replica_drain replica_drain vss vss nmos_lvt nfin=3 l=42n  $ near a stage diode's voltage
 Ncm_sense dummy ttail cm_tail vss nmos_lvt nfin=16 l=42n  $ leaves vload 0.1 V of drain headroom
 Ncm_ref vload replica cm_tail vss nmos_lvt nfin=16 l=42n    $ as Ncm_sense

@@ -1,6 +1,6 @@
 * ptap_edge
 
-.subckt ptap_edge tap_p tap_n vn q0 q1 q2 q3 q4 q5 pulse vdd vss
+.subckt ptap_edge tap_p tap_n vn q0 q1 q2 q3 q4 q5 pulse trig vdd vss
 
 * HALF-SCALE REPLICA
 Npre xr tap_p vdd vdd pmos_lvt nfin=1         $ half the stage precharge
@@ -29,6 +29,13 @@ Nop pulse pb vdd vdd pmos_lvt nfin=2          $ drives one combiner input
 Non pulse pb vss vss nmos_lvt nfin=2
 Cw_pb pb vss {cwire}
 Cw_pa pa vss {cwire}
+
+* REFRESH TRIGGER
+* A second copy of the pulse. Detector 9's falls half a stage before tap10 rises and
+* times the converters' refresh; every detector carries it, so all ten pb nodes see one load.
+Ntp trig pb vdd vdd pmos_lvt nfin=1           $ minimum, drives the refresh window's inputs
+Ntn trig pb vss vss nmos_lvt nfin=1
+Cw_trig trig vss {cwire}
 
 * TAP_N BALANCE
 * Dummy inverter with the gate load that tap_p sees, so the stage latch stays symmetric.

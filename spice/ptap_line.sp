@@ -16,7 +16,7 @@ Xstage10 tap9_p tap9_n tap10_p tap10_n vp trim10 load b10_0 b10_1 b10_2 b10_3 b1
 
 * CONVERTERS
 * Converter 1 reads from the last tap10 edge, so the ten pulses tile the period and share every boundary.
-Xconvbias vp conv_en tap10_p chg ctail ttail vload hold vhold refresh refresh_n vdd vss ptap_convbias
+Xconvbias vp conv_en tap10_p etrig9 chg ctail ttail vload hold vhold refresh refresh_n vdd vss ptap_convbias
 Xconv1 tap10_n tap1_p cpulse10 cpulse1 chg ctail ttail vload hold vhold refresh refresh_n trim1 vdd vss ptap_conv
 Xconv2 tap1_n tap2_p cpulse1 cpulse2 chg ctail ttail vload hold vhold refresh refresh_n trim2 vdd vss ptap_conv
 Xconv3 tap2_n tap3_p cpulse2 cpulse3 chg ctail ttail vload hold vhold refresh refresh_n trim3 vdd vss ptap_conv
@@ -30,22 +30,23 @@ Xconv10 tap9_n tap10_p cpulse9 cpulse10 chg ctail ttail vload hold vhold refresh
 
 * EDGE DETECTORS
 * Detector k times its pulse with a half-scale copy of stage k+1, and detector 10 with stage 1.
-Xedge1 tap1_p tap1_n trim2 q2_0 q2_1 q2_2 q2_3 q2_4 q2_5 epulse1 vdd vss ptap_edge
-Xedge2 tap2_p tap2_n trim3 q3_0 q3_1 q3_2 q3_3 q3_4 q3_5 epulse2 vdd vss ptap_edge
-Xedge3 tap3_p tap3_n trim4 q4_0 q4_1 q4_2 q4_3 q4_4 q4_5 epulse3 vdd vss ptap_edge
-Xedge4 tap4_p tap4_n trim5 q5_0 q5_1 q5_2 q5_3 q5_4 q5_5 epulse4 vdd vss ptap_edge
-Xedge5 tap5_p tap5_n trim6 q6_0 q6_1 q6_2 q6_3 q6_4 q6_5 epulse5 vdd vss ptap_edge
-Xedge6 tap6_p tap6_n trim7 q7_0 q7_1 q7_2 q7_3 q7_4 q7_5 epulse6 vdd vss ptap_edge
-Xedge7 tap7_p tap7_n trim8 q8_0 q8_1 q8_2 q8_3 q8_4 q8_5 epulse7 vdd vss ptap_edge
-Xedge8 tap8_p tap8_n trim9 q9_0 q9_1 q9_2 q9_3 q9_4 q9_5 epulse8 vdd vss ptap_edge
-Xedge9 tap9_p tap9_n trim10 q10_0 q10_1 q10_2 q10_3 q10_4 q10_5 epulse9 vdd vss ptap_edge
-Xedge10 tap10_p tap10_n trim1 q1_0 q1_1 q1_2 q1_3 q1_4 q1_5 epulse10 vdd vss ptap_edge
+* Detector 9's trigger copy times the converters' refresh; the other nine drive only their wire.
+Xedge1 tap1_p tap1_n trim2 q2_0 q2_1 q2_2 q2_3 q2_4 q2_5 epulse1 etrig1 vdd vss ptap_edge
+Xedge2 tap2_p tap2_n trim3 q3_0 q3_1 q3_2 q3_3 q3_4 q3_5 epulse2 etrig2 vdd vss ptap_edge
+Xedge3 tap3_p tap3_n trim4 q4_0 q4_1 q4_2 q4_3 q4_4 q4_5 epulse3 etrig3 vdd vss ptap_edge
+Xedge4 tap4_p tap4_n trim5 q5_0 q5_1 q5_2 q5_3 q5_4 q5_5 epulse4 etrig4 vdd vss ptap_edge
+Xedge5 tap5_p tap5_n trim6 q6_0 q6_1 q6_2 q6_3 q6_4 q6_5 epulse5 etrig5 vdd vss ptap_edge
+Xedge6 tap6_p tap6_n trim7 q7_0 q7_1 q7_2 q7_3 q7_4 q7_5 epulse6 etrig6 vdd vss ptap_edge
+Xedge7 tap7_p tap7_n trim8 q8_0 q8_1 q8_2 q8_3 q8_4 q8_5 epulse7 etrig7 vdd vss ptap_edge
+Xedge8 tap8_p tap8_n trim9 q9_0 q9_1 q9_2 q9_3 q9_4 q9_5 epulse8 etrig8 vdd vss ptap_edge
+Xedge9 tap9_p tap9_n trim10 q10_0 q10_1 q10_2 q10_3 q10_4 q10_5 epulse9 etrig9 vdd vss ptap_edge
+Xedge10 tap10_p tap10_n trim1 q1_0 q1_1 q1_2 q1_3 q1_4 q1_5 epulse10 etrig10 vdd vss ptap_edge
 
 * TAP0 DUMMY DETECTOR
 * A detector with its starving device and band switches off puts the same gates on tap0
 * as detector 10 puts on tap10, so tap0_p and tap10_p carry 26 gate fins each at the
 * phase detector. Its pulse output drives nothing.
-Xedge0 tap0_p tap0_n vss vss vss vss vss vss vss dummy_pulse vdd vss ptap_edge
+Xedge0 tap0_p tap0_n vss vss vss vss vss vss vss dummy_pulse dummy_trig vdd vss ptap_edge
 
 * WIRE LOAD
 Cw_tap1_n tap1_n vss {cwire}

@@ -80,14 +80,25 @@ def pulse_wave(time, starts, width, vdd):
 def test_refresh_timing_known_lag_and_width():
     table, _ = line_table(rows=5)
     time = np.linspace(0.0, table[-1, -1] + 500 * PS, 200001)
-    waves = {"refresh": pulse_wave(time, table[:, -1] + 40 * PS, 50 * PS, 0.7)}
-    lags, widths = convarray.refresh_timing(time, waves, table, 0.7, table[0, -1] - PS)
-    assert lags == pytest.approx(np.full(4, 40 * PS), abs=0.1 * PS)
-    assert widths == pytest.approx(np.full(4, 50 * PS), abs=0.1 * PS)
+    waves = {"tap9": pulse_wave(time, table[:, 9], 1000 * PS, 0.7),
+             "refresh": pulse_wave(time, table[:, 9] + 140 * PS, 55 * PS, 0.7)}
+    lags, widths = convarray.refresh_timing(time, waves, 0.7, table[0, 9] - PS)
+    assert lags == pytest.approx(np.full(5, 140 * PS), abs=0.1 * PS)
+    assert widths == pytest.approx(np.full(5, 55 * PS), abs=0.1 * PS)
+
+
+def test_refresh_timing_skips_tap9_edges_before_release():
+    table, _ = line_table(rows=5)
+    time = np.linspace(0.0, table[-1, -1] + 500 * PS, 200001)
+    waves = {"tap9": pulse_wave(time, table[:, 9], 1000 * PS, 0.7),
+             "refresh": pulse_wave(time, table[:, 9] + np.arange(5) * 10 * PS + 100 * PS, 50 * PS, 0.7)}
+    lags, _ = convarray.refresh_timing(time, waves, 0.7, table[2, 9] - PS)
+    assert lags == pytest.approx([120 * PS, 130 * PS, 140 * PS], abs=0.1 * PS)
 
 
 def test_refresh_timing_fails_without_pulses():
     table, _ = line_table(rows=5)
     time = np.linspace(0.0, table[-1, -1] + 500 * PS, 20001)
+    waves = {"tap9": pulse_wave(time, table[:, 9], 1000 * PS, 0.7), "refresh": np.zeros_like(time)}
     with pytest.raises(spice.SimulationError):
-        convarray.refresh_timing(time, {"refresh": np.zeros_like(time)}, table, 0.7, 0.0)
+        convarray.refresh_timing(time, waves, 0.7, 0.0)

@@ -23,7 +23,7 @@ ref_in -> refbuf -> tap0 -> stage1 -> tap1 -> ... -> stage10 -> tap10
                      +-------------> pd (TSPC, NOR reset) <------+
                                       up/dn -> cp -> vctl (filter) -> bias -> vp
 last tap10 to tap1 -> conv 1, taps k-1, k -> conv k -> trim k -> stage k
-                     (shared source, tails, CMFB and refresh after tap10 in convbias)
+                     (shared source, tails, CMFB, hold bus; refresh timed by detector 9)
 taps 1..10 -> edge x10 -> comb -> outbuf -> clk_out
 tap0 -> refdiv /4 -> clk_ctrl;  taps, vctl -> sample -> q1..q10, early, late, vc_hi, vc_lo
 ```
@@ -36,30 +36,32 @@ design-review runs are in `doc/runs.rst` with their commands.
 
 | Figure | tt | ss | ff | Run | Kind |
 |---|---|---|---|---|---|
-| band code, lock vctl | 16, 0.3546 V | 5, 0.3326 V | 34, 0.3726 V | loop bench, calibration on the whole IP | schematic |
-| line gain (ns/V), pump (uA) | -8.24, 18.0 | -6.99, 14.3 | -8.79, 23.0 | loop bench, calibration | schematic |
-| loop gain K calibrated, and at cscale 0.85 (bar 0.25) | 0.124, 0.146 | 0.072, 0.098 | 0.198, 0.198 | loop bench, calibration | schematic |
-| settling run: cycles, start error, static error, K | 49, -56.2 ps, -0.91 ps, 0.123 | 83, -46.9 ps, -1.94 ps, 0.084 | 40, -67.7 ps, -0.49 ps, 0.228 | loop bench, settling run (behavioural line) | model of the line, transistors elsewhere |
-| locked (limit 1) | 0 | 0 | 0 | loop bench, CI | schematic |
-| static phase error (ps, limit 15) | no fit | 5.08 | 1.73 | loop bench, transistor run | schematic |
-| transistor run K and fit residual | no fit | 0.77, 0.58 ps | 0.86, 1.33 ps | loop bench, transistor run | schematic |
-| reference spur, both edges (dBc, limit -35) | -38.2 | -35.5 | -25.6 | loop bench, transistor run, last two cycles | schematic |
-| power at 5 GHz (mW, limit 20, tt row) | 0.45 | 0.36 | 0.59 | loop bench, transistor run, last four cycles | schematic |
-| trims: nearest to a rail, move from release (mV) | 321, -4.8 to +8.9 | 297, -11.5 to +8.8 | 339, -4.3 to +11.5 | loop bench, transistor run | schematic |
-| loop bench CPU (s) | 2581 | 3123 | 2361 | CI | CPU seconds |
-| lowest output frequency, slowest code at 0.27 V (GHz, limit 4.0), -40 and 105 C | 1.261, 1.988 | 0.877, 1.412 | 1.823, 2.807 | line bench, CI | schematic |
-| highest output frequency, fastest code at 0.43 V (GHz, limit 5.0), -40 and 105 C | 9.589, 10.119 | 7.126, 7.408 | 12.691, 13.577 | line bench, CI | schematic |
-| least band overlap, 4 to 5 GHz (%, limit 10), -40 and 105 C | 97.17, 95.88 | 96.95, 93.75 | 97.42, 97.09 | line bench, CI | schematic |
+| band code, lock vctl | 16, 0.3546 V | 5, 0.3324 V | 33, 0.3696 V | loop bench, calibration on the whole IP (local runs on this tree) | schematic |
+| line gain (ns/V), pump (uA) | -8.16, 18.0 | -6.96, 14.3 | -8.87, 22.6 | loop bench, calibration (local runs) | schematic |
+| loop gain K calibrated, and at cscale 0.85 (bar 0.25) | 0.123, 0.144 | 0.072, 0.098 | 0.197, 0.197 | loop bench, calibration (local runs) | schematic |
+| settling run: cycles, start error, static error, K | 49, -56.1 ps, -0.89 ps, 0.121 | 84, -46.9 ps, -1.97 ps, 0.084 | 40, -67.6 ps, -0.52 ps, 0.227 | loop bench, settling run (behavioural line; local runs) | model of the line, transistors elsewhere |
+| locked (limit 1) | 0 | 0 | 0 | loop bench (local runs on this tree) | schematic |
+| static phase error (ps, limit 15) | 2.17 | 3.49 | no fit | loop bench, transistor run (local runs) | schematic |
+| transistor run K and fit residual | 0.159, 0.122 ps | 0.431, 0.182 ps | no fit | loop bench, transistor run (local runs) | schematic |
+| reference spur, both edges (dBc, limit -35) | -41.5 | -44.9 | none (spur-window-ff) | loop bench, transistor run, last two cycles (local runs) | schematic |
+| power at 5 GHz (mW, limit 20, tt row) | 0.42 | 0.33 | 0.54 | loop bench, transistor run, last four cycles (local runs) | schematic |
+| loop bench CPU (s) | 3140 | 3708 | 4053 | local runs | CPU seconds |
+| lowest output frequency, slowest code at 0.27 V (GHz, limit 4.0), -40 and 105 C | 1.264, 1.989 | 0.877, 1.412 | 1.823, 2.807 | line bench: tt local run on this tree, ss and ff CI of the last landing | schematic |
+| highest output frequency, fastest code at 0.43 V (GHz, limit 5.0), -40 and 105 C | 9.588, 10.119 | 7.126, 7.408 | 12.691, 13.577 | line bench: tt local run on this tree, ss and ff CI of the last landing | schematic |
+| least band overlap, 4 to 5 GHz (%, limit 10), -40 and 105 C | 97.36, 96.02 | 96.95, 93.75 | 97.42, 97.09 | line bench: tt local run on this tree, ss and ff CI of the last landing | schematic |
 | code step where a stage sits at 200 to 250 ps (ps, bar 10), -40 and 105 C | 9.29, 5.70 | 5.09, 8.38 | 7.45, 4.55 | line bench, CI | schematic |
-| random jitter, 10 kHz to 100 MHz (ps rms, limit 4) | 3.23 | 3.22 | 3.02 | noise bench, CI | estimate |
+| random jitter, 10 kHz to 100 MHz (ps rms, limit 4) | bench fails its baseline check | | | noise bench, local run at tt (random_jitter on signoff/pending) | estimate |
 | peak-to-peak period jitter with mismatch (ps, limit 14) | | 14.46, seed alder only | | mismatch bench script (not measured in CI) | schematic |
 | fallback over correction jitter (stretch, at least 2) | | 4.3, seed alder only | | mismatch bench script | schematic |
 | preset settling within 5 mV from either rail (ns, bar 100) | 51.5 | 69.3 | 36.7 | `make preset` | schematic |
 | detector and pump balance with vctl held (ps) | -0.07 | -0.64 | +0.63 | `benches/balance.py` | schematic |
 
-The random-jitter figure is an estimate from kick
-sensitivities and `.noise` with BSIM-CMG's default flicker parameters, never a
-noiseless transient. The mismatch bench needs about 4.5 CPU hours, so CI runs
+The random-jitter bench is an estimate from kick sensitivities and `.noise`
+with BSIM-CMG's default flicker parameters, never a noiseless transient. On
+this tree it stops at its own baseline check (the hold bus starts off its
+level after the uic start and the stages drift while the common-mode loop
+wins it back); the last landing's figures, 3.23, 3.22 and 3.02 ps, were made
+on the stiff hold divider that this tree replaces. The mismatch bench needs about 4.5 CPU hours, so CI runs
 it on two workers and stops it at its 20-minute limit, and the jitter row is
 not measured there.
 
@@ -67,20 +69,29 @@ The loop bench uses the two-run form. The settling run puts the transistor
 refbuf, detector, pump, filter, bias, samplers and converters' bias around a
 behavioural line fitted to the transistor line at the corner, from a preset
 error of at least 30 ps, for at least 6/K cycles at the calibrated K. The
-transistor run is the whole IP for 12 reference cycles from the settled vctl,
-with the converters released one cycle before a 10 ps reference step. Its
-verdict is its fit of e(n) = d + A (1 - K)^n from the cycle after the step
-(residual under 0.1 ps, K within 20% of the settling run's).
+transistor run is the whole IP for 14 reference cycles. The blocks on vctl
+start from the settling run's state 0.5 ns before its last reference edge,
+the converters from a held-state run of the converter array at the lock vctl
+(`benches/loop_midscale.sp`), and conv_en rises three cycles in, so the
+converters leave hold at the refresh one cycle before a 10 ps reference step
+at edge 5. Its verdict is its fit of e(n) = d + A (1 - K)^n from the cycle
+after the step (residual under 0.1 ps, K within 20% of the settling run's).
 
-The settling runs settle within 2 ps at every corner, which confirms the
-repaired balance point. The transistor runs do not lock by that verdict: after
-the release and the step the record is not one exponential, because release
-from hold still steps the line by several picoseconds and the refresh reaches
-stage 1 while its edge is in flight. Lock, static error and spur therefore
-stay on `signoff/pending` with their records. The settling-run figures above
-are from the bench as it stands (fit from the cycle where the record is within
-10 ps of its end); the CI run before that change fitted the whole record and
-read -1.71, -2.50 and -0.73 ps.
+Two repairs of the converters are in this tree. In hold the integrators now
+share a bus that only the common-mode loop drives, and the refresh runs in
+both modes, so release moves the line by +0.26 and -0.52 ps in the converter
+array (it stepped -4.3 and -8.2 ps before). And the refresh is timed by edge
+detector 9's pulse, in the second half of stage 10, where a trim change that
+reaches the stage in flight costs a ninth of what it cost in stage 1
+(`doc/failures/conv-refresh-stage-straddle.md`). The transistor runs now fit
+one exponential closely (residuals of 0.08 to 0.18 ps), but not yet with the
+settling run's K, so the loop is still not locked by the bench's verdict. Two
+causes are seen in the records and neither is removed: the uic start still
+kicks vctl up by about 3 mV, and vctl then falls about 0.5 mV a cycle faster
+than the pump explains for some five cycles; and the first cycle after the step
+corrects 1 to 2 ps more than the loop alone would. The figures in the table are
+from runs of the loop bench at each corner on this tree's circuit (the local
+runs in `doc/runs.rst`); the CI figures are in the CI log.
 
 ## Commands
 
