@@ -46,10 +46,10 @@ design-review runs are in `doc/runs.rst` with their commands.
 | reference spur, both edges (dBc, limit -35) | -41.5 | -44.9 | none (spur-window-ff) | loop bench, transistor run, last two cycles (local runs) | schematic |
 | power at 5 GHz (mW, limit 20, tt row) | 0.42 | 0.33 | 0.54 | loop bench, transistor run, last four cycles (local runs) | schematic |
 | loop bench CPU (s) | 3140 | 3708 | 4053 | local runs | CPU seconds |
-| lowest output frequency, slowest code at 0.27 V (GHz, limit 4.0), -40 and 105 C | 1.264, 1.989 | 0.877, 1.412 | 1.823, 2.807 | line bench: tt local run on this tree, ss and ff CI of the last landing | schematic |
-| highest output frequency, fastest code at 0.43 V (GHz, limit 5.0), -40 and 105 C | 9.588, 10.119 | 7.126, 7.408 | 12.691, 13.577 | line bench: tt local run on this tree, ss and ff CI of the last landing | schematic |
-| least band overlap, 4 to 5 GHz (%, limit 10), -40 and 105 C | 97.36, 96.02 | 96.95, 93.75 | 97.42, 97.09 | line bench: tt local run on this tree, ss and ff CI of the last landing | schematic |
-| code step where a stage sits at 200 to 250 ps (ps, bar 10), -40 and 105 C | 9.29, 5.70 | 5.09, 8.38 | 7.45, 4.55 | line bench, CI | schematic |
+| lowest output frequency, slowest code at 0.27 V (GHz, limit 4.0), -40 and 105 C | 1.264, 1.989 | 0.878, 1.413 | 1.829, 2.809 | line bench, CI | schematic |
+| highest output frequency, fastest code at 0.43 V (GHz, limit 5.0), -40 and 105 C | 9.588, 10.119 | 7.127, 7.409 | 12.688, 13.576 | line bench, CI | schematic |
+| least band overlap, 4 to 5 GHz (%, limit 10), -40 and 105 C | 97.36, 96.02 | 97.16, 93.99 | 97.63, 97.25 | line bench, CI | schematic |
+| code step where a stage sits at 200 to 250 ps (ps, bar 10), -40 and 105 C | 9.16, 5.61 | 4.98, 8.34 | 6.90, 4.74 | line bench, CI | schematic |
 | random jitter, 10 kHz to 100 MHz (ps rms, limit 4) | bench fails its baseline check | | | noise bench, local run at tt (random_jitter on signoff/pending) | estimate |
 | peak-to-peak period jitter with mismatch (ps, limit 14) | | 14.46, seed alder only | | mismatch bench script (not measured in CI) | schematic |
 | fallback over correction jitter (stretch, at least 2) | | 4.3, seed alder only | | mismatch bench script | schematic |
@@ -119,8 +119,10 @@ The project needs `signoff`, the sign-off tool installed on this machine
 `signoff run signoff/ptap.toml` is signed off. Today the run ends SIGNOFF OPEN,
 with every failing item on `signoff/pending`.
 
-CI (`.ci/run` on a clean clone, 8 cores) took about 65 minutes, against an
-aim of 30. The line bench and the loop bench set it.
+CI (`.ci/run` on a clean clone, 8 cores) took 86.8 minutes on this tree and
+ended SIGNOFF OPEN, against an aim of 30 and a limit of 120. The loop bench
+sets it: 52 to 68 CPU minutes a corner, and ff's transistor run is run twice
+when ngspice stops on its time step.
 
 ## Blocks
 
