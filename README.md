@@ -121,7 +121,7 @@ with every failing item on `signoff/pending`.
 
 CI (`.ci/run` on a clean clone, 8 cores) took 86.8 minutes on this tree and
 ended SIGNOFF OPEN, against an aim of 30 and a limit of 120. The loop bench
-sets it: 52 to 68 CPU minutes a corner, and ff's transistor run is run twice
+sets it: 50 to 66 CPU minutes a corner, and ff's transistor run is run twice
 when ngspice stops on its time step.
 
 ## Blocks
