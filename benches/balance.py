@@ -23,7 +23,7 @@ SKEWS_PS = (-10.0, 0.0, 10.0)
 CYCLES_PER_SKEW = 2
 # Stage delay at code 20 and 0.35 V, so tap10 lands near tap0. The fit uses the skew
 # that the run measures, and a run that misses the detector's range is repeated once
-# with the lead corrected.
+# with the advance corrected.
 STAGE_DELAY = {"tt": 285 * PS, "ss": 345 * PS, "ff": 230 * PS}
 LINEAR_RANGE_PS = 30.0
 # The feedback edges sit off the whole-picosecond grid of the reference edges. With
@@ -197,12 +197,12 @@ def skew_plan():
     return [value * PS for value in skews]
 
 
-def balance_run(env, vdd, kind, lead, values):
+def balance_run(env, vdd, kind, advance, values):
     skews = skew_plan()
     rising = [FIRST_EDGE + n * PERIOD for n in range(len(skews))]
     stop = rising[-1] + PERIOD / 2
     fragment = (clock_pwl("ref", rising, vdd, stop)
-                + clock_pwl("fb", [t - lead + s + GRID_OFFSET for t, s in zip(rising, skews)], vdd, stop)
+                + clock_pwl("fb", [t - advance + s + GRID_OFFSET for t, s in zip(rising, skews)], vdd, stop)
                 + ".param stop=%.6gp\n" % (stop / PS))
     name = "balance_%s" % kind
     cpu = run(env, name + ".sp", name, values, {"balance_edges.inc": fragment})
@@ -236,15 +236,15 @@ def balance_run(env, vdd, kind, lead, values):
     return measured, pump_charge, sample_charge, repeat, waves, cpu
 
 
-def run_balance(env, vdd, kind, lead, values=None):
+def run_balance(env, vdd, kind, advance, values=None):
     """Charge per cycle into vctl against the measured tap10 - tap0 skew, and its zero."""
     name = "balance_%s" % kind
     values = values or {}
-    measured, pump_charge, sample_charge, repeat, waves, cpu = balance_run(env, vdd, kind, lead, values)
+    measured, pump_charge, sample_charge, repeat, waves, cpu = balance_run(env, vdd, kind, advance, values)
     if numpy.any(numpy.abs(measured) > LINEAR_RANGE_PS * PS):
-        lead += measured.mean() - numpy.mean(SKEWS_PS) * PS
-        print("%s run: skews outside the detector's range, lead set to %.1f ps" % (kind, lead / PS))
-        measured, pump_charge, sample_charge, repeat, waves, more = balance_run(env, vdd, kind, lead, values)
+        advance += measured.mean() - numpy.mean(SKEWS_PS) * PS
+        print("%s run: skews outside the detector's range, advance set to %.1f ps" % (kind, advance / PS))
+        measured, pump_charge, sample_charge, repeat, waves, more = balance_run(env, vdd, kind, advance, values)
         cpu += more
     if numpy.any(numpy.abs(measured) > LINEAR_RANGE_PS * PS):
         raise spice.SimulationError("%s: skew %s ps outside the detector's linear range"
