@@ -19,7 +19,7 @@ FIRST_EDGE = 0.5e-9        # after the uic power-up has settled
 EDGE = 30e-12              # reference edge, 0 to 100%
 SOURCE_OHMS = 500
 HALF = 0.5                 # of vdd, for every crossing
-START_ERROR = 40e-12       # settling run's initial phase error
+START_ERROR = 45e-12       # settling run's preset phase error; its first cycle reads 31 to 33 ps at 40
 SETTLE_MIN_CYCLES = 40
 SETTLE_TIME_CONSTANTS = 6  # the settling run lasts at least 6/K cycles
 STEP = 10e-12              # phase step of the transistor run
@@ -42,6 +42,7 @@ LOCK_WINDOW = 20e-12
 WORST_CSCALE = 0.85
 DRIVER_OHMS = 1000         # controller outputs, a small kit gate
 SPUR_CYCLES = 2
+SPUR_TAIL = PERIOD / 4     # run time after the last reference edge
 MAX_STEP = 2e-12           # 100 points a stage interval
 FINE_STEP = 1e-12
 # The reference breakpoints sit off the whole-picosecond grid. On it, the ff settling
@@ -171,10 +172,6 @@ def pd_quiet(prefix):
 
 # CALIBRATION
 
-HELD_NODES = re.compile(r"^((?:xconvbias|xconv\d+)\.\S+|vhold|ttail|vload|ctail|chg|hold)\[last\]\s*=\s*(%s)\s*$"
-                        % spice.NUMBER, re.M)
-
-
 def held_state(decks, vctl, name):
     """Initial conditions that put every converter in hold at the state the IP keeps there.
 
@@ -183,16 +180,18 @@ def held_state(decks, vctl, name):
     until its common-mode loop has settled with the refresh running, and its integrators,
     steering gates and bias nodes start the whole IP.
     """
-    text, cpu = decks.run("loop_midscale", name, {"vc": vctl})
-    found = HELD_NODES.findall(text)
-    if len(found) < 45:
-        raise spice.SimulationError("held-state run gave %d nodes" % len(found))
+    bias, cpu = decks.run("loop_bias", name + "_bias", {"vc": vctl})
+    guide = spice.measures(bias, ["vp", "ibias"])
+    text, seconds = decks.run("loop_midscale", name, {"vc": vctl},
+                              ".nodeset v(vp)=%.6f v(ibias)=%.6f\n" % (guide["vp"], guide["ibias"]))
+    cpu += seconds
+    found = spice.held_nodes(text)
     values = dict(found)
     lines = [".ic v(xtop.xline.%s)=%s" % (node, value) for node, value in found]
     steer = np.mean([float(values["xconv%d.steer" % k]) for k in range(1, STAGES + 1)])
     log("held state at vctl %.4f V: hold bus %.4f V, mean steering gate %.4f V, vcm %.4f V, cpu %.0f s"
         % (vctl, float(values["vhold"]), steer, float(values["xconvbias.vcm"]), cpu))
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines) + "\n" + spice.start_clamps({"xtop.xline." + node: value for node, value in found})
 
 
 BIAS_NODES = re.compile(r"^(ibias|vmid|vfast|vlo|vhi|vp|(?:xbias|xcp|xfilter|xsample)\.\S+)\s*=\s*(%s)\s*$"
@@ -210,7 +209,9 @@ def bias_start(decks, vctl, prefix):
     found = BIAS_NODES.findall(text)
     if len(found) < 20:
         raise spice.SimulationError("bias operating point gave %d nodes" % len(found))
-    return "".join(".ic v(%s%s)=%s\n" % (prefix, node, value) for node, value in found), [n for n, _ in found]
+    values = {prefix + node: float(value) for node, value in found}
+    return ("".join(".ic v(%s)=%.7g\n" % item for item in values.items()) + spice.start_clamps(values, "b"),
+            [n for n, _ in found])
 
 
 def state_prints(names, at):
@@ -387,7 +388,7 @@ def settling_run(decks, cal, gain):
     prints = state_prints(names, edges_at[cycles] - FIRST_EDGE)
     stimulus = (reference(edges_at, stop) + step_level("arm", FIRST_EDGE - 0.2e-9)
                 + level("preset_mid", 0) + level("preset_fast", 0)
-                + ".ic v(vctl)=%.6f\n" % start + bias_ic
+                + ".ic v(vctl)=%.6f\n" % start + bias_ic + spice.start_clamps({"vctl": start}, "v")
                 + pd_quiet(""))
     log("settling run: %d cycles (6/K at K %.3f, at least %d)" % (cycles, gain["gain"], SETTLE_MIN_CYCLES))
     text, cpu = decks.run_fine("loop_settle", "settle", {"a0": a0, "a1": a1, "a2": a2, "stop": stop},
@@ -424,13 +425,18 @@ def settling_run(decks, cal, gain):
 def transistor_run(decks, cal, settle, start):
     """Whole IP on transistors, started in lock, with a phase step on the reference."""
     edges_at = [FIRST_EDGE + n * PERIOD + (STEP if n >= STEP_EDGE else 0.0) for n in range(CYCLES + 2)]
-    stop = edges_at[CYCLES] + 0.15e-9
+    # clk_out's last falling edge of the last whole cycle comes after the last reference
+    # edge by the output lag and half an output period; at ff a stop 0.15 ns after the
+    # edge cut it off, so the run goes on for a quarter of a reference period.
+    stop = edges_at[CYCLES] + SPUR_TAIL
     release = FIRST_EDGE + RELEASE_EDGE * PERIOD + 0.1e-9
     stimulus = (level("load", 1) + level("preset_mid", 0) + level("preset_fast", 0)
                 + step_level("arm", FIRST_EDGE - 0.2e-9) + step_level("conv_en", release)
                 + band_sources(cal["code"]) + reference(edges_at, stop) + latch_ic(cal["code"]) + start
                 + "".join(".ic v(%s)=%.7g\n" % (name if name == "vctl" else "xtop." + name, value)
                           for name, value in settle["state"].items())
+                + spice.start_clamps({name if name == "vctl" else "xtop." + name: value
+                                      for name, value in settle["state"].items()}, "v")
                 + pd_quiet("xtop."))
     log("transistor run: %d reference cycles, vctl and the blocks on it start from the settling run's state one cycle before its end"
         " (vctl %.4f V), converters released at %.2f ns, step at edge %d"

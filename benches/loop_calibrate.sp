@@ -21,6 +21,16 @@ Xtop ref_in clk_out clk_ctrl vctl
 + load preset_mid preset_fast arm conv_en tq1 tq2 tq3 tq4 tq5 tq6 tq7 tq8 tq9 tq10
 + early late vc_hi vc_lo vdd 0 ptap_top
 
+* START CLAMPS
+* The stimulus ties every node that it starts from a state (vctl and the blocks on it,
+* and the converters' held nodes, where the deck has them) to its initial value through
+* these switches until {clamp}, 0.1 ns before the first reference edge. The uic start sets
+* the node voltages but not the charges inside the transistor models, and its first time
+* step moves every high-impedance node (doc/failures/loop-follower-start-kick.md).
+.param clamp=0.4n
+Vstartclamp startclamp 0 PWL(0 {vdd} {clamp} {vdd} {clamp+10p} 0)
+.model swclamp sw vt={vdd/2} vh={vdd/4} ron=10 roff=1e15
+
 .tran 2p {stop} uic
 .control
 set noaskquit

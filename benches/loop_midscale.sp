@@ -14,9 +14,19 @@ ptap loop converters' held state: the converter array in hold on an even tap pat
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
 Vctl vctl 0 {vc}
-Vibias ibias 0 {0.5*vdd}        $ the pump bias output; at ff no operating point is found with it at vctl
+Nibias ibias ibias 0 0 nmos_lvt nfin=4   $ the pump's reference diode, ibias's load in the IP
 Vce conv_en 0 0
 Xbias vctl vp ibias vmid vfast vlo vhi vdd 0 ptap_bias
+
+* OPERATING-POINT GUIDE
+* .nodeset values of vp and ibias from the bias's own operating point at this vctl
+* (benches/loop_bias.sp), and 100 Gohm from every node to ground: at ff ngspice found no
+* operating point for some vctl without the shunts, with or without the nodesets. At tt
+* and vctl 0.3539 V the shunts moved the printed held state by +0.8 mV on the hold bus and
+* the integrators, +1.0 mV on the steering gates and up to 5 mV on the inner nodes of the
+* common-mode loop.
+.include stimulus.inc
+.option rshunt=1e11
 
 * TAPS
 Vtap0_p tap0_p 0 pulse(0 {vdd} {t0+0*period/10} {edge} {edge} {period/2-edge} {period})

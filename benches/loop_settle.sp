@@ -25,6 +25,16 @@ Xsample tap0_p tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10_p vctl vhi vlo
 Xconvbias vp conv_en tap10_p 0 chg ctail ttail vload hold vhold refresh refresh_n vdd 0 ptap_convbias
 Vconv_en conv_en 0 0
 
+* START CLAMPS
+* The stimulus ties every node that it starts from a state (vctl and the blocks on it,
+* and the converters' held nodes, where the deck has them) to its initial value through
+* these switches until {clamp}, 0.1 ns before the first reference edge. The uic start sets
+* the node voltages but not the charges inside the transistor models, and its first time
+* step moves every high-impedance node (doc/failures/loop-follower-start-kick.md).
+.param clamp=0.4n
+Vstartclamp startclamp 0 PWL(0 {vdd} {clamp} {vdd} {clamp+10p} 0)
+.model swclamp sw vt={vdd/2} vh={vdd/4} ron=10 roff=1e15
+
 .tran {maxstep} {stop} uic
 .control
 set noaskquit

@@ -17,8 +17,12 @@ CARRIER = 5e9
 EDGE_AT = 0.3e-9
 STAGES = 10
 CODE_BITS = 6
-BASELINE = (1, 2)           # cycle 0 is the first pass, so converter 1 and tap10 differ in it
-KICKED = (3, 4)
+# Cycle 0 is the first pass, in which tap10 starts high from the uic start and falls 0.6 ns
+# in. Converter 2's held integrator was pulled about 10 mV off the hold bus during its pulse
+# in that cycle (tt), and stage 2's delay then moved by 8.6 ps between cycles 1 and 2, so the
+# baseline is taken from cycles 3 and 4.
+BASELINE = (3, 4)
+KICKED = (5, 6)
 CHARGE = 40e-18             # a kick, about 4 ps on xp and 1.5 percent of its swing
 KICK_WIDTH = 4e-12
 CHAIN_VCTL = (0.33, 0.35, 0.37)
@@ -46,14 +50,14 @@ STAGE_NODES = {"xp": "xline.xstage{j}.xp", "trim": "xline.trim{j}"}
 
 # OUTPUT PATH KICKS, PS AFTER THE TAP EDGE THEY TIME, ONE CLK_OUT EDGE EACH
 OUTPUT_KICKS = {
-    3: [("pb", -4), ("wired", 4), ("s2", 20), ("pb", 6), ("wired", 14), ("s2", 40),
+    5: [("pb", -4), ("wired", 4), ("s2", 20), ("pb", 6), ("wired", 14), ("s2", 40),
         ("pb", 14), ("wired", 24), ("s2", 60), ("pb", 22)],
-    4: [("comb", 8), ("s1", 12), ("s3", 28), ("comb", 18), ("s1", 27), ("s3", 48),
+    6: [("comb", 8), ("s1", 12), ("s3", 28), ("comb", 18), ("s1", 27), ("s3", 48),
         ("comb", 28), ("s1", 42), ("s3", 68), ("comb", 38)],
 }
 OUTPUT_NODES = {"pb": "xline.xedge{k}.pb", "wired": "xcomb.wired", "comb": "comb",
                 "s1": "xoutbuf.s1", "s2": "xoutbuf.s2", "s3": "xoutbuf.s3"}
-REFBUF_KICKS = {3: ("ai", -6), 4: ("bp", 0)}   # ps after the baseline tap0 edge
+REFBUF_KICKS = {5: ("ai", -6), 6: ("bp", 0)}   # ps after the baseline tap0 edge
 REFBUF_WINDOW = 10e-12      # assumed width of a refbuf node's sensitivity, one kick each
 
 
@@ -75,6 +79,8 @@ class Decks:
         (self.work / "header.sp").write_text(".include %s\n" % env["SIGNOFF_HEADER"])
         (self.work / "netlist.sp").write_text(
             ".include %s\n.include %s/spice/ptap_line.sp\n" % (env["SIGNOFF_NETLIST"], ROOT))
+        # the held-state deck is the loop bench's, which includes signoff.inc
+        (self.work / "signoff.inc").write_text(".include header.sp\n.include netlist.sp\n")
 
     def run(self, deck, name, params):
         text = (HERE / (deck + ".sp")).read_text()
@@ -96,21 +102,17 @@ class Decks:
 
 # CALIBRATION
 
-HELD_NODES = re.compile(r"^((?:xconvbias|xconv\d+)\.\S+|vhold|ttail|vload|ctail|chg|hold)\[last\]\s*=\s*(%s)\s*$"
-                        % spice.NUMBER, re.M)
-
-
 def held_state(decks):
     """The converter array's held state at mid-scale vctl, from a run with the refresh running.
 
     The common-mode loop sets the hold bus, so an operating point of the bias alone no
     longer gives it, and the decks start with uic.
     """
-    text, seconds = decks.run("noise_held", "noise_held", {"vc": VDD / 2})
-    found = HELD_NODES.findall(text)
-    if len(found) < 45:
-        raise spice.SimulationError("held-state run gave %d nodes" % len(found))
-    return dict(found), seconds
+    bias, seconds = decks.run("loop_bias", "noise_held_bias", {"vc": VDD / 2})
+    guide = spice.measures(bias, ["vp", "ibias"])
+    decks.include("stimulus.inc", ".nodeset v(vp)=%.6f v(ibias)=%.6f\n" % (guide["vp"], guide["ibias"]))
+    text, more = decks.run("loop_midscale", "noise_held", {"vc": VDD / 2})
+    return dict(spice.held_nodes(text)), seconds + more
 
 
 def mid_scale(held, prefix, bias, converters):
@@ -120,6 +122,7 @@ def mid_scale(held, prefix, bias, converters):
     the ten converter instances.
     """
     lines = []
+    stored = {}
     for node, value in held.items():
         head, _, rest = node.partition(".")
         if not rest:
@@ -129,22 +132,29 @@ def mid_scale(held, prefix, bias, converters):
         else:
             name = prefix + converters[int(head[len("xconv"):]) - 1] + "." + rest
         lines.append(".ic v(%s)=%s" % (name, value))
-    return "\n".join(lines) + "\n", float(held["vhold"])
+        if spice.STORED_NODES.match(node):
+            stored[name] = value
+    return "\n".join(lines) + "\n" + spice.start_clamps(stored), float(held["vhold"])
 
 
 def chain_taps(decks, cal, code, vctl, guess, steer=None):
     stop = EDGE_AT + 0.15e-9 + 3.5 * guess
     text = "".join(".ic v(q%d_%d)=%g\n" % (stage, bit, ((code >> bit) & 1) * VDD)
                    for stage in range(1, 5) for bit in range(CODE_BITS))
-    decks.include("chain_code.inc", text + cal["chain_start"])
+    if steer is None:
+        start = cal["chain_start"]
+    else:
+        # converter 2's steering gate starts, and is clamped, at the stepped value
+        start, _ = mid_scale(dict(cal["held"], **{"xconv2.steer": "%.6f" % steer}), "", "xcb",
+                             ["xc%d" % k for k in range(1, STAGES + 1)])
+    decks.include("chain_code.inc", text + start)
     if steer is None:
         refresh = "Rrefresh2 refresh2 refresh 1\nRrefresh2_n refresh2_n refresh_n 1\n"
         name = "chain_c%d_v%.0f" % (code, vctl * 1e4)
     else:
         # converter 2 keeps its steering gate where the .ic puts it
         refresh = ("Vrefresh2 srefresh2 0 0\nRrefresh2 srefresh2 refresh2 1k\n"
-                   "Vrefresh2_n srefresh2_n 0 {vdd}\nRrefresh2_n srefresh2_n refresh2_n 1k\n"
-                   ".ic v(xc2.steer)=%.6f\n" % steer)
+                   "Vrefresh2_n srefresh2_n 0 {vdd}\nRrefresh2_n srefresh2_n refresh2_n 1k\n")
         name = "chain_c%d_v%.0f_steer" % (code, vctl * 1e4)
     decks.include("chain_refresh.inc", refresh)
     _, seconds = decks.run("noise_chain", name, {"code": code, "vc": vctl, "edge_at": EDGE_AT, "stop": stop})

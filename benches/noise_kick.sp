@@ -76,6 +76,16 @@ Cw_comb comb 0 {cwire}
 * BAND CODE, INITIAL CONDITIONS AND KICKS
 .include kicks.inc
 
+* START CLAMPS
+* The include file ties the stored nodes (the hold bus and the converters' integrators and
+* steering gates) to their initial values through these switches until {clamp}, before
+* the first reference edge. The uic start sets the node voltages but not the charges inside
+* the transistor models, and its first time step moves every high-impedance node
+* (doc/failures/loop-follower-start-kick.md).
+.param clamp=0.25n
+Vstartclamp startclamp 0 PWL(0 {vdd} {clamp} {vdd} {clamp+10p} 0)
+.model swclamp sw vt={vdd/2} vh={vdd/4} ron=10 roff=1e15
+
 .tran 2p {stop} uic
 .control
 set noaskquit

@@ -443,21 +443,21 @@ timing noise of the samplers, divider and detector.
      - ss
      - ff
    * - rj_rms_ps (budget 3.4, limit 4)
-     - 3.23
-     - 3.22
-     - 3.02
+     - 3.53
+     - 3.59
+     - 2.98
    * - line stages (budget 2.0)
-     - 2.30
-     - 2.51
-     - 2.00
+     - 2.23
+     - 2.49
+     - 1.86
    * - bias, pump and filter (budget 2.0)
-     - 2.06
-     - 1.91
-     - 1.89
+     - 2.62
+     - 2.53
+     - 2.16
    * - converters (budget 1.0)
-     - 0.94
-     - 0.61
-     - 1.24
+     - 0.80
+     - 0.56
+     - 0.88
    * - refbuf, edge, comb and outbuf (budget 1.5)
      - 0.02
      - 0.07
@@ -465,15 +465,28 @@ timing noise of the samplers, divider and detector.
    * - K (Icp K_DL / C)
      - 0.125
      - 0.071
-     - 0.197
+     - 0.195
    * - CPU (s)
-     - 489
-     - 435
-     - 480
+     - 969
+     - 1000
+     - 968
 
-All three columns are from the CI run (``signoff run``, bench ``noise``).
-The total stays under 4 ps, but the line stages at tt and
-ss, the bias at tt and the converters at ff are over their own shares.
+All three columns are from runs of ``signoff sim signoff/ptap.toml noise
+--corner C`` on this tree, before the CI run. The kick run now ties the hold
+bus, vcm and the converters' integrators and steering gates to their held
+values until 0.25 ns (``ptap/spice.py``, start clamps), and reads its baseline
+from cycles 3 and 4 with the kicks in cycles 5 and 6. Before these changes the
+bench stopped at its own baseline check: the uic start dropped the hold bus by
+about 38 mV, and in the first pass converter 2's held integrator was pulled
+about 10 mV off the bus, so stage 2's delay moved by 8.6 ps between cycles 1
+and 2. At tt the largest baseline drift is now 0.12 ps a cycle and every kick
+is read. The ss and tt runs were made before the held-state deck took its
+operating-point guide (``.nodeset`` of vp and ibias, 100 Gohm shunts), which
+the ff run has; at ff the held-state and bias-level decks found no operating
+point without it. The total stays under 4 ps, but the line stages at tt and
+ss and the bias, pump and filter at every corner are over their own shares.
+The earlier CI figures (3.23, 3.22 and 3.02 ps) were made on the stiff hold
+divider that the hold bus replaced.
 
 Band coverage (``make line``)
 -----------------------------
@@ -755,3 +768,49 @@ settling run at tt read settled False in the run above, because an extra last
 cycle of that version of the bench read -0.50 ps against -0.87 ps before it;
 the bench now reads the state one cycle before the end and keeps the record
 as before.
+
+Start clamps (this tree). ngspice's uic start sets node voltages but not the
+charges inside the transistor models, so its first time step moved vctl and
+every other high-impedance node (``doc/failures/loop-follower-start-kick.md``).
+The loop decks now tie every node they start from a state to its initial value
+until 0.4 ns. Runs at tt, each the transistor deck of a ``signoff sim
+signoff/ptap.toml loop --corner tt`` run folder, rerun by hand with the
+clamps named. Schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Start
+     - error by cycle (ps), step cycle in brackets
+     - fit: d (ps), K, residual (ps)
+   * - uic only (the bench run of the last landing, repeated)
+     - -32.4, -27.6, -20.1, -14.0, (-19.9), -7.4, -6.2, -5.7, -5.2, -4.8,
+       -4.4, -4.1, -3.7, -3.3
+     - -2.08, 0.155, 0.125
+   * - vctl and the converters' integrators, steering gates, hold bus and
+       vcm clamped (the bench run on that version)
+     - -7.0, 2.3, 6.1, 9.5, (1.3), 11.3, 9.7, 8.6, 7.4, 6.1, 4.9, 3.9, 3.1,
+       2.4
+     - -7.37, 0.079, 0.104
+   * - every started node clamped, also the bias, pump, filter and samplers
+     - -7.3, -2.0, -2.0, -2.2, (-13.0), -1.7, -1.7, -1.7, -1.7, -1.8, -1.9,
+       -1.9, -1.8, -1.7
+     - -1.80, 0.306, 0.060
+   * - as the last, with a 1.46 fC charge taken from vctl at 9.5 ns in place
+       of the reference step
+     - -7.3, -2.0, -2.0, -2.2, (1.6), 5.8, 5.0, 4.3, 3.5, 2.7, 2.0, 1.4, 1.0,
+       0.6
+     - -5.90, 0.073, 0.092
+
+The settling run's K was 0.112 (tt, d -0.81 ps). With only vctl and the
+converters clamped, vctl still fell 0.46 to 0.7 mV at each reference edge; a
+0-V probe in each block's vctl pin put that charge in the pump, which sank 15
+to 60 uA while both switches were on, because its replica amplifier (vbp on
+200 fF) started off its settled value. With every started node clamped the
+loop holds lock through the release and the step: the step cycle corrects
++1.29 ps, the record moves by only about 0.4 ps after it, and 0.1 ps wiggles
+set the fitted K, so K agrees with the settling run's in neither form of the
+step. The spur over the last two cycles reads -45.6 dBc on that record. The
+charge-step variant is not the bench's stimulus; it was run to see the loop's
+decay on transistors, which falls about 0.8 ps a cycle for four cycles before
+it slows.

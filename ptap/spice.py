@@ -89,3 +89,43 @@ def read_wrdata(path):
         raise SimulationError("%s has no usable columns" % path)
     time = data[:, 0]
     return time, data[:, 1::2]
+
+
+# The nodes that benches/loop_midscale.sp prints at the end of its held run: the converters'
+# bias, every converter's inner nodes, and the shared buses between them.
+HELD_NODES = re.compile(r"^((?:xconvbias|xconv\d+)\.\S+|vhold|ttail|vload|ctail|chg|hold)\[last\]\s*=\s*(%s)\s*$"
+                        % NUMBER, re.M)
+HELD_COUNT = 45  # 15 bias and bus nodes and three nodes of each of ten converters
+
+
+def held_nodes(text):
+    """(node, value) pairs of the held-state run's log, in the order it printed them."""
+    found = HELD_NODES.findall(text)
+    if len(found) < HELD_COUNT:
+        raise SimulationError("held-state run gave %d nodes, %d expected" % (len(found), HELD_COUNT))
+    return found
+
+
+# START CLAMPS
+# ngspice's uic start sets the node voltages but not the charges inside the transistor
+# models, and its first time step moves every high-impedance node: vctl by about 3 mV
+# with every node of the blocks on it at their operating point, the hold bus by tens of
+# millivolts, and the pump's replica amplifier for many cycles
+# (doc/failures/loop-follower-start-kick.md). The whole IP has no operating point that
+# ngspice finds, so a deck ties nodes to their initial values through switches that its
+# own START CLAMPS section opens before the first reference edge. STORED_NODES are the
+# converters' nodes that the noise decks tie; the loop decks tie every node they start.
+STORED_NODES = re.compile(r"^(vhold|xconvbias\.vcm|xconv\d+\.(?:integ|steer))$")
+
+
+def start_clamps(values, tag="c"):
+    """A source and a closed switch (model swclamp, control startclamp) for each node.
+
+    values maps a node's full name in the deck to its initial value; tag keeps the
+    element names of two sets in one deck apart.
+    """
+    lines = []
+    for k, (node, value) in enumerate(sorted(values.items())):
+        lines.append("Vclamp_%s%d sclamp_%s%d 0 %.7g" % (tag, k, tag, k, float(value)))
+        lines.append("Sclamp_%s%d sclamp_%s%d %s startclamp 0 swclamp on" % (tag, k, tag, k, node))
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,56 @@
+import re
+
+import pytest
+
+from ptap import spice
+
+
+def held_log(converters=10, value=0.31):
+    """A held-state log as benches/loop_midscale.sp prints it, with a few other lines."""
+    lines = ["Note: no compatibility mode", "PTAP_NODES"]
+    for node in ("vhold", "ttail", "vload", "ctail", "chg", "hold"):
+        lines.append("%s[last] = %.6e" % (node, value))
+    for node in ("vcm", "replica", "replica_drain", "cm_tail", "master_source", "dummy",
+                 "dummy_source", "ref", "nbias"):
+        lines.append("xconvbias.%s[last] = %.6e" % (node, value + 0.01))
+    for inner in ("integ", "steer", "source"):
+        for k in range(1, converters + 1):
+            lines.append("xconv%d.%s[last] = %.6e" % (k, inner, value + k * 1e-3))
+    lines.append("vdd[last] = 7.000000e-01")
+    return "\n".join(lines) + "\n"
+
+
+def test_held_nodes_reads_every_converter_and_bus_node():
+    found = dict(spice.held_nodes(held_log()))
+    assert len(found) == 45
+    assert float(found["xconv7.steer"]) == pytest.approx(0.317)
+    assert float(found["xconvbias.vcm"]) == pytest.approx(0.32)
+    assert "vdd" not in found
+
+
+def test_held_nodes_fails_on_a_short_log():
+    with pytest.raises(spice.SimulationError):
+        spice.held_nodes(held_log(converters=9))
+
+
+def test_held_nodes_fails_on_a_garbled_log():
+    with pytest.raises(spice.SimulationError):
+        spice.held_nodes(held_log().replace("[last] =", "[last] :"))
+
+
+def test_stored_nodes_are_the_bus_divider_integrators_and_steering_gates():
+    names = [node for node, _ in spice.held_nodes(held_log())]
+    stored = sorted(node for node in names if spice.STORED_NODES.match(node))
+    assert len(stored) == 22
+    assert "vhold" in stored and "xconvbias.vcm" in stored
+    assert "xconv10.integ" in stored and "xconv1.steer" in stored
+    assert "xconv1.source" not in stored and "ttail" not in stored
+
+
+def test_start_clamps_tie_each_node_to_its_value():
+    text = spice.start_clamps({"xtop.xline.vhold": 0.3279, "vctl": "0.3546"}, "v")
+    sources = dict(re.findall(r"^Vclamp_(v\d+) \S+ 0 (\S+)$", text, re.M))
+    switches = dict(re.findall(r"^Sclamp_(v\d+) \S+ (\S+) startclamp 0 swclamp on$", text, re.M))
+    assert len(sources) == len(switches) == 2
+    values = {switches[key]: float(sources[key]) for key in switches}
+    assert values == {"xtop.xline.vhold": 0.3279, "vctl": 0.3546}
