@@ -190,12 +190,14 @@ that no test or run covers the case in this tree.
        of stage 10, because a refresh just after tap10 rose reached stage 1 40
        to 90 ps into its ramp and one at tap10's fall split a cycle between two
        sets of trims (``doc/failures/conv-refresh-stage-straddle.md``).
-     - The loop bench's transistor run at tt, ss and ff (local runs on this
-       tree): the records now fit one exponential closely at tt (residual
-       0.08 and 0.12 ps in two runs) and at ss (0.18 ps), but with K 0.070 and
-       0.159 against 0.121 at tt and 0.431 against 0.084 at ss; ff fits no
-       decay. The uic start kick on vctl and an extra 1 to 2 ps in the first
-       cycle after the step remain (``loop-start-kick``). Open.
+     - The loop bench's transistor run (``doc/runs.rst``, start clamps, CI).
+       With every started node held through the uic start, the tt and ss
+       records hold lock through the release and the step (-1.89 to -2.13 ps
+       and -3.49 to -4.11 ps after it) and the step cycle corrects with the
+       right sign, but the record moves by under 0.5 ps after the step, so no
+       decay fits and K cannot be compared; ff over-corrects (+5.73 ps) and
+       rings. The drift before the step in the earlier runs came from the uic
+       start (``doc/failures/loop-follower-start-kick.md``). Open.
    * - R22
      - The transistor loop settled near -10 ps while the settling run settled
        at -1.5 ps.

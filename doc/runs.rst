@@ -448,15 +448,15 @@ timing noise of the samplers, divider and detector.
      - 2.98
    * - line stages (budget 2.0)
      - 2.23
-     - 2.49
+     - 2.48
      - 1.86
    * - bias, pump and filter (budget 2.0)
      - 2.62
-     - 2.53
+     - 2.52
      - 2.16
    * - converters (budget 1.0)
      - 0.80
-     - 0.56
+     - 0.55
      - 0.88
    * - refbuf, edge, comb and outbuf (budget 1.5)
      - 0.02
@@ -467,26 +467,25 @@ timing noise of the samplers, divider and detector.
      - 0.071
      - 0.195
    * - CPU (s)
-     - 969
-     - 1000
-     - 968
+     - 877
+     - 753
+     - 736
 
-All three columns are from runs of ``signoff sim signoff/ptap.toml noise
---corner C`` on this tree, before the CI run. The kick run now ties the hold
+All three columns are from the CI run (``signoff run``, bench ``noise``) of
+the commit that brought the start clamps; runs of ``signoff sim
+signoff/ptap.toml noise --corner C`` before it read the same totals (3.53, 3.59
+and 2.98 ps) in 969, 1000 and 968 CPU seconds. The kick run now ties the hold
 bus, vcm and the converters' integrators and steering gates to their held
 values until 0.25 ns (``ptap/spice.py``, start clamps), and reads its baseline
 from cycles 3 and 4 with the kicks in cycles 5 and 6. Before these changes the
 bench stopped at its own baseline check: the uic start dropped the hold bus by
 about 38 mV, and in the first pass converter 2's held integrator was pulled
 about 10 mV off the bus, so stage 2's delay moved by 8.6 ps between cycles 1
-and 2. At tt the largest baseline drift is now 0.12 ps a cycle and every kick
-is read. The ss and tt runs were made before the held-state deck took its
-operating-point guide (``.nodeset`` of vp and ibias, 100 Gohm shunts), which
-the ff run has; at ff the held-state and bias-level decks found no operating
-point without it. The total stays under 4 ps, but the line stages at tt and
-ss and the bias, pump and filter at every corner are over their own shares.
-The earlier CI figures (3.23, 3.22 and 3.02 ps) were made on the stiff hold
-divider that the hold bus replaced.
+and 2. The largest baseline drift is now 0.12 ps a cycle at tt and every kick
+is read. The total stays under 4 ps, but the line stages at tt and ss and the
+bias, pump and filter at every corner are over their own shares. The earlier
+CI figures (3.23, 3.22 and 3.02 ps) were made on the stiff hold divider that
+the hold bus replaced.
 
 Band coverage (``make line``)
 -----------------------------
@@ -814,3 +813,54 @@ step. The spur over the last two cycles reads -45.6 dBc on that record. The
 charge-step variant is not the bench's stimulus; it was run to see the loop's
 decay on transistors, which falls about 0.8 ps a cycle for four cycles before
 it slows.
+
+The CI run of the start-clamp commit (``.ci/run`` on a clean clone, bench
+``loop``, every started node clamped). Schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - band code, lock vctl (V), K calibrated
+     - 16, 0.3540, 0.123
+     - 5, 0.3321, 0.072
+     - 33, 0.3689, 0.198
+   * - settling run: e(0) (ps), d (ps), K
+     - -36.5, -0.94, 0.124
+     - -35.1, -1.96, 0.084
+     - -38.0, -0.50, 0.221
+   * - transistor run error by cycle (ps), step cycle in brackets
+     - -7.4, -2.2, -2.3, -2.5, (-13.4), -2.1, -2.1, -2.0, -2.0, -2.1, -2.1,
+       -2.1, -2.0, -1.9
+     - -9.9, -4.6, -4.7, -4.6, (-14.7), -3.9, -4.1, -4.0, -4.0, -3.9, -3.8,
+       -3.7, -3.6, -3.5
+     - -5.3, -2.3, -2.0, -1.9, (-15.1), 0.6, 5.4, 1.0, -0.9, -3.3, -2.6, 0.7,
+       0.7, -0.7
+   * - correction after the step cycle (ps)
+     - +1.32
+     - +0.77
+     - +5.73
+   * - transistor run fit: d (ps), K, residual (ps)
+     - no decay fits
+     - no decay fits
+     - -1.19, 0.315, 2.09
+   * - spur, both edges, last two cycles (dBc)
+     - -46.0
+     - -42.1
+     - -30.5
+   * - power, last four cycles (mW)
+     - 0.42
+     - 0.33
+     - 0.54
+   * - whole bench CPU (s)
+     - 3089
+     - 3562
+     - 2740
+
+At tt and ss the loop holds lock through the release and the step, but the
+record after the step moves by under 0.5 ps, so the bench fits no decay and
+prints no static error; at ff the cycle after the step corrects 5.7 ps against
+about 2 ps from the loop alone and the record rings for the rest of the run.

@@ -36,32 +36,32 @@ design-review runs are in `doc/runs.rst` with their commands.
 
 | Figure | tt | ss | ff | Run | Kind |
 |---|---|---|---|---|---|
-| band code, lock vctl | 16, 0.3546 V | 5, 0.3324 V | 33, 0.3696 V | loop bench, calibration on the whole IP (local runs on this tree) | schematic |
-| line gain (ns/V), pump (uA) | -8.16, 18.0 | -6.96, 14.3 | -8.87, 22.6 | loop bench, calibration (local runs) | schematic |
-| loop gain K calibrated, and at cscale 0.85 (bar 0.25) | 0.123, 0.144 | 0.072, 0.098 | 0.197, 0.197 | loop bench, calibration (local runs) | schematic |
-| settling run: cycles, start error, static error, K | 49, -56.1 ps, -0.89 ps, 0.121 | 84, -46.9 ps, -1.97 ps, 0.084 | 40, -67.6 ps, -0.52 ps, 0.227 | loop bench, settling run (behavioural line; local runs) | model of the line, transistors elsewhere |
-| locked (limit 1) | 0 | 0 | 0 | loop bench (local runs on this tree) | schematic |
-| static phase error (ps, limit 15) | 2.17 | 3.49 | no fit | loop bench, transistor run (local runs) | schematic |
-| transistor run K and fit residual | 0.159, 0.122 ps | 0.431, 0.182 ps | no fit | loop bench, transistor run (local runs) | schematic |
-| reference spur, both edges (dBc, limit -35) | -41.5 | -44.9 | none (spur-window-ff) | loop bench, transistor run, last two cycles (local runs) | schematic |
-| power at 5 GHz (mW, limit 20, tt row) | 0.42 | 0.33 | 0.54 | loop bench, transistor run, last four cycles (local runs) | schematic |
-| loop bench CPU (s) | 3140 | 3708 | 4053 | local runs | CPU seconds |
+| band code, lock vctl | 16, 0.3540 V | 5, 0.3321 V | 33, 0.3689 V | loop bench, calibration on the whole IP, CI | schematic |
+| line gain (ns/V), pump (uA) | -8.22, 18.0 | -6.99, 14.3 | -8.97, 22.5 | loop bench, calibration, CI | schematic |
+| loop gain K calibrated, and at cscale 0.85 (bar 0.25) | 0.123, 0.145 | 0.072, 0.098 | 0.198, 0.198 | loop bench, calibration, CI | schematic |
+| settling run: cycles, start error, static error, K | 49, -36.5 ps, -0.94 ps, 0.124 | 84, -35.1 ps, -1.96 ps, 0.084 | 40, -38.0 ps, -0.50 ps, 0.221 | loop bench, settling run (behavioural line), CI | model of the line, transistors elsewhere |
+| locked (limit 1) | 0 | 0 | 0 | loop bench, CI | schematic |
+| static phase error (ps, limit 15) | no fit (record flat at -1.89 to -2.13) | no fit (flat at -3.49 to -4.11) | 1.19 (ringing record) | loop bench, transistor run, CI | schematic |
+| transistor run: correction in the cycle after the step, K and fit residual | +1.32 ps, no fit | +0.77 ps, no fit | +5.73 ps, 0.315, 2.09 ps | loop bench, transistor run, CI | schematic |
+| reference spur, both edges (dBc, limit -35) | -46.0 | -42.1 | -30.5 | loop bench, transistor run, last two cycles, CI | schematic |
+| power at 5 GHz (mW, limit 20, tt row) | 0.42 | 0.33 | 0.54 | loop bench, transistor run, last four cycles, CI | schematic |
+| loop bench CPU (s) | 3089 | 3562 | 2740 | CI | CPU seconds |
 | lowest output frequency, slowest code at 0.27 V (GHz, limit 4.0), -40 and 105 C | 1.264, 1.989 | 0.878, 1.413 | 1.829, 2.809 | line bench, CI | schematic |
 | highest output frequency, fastest code at 0.43 V (GHz, limit 5.0), -40 and 105 C | 9.588, 10.119 | 7.127, 7.409 | 12.688, 13.576 | line bench, CI | schematic |
 | least band overlap, 4 to 5 GHz (%, limit 10), -40 and 105 C | 97.36, 96.02 | 97.16, 93.99 | 97.63, 97.25 | line bench, CI | schematic |
 | code step where a stage sits at 200 to 250 ps (ps, bar 10), -40 and 105 C | 9.16, 5.61 | 4.98, 8.34 | 6.90, 4.74 | line bench, CI | schematic |
-| random jitter, 10 kHz to 100 MHz (ps rms, limit 4) | bench fails its baseline check | | | noise bench, local run at tt (random_jitter on signoff/pending) | estimate |
+| random jitter, 10 kHz to 100 MHz (ps rms, limit 4) | 3.53 | 3.59 | 2.98 | noise bench, CI | estimate |
 | peak-to-peak period jitter with mismatch (ps, limit 14) | | 14.46, seed alder only | | mismatch bench script (not measured in CI) | schematic |
 | fallback over correction jitter (stretch, at least 2) | | 4.3, seed alder only | | mismatch bench script | schematic |
 | preset settling within 5 mV from either rail (ns, bar 100) | 51.5 | 69.3 | 36.7 | `make preset` | schematic |
 | detector and pump balance with vctl held (ps) | -0.07 | -0.64 | +0.63 | `benches/balance.py` | schematic |
 
 The random-jitter bench is an estimate from kick sensitivities and `.noise`
-with BSIM-CMG's default flicker parameters, never a noiseless transient. On
-this tree it stops at its own baseline check (the hold bus starts off its
-level after the uic start and the stages drift while the common-mode loop
-wins it back); the last landing's figures, 3.23, 3.22 and 3.02 ps, were made
-on the stiff hold divider that this tree replaces. The mismatch bench needs about 4.5 CPU hours, so CI runs
+with BSIM-CMG's default flicker parameters, never a noiseless transient. Its
+kick run now holds the converters' stored nodes through the uic start and
+reads its baseline two cycles later than before, and it meets 4 ps at every
+corner; the line stages and the bias, pump and filter are over their own
+shares of the budget. The mismatch bench needs about 4.5 CPU hours, so CI runs
 it on two workers and stops it at its 20-minute limit, and the jitter row is
 not measured there.
 
@@ -77,21 +77,34 @@ converters leave hold at the refresh one cycle before a 10 ps reference step
 at edge 5. Its verdict is its fit of e(n) = d + A (1 - K)^n from the cycle
 after the step (residual under 0.1 ps, K within 20% of the settling run's).
 
-Two repairs of the converters are in this tree. In hold the integrators now
+Two repairs of the converters are in this tree. In hold the integrators
 share a bus that only the common-mode loop drives, and the refresh runs in
 both modes, so release moves the line by +0.26 and -0.52 ps in the converter
 array (it stepped -4.3 and -8.2 ps before). And the refresh is timed by edge
 detector 9's pulse, in the second half of stage 10, where a trim change that
 reaches the stage in flight costs a ninth of what it cost in stage 1
-(`doc/failures/conv-refresh-stage-straddle.md`). The transistor runs now fit
-one exponential closely (residuals of 0.08 to 0.18 ps), but not yet with the
-settling run's K, so the loop is still not locked by the bench's verdict. Two
-causes are seen in the records and neither is removed: the uic start still
-kicks vctl up by about 3 mV, and vctl then falls about 0.5 mV a cycle faster
-than the pump explains for some five cycles; and the first cycle after the step
-corrects 1 to 2 ps more than the loop alone would. The figures in the table are
-from runs of the loop bench at each corner on this tree's circuit (the local
-runs in `doc/runs.rst`); the CI figures are in the CI log.
+(`doc/failures/conv-refresh-stage-straddle.md`).
+
+The start of every transient was the other fault. ngspice's uic start sets
+the node voltages but not the charges inside the transistor models, so its
+first time step kicked vctl by about 3 mV, the hold bus by tens of millivolts,
+and the pump's replica amplifier off its level for several cycles; the
+transistor runs drifted by 12 to 16 ps before their step. The loop and noise
+decks now hold every node they start from a state through switches that open
+before the first reference edge (`doc/failures/loop-follower-start-kick.md`).
+On that start the transistor runs at tt and ss hold lock through the
+converters' release and the 10 ps reference step (CI: -1.89 to -2.13 ps and
+-3.49 to -4.11 ps in the nine cycles after it, ten output edges every cycle),
+and the step cycle corrects with the right sign (+1.32 and +0.77 ps). The
+bench's verdict still fails: after the step the record moves by under 0.5 ps,
+so no decay fits and its K cannot be compared with the settling run's, and so
+the static error has no figure at tt and ss. At ff the cycle after the step
+corrects 5.7 ps where the loop alone gives about 2, and the record rings
+between +5.4 and -3.3 ps, which sets the -30.5 dBc spur. A charge step on
+vctl, tried at tt outside the bench, decays on transistors but fits K 0.073
+against 0.112. The converters' answer to the phase error that converter 1
+reads, a second path around the loop, is the suspected cause of both and is
+not isolated.
 
 ## Commands
 
@@ -116,13 +129,18 @@ design-review runs recorded in `doc/runs.rst`. `make plots` redraws
 The project needs `signoff`, the sign-off tool installed on this machine
 (`signoff help`), and ngspice with the ASAP7 BSIM-CMG OSDI model under
 `$PDK_ROOT/asap7`. Only a last line of SIGNOFF PASS from
-`signoff run signoff/ptap.toml` is signed off. Today the run ends SIGNOFF OPEN,
-with every failing item on `signoff/pending`.
+`signoff run signoff/ptap.toml` is signed off. Every item that failed in the
+last CI run is now on `signoff/pending`, so the run should end SIGNOFF OPEN;
+the last CI run itself ended SIGNOFF FAIL, as the next paragraph says.
 
-CI (`.ci/run` on a clean clone, 8 cores) took 86.8 minutes on this tree and
-ended SIGNOFF OPEN, against an aim of 30 and a limit of 120. The loop bench
-sets it: 50 to 66 CPU minutes a corner, and ff's transistor run is run twice
-when ngspice stops on its time step.
+CI (`.ci/run` on a clean clone, 8 cores) took 81.8 minutes on the commit that
+brought the start clamps, against an aim of 30 and a limit of 120, and ended
+SIGNOFF FAIL: two rows that were taken off `signoff/pending` before that run,
+static_phase_error and ref_spur, failed in it (no decay to fit at tt and ss,
+and -30.5 dBc at ff). The commit after it puts both rows back with those
+figures and changes only text; CI was not run again on it. Every other failing
+item of that run is on `signoff/pending`. The loop bench sets the time: 46 to
+59 CPU minutes a corner.
 
 ## Blocks
 
