@@ -864,3 +864,7 @@ At tt and ss the loop holds lock through the release and the step, but the
 record after the step moves by under 0.5 ps, so the bench fits no decay and
 prints no static error; at ff the cycle after the step corrects 5.7 ps against
 about 2 ps from the loop alone and the record rings for the rest of the run.
+In the ff record vctl moves by under 0.4 mV after the step, while the
+integrators of converters 1 and 10 swing by up to 15 mV with a period of about
+five cycles (read from the run's saved waveforms), so the ringing is in the
+converter array's answer to the step that converter 1 reads.
