@@ -181,9 +181,7 @@ def held_state(decks, vctl, name):
     steering gates and bias nodes start the whole IP.
     """
     bias, cpu = decks.run("loop_bias", name + "_bias", {"vc": vctl})
-    guide = spice.measures(bias, ["vp", "ibias"])
-    text, seconds = decks.run("loop_midscale", name, {"vc": vctl},
-                              ".nodeset v(vp)=%.6f v(ibias)=%.6f\n" % (guide["vp"], guide["ibias"]))
+    text, seconds = decks.run("loop_midscale", name, {"vc": vctl}, spice.operating_guide(bias))
     cpu += seconds
     found = spice.held_nodes(text)
     values = dict(found)
@@ -430,13 +428,12 @@ def transistor_run(decks, cal, settle, start):
     # edge cut it off, so the run goes on for a quarter of a reference period.
     stop = edges_at[CYCLES] + SPUR_TAIL
     release = FIRST_EDGE + RELEASE_EDGE * PERIOD + 0.1e-9
+    state = {name if name == "vctl" else "xtop." + name: value for name, value in settle["state"].items()}
     stimulus = (level("load", 1) + level("preset_mid", 0) + level("preset_fast", 0)
                 + step_level("arm", FIRST_EDGE - 0.2e-9) + step_level("conv_en", release)
                 + band_sources(cal["code"]) + reference(edges_at, stop) + latch_ic(cal["code"]) + start
-                + "".join(".ic v(%s)=%.7g\n" % (name if name == "vctl" else "xtop." + name, value)
-                          for name, value in settle["state"].items())
-                + spice.start_clamps({name if name == "vctl" else "xtop." + name: value
-                                      for name, value in settle["state"].items()}, "v")
+                + "".join(".ic v(%s)=%.7g\n" % item for item in state.items())
+                + spice.start_clamps(state, "v")
                 + pd_quiet("xtop."))
     log("transistor run: %d reference cycles, vctl and the blocks on it start from the settling run's state one cycle before its end"
         " (vctl %.4f V), converters released at %.2f ns, step at edge %d"

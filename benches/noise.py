@@ -109,8 +109,7 @@ def held_state(decks):
     longer gives it, and the decks start with uic.
     """
     bias, seconds = decks.run("loop_bias", "noise_held_bias", {"vc": VDD / 2})
-    guide = spice.measures(bias, ["vp", "ibias"])
-    decks.include("stimulus.inc", ".nodeset v(vp)=%.6f v(ibias)=%.6f\n" % (guide["vp"], guide["ibias"]))
+    decks.include("stimulus.inc", spice.operating_guide(bias))
     text, more = decks.run("loop_midscale", "noise_held", {"vc": VDD / 2})
     return dict(spice.held_nodes(text)), seconds + more
 

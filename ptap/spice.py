@@ -106,6 +106,16 @@ def held_nodes(text):
     return found
 
 
+def operating_guide(bias_log):
+    """.nodeset line of vp and ibias from the log of benches/loop_bias.sp.
+
+    The held-state deck finds no operating point at ff for some vctl without it
+    (doc/failures/held-state-operating-point-ff.md).
+    """
+    values = measures(bias_log, ["vp", "ibias"])
+    return ".nodeset v(vp)=%.6f v(ibias)=%.6f\n" % (values["vp"], values["ibias"])
+
+
 # START CLAMPS
 # ngspice's uic start sets the node voltages but not the charges inside the transistor
 # models, and its first time step moves every high-impedance node: vctl by about 3 mV

@@ -54,3 +54,13 @@ def test_start_clamps_tie_each_node_to_its_value():
     assert len(sources) == len(switches) == 2
     values = {switches[key]: float(sources[key]) for key in switches}
     assert values == {"xtop.xline.vhold": 0.3279, "vctl": 0.3546}
+
+
+def test_operating_guide_reads_vp_and_ibias():
+    log = "dn = 0.0000000000e+00\nibias = 3.3107452932e-01\nvp = 2.9670000000e-01\nvpp = 9.9e-01\n"
+    assert spice.operating_guide(log) == ".nodeset v(vp)=0.296700 v(ibias)=0.331075\n"
+
+
+def test_operating_guide_fails_without_vp():
+    with pytest.raises(spice.SimulationError):
+        spice.operating_guide("ibias = 3.3e-01\nvpp = 0.5\n")
