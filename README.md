@@ -137,8 +137,10 @@ CI (`.ci/run` on a clean clone, 8 cores) took 81.8 minutes on the commit that
 brought the start clamps, against an aim of 30 and a limit of 120, and ended
 SIGNOFF FAIL: two rows that were taken off `signoff/pending` before that run,
 static_phase_error and ref_spur, failed in it (no decay to fit at tt and ss,
-and -30.5 dBc at ff). The commit after it puts both rows back with those
-figures and changes only text; CI was not run again on it. Every other failing
+and -30.5 dBc at ff). The commits after it put both rows back with those
+figures, add notes, and move the held-state nodeset into one helper (the noise
+bench at tt reads the same 3.52982 ps after that change); CI was not run again
+on them. Every other failing
 item of that run is on `signoff/pending`. The loop bench sets the time: 46 to
 59 CPU minutes a corner.
 
