@@ -66,7 +66,7 @@ corners: setup
 # PLOTS, from the records of make line and make noise
 plots: setup
 	$(VENV)/bin/pip install --no-cache-dir -q -r requirements-plots.txt
-	$(PYTHON) benches/tuning_plot.py
+	$(PYTHON) benches/line/tuning_plot.py
 	$(PYTHON) doc/phase_noise.py
 
 blocks: pdcp sample edges

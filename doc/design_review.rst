@@ -207,7 +207,7 @@ that no test or run covers the case in this tree.
        detector input now meets a 4:7 inverter that cancels its slope delay,
        and the comparators see vctl through followers. The settling run
        carries the samplers, the bias and the converters' bias.
-     - ``benches/balance.py`` with vctl held (-0.07, -0.64 and +0.63 ps at
+     - ``benches/balance/balance.py`` with vctl held (-0.07, -0.64 and +0.63 ps at
        tt, ss and ff, against -9.8, -12.2 and -7.3 ps before); the loop
        bench: the settling runs, which now carry the samplers, settle at -0.91, -1.94 and -0.49 ps. The transistor runs give no valid static error yet (R21).
    * - R23

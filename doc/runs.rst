@@ -213,7 +213,7 @@ Converter array (``make convarray``)
 Ten ``ptap_stage`` instances at code 20 with vctl at 0.35 V, behind an
 eleventh stage that drives tap0, with the ten converters and
 ``ptap_convbias`` closed around them and edge detector 9 timing the refresh
-(deck ``benches/convarray.sp``). The bench first measures the held line delay
+(deck ``benches/convarray/convarray.sp``). The bench first measures the held line delay
 (2111.9 ps at tt), then runs the reference 20 ps longer and 20 ps shorter than
 it, four cycles in hold and 16 in correction, the two cases side by side (6.2
 CPU minutes, then 38 a case). Converter 1's reading is compared with the last
@@ -338,7 +338,7 @@ static error at 20 uA and 400 MHz, and inside the 0.27 to 0.43 V window it is
 the solver's voltage tolerance across a 100 Mohm sense resistor; a held vctl
 reads 5.5 pA for them.
 
-Balance point of the detector and pump (``benches/balance.py``)
+Balance point of the detector and pump (``benches/balance/balance.py``)
 ----------------------------------------------------------------
 
 vctl is held at 0.35 V, so the charge entering it each cycle is read, and its
@@ -586,7 +586,7 @@ point run the stage took its new code at all three strobe phases of the carry
 case, and no cycle moved by more than the one-code step. A run takes 20 to 42
 CPU minutes, against the 3 minutes of the plan.
 
-Mismatch jitter at ss (``benches/mismatch.py``)
+Mismatch jitter at ss (``benches/mismatch/mismatch.py``)
 -----------------------------------------------
 
 The line is built from ``ptap_refbuf``, ``ptap_bias``, ``ptap_line``,

@@ -91,7 +91,7 @@ def read_wrdata(path):
     return time, data[:, 1::2]
 
 
-# The nodes that benches/loop_midscale.sp prints at the end of its held run: the converters'
+# The nodes that benches/loop/loop_midscale.sp prints at the end of its held run: the converters'
 # bias, every converter's inner nodes, and the shared buses between them.
 HELD_NODES = re.compile(r"^((?:xconvbias|xconv\d+)\.\S+|vhold|ttail|vload|ctail|chg|hold)\[last\]\s*=\s*(%s)\s*$"
                         % NUMBER, re.M)
@@ -107,7 +107,7 @@ def held_nodes(text):
 
 
 def operating_guide(bias_log):
-    """.nodeset line of vp and ibias from the log of benches/loop_bias.sp.
+    """.nodeset line of vp and ibias from the log of benches/loop/loop_bias.sp.
 
     The held-state deck finds no operating point at ff for some vctl without it
     (doc/failures/held-state-operating-point-ff.md).

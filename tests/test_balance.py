@@ -7,7 +7,7 @@ import pytest
 from ptap import spice
 
 _spec = importlib.util.spec_from_file_location(
-    "balance_bench", Path(__file__).resolve().parent.parent / "benches" / "balance.py")
+    "balance_bench", Path(__file__).resolve().parent.parent / "benches" / "balance" / "balance.py")
 balance = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(balance)
 

@@ -7,7 +7,7 @@ import pytest
 from ptap import spice
 
 _spec = importlib.util.spec_from_file_location(
-    "convarray_bench", Path(__file__).resolve().parent.parent / "benches" / "convarray.py")
+    "convarray_bench", Path(__file__).resolve().parent.parent / "benches" / "convarray" / "convarray.py")
 convarray = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(convarray)
 

@@ -6,7 +6,7 @@ from ptap import spice
 
 
 def held_log(converters=10, value=0.31):
-    """A held-state log as benches/loop_midscale.sp prints it, with a few other lines."""
+    """A held-state log as benches/loop/loop_midscale.sp prints it, with a few other lines."""
     lines = ["Note: no compatibility mode", "PTAP_NODES"]
     for node in ("vhold", "ttail", "vload", "ctail", "chg", "hold"):
         lines.append("%s[last] = %.6e" % (node, value))

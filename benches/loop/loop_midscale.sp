@@ -20,7 +20,7 @@ Xbias vctl vp ibias vmid vfast vlo vhi vdd 0 ptap_bias
 
 * OPERATING-POINT GUIDE
 * .nodeset values of vp and ibias from the bias's own operating point at this vctl
-* (benches/loop_bias.sp), and 100 Gohm from every node to ground: at ff ngspice found no
+* (benches/loop/loop_bias.sp), and 100 Gohm from every node to ground: at ff ngspice found no
 * operating point for some vctl without the shunts, with or without the nodesets. At tt
 * and vctl 0.3539 V the shunts moved the printed held state by +0.8 mV on the hold bus and
 * the integrators, +1.0 mV on the steering gates and up to 5 mV on the inner nodes of the

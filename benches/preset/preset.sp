@@ -1,7 +1,7 @@
 * Preset settling and off leakage of ptap_filter
 
 * header.sp and netlist.sp are the corner header and cell netlist of a signoff run.
-* benches/preset.py places them beside this deck in the run folder.
+* benches/preset/preset.py places them beside this deck in the run folder.
 .include header.sp
 .include netlist.sp
 

@@ -2,7 +2,7 @@ import re
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from ptap import spice  # noqa: E402
 
 DECK = Path(__file__).resolve().with_suffix(".sp")

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from ptap import spice  # noqa: E402
 from ptap.measure import edges  # noqa: E402
 

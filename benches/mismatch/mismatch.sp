@@ -1,6 +1,6 @@
 * Poplar-Tap mismatch bench, line with converters, edge detectors, combiner and output buffer
 
-* SET BY benches/mismatch.py
+* SET BY benches/mismatch/mismatch.py
 .param period=2n
 .param first_edge=0.5n
 .param vctl_start=0.3325

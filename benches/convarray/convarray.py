@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from ptap import spice  # noqa: E402
 
 DECK = Path(__file__).with_suffix(".sp")

@@ -1,6 +1,6 @@
 ptap noise: charge kicks into the line and output path with vctl forced
 * header.sp and netlist.sp are the corner header and the cell netlist with ptap_line, and
-* kicks.inc holds the band code, the initial conditions and the kicks. benches/noise.py
+* kicks.inc holds the band code, the initial conditions and the kicks. benches/noise/noise.py
 * writes all three beside this deck in the run folder.
 .include header.sp
 .include netlist.sp

@@ -7,10 +7,11 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from ptap import measure, noise_budget, spice  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
+LOOP = HERE.parent / "loop"  # the held-state decks are the loop bench's
 ROOT = spice.ROOT
 PERIOD = 2e-9               # 500 MHz reference, 5 GHz output
 CARRIER = 5e9
@@ -83,7 +84,8 @@ class Decks:
         (self.work / "signoff.inc").write_text(".include header.sp\n.include netlist.sp\n")
 
     def run(self, deck, name, params):
-        text = (HERE / (deck + ".sp")).read_text()
+        folder = LOOP if deck.startswith("loop_") else HERE
+        text = (folder / (deck + ".sp")).read_text()
         for key, value in params.items():
             text, count = re.subn(r"^(\.param\s+%s\s*=\s*)\S+" % key, lambda m: m.group(1) + "%.6g" % value,
                                   text, flags=re.M)

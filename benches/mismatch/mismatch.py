@@ -7,13 +7,13 @@ from pathlib import Path
 
 import numpy
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from ptap import mismatch, spice  # noqa: E402
 from ptap.measure import edges  # noqa: E402
 
 ROOT = spice.ROOT
-DECK = ROOT / "benches" / "mismatch.sp"
-HOLD_DECK = ROOT / "benches" / "mismatch_hold.sp"
+DECK = ROOT / "benches" / "mismatch" / "mismatch.sp"
+HOLD_DECK = ROOT / "benches" / "mismatch" / "mismatch_hold.sp"
 SEEDS = ("alder", "birch", "cedar", "hazel", "rowan")
 MODES = ("correction", "fallback")
 TOPS = ("ptap_refbuf", "ptap_bias", "ptap_line", "ptap_comb", "ptap_outbuf")

@@ -9,11 +9,11 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from ptap import measure, spice  # noqa: E402
 
 ROOT = spice.ROOT
-BENCHES = ROOT / "benches"
+BENCHES = Path(__file__).resolve().parent
 PERIOD = 2e-9              # 500 MHz reference, 5 GHz output
 FIRST_EDGE = 0.5e-9        # after the uic power-up has settled
 EDGE = 30e-12              # reference edge, 0 to 100%

@@ -1,6 +1,6 @@
 ptap noise: stage delay of a short line with vctl forced
 * header.sp and netlist.sp are the corner header and cell netlist of a signoff run.
-* benches/noise.py places them beside this deck in the run folder, with chain_code.inc
+* benches/noise/noise.py places them beside this deck in the run folder, with chain_code.inc
 * (code latches and converter mid-scale) and chain_refresh.inc (converter 2's refresh).
 .include header.sp
 .include netlist.sp

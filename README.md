@@ -54,7 +54,7 @@ design-review runs are in `doc/runs.rst` with their commands.
 | peak-to-peak period jitter with mismatch (ps, limit 14) | | 14.46, seed alder only | | mismatch bench script (not measured in CI) | schematic |
 | fallback over correction jitter (stretch, at least 2) | | 4.3, seed alder only | | mismatch bench script | schematic |
 | preset settling within 5 mV from either rail (ns, bar 100) | 51.5 | 69.3 | 36.7 | `make preset` | schematic |
-| detector and pump balance with vctl held (ps) | -0.07 | -0.64 | +0.63 | `benches/balance.py` | schematic |
+| detector and pump balance with vctl held (ps) | -0.07 | -0.64 | +0.63 | `benches/balance/balance.py` | schematic |
 
 The random-jitter bench is an estimate from kick sensitivities and `.noise`
 with BSIM-CMG's default flicker parameters, never a noiseless transient. Its
@@ -72,7 +72,7 @@ error of at least 30 ps, for at least 6/K cycles at the calibrated K. The
 transistor run is the whole IP for 14 reference cycles. The blocks on vctl
 start from the settling run's state 0.5 ns before its last reference edge,
 the converters from a held-state run of the converter array at the lock vctl
-(`benches/loop_midscale.sp`), and conv_en rises three cycles in, so the
+(`benches/loop/loop_midscale.sp`), and conv_en rises three cycles in, so the
 converters leave hold at the refresh one cycle before a 10 ps reference step
 at edge 5. Its verdict is its fit of e(n) = d + A (1 - K)^n from the cycle
 after the step (residual under 0.1 ps, K within 20% of the settling run's).
