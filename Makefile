@@ -4,7 +4,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup loop test pytest signoff pending blocks pdcp sample edges convarray pulses preset balance line noise corners plots clean
+.PHONY: setup loop test pytest signoff pending blocks pdcp sample edges convarray pulses preset balance line noise mismatch corners plots clean
 
 # SET-UP
 $(VENV)/ready: requirements.txt
@@ -57,8 +57,17 @@ balance: setup
 	$(SIGNOFF) sim $(CONFIG) balance --corner tt
 
 # CI BENCHES ONE AT A TIME, EVERY CORNER
-line noise: setup
+noise: setup
 	$(SIGNOFF) sim $(CONFIG) $@
+
+# FULL SWEEPS, RECORDED OUTSIDE CI
+# every code at both ends of the vctl window, the carry and stage-bias cases
+line: setup
+	$(SIGNOFF) sim $(CONFIG) line_sweep
+
+# five seeds in both modes at the slow corner
+mismatch: setup
+	$(SIGNOFF) sim $(CONFIG) mismatch_seeds --corner ss
 
 corners: setup
 	$(SIGNOFF) sim $(CONFIG) loop

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any design work by reviewers who had only the
 requirements and the plan, each working concrete cases by hand. Their findings
 (R1 to R14), the cases of a second reading of the plan (R15 to R19) and the
-findings of the review of the first closed loop (R20 to R27) are kept here
+findings of the review of the first closed loop (R20 to R27) and of the
+corner work (R28 to R35) are kept here
 with the fix and the test or run that covers each. "None yet" means
 that no test or run covers the case in this tree.
 
@@ -250,3 +251,70 @@ that no test or run covers the case in this tree.
      - The mismatch bench (at least 196 mV from a rail after 48 cycles,
        seed alder, in a run of the bench script at ss). The model part is
        pending.
+   * - R28
+     - A reference phase step passes through the line in one cycle, so only
+       K times the step (about 1.3 ps at tt) is left to decay and no fit
+       finds it.
+     - Serious
+     - The transistor run steps the reference period by +10 ps, which the
+       line holds as a phase error until the loop has moved its delay. The
+       lock verdict is the specification's (ten output edges a cycle, every
+       correction after the step of the right sign, inside the 20 ps
+       window, a settled settling run), and the one-mode test is two rows of
+       its own, ``step_gain_agreement`` and ``step_residual``.
+     - The loop bench at tt, ss and ff (``doc/runs.rst``, period step).
+   * - R29
+     - With the offset free, nine cycles at K near 0.1 trade the offset
+       against a slow decay.
+     - Serious
+     - d is the mean error over the two whole cycles in lock before the step,
+       and ``ptap.measure.fit_step`` finds only A and K with d given.
+     - ``tests/test_measure.py``: ten cycles at K 0.072 with a slow 0.05 ps
+       wiggle, where d given recovers K within 3% and the free fit misses by
+       over 10%; a factor of 2 in K; a record with no step and garbled
+       records refused. Whether the converters have settled before the step
+       is R31 to R33.
+   * - R30
+     - The spur was read in the step's transient.
+     - Serious
+     - The spur is read from both edges of clk_out over the same two cycles
+       as d, with the converters released eight cycles earlier, and the
+       bench logs each integrator's move a cycle over those cycles. Four
+       cycles were tried first and left the ss converters still equalizing
+       the wrap interval (-29.5 dBc).
+     - The loop bench at tt, ss and ff (``doc/runs.rst``, period step).
+   * - R31
+     - Converters 9 and 10 act two refreshes late, x(n+1) = x(n) - g x(n-1),
+       and ring above g = 0.25 (the ff record rings with a five-cycle
+       period).
+     - Serious
+     - Not fixed in this tree. Every reading must be complete before the
+       refresh it acts through, or g must stay between 0.12 and 0.25 at
+       every corner.
+     - None yet. The converter array's one-interval step at three corners is
+       not built. The period-step runs at ff show the ring (``lock``,
+       ``ref_spur`` on ``signoff/pending``).
+   * - R32
+     - The converter is a leaky integrator with a DC gain near ten, so a
+       tenth of the stage spread stays (14.46 ps at ss, seed alder).
+     - Serious
+     - Not fixed in this tree. A DC loop gain of at least 100 at the
+       integrating node, and 8-fin mirror, diode and starving devices.
+     - None yet. The mismatch bench runs seed alder in CI and shows the
+       residual.
+   * - R33
+     - The converter gain spreads over corners (6 to 7 cycles at ss, a ring
+       at ff).
+     - Serious
+     - Not fixed in this tree. The charging source stays fixed and only the
+       trim tail follows the stage current.
+     - None yet. The converter array's step response at three corners is
+       not built.
+   * - R34
+     - Mismatched trim mirrors couple converter 1 into the loop's total
+       delay, raising K by up to 1/(1 - 0.9 c).
+     - Serious
+     - Not fixed in this tree. Measure c on the mismatch seeds, or inject the
+       trim after the stage mirror.
+     - None yet. The coupling figure of the mismatch bench is not built.
+

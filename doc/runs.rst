@@ -868,3 +868,93 @@ In the ff record vctl moves by under 0.4 mV after the step, while the
 integrators of converters 1 and 10 swing by up to 15 mV with a period of about
 five cycles (read from the run's saved waveforms), so the ringing is in the
 converter array's answer to the step that converter 1 reads.
+
+Closed loop with the reference period step
+-------------------------------------------
+
+The transistor run now steps the reference period by +10 ps, so the line holds
+a phase error until the loop has moved its delay (R28). The static error d is
+the mean error over the two whole cycles in lock before the step, and the fit
+finds A and K of e(n) = d + A (1 - K)^n from the step cycle on with d given
+(R29). ``locked`` follows the specification's verdict; the K agreement and the
+fit residual are rows of their own.
+
+First form, the converters released at the refresh of cycle 1 and d and the
+spur read over cycles 6 and 7, with the step at edge 8 and 17 cycles in all.
+One run at each corner with ``signoff sim signoff/ptap.toml loop --corner C``
+in its own copy of the tree, the three at once beside three other benches.
+The edge counts and ``locked`` below come from the bench's analysis rerun on
+each run's saved waveforms after one change: the count now starts at cycle 1,
+because the window of cycle 0 opens with the tap10 edge of the cycle before,
+which the start does not give (the run itself counted nine edges there and
+printed ``locked = 0`` at every corner). Schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - settling run: cycles, e(0) (ps), d (ps), K
+     - 49, -36.5, -0.94, 0.124
+     - 84, -35.1, -1.96, 0.084
+     - 40, -38.0, -0.51, 0.221
+   * - transistor run error by cycle (ps), 0 to 7, before the step
+     - -7.41, -2.24, -2.79, -3.67, -3.45, -3.01, -2.85, -2.83
+     - -9.90, -4.64, -4.73, -5.00, -4.96, -4.83, -4.71, -4.58
+     - -5.29, -2.32, -3.93, -4.40, -0.44, 0.48, -1.22, -2.86
+   * - error by cycle (ps), 8 (step cycle) to 16
+     - -12.85, -11.18, -10.00, -8.82, -7.92, -7.04, -6.34, -5.70, -5.11
+     - -14.44, -13.32, -12.51, -11.71, -10.97, -10.29, -9.64, -9.06, -8.54
+     - -13.81, -8.47, -3.75, -5.04, -5.58, -5.57, -3.57, -1.44, -1.23
+   * - d (ps), cycles 6 and 7
+     - -2.84
+     - -4.64
+     - -2.04
+   * - fit with d given: A (ps), K, residual (ps)
+     - -10.05, 0.162, 0.091
+     - -9.81, 0.106, 0.061
+     - refused, no single decay (residual 1.5 ps against an amplitude of 11 ps)
+   * - K against the settling run's
+     - +30.5%
+     - +26.6%
+     - none
+   * - every correction after the step of the right sign
+     - yes
+     - yes
+     - no (three of eight)
+   * - spur, both edges, cycles 6 and 7 (dBc)
+     - -38.8
+     - -29.5
+     - -25.0
+   * - power, cycles 4 to 7 (mW)
+     - 0.418
+     - 0.332
+     - 0.537
+   * - locked (analysis rerun)
+     - 1
+     - 1
+     - 0
+   * - CPU: calibration, settling, transistor, whole bench (s)
+     - 440, 622, 1251, 2889
+     - 403, 1047, 1230, 3268
+     - 470, 498, 1271, 2816
+   * - whole bench wall (s)
+     - 2785
+     - 3181
+     - 2708
+
+With d free the tt record fits d -1.74 ps and K 0.137 (+10%) with a 0.046 ps
+residual, so the level after the step is about 1.1 ps above the level before
+it. The first correction after the step is 1.67 ps at tt against 1.24 ps from
+K alone, and the integrators of converters 1 and 10 still moved by up to 0.65
+mV a cycle (tt) and 1.5 mV a cycle (ss) over cycles 6 and 7. Converter 1 reads
+the period step in the wrap interval, so the converter array answers the step
+too, which R31 to R34 describe; the K agreement stays open for those repairs.
+At ss four cycles of correction left the converters still equalizing the wrap
+interval, which carries d, and the spur read -29.5 dBc where the last form of
+the bench read -42.1 dBc ten cycles after release. The bench therefore
+releases the converters eight cycles before the spur window (second form,
+below). At ff the integrator of converter 10 moved by +4.2 and -1.7 mV a cycle
+before the step and the record rings after it, as in the start-clamp runs.

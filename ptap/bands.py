@@ -26,11 +26,13 @@ def frequency_ranges(slow_delays, fast_delays):
     return 1e-9 / slow, 1e-9 / fast
 
 
-def overlap_pct(low_ghz, high_ghz, target=TARGET_GHZ):
+def overlap_pct(low_ghz, high_ghz, target=TARGET_GHZ, codes=None, count=None):
     """Least overlap of neighbouring codes' ranges, in percent of the narrower range.
 
     A pair of neighbouring codes counts when either of them reaches into the target
-    band. A gap between the two ranges gives a negative overlap.
+    band. A gap between the two ranges gives a negative overlap. With codes, the ranges
+    belong to those codes out of count, and every code that reaches into the target
+    must have its neighbours among them.
     """
     low = np.asarray(low_ghz, dtype=float)
     high = np.asarray(high_ghz, dtype=float)
@@ -41,16 +43,37 @@ def overlap_pct(low_ghz, high_ghz, target=TARGET_GHZ):
 
     serves = (high >= target[0]) & (low <= target[1])
     worst = None
-    for code in range(low.size - 1):
-        if not (serves[code] or serves[code + 1]):
+    for first, second in neighbours(codes, count, low.size, serves, "reaches into %.1f to %.1f GHz" % target):
+        if not (serves[first] or serves[second]):
             continue
-        shared = min(high[code], high[code + 1]) - max(low[code], low[code + 1])
-        narrower = min(high[code] - low[code], high[code + 1] - low[code + 1])
+        shared = min(high[first], high[second]) - max(low[first], low[second])
+        narrower = min(high[first] - low[first], high[second] - low[second])
         value = 100.0 * shared / narrower
         worst = value if worst is None else min(worst, value)
     if worst is None:
         raise ValueError("no code reaches into %.1f to %.1f GHz" % target)
     return float(worst)
+
+
+def neighbours(codes, count, size, needed, reason):
+    """Index pairs of neighbouring codes.
+
+    Without codes the entries are codes 0 to size - 1. With codes, a code marked in
+    needed whose neighbour inside 0 to count - 1 is missing raises.
+    """
+    if codes is None:
+        return [(index, index + 1) for index in range(size - 1)]
+    numbers = np.asarray(codes)
+    if numbers.shape != (size,) or count is None or not np.issubdtype(numbers.dtype, np.integer):
+        raise ValueError("codes must be %d integers with a code count" % size)
+    if np.any(np.diff(numbers) <= 0) or numbers[0] < 0 or numbers[-1] >= count:
+        raise ValueError("codes must rise and lie in 0 to %d" % (count - 1))
+    present = set(int(code) for code in numbers)
+    for code, flag in zip(numbers, needed):
+        missing = [other for other in (code - 1, code + 1) if 0 <= other < count and other not in present]
+        if flag and missing:
+            raise ValueError("code %d %s but code %d was not measured" % (code, reason, missing[0]))
+    return [(index, index + 1) for index in range(size - 1) if numbers[index + 1] == numbers[index] + 1]
 
 
 def largest_step(delays):
@@ -98,13 +121,18 @@ def slot_delays(input_rises, input_falls, output_rises, starts, stops):
     return delays
 
 
-def largest_step_within(delays, low, high):
-    """Largest step between neighbouring codes where either code's delay lies in low to high."""
+def largest_step_within(delays, low, high, codes=None, count=None):
+    """Largest step between neighbouring codes where either code's delay lies in low to high.
+
+    Returns the step and the lower code of its pair. With codes, the delays belong to
+    those codes out of count, and a code inside the window must have its neighbours.
+    """
     array = _delays(delays, "delays")
     inside = (array >= low) & (array <= high)
-    pairs = inside[:-1] | inside[1:]
-    if not np.any(pairs):
+    pairs = [(first, second) for first, second in neighbours(codes, count, array.size, inside, "lies in the window")
+             if inside[first] or inside[second]]
+    if not pairs:
         raise ValueError("no code lies between %.1f and %.1f ps" % (low * 1e12, high * 1e12))
-    steps = np.where(pairs, np.abs(np.diff(array)), -1.0)
-    code = int(np.argmax(steps))
-    return float(steps[code]), code
+    first, second = max(pairs, key=lambda pair: abs(array[pair[1]] - array[pair[0]]))
+    step = abs(array[second] - array[first])
+    return float(step), int(first if codes is None else codes[first])

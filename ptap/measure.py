@@ -87,6 +87,21 @@ def cycle_errors(ref_edges, fb_edges):
     return errors
 
 
+def _best_gain(cost):
+    """Gain in (0, 1) that minimizes cost, by a grid scan and golden-section refinement."""
+    grid = np.linspace(0.001, 0.999, 999)
+    best = int(np.argmin([cost(gain) for gain in grid]))
+    low, high = grid[max(best - 1, 0)], grid[min(best + 1, grid.size - 1)]
+    while high - low > 1e-9:
+        left = high - GOLDEN * (high - low)
+        right = low + GOLDEN * (high - low)
+        if cost(left) < cost(right):
+            high = right
+        else:
+            low = left
+    return (low + high) / 2
+
+
 def fit_decay(errors, start=0):
     """Least-squares fit of e(n) = offset + amplitude (1 - gain)^n to errors[start:]."""
     if start < 0:
@@ -102,26 +117,63 @@ def fit_decay(errors, start=0):
         residual = record - offset - amplitude * shape
         return offset, amplitude, residual @ residual
 
-    # Grid scan
-    grid = np.linspace(0.001, 0.999, 999)
-    costs = [solve(gain)[2] for gain in grid]
-    best = int(np.argmin(costs))
-    low, high = grid[max(best - 1, 0)], grid[min(best + 1, grid.size - 1)]
-
-    # Golden section refinement
-    while high - low > 1e-9:
-        left = high - GOLDEN * (high - low)
-        right = low + GOLDEN * (high - low)
-        if solve(left)[2] < solve(right)[2]:
-            high = right
-        else:
-            low = left
-    gain = (low + high) / 2
+    gain = _best_gain(lambda gain: solve(gain)[2])
 
     if gain < 0.005 or gain > 0.995:
         raise ValueError("error record is not decaying (best gain %.4f)" % gain)
     offset, amplitude, cost = solve(gain)
     return Decay(float(offset), float(amplitude), float(gain), float(np.sqrt(cost / record.size)))
+
+
+# PERIOD STEP
+
+STEP_SIGNIFICANCE = 10.0   # fitted amplitude over the rms residual below which no step is seen
+
+
+def fit_step(errors, offset, start=0):
+    """Fit of e(n) = offset + amplitude (1 - gain)^n to errors[start:] with the offset given.
+
+    offset is the static error read before the step. With it free, a short record
+    trades the offset against a slow decay.
+    """
+    if start < 0:
+        raise ValueError("start must not be negative")
+    if not np.isfinite(offset):
+        raise ValueError("offset is not finite")
+    record = _series(errors, "error record", start + 4)[start:] - offset
+    steps = np.arange(record.size)
+
+    def solve(gain):
+        shape = (1.0 - gain) ** steps
+        amplitude = shape @ record / (shape @ shape)
+        residual = record - amplitude * shape
+        return amplitude, residual @ residual
+
+    gain = _best_gain(lambda gain: solve(gain)[1])
+    amplitude, cost = solve(gain)
+    residual = np.sqrt(cost / record.size)
+    if gain < 0.005 or gain > 0.995:
+        raise ValueError("error record is not decaying (best gain %.4f)" % gain)
+    if abs(amplitude) < STEP_SIGNIFICANCE * residual:
+        raise ValueError("no single decay in the error record (best gain %.4f, amplitude %.3g, residual %.3g)"
+                         % (gain, amplitude, residual))
+    return Decay(float(offset), float(amplitude), float(gain), float(residual))
+
+
+def step_corrections(errors, offset, start):
+    """Each cycle's move of the error from errors[start] on, and whether it was toward offset.
+
+    A move is of the right sign when it has the opposite sign to the error, less
+    offset, of the cycle before it.
+    """
+    if start < 0:
+        raise ValueError("start must not be negative")
+    if not np.isfinite(offset):
+        raise ValueError("offset is not finite")
+    record = _series(errors, "error record", start + 2)[start:]
+    moves = np.diff(record)
+    right = moves * (record[:-1] - offset) < 0
+    return moves, right
 
 
 # REFERENCE SPUR

@@ -236,6 +236,21 @@ def vctl_for(points, period):
 
 # SEEDS
 
+def named(text, known):
+    """Names from a comma-separated list, each one of known, returned in the order of known."""
+    if not isinstance(text, str):
+        raise ValueError("names must be given as text")
+    names = [word.strip() for word in text.split(",")]
+    if not names or any(not name for name in names):
+        raise ValueError("empty name in %r" % text)
+    unknown = [name for name in names if name not in known]
+    if unknown:
+        raise ValueError("unknown %s in %r, expected some of %s" % (", ".join(unknown), text, ", ".join(known)))
+    if len(set(names)) != len(names):
+        raise ValueError("a name repeats in %r" % text)
+    return tuple(name for name in known if name in names)
+
+
 def largest(values):
     """Name and value of the largest entry of a mapping."""
     if not values:

@@ -35,27 +35,34 @@ def parameter(name, default=None):
     return float(value)
 
 
-def run(deck, name, workdir, timeout=3600, end_marker="PTAP_END"):
-    """Write the deck, run ngspice in batch mode and return its log.
+def run(deck, name, workdir, end_marker="PTAP_END"):
+    """Write the deck, run ngspice in batch mode and return its log."""
+    return run_timed(deck, name, workdir, end_marker)[0]
 
-    The deck must echo end_marker as its last control line, because an
-    aborted ASAP7 run can exit with code 0.
+
+def run_timed(deck, name, workdir, end_marker="PTAP_END"):
+    """Write the deck, run ngspice in batch mode and return its log and its own CPU seconds.
+
+    The deck must echo end_marker as its last control line, because an aborted ASAP7
+    run can exit with code 0. The CPU time is the child's own, so runs made at the same
+    time from several threads are counted apart.
     """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     path = workdir / (name + ".sp")
     path.write_text(deck)
     log = workdir / (name + ".log")
-    try:
-        result = subprocess.run(
-            ["ngspice", "-b", path.name],
-            cwd=workdir, capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as exc:
-        raise SimulationError("%s: ngspice timed out after %d s" % (name, timeout)) from exc
-    text = result.stdout + result.stderr
+    errors = workdir / (name + ".err")
+    with open(log, "w") as out, open(errors, "w") as err:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=workdir, stdout=out, stderr=err)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    text = log.read_text() + errors.read_text()
     log.write_text(text)
-    if result.returncode != 0:
-        raise SimulationError("%s: ngspice exited with %d, see %s" % (name, result.returncode, log))
+    errors.unlink()
+    if process.returncode != 0:
+        raise SimulationError("%s: ngspice exited with %d, see %s" % (name, process.returncode, log))
     for line in text.splitlines():
         lowered = line.lower()
         if "error" in lowered and "model issue" not in lowered:
@@ -64,7 +71,7 @@ def run(deck, name, workdir, timeout=3600, end_marker="PTAP_END"):
             raise SimulationError("%s: %s (see %s)" % (name, line.strip(), log))
     if end_marker not in text:
         raise SimulationError("%s: run did not reach its end, see %s" % (name, log))
-    return text
+    return text, cpu
 
 
 def measures(text, names):

@@ -130,3 +130,56 @@ def test_largest_step_within_window_either_order():
 def test_largest_step_within_empty_window_fails():
     with pytest.raises(ValueError):
         bands.largest_step_within([100e-12, 110e-12], 200e-12, 250e-12)
+
+
+# MEASURED SUBSET OF CODES
+
+def test_overlap_over_codes_matches_full_grid():
+    low = [2.5, 3.0, 3.5, 4.2, 4.6, 5.5, 6.0]
+    high = [3.2, 3.8, 4.4, 5.1, 5.8, 6.5, 7.0]
+    full = bands.overlap_pct(low, high)
+    # codes 1 to 5 hold every code that serves and its neighbours
+    part = bands.overlap_pct(low[1:6], high[1:6], codes=[1, 2, 3, 4, 5], count=7)
+    assert part == pytest.approx(full)
+    assert part == pytest.approx(100 * 0.2 / 0.9)
+
+
+def test_overlap_over_codes_needs_neighbours():
+    # code 2 serves, but code 1 was not measured
+    with pytest.raises(ValueError):
+        bands.overlap_pct([4.2, 4.6, 5.6], [5.1, 5.8, 6.5], codes=[2, 3, 4], count=6)
+
+
+def test_overlap_over_codes_skips_gap_between_runs():
+    # codes 0 and 2 are not neighbours, so their 100% overlap is never counted
+    low = [4.0, 4.1, 4.45]
+    high = [5.0, 4.5, 5.5]
+    assert bands.overlap_pct(low, high, codes=[0, 1, 2], count=3) == pytest.approx(100 * 0.05 / 0.4)
+    assert bands.overlap_pct([4.0, 4.45], [5.0, 5.5], codes=[0, 1], count=2) == pytest.approx(55.0)
+
+
+def test_overlap_over_codes_garbled_codes_fail():
+    low, high = [4.0, 4.5], [5.0, 5.5]
+    with pytest.raises(ValueError):
+        bands.overlap_pct(low, high, codes=[1, 0], count=2)
+    with pytest.raises(ValueError):
+        bands.overlap_pct(low, high, codes=[0, 1])
+    with pytest.raises(ValueError):
+        bands.overlap_pct(low, high, codes=[0, 2], count=2)
+    with pytest.raises(ValueError):
+        bands.overlap_pct(low, high, codes=[0.0, 1.0], count=2)
+
+
+def test_step_within_over_codes_names_the_code():
+    delays = [190e-12, 212e-12, 260e-12]
+    assert bands.largest_step_within(delays, 200e-12, 250e-12, codes=[20, 21, 22], count=64) == \
+        pytest.approx((48e-12, 21))
+    step, code = bands.largest_step_within(delays[::-1], 200e-12, 250e-12, codes=[20, 21, 22], count=64)
+    assert step == pytest.approx(48e-12)
+    assert code == 20
+
+
+def test_step_within_over_codes_needs_neighbours():
+    # code 20 lies in the window, code 19 was not measured
+    with pytest.raises(ValueError):
+        bands.largest_step_within([212e-12, 260e-12], 200e-12, 250e-12, codes=[20, 21], count=64)

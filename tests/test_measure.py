@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from ptap.measure import (cycle_errors, edges, fit_decay, period_jitter_pp,
-                          period_jitter_rms, spur_dbc)
+from ptap.measure import (cycle_errors, edges, fit_decay, fit_step, period_jitter_pp,
+                          period_jitter_rms, spur_dbc, step_corrections)
 
 REFERENCE = 2000.0  # ps
 OUTPUT = REFERENCE / 10
@@ -126,6 +126,82 @@ def test_fit_decay_skips_step_cycle():
 def test_fit_decay_rejects_bad_record(errors, start):
     with pytest.raises(ValueError):
         fit_decay(errors, start)
+
+
+# PERIOD STEP
+
+# A slow 0.05 ps wiggle on ten cycles of a 10 ps period step (tap10 early, so the error
+# starts negative), the kind of drift left by converters that are still settling.
+WIGGLE = 0.05 * np.array([-1.0, -0.6, -0.2, 0.2, 0.6, 1.0, 0.6, 0.2, -0.2, -0.6])
+
+
+def period_step_record(gain, offset=-2.0, amplitude=-10.0, wiggle=WIGGLE):
+    return offset + amplitude * (1.0 - gain) ** np.arange(wiggle.size) + wiggle
+
+
+def test_fit_step_offset_given_where_free_offset_fails():
+    errors = period_step_record(0.072)
+    given = fit_step(errors, -2.0)
+    assert given.gain == pytest.approx(0.072, rel=0.03)
+    assert given.amplitude == pytest.approx(-10.0, abs=0.1)
+    assert given.offset == -2.0
+    assert given.residual < 0.05
+    free = fit_decay(errors)
+    assert abs(free.gain / 0.072 - 1) > 0.10
+
+
+@pytest.mark.parametrize("gain", [0.072, 0.144])
+def test_fit_step_tells_a_factor_of_two(gain):
+    fit = fit_step(period_step_record(gain), -2.0)
+    assert fit.gain == pytest.approx(gain, rel=0.03)
+    assert fit.amplitude < 0
+
+
+def test_fit_step_sign_of_amplitude():
+    late = fit_step(period_step_record(0.1, offset=1.0, amplitude=8.0), 1.0)
+    assert late.amplitude == pytest.approx(8.0, abs=0.1)
+    assert late.gain == pytest.approx(0.1, rel=0.03)
+
+
+def test_fit_step_skips_leading_cycles():
+    errors = np.concatenate([[-2.0, -2.0], period_step_record(0.12)])
+    assert fit_step(errors, -2.0, start=2).gain == pytest.approx(0.12, rel=0.03)
+
+
+@pytest.mark.parametrize("errors, offset, start", [
+    (-2.0 + WIGGLE, -2.0, 0),
+    (np.full(10, -2.0), -2.0, 0),
+    (period_step_record(0.072)[:3], -2.0, 0),
+    (period_step_record(0.072), np.nan, 0),
+    (np.where(np.arange(10) == 4, np.nan, period_step_record(0.072)), -2.0, 0),
+    (-2.0 - 10.0 * 1.1 ** np.arange(10), -2.0, 0),
+    (period_step_record(0.072), -2.0, -1),
+    ([], -2.0, 0),
+])
+def test_fit_step_rejects_bad_record(errors, offset, start):
+    with pytest.raises(ValueError):
+        fit_step(errors, offset, start)
+
+
+def test_step_corrections_signs():
+    errors = [-2.0, -12.0, -10.5, -9.0, -9.5, -7.0]
+    moves, right = step_corrections(errors, -2.0, 1)
+    assert moves == pytest.approx([1.5, 1.5, -0.5, 2.5])
+    assert list(right) == [True, True, False, True]
+    # a move is judged against the error of the cycle before it, past the offset too
+    moves, right = step_corrections([5.0, 3.0, 0.5, 1.5, 1.8], 1.0, 0)
+    assert list(right) == [True, True, True, False]
+
+
+@pytest.mark.parametrize("errors, offset, start", [
+    ([-12.0], -2.0, 0),
+    ([-2.0, -12.0], -2.0, 1),
+    ([-12.0, np.nan, -9.0], -2.0, 0),
+    ([-12.0, -10.0, -9.0], np.inf, 0),
+])
+def test_step_corrections_rejects_bad_record(errors, offset, start):
+    with pytest.raises(ValueError):
+        step_corrections(errors, offset, start)
 
 
 # REFERENCE SPUR

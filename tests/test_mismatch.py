@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from ptap.mismatch import (clock_edges, gaussian_offsets, intervals, largest, line_delay_errors, line_gain,
-                           mismatch_copy, parse_subcircuits, rail_distance, ratios, residual_rms, smallest,
+                           mismatch_copy, named, parse_subcircuits, rail_distance, ratios, residual_rms, smallest,
                            tap_table, time_constant, vctl_for, window_jitter)
 
 CASES = Path(__file__).parent / "cases"
@@ -195,6 +195,24 @@ def test_vctl_for_flat_line_fails():
 
 
 # SEEDS
+
+SEEDS = ("alder", "birch", "cedar", "hazel", "rowan")
+
+
+def test_named_seeds_keep_the_order_of_the_set():
+    assert named("alder", SEEDS) == ("alder",)
+    assert named("hazel, birch", SEEDS) == ("birch", "hazel")
+    assert named("rowan,hazel,cedar,birch,alder", SEEDS) == SEEDS
+    assert named("correction,fallback", ("correction", "fallback")) == ("correction", "fallback")
+    assert named("fallback", ("correction", "fallback")) == ("fallback",)
+
+
+@pytest.mark.parametrize("text", ["", " ", "5", "alder,", "alder,,birch", "alder,alder", "Alder", "alder birch",
+                                  None])
+def test_named_seeds_refuse_garbled_lists(text):
+    with pytest.raises(ValueError):
+        named(text, SEEDS)
+
 
 @pytest.mark.parametrize("values", [{"alder": 6.0, "birch": 9.5, "cedar": 7.0},
                                     {"cedar": 7.0, "birch": 9.5, "alder": 6.0}])

@@ -28,6 +28,8 @@ SOURCE_EDGE = 20e-12
 MARGIN = 100e-12
 SETTLE = 60e-12   # vp and the trim nodes after a vctl step
 MAX_STEP = "2p"   # at 5 ps the code latches stopped the run with a time step too small
+SWEEP = os.environ.get("PTAP_LINE_SWEEP", "ci")   # full for make line
+SELECT_MARGIN = 0.05   # estimated ranges widened by this much when picking codes
 
 
 # STIMULUS
@@ -122,7 +124,7 @@ class Bench:
         self.vdd = spice.parameter("vdd", 0.7)
         self.analysis = {}
         self.start = resource.getrusage(resource.RUSAGE_CHILDREN)
-        includes = [self.env["SIGNOFF_HEADER"], self.env["SIGNOFF_NETLIST"], BENCHES.parent / "spice" / "ptap_line.sp"]
+        includes = [self.env["SIGNOFF_HEADER"], self.env["SIGNOFF_NETLIST"], BENCHES.parents[1] / "spice" / "ptap_line.sp"]
         self.includes = "".join(".include %s\n" % path for path in includes)
 
     def cpu_total(self):
@@ -246,8 +248,29 @@ def parallel(*calls):
 def main():
     bench = Bench()
     temp = spice.parameter("temp", 25.0)
-    print("line bench at %s and %g C" % (spice.corner(), temp), file=sys.stderr)
+    if SWEEP not in ("ci", "full"):
+        raise ValueError("PTAP_LINE_SWEEP is %r, not full or unset" % SWEEP)
+    print("line bench at %s and %g C, %s form" % (spice.corner(), temp, SWEEP), file=sys.stderr)
+    probe, weights, delay = probe_line(bench)
 
+    if os.environ.get("LINE_PROBE_ONLY"):
+        # Design runs outside CI stop here, with the sweep's figures estimated from the probe
+        estimated = np.array([delay(code, VCTL_LOW) for code in range(CODES)])
+        print("probe_fmax_ghz = %.4f" % (1e-9 / probe[(0, VCTL_HIGH)]))
+        print("probe_fmin_ghz = %.4f" % (1e-9 / probe[(CODES - 1, VCTL_LOW)]))
+        print("probe_step_estimate_ps = %.3f" % (bands.largest_step(estimated)[0] * 1e12))
+        print("probe bit weights at %.2f V in ps: %s" % (VCTL_HIGH, " ".join("%.2f" % (w * 1e12) for w in weights)),
+              file=sys.stderr)
+        print("cpu_s = %.0f" % bench.cpu_total())
+        return
+
+    if SWEEP == "full":
+        full_sweep(bench, probe, delay)
+    else:
+        ci_form(bench, probe, delay)
+
+
+def probe_line(bench):
     # Probe the corners of the code and vctl window, with longer slots if a guess was short
     points = [(0, VCTL_HIGH), (0, VCTL_HIGH), (CODES - 1, VCTL_HIGH), (CODES - 1, VCTL_LOW), (0, VCTL_LOW)]
     for scale in (1, 2, 4):
@@ -268,17 +291,10 @@ def main():
         raise spice.SimulationError("probe_bits: a stage edge is missing")
     weights = [value - probe[(0, VCTL_HIGH)] for value in delays[1:]]
     delay = estimate(probe, weights)
-    if os.environ.get("LINE_PROBE_ONLY"):
-        # Design runs outside CI stop here, with the sweep's figures estimated from the probe
-        estimated = np.array([delay(code, VCTL_LOW) for code in range(CODES)])
-        print("probe_fmax_ghz = %.4f" % (1e-9 / probe[(0, VCTL_HIGH)]))
-        print("probe_fmin_ghz = %.4f" % (1e-9 / probe[(CODES - 1, VCTL_LOW)]))
-        print("probe_step_estimate_ps = %.3f" % (bands.largest_step(estimated)[0] * 1e12))
-        print("probe bit weights at %.2f V in ps: %s" % (VCTL_HIGH, " ".join("%.2f" % (w * 1e12) for w in weights)),
-              file=sys.stderr)
-        print("cpu_s = %.0f" % bench.cpu_total())
-        return
+    return probe, weights, delay
 
+
+def full_sweep(bench, probe, delay):
     # Every code at the low vctl end, and in a second run every code at the high end,
     # every eighth code at vmid and the major carry
     low_slots = [Slot(0, VCTL_LOW, delay(CODES - 1, VCTL_LOW))]
@@ -381,6 +397,123 @@ def main():
     print("trim_top_fmin_ghz = %.4f" % (1e-9 / trim_top[1]))
     print("vmid_delay_code0_ps = %.2f" % (measured[(0, CARRY_VCTL)] * 1e12))
     print("vmid_delay_code63_ps = %.2f" % (measured[(CODES - 1, CARRY_VCTL)] * 1e12))
+    for name, seconds in bench.analysis.items():
+        print("analysis_%s_s = %.0f" % (name, seconds))
+    print("cpu_s = %.0f" % bench.cpu_total())
+
+
+def serving_codes(slow, fast, widen):
+    """Codes whose range, widened by a fraction, reaches into the target band, with their neighbours."""
+    low_ghz = 1e-9 / np.asarray(slow) / (1 + widen)
+    high_ghz = 1e-9 / np.asarray(fast) * (1 + widen)
+    serves = (high_ghz >= bands.TARGET_GHZ[0]) & (low_ghz <= bands.TARGET_GHZ[1])
+    chosen = set()
+    for code in np.flatnonzero(serves):
+        chosen.update(other for other in (code - 1, code, code + 1) if 0 <= other < CODES)
+    return sorted(int(code) for code in chosen)
+
+
+def sweep_slots(codes, delay):
+    """Slots of the codes, by estimated delay rising at the low vctl end and falling at the high end.
+
+    A slot's falling edge already runs on the next slot's code, so codes out of order
+    would leave a slow code a fast code's low phase.
+    """
+    runs = []
+    for vctl, backwards in ((VCTL_LOW, False), (VCTL_HIGH, True)):
+        order = sorted(codes, key=lambda code: delay(code, vctl), reverse=backwards)
+        longest = max(delay(code, vctl) for code in order)
+        runs.append([Slot(order[0], vctl, longest)] + [Slot(code, vctl, delay(code, vctl)) for code in order])
+    return runs
+
+
+def measured_slots(runs, results):
+    measured = {}
+    for slots, values in zip(runs, results):
+        for slot, value in zip(slots[1:], values[1:]):
+            measured[(slot.code, slot.vctl)] = value
+    return measured
+
+
+def retry_short(bench, measured, delay):
+    """Codes whose slot came out too short, again with long slots."""
+    missing = [point for point, value in measured.items() if np.isnan(value)]
+    if not missing:
+        return {}
+    print("retried %d codes with long slots" % len(missing), file=sys.stderr)
+    longest = {vctl: 1.3 * delay(CODES - 1, vctl) for vctl in (VCTL_LOW, VCTL_HIGH)}
+    retry = [Slot(missing[0][0], missing[0][1], longest[missing[0][1]])]
+    retry += [Slot(code, vctl, longest[vctl]) for code, vctl in missing]
+    values = bench.stage_run("retry_%d" % len(bench.analysis), retry)
+    if np.any(np.isnan(values[1:])):
+        raise spice.SimulationError("retry: a stage edge is missing with long slots")
+    return dict(zip(missing, values[1:]))
+
+
+def ci_form(bench, probe, delay):
+    # Codes the overlap row needs, picked on the probed estimate
+    slow_estimate = np.array([delay(code, VCTL_LOW) for code in range(CODES)])
+    fast_estimate = np.array([delay(code, VCTL_HIGH) for code in range(CODES)])
+    codes = serving_codes(slow_estimate, fast_estimate, SELECT_MARGIN)
+    if not codes:
+        raise ValueError("no code is estimated to reach into %.1f to %.1f GHz" % bands.TARGET_GHZ)
+    print("codes picked on the estimate: %s" % " ".join(map(str, codes)), file=sys.stderr)
+
+    # Whole line at the end codes beside the code sweeps, longest runs first
+    runs = sweep_slots(codes, delay)
+    slow_taps, low_delays, high_delays, fast_taps = parallel(
+        (bench.whole_run, "whole_slow", CODES - 1, VCTL_LOW, STAGES * probe[(CODES - 1, VCTL_LOW)]),
+        (bench.stage_run, "sweep_low", runs[0]),
+        (bench.stage_run, "sweep_high", runs[1]),
+        (bench.whole_run, "whole_fast", 0, VCTL_HIGH, STAGES * probe[(0, VCTL_HIGH)]))
+    measured = measured_slots(runs, (low_delays, high_delays))
+
+    # Codes the estimate missed by more than its own error on the measured codes
+    for attempt in range(2):
+        measured.update(retry_short(bench, measured, delay))
+        error = max(abs(measured[(code, vctl)] / delay(code, vctl) - 1) for code in codes for vctl in (VCTL_LOW, VCTL_HIGH))
+        wider = serving_codes(slow_estimate, fast_estimate, max(SELECT_MARGIN, 1.5 * error))
+        slow = np.array([measured.get((code, VCTL_LOW), slow_estimate[code]) for code in range(CODES)])
+        fast = np.array([measured.get((code, VCTL_HIGH), fast_estimate[code]) for code in range(CODES)])
+        found = serving_codes(slow, fast, 0.0)
+        added = sorted((set(wider) | set(found)) - set(codes))
+        print("estimate off by up to %.1f%% on the measured codes" % (100 * error), file=sys.stderr)
+        if not added:
+            break
+        if attempt:
+            raise ValueError("codes %s still reach the band after a second sweep" % " ".join(map(str, added)))
+        print("added codes: %s" % " ".join(map(str, added)), file=sys.stderr)
+        runs = sweep_slots(added, delay)
+        measured.update(measured_slots(runs, parallel((bench.stage_run, "added_low", runs[0]),
+                                                      (bench.stage_run, "added_high", runs[1]))))
+        codes = sorted(codes + added)
+
+    slow = np.array([measured[(code, VCTL_LOW)] for code in codes])
+    fast = np.array([measured[(code, VCTL_HIGH)] for code in codes])
+    low_ghz, high_ghz = bands.frequency_ranges(slow, fast)
+    overlap = bands.overlap_pct(low_ghz, high_ghz, codes=codes, count=CODES)
+
+    # Locked code step, where a stage takes 200 to 250 ps
+    steps = [bands.largest_step_within(values, *LOCKED_DELAY, codes=codes, count=CODES) for values in (slow, fast)
+             if np.any((values >= LOCKED_DELAY[0]) & (values <= LOCKED_DELAY[1]))]
+    slow_line = slow_taps[-1] - slow_taps[0]
+    fast_line = fast_taps[-1] - fast_taps[0]
+
+    with open(bench.work / "codes.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["code", "vctl", "delay_ps"])
+        for (code, vctl), value in sorted(measured.items()):
+            writer.writerow([code, "%.2f" % vctl, "%.3f" % (value * 1e12)])
+
+    print("fmin_ghz = %.4f" % (STAGES / slow_line * 1e-9))
+    print("fmax_ghz = %.4f" % (STAGES / fast_line * 1e-9))
+    print("overlap_pct = %.2f" % overlap)
+    print("stage_fmin_ghz = %.4f" % (1e-9 / probe[(CODES - 1, VCTL_LOW)]))
+    print("stage_fmax_ghz = %.4f" % (1e-9 / probe[(0, VCTL_HIGH)]))
+    if steps:
+        print("code_step_locked_ps = %.3f" % (max(step for step, _ in steps) * 1e12))
+    print("codes_measured = %d" % len(codes))
+    print("measured codes: %s" % " ".join(map(str, codes)), file=sys.stderr)
     for name, seconds in bench.analysis.items():
         print("analysis_%s_s = %.0f" % (name, seconds))
     print("cpu_s = %.0f" % bench.cpu_total())

@@ -8,7 +8,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
-RECORDS = ROOT / "build" / "signoff" / "ptap.sim.line" / "spec" / "line"
+RECORDS = ROOT / "build" / "signoff" / "ptap.sim.line_sweep" / "spec" / "line_sweep"
 OUTPUT = ROOT / "doc" / "tuning.png"
 CORNERS = ("tt", "ss", "ff")
 CODES = tuple(range(0, 64, 8)) + (63,)

@@ -5,6 +5,8 @@ import os
 import re
 import resource
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -22,13 +24,16 @@ HALF = 0.5                 # of vdd, for every crossing
 START_ERROR = 45e-12       # settling run's preset phase error; its first cycle reads 31 to 33 ps at 40
 SETTLE_MIN_CYCLES = 40
 SETTLE_TIME_CONSTANTS = 6  # the settling run lasts at least 6/K cycles
-STEP = 10e-12              # phase step of the transistor run
-STEP_EDGE = 5              # first reference edge that carries the step; the held cycles before it
-                           # let the line and the detector settle from the uic start
-STEP_CYCLE = STEP_EDGE - 1  # error record index that shows the step
-FIT_FROM = STEP_EDGE       # the cycle after the step cycle
-CYCLES = 14
-RELEASE_EDGE = STEP_EDGE - 2   # conv_en rises here; hold ends at the next refresh, one cycle before the step
+STEP = 10e-12              # reference period step of the transistor run
+# The converters leave hold at the refresh of cycle RELEASE_EDGE and correct for eight
+# whole cycles. The static error and the spur are read over the two cycles after those,
+# and the period from edge STEP_CYCLE to the next is the first long one. With four cycles
+# the ss converters were still equalizing the wrap interval and the spur read -29.5 dBc.
+RELEASE_EDGE = 1
+LOCK_CYCLES = (10, 11)
+STEP_CYCLE = 12            # error record index that first shows the step
+AFTER_STEP = 8             # cycles run after the step cycle
+CYCLES = STEP_CYCLE + AFTER_STEP + 1
 CAL_VCTL = (0.34, 0.36)    # then a third point at the predicted lock
 CAL_CENTRE = 0.35          # held state of the converters for the calibration runs
 CODE_BITS = 6
@@ -36,12 +41,9 @@ STAGES = 10
 WINDOW = (0.27, 0.43)      # vctl range that band search and tracking may use
 SETTLED_PS = 0.25
 SMALL_SIGNAL = 10e-12
-FIT_RESIDUAL_PS = 0.1
-GAIN_AGREEMENT = 0.2       # transistor K within 20% of the settling run's
 LOCK_WINDOW = 20e-12
 WORST_CSCALE = 0.85
 DRIVER_OHMS = 1000         # controller outputs, a small kit gate
-SPUR_CYCLES = 2
 SPUR_TAIL = PERIOD / 4     # run time after the last reference edge
 MAX_STEP = 2e-12           # 100 points a stage interval
 FINE_STEP = 1e-12
@@ -63,6 +65,13 @@ def log(text):
     if PROGRESS:
         with open(PROGRESS, "a") as stream:
             stream.write("%s: %s\n" % (spice.corner(), text))
+
+
+def together(*calls):
+    """Run (function, arguments...) calls on two threads, one ngspice run each, in order."""
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        futures = [pool.submit(call[0], *call[1:]) for call in calls]
+        return [future.result() for future in futures]
 
 
 # DECKS
@@ -93,9 +102,12 @@ class Decks:
             text = text.replace(".include stimulus.inc", ".include %s.inc" % name)
         elif ".include stimulus.inc" in text:
             raise spice.SimulationError("%s needs a stimulus" % deck)
-        before = cpu_seconds()
-        log_text = spice.run(text, name, self.work)
-        return log_text, cpu_seconds() - before
+        # each run writes its waveforms under its own name, so runs can share the folder
+        text, count = re.subn(r"^(wrdata\s+)\S+\.dat\b", lambda match: match.group(1) + name + ".dat", text,
+                              flags=re.M)
+        if count > 1:
+            raise spice.SimulationError("%s writes %d wrdata files" % (deck, count))
+        return spice.run_timed(text, name, self.work)
 
     def run_fine(self, deck, name, params, stimulus, prints=""):
         """Run at the bench's step, and once more at half of it if ngspice stops on its step."""
@@ -111,7 +123,8 @@ class Decks:
             return self.run(deck, name, dict(params, maxstep=FINE_STEP), stimulus, prints)
 
     def data(self, name):
-        return spice.read_wrdata(self.work / name)
+        """The waveforms of the run of that name."""
+        return spice.read_wrdata(self.work / (name + ".dat"))
 
 
 # STIMULUS FRAGMENTS
@@ -233,14 +246,13 @@ def calibrate(decks, start):
     vdd = spice.parameter("vdd", 0.7)
     controls = (level("load", 1) + level("preset_mid", 0) + level("preset_fast", 0)
                 + level("arm", 0) + level("conv_en", 0))
-    cpu = 0.0
+    seconds = []
 
     def run(code, vctl, stop, name, taps):
-        nonlocal cpu
         stimulus = controls + band_sources(code) + reference([FIRST_EDGE], stop) + latch_ic(code) + start
-        _, seconds = decks.run("loop_calibrate", name, {"vc": vctl, "stop": stop}, stimulus)
-        cpu += seconds
-        t, columns = decks.data("calibrate.dat")
+        _, cpu = decks.run("loop_calibrate", name, {"vc": vctl, "stop": stop}, stimulus)
+        seconds.append(cpu)
+        t, columns = decks.data(name)
         times = {}
         for tap in taps:
             found = measure.edges(t, columns[:, (0, 1, 3, 10).index(tap)], HALF * vdd)
@@ -252,8 +264,9 @@ def calibrate(decks, start):
 
     vmid = 0.5 * vdd
     ends = {}
-    for code, guess in ((0, 0.25e-9), (63, 0.8e-9)):
-        times = run(code, vmid, FIRST_EDGE + 0.1e-9 + 3 * guess, "cal_code%d" % code, (1, 3))
+    ends_at = together(*[(run, code, vmid, FIRST_EDGE + 0.1e-9 + 3 * guess, "cal_code%d" % code, (1, 3))
+                         for code, guess in ((0, 0.25e-9), (63, 0.8e-9))])
+    for code, times in zip((0, 63), ends_at):
         ends[code] = (times[3] - times[1]) / 2
         log("calibration: code %d, vctl %.3f V, stage delay %.1f ps" % (code, vmid, ends[code] * 1e12))
     code = int(round((PERIOD / STAGES - ends[0]) / ((ends[63] - ends[0]) / 63)))
@@ -264,18 +277,19 @@ def calibrate(decks, start):
 
     def measure_line(vctl):
         times = run(code, vctl, stop, "cal_vctl%.0f" % (vctl * 1e4), (0, 10))
-        points.append((vctl, times[10] - times[0]))
-        log("calibration: code %d, vctl %.4f V, line delay %.1f ps" % (code, vctl, points[-1][1] * 1e12))
+        return vctl, times[10] - times[0]
 
-    for vctl in CAL_VCTL:
-        measure_line(vctl)
+    for vctl, delay in together(*[(measure_line, vctl) for vctl in CAL_VCTL]):
+        points.append((vctl, delay))
+        log("calibration: code %d, vctl %.4f V, line delay %.1f ps" % (code, vctl, delay * 1e12))
     (v1, d1), (v2, d2) = points
     guess = v1 + (PERIOD - d1) * (v2 - v1) / (d2 - d1)
     if not WINDOW[0] <= guess <= WINDOW[1]:
         raise spice.SimulationError("code %d locks near vctl %.3f V, outside the window" % (code, guess))
 
     # the line delay is convex in vctl, so a third point near lock sets the curvature
-    measure_line(guess)
+    points.append(measure_line(guess))
+    log("calibration: code %d, vctl %.4f V, line delay %.1f ps" % (code, guess, points[-1][1] * 1e12))
     volts = np.array([v for v, _ in points])
     delays = np.array([d for _, d in points])
     curve = np.polyfit(volts - 0.35, delays, 2)
@@ -285,8 +299,8 @@ def calibrate(decks, start):
     if not WINDOW[0] <= lock_vctl <= WINDOW[1]:
         raise spice.SimulationError("code %d locks at vctl %.3f V, outside the window" % (code, lock_vctl))
     log("calibration: code %d locks at vctl %.4f V, line gain %.2f ns/V, cpu %.0f s"
-        % (code, lock_vctl, gain * 1e9, cpu))
-    return {"code": code, "vctl": lock_vctl, "gain": gain, "points": points, "curve": curve, "cpu": cpu}
+        % (code, lock_vctl, gain * 1e9, sum(seconds)))
+    return {"code": code, "vctl": lock_vctl, "gain": gain, "points": points, "curve": curve, "cpu": sum(seconds)}
 
 
 def loop_capacitor(env):
@@ -331,7 +345,7 @@ def behavioural_delays(decks, coefficients, points):
     params = {"a0": a0, "a1": a1, "a2": a2}
     params.update({"vc%d" % (k + 1): vctl for k, (vctl, _) in enumerate(points)})
     decks.run("loop_behfit", "behfit", params)
-    t, columns = decks.data("behfit.dat")
+    t, columns = decks.data("behfit")
     vdd = spice.parameter("vdd", 0.7)
     start = measure.edges(t, columns[:, 0], HALF * vdd)[2]
     delays = []
@@ -392,7 +406,7 @@ def settling_run(decks, cal, gain):
     text, cpu = decks.run_fine("loop_settle", "settle", {"a0": a0, "a1": a1, "a2": a2, "stop": stop},
                                stimulus, prints)
     state = read_state(text, names)
-    t, columns = decks.data("settle.dat")
+    t, columns = decks.data("settle")
     ref, fb = loop_edges(t, columns[:, 0], columns[:, 1])
     errors = measure.cycle_errors(ref, fb)
     vctl_end = float(columns[-1, 2])
@@ -420,9 +434,14 @@ def settling_run(decks, cal, gain):
 
 # TRANSISTOR RUN
 
+def step_edges():
+    """Reference edges of the transistor run: every period after edge STEP_CYCLE is STEP longer."""
+    return [FIRST_EDGE + n * PERIOD + max(0, n - STEP_CYCLE) * STEP for n in range(CYCLES + 2)]
+
+
 def transistor_run(decks, cal, settle, start):
-    """Whole IP on transistors, started in lock, with a phase step on the reference."""
-    edges_at = [FIRST_EDGE + n * PERIOD + (STEP if n >= STEP_EDGE else 0.0) for n in range(CYCLES + 2)]
+    """Whole IP on transistors, started in lock, with a step of the reference period."""
+    edges_at = step_edges()
     # clk_out's last falling edge of the last whole cycle comes after the last reference
     # edge by the output lag and half an output period; at ff a stop 0.15 ns after the
     # edge cut it off, so the run goes on for a quarter of a reference period.
@@ -435,67 +454,86 @@ def transistor_run(decks, cal, settle, start):
                 + "".join(".ic v(%s)=%.7g\n" % item for item in state.items())
                 + spice.start_clamps(state, "v")
                 + pd_quiet("xtop."))
-    log("transistor run: %d reference cycles, vctl and the blocks on it start from the settling run's state one cycle before its end"
-        " (vctl %.4f V), converters released at %.2f ns, step at edge %d"
-        % (CYCLES, settle["state"]["vctl"], release * 1e9, STEP_EDGE))
+    log("transistor run: %d reference cycles, vctl and the blocks on it start from the settling run's state one cycle"
+        " before its end (vctl %.4f V), converters released at %.2f ns, static error and spur over cycles %d and %d,"
+        " reference period %g ps longer from edge %d"
+        % (CYCLES, settle["state"]["vctl"], release * 1e9, LOCK_CYCLES[0], LOCK_CYCLES[1], STEP * 1e12,
+           STEP_CYCLE))
     _, cpu = decks.run_fine("loop_transistor", "transistor", {"stop": stop}, stimulus)
-    t, columns = decks.data("transistor.dat")
-    return analyse(t, columns, cpu, release)
+    t, columns = decks.data("transistor")
+    return analyse(t, columns, cpu)
 
 
-def output_cycles(ref, out, lag, count):
-    """Output edges in each reference cycle, the cycle starting a fortieth of a period early."""
-    cycles = []
+def output_cycles(ref, out, lag):
+    """clk_out edges of each reference cycle from cycle 1 on, by cycle number.
+
+    lag is the delay from a tap0 edge to the clk_out edge of the tap10 edge before it,
+    so a cycle's window opens with that edge, a fortieth of a period early. Cycle 0 is
+    left out, because the start gives it no tap10 edge before it.
+    """
+    cycles = {}
     for n in range(1, len(ref) - 1):
         low = ref[n] + lag - PERIOD / 40
-        cycles.append(out[(out >= low) & (out < low + ref[n + 1] - ref[n])])
-    return cycles[-count:] if count else cycles
+        cycles[n] = out[(out >= low) & (out < low + ref[n + 1] - ref[n])]
+    return cycles
 
 
-def analyse(t, columns, cpu, release):
+def analyse(t, columns, cpu):
     vdd = spice.parameter("vdd", 0.7)
     ref, fb = loop_edges(t, columns[:, 0], columns[:, 1])
     rising = measure.edges(t, columns[:, 2], HALF * vdd)
     falling = measure.edges(t, columns[:, 2], HALF * vdd, rising=False)
     errors = measure.cycle_errors(ref, fb)
-    delay = fb[:len(errors)] - ref[:len(errors)]
+    if errors.size < CYCLES:
+        raise spice.SimulationError("transistor run gave %d cycles of error, %d expected" % (errors.size, CYCLES))
+    delay = fb[:errors.size] - ref[:errors.size]
     for n, e in enumerate(errors):
-        log("transistor run: cycle %d, e %.3f ps, line delay %.3f ps%s"
-            % (n, e * 1e12, delay[n] * 1e12, " (step cycle, not fitted)" if n == STEP_CYCLE else ""))
+        note = {STEP_CYCLE: " (step cycle)"}.get(n, " (static error and spur)" if n in LOCK_CYCLES else "")
+        log("transistor run: cycle %d, e %.3f ps, line delay %.3f ps%s" % (n, e * 1e12, delay[n] * 1e12, note))
+
+    # static error from the cycles in lock before the step, then A and K with it given
+    offset = float(np.mean(errors[list(LOCK_CYCLES)])) * 1e12
     try:
-        fit = measure.fit_decay(errors * 1e12, start=FIT_FROM)
+        fit = measure.fit_step(errors * 1e12, offset, start=STEP_CYCLE)
     except ValueError as exc:
         log("transistor run: no decay to fit after the step (%s)" % exc)
         fit = None
-
-    # The step cycle shows tap10 10 ps early, so the loop must answer with a longer
-    # line delay on the next cycle.
-    correction = (delay[STEP_CYCLE + 1] - delay[STEP_CYCLE]) * 1e12
+    moves, right = measure.step_corrections(errors * 1e12, offset, STEP_CYCLE)
+    log("transistor run: corrections after the step cycle (ps) %s, right sign %s"
+        % (" ".join("%+.3f" % move for move in moves), " ".join("yes" if ok else "NO" for ok in right)))
 
     lag = rising[np.searchsorted(rising, ref[1])] - ref[1]
-    counts = [len(cycle) for cycle in output_cycles(ref, rising, lag, 0)]
+    cycles = output_cycles(ref, rising, lag)
+    counts = [len(cycles[n]) for n in sorted(cycles)]
 
-    # spur from both edges over the last whole reference cycles, as they are
-    last = output_cycles(ref, rising, lag, SPUR_CYCLES)
+    # spur from both edges over the cycles in lock before the step
     spur = None
-    if len(last) == SPUR_CYCLES and all(len(cycle) == STAGES for cycle in last):
-        edges = np.concatenate(last)
+    window = [cycles[n] for n in LOCK_CYCLES]
+    if all(len(cycle) == STAGES for cycle in window):
+        edges = np.concatenate(window)
         after = falling[falling > edges[0]]
         try:
             spur = measure.spur_dbc(edges, after[:edges.size], PERIOD)
         except ValueError as exc:
-            log("transistor run: no spur from the last cycles (%s)" % exc)
+            log("transistor run: no spur from cycles %d and %d (%s)" % (LOCK_CYCLES + (exc,)))
 
-    # supply power over the last four cycles
-    window = (t >= ref[-6]) & (t <= ref[-2])
+    # supply power over the four cycles in lock before the step
+    first, last = ref[LOCK_CYCLES[1] - 3], ref[LOCK_CYCLES[1] + 1]
+    window = (t >= first) & (t <= last)
     power = -np.trapezoid(columns[window, 4], t[window]) / (t[window][-1] - t[window][0]) * vdd
 
+    # trims at the reference edges that bound the cycles in lock
     trims = columns[:, 5:5 + STAGES]
-    at_release = np.searchsorted(t, release)
+    marks = [ref[n] for n in LOCK_CYCLES] + [ref[LOCK_CYCLES[-1] + 1]]
+    levels = np.array([[np.interp(mark, t, trims[:, k]) for k in range(STAGES)] for mark in marks])
+    trim_moves = np.diff(levels, axis=0) * 1e3
+    for k in range(STAGES):
+        log("transistor run: converter %d integrator moves %s mV a cycle over cycles %d and %d"
+            % ((k + 1, " and ".join("%+.3f" % move for move in trim_moves[:, k])) + LOCK_CYCLES))
     return {
-        "errors": errors, "fit": fit, "correction_ps": correction, "counts": counts,
-        "spur": spur, "power_w": power, "trim_start": trims[at_release], "trim_end": trims[-1],
-        "in_window": bool(np.all(np.abs(errors[STEP_EDGE:]) < LOCK_WINDOW)), "cpu": cpu,
+        "errors": errors, "offset": offset, "fit": fit, "moves": moves, "right": right, "counts": counts,
+        "spur": spur, "power_w": power, "trim_end": trims[-1], "trim_moves": trim_moves,
+        "in_window": bool(np.all(np.abs(errors) < LOCK_WINDOW)), "cpu": cpu,
     }
 
 
@@ -503,32 +541,35 @@ def main():
     env = spice.environment()
     decks = Decks(env)
     vdd = spice.parameter("vdd", 0.7)
-    began = cpu_seconds()
+    began, wall = cpu_seconds(), time.time()
 
     cal = calibrate(decks, held_state(decks, CAL_CENTRE, "held_cal"))
     gain = loop_gain(env, decks, cal)
-    settle = settling_run(decks, cal, gain)
-    run = transistor_run(decks, cal, settle, held_state(decks, cal["vctl"], "held_lock"))
+    # the converters' held state at the lock vctl needs nothing from the settling run
+    settle, held = together((settling_run, decks, cal, gain), (held_state, decks, cal["vctl"], "held_lock"))
+    run = transistor_run(decks, cal, settle, held)
     fit = run["fit"]
 
     edges_ok = bool(run["counts"]) and min(run["counts"]) == STAGES and max(run["counts"]) == STAGES
-    sign_ok = run["correction_ps"] > 0
-    residual_ok = fit is not None and fit.residual < FIT_RESIDUAL_PS
+    sign_ok = bool(np.all(run["right"]))
+    locked = settle["settled"] and edges_ok and sign_ok and run["in_window"]
     agreement = (fit.gain / settle["fit"].gain - 1) if fit is not None else float("nan")
-    gain_ok = fit is not None and abs(agreement) <= GAIN_AGREEMENT
-    locked = settle["settled"] and edges_ok and sign_ok and run["in_window"] and residual_ok and gain_ok
+    log("transistor run: static error d %.3f ps (signed), mean of cycles %d and %d" % ((run["offset"],) + LOCK_CYCLES))
     if fit is not None:
-        log("transistor run: fitted d %.3f ps (signed), A %.3f ps, K %.3f, residual %.3f ps;"
-            " K %+.0f%% from the settling run's; correction %.3f ps for a %g ps step"
-            % (fit.offset, fit.amplitude, fit.gain, fit.residual, agreement * 100,
-               run["correction_ps"], STEP * 1e12))
-    log("transistor run: fitted from cycle %d, the cycle after the step cycle" % FIT_FROM)
-    log("transistor run: output edges per reference cycle %s" % run["counts"])
-    log("transistor run: cpu %.0f s; whole bench cpu %.0f s" % (run["cpu"], cpu_seconds() - began))
+        log("transistor run: fit with d given from the step cycle: A %.3f ps, K %.4f, residual %.3f ps;"
+            " K %+.1f%% from the settling run's %.4f" % (fit.amplitude, fit.gain, fit.residual, agreement * 100,
+                                                       settle["fit"].gain))
+    log("transistor run: output edges per reference cycle from cycle 1 %s" % run["counts"])
+    log("transistor run: cpu %.0f s; whole bench cpu %.0f s, wall %.0f s"
+        % (run["cpu"], cpu_seconds() - began, time.time() - wall))
 
+    largest_move = float(np.max(np.abs(run["trim_moves"])))
     figures = [
         ("locked", int(locked), "settling and transistor runs"),
-        ("power_mw", run["power_w"] * 1e3, "transistor run, last four cycles"),
+        ("phase_error_ps", abs(run["offset"]), "transistor run, magnitude of the mean error over the cycles in lock"
+         " before the step"),
+        ("phase_error_signed_ps", run["offset"], "transistor run, mean error over the cycles in lock before the step"),
+        ("power_mw", run["power_w"] * 1e3, "transistor run, four cycles in lock before the step"),
         ("band_code", cal["code"], "calibration, transistors"),
         ("lock_vctl_v", cal["vctl"], "calibration, transistors"),
         ("line_gain_ns_per_v", cal["gain"] * 1e9, "calibration, transistors"),
@@ -541,34 +582,35 @@ def main():
         ("settle_gain", settle["fit"].gain, "settling run, behavioural line"),
         ("edges_per_cycle_min", min(run["counts"]) if run["counts"] else 0, "transistor run"),
         ("edges_per_cycle_max", max(run["counts"]) if run["counts"] else 0, "transistor run"),
-        ("correction_ps", run["correction_ps"], "transistor run, line delay change after the step cycle"),
+        ("first_correction_ps", run["moves"][0], "transistor run, error change in the cycle after the step cycle"),
+        ("trim_move_largest_mv", largest_move, "transistor run, largest integrator move a cycle over the cycles in"
+         " lock before the step"),
         ("cpu_calibration_s", cal["cpu"], "calibration"),
         ("cpu_settle_s", settle["cpu"], "settling run"),
         ("cpu_transistor_s", run["cpu"], "transistor run"),
         ("cpu_bench_s", cpu_seconds() - began, "whole bench"),
+        ("wall_bench_s", time.time() - wall, "whole bench"),
     ]
     if fit is not None:
         figures += [
-            ("phase_error_ps", abs(fit.offset), "transistor run, magnitude of the fitted d"),
-            ("phase_error_signed_ps", fit.offset, "transistor run, fitted d"),
-            ("loop_gain", fit.gain, "transistor run, fit from the cycle after the step cycle"),
-            ("fit_residual_ps", fit.residual, "transistor run"),
-            ("gain_agreement_pct", agreement * 100, "transistor run K against the settling run's"),
+            ("loop_gain", fit.gain, "transistor run, fit with d given from the step cycle"),
+            ("step_amplitude_ps", fit.amplitude, "transistor run, fit with d given from the step cycle"),
+            ("fit_residual_ps", fit.residual, "transistor run, fit with d given from the step cycle"),
+            ("gain_agreement_pct", abs(agreement) * 100, "transistor run K against the settling run's, magnitude"),
+            ("gain_agreement_signed_pct", agreement * 100, "transistor run K against the settling run's"),
         ]
     if run["spur"] is not None:
-        figures.append(("spur_dbc", run["spur"], "transistor run, both edges of clk_out, last two cycles"))
+        figures.append(("spur_dbc", run["spur"], "transistor run, both edges of clk_out, the cycles in lock before"
+                        " the step"))
     for k in range(STAGES):
-        begin, end = run["trim_start"][k], run["trim_end"][k]
+        end = run["trim_end"][k]
         figures.append(("trim_rail_mv_%d" % (k + 1), min(end, vdd - end) * 1e3, "transistor run, end"))
-        figures.append(("trim_move_mv_%d" % (k + 1), (end - begin) * 1e3, "transistor run, from release"))
     for name, value, source in figures:
         log("%s = %.6g" % (name, value))
         log("  (%s from the %s)" % (name, source))
     if not locked:
-        log("loop not locked: settling run settled %s, ten edges a cycle %s, correction sign %s, inside 20 ps %s,"
-            " fit residual under %.1f ps %s, K within %.0f%% of the settling run's %s"
-            % (settle["settled"], edges_ok, sign_ok, run["in_window"], FIT_RESIDUAL_PS, residual_ok,
-               GAIN_AGREEMENT * 100, gain_ok))
+        log("loop not locked: settling run settled %s, ten edges a cycle %s, every correction after the step of the"
+            " right sign %s, inside 20 ps %s" % (settle["settled"], edges_ok, sign_ok, run["in_window"]))
 
 
 if __name__ == "__main__":

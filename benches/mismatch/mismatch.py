@@ -4,6 +4,7 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+from time import monotonic
 
 import numpy
 
@@ -248,8 +249,10 @@ def main():
     work = Path(env["SIGNOFF_DIR"])
     vdd = spice.parameter("vdd")
     sigma = spice.parameter("sigvt1")
-    seeds = SEEDS[:int(os.environ.get("PTAP_MISMATCH_SEEDS", len(SEEDS)))]
-    modes = os.environ.get("PTAP_MISMATCH_MODES", ",".join(MODES)).split(",")
+    started = monotonic()
+    seeds = mismatch.named(os.environ.get("PTAP_MISMATCH_SEEDS", ",".join(SEEDS)), SEEDS)
+    modes = mismatch.named(os.environ.get("PTAP_MISMATCH_MODES", ",".join(MODES)), MODES)
+    log("seeds %s, modes %s" % (", ".join(seeds), ", ".join(modes)))
     blocks = mismatch.parse_subcircuits(Path(env["SIGNOFF_NETLIST"]).read_text())
     blocks.update(mismatch.parse_subcircuits((ROOT / "spice" / "ptap_line.sp").read_text()))
     write_drawn(work / "nominal", blocks, nominal)
@@ -290,10 +293,10 @@ def main():
     # Correction and fallback runs, the long ones first
     jobs = [(main_run, (env, work, seed, mode, vhold, vdd, code) + search[seed]) for mode in modes for seed in seeds]
     results = {(result["seed"], result["mode"]): result for result in run_all(jobs)}
-    report(results, search, seeds, modes, code, cpu)
+    report(results, search, seeds, modes, code, cpu, monotonic() - started)
 
 
-def report(results, search, seeds, modes, code, cpu):
+def report(results, search, seeds, modes, code, cpu, wall):
     for (seed, mode), result in sorted(results.items()):
         log("%s %s: line delay error %.3f ps before the correction, %.3f ps after (vctl step %.3f mV),"
             " period jitter %.3f ps, interval residual %.3f ps rms, cpu %.0f s"
@@ -326,8 +329,8 @@ def report(results, search, seeds, modes, code, cpu):
         pooled = numpy.concatenate([results[(seed, "correction")]["measured"] for seed in seeds])
         residual = mismatch.residual_rms(pooled)
         log("worst seed in correction: %s" % worst_seed)
-        log("converter residual over %d seeds %.3f ps rms, budget %.1f ps"
-            % (len(seeds), residual * 1e12, RESIDUAL_BUDGET * 1e12))
+        log("converter residual over %s %.3f ps rms, budget %.1f ps"
+            % (", ".join(seeds), residual * 1e12, RESIDUAL_BUDGET * 1e12))
         figures += [("jitter_pp_ps", worst * 1e12), ("converter_residual_ps", residual * 1e12)]
         rails = [min(results[(seed, "correction")]["rails"]) for seed in seeds]
         figures.append(("trim_rail_min_mv", min(rails) * 1e3))
@@ -347,6 +350,8 @@ def report(results, search, seeds, modes, code, cpu):
             failures.append("%s %s: line delay error %.2f ps after the correction"
                             % (seed, mode, result["error_after"] * 1e12))
 
+    total = sum(cpu.values()) + sum(result["cpu"] for result in results.values())
+    log("seeds run: %s, modes %s, wall time %.0f s, cpu %.0f s" % (", ".join(seeds), ", ".join(modes), wall, total))
     for name, value in figures:
         log("%s = %.6g" % (name, value))
     if failures:

@@ -90,49 +90,50 @@ Xpd 0 hi hi 0 vctl_d ibias_d vdd 0 ptap_cp
 .control
 set noaskquit
 * KLU breaks .noise, so the deck runs on Sparse 1.3. Every noise analysis repeats
-* the operating point, so the deck holds one level only.
+* the operating point, so the deck holds one level only. Three points a decade are
+* enough: against five, the estimate at tt moved by 0.001 ps.
 op
 print i(vup) i(vdn)
 ac lin 1 10meg 10meg
 let cvctl = imag(1/v(vctl_f))/(2*pi*1e7)
 print cvctl
-noise v(sc_trim) Itrim dec 5 1k 200g
+noise v(sc_trim) Itrim dec 3 1k 200g
 setplot previous
 wrdata noise_trim.dat inoise_spectrum
-noise v(sb_trim) Itrim_b dec 5 1k 200g
+noise v(sb_trim) Itrim_b dec 3 1k 200g
 setplot previous
 wrdata noise_trim_bias.dat inoise_spectrum
-noise v(vctl_n) Ivn dec 5 1k 200g
+noise v(vctl_n) Ivn dec 3 1k 200g
 setplot previous
 wrdata noise_vctl_on.dat inoise_spectrum
-noise v(vctl_f) Ivf dec 5 1k 200g
+noise v(vctl_f) Ivf dec 3 1k 200g
 setplot previous
 wrdata noise_vctl_off.dat inoise_spectrum
-noise v(xra.ai,held) Iai dec 5 1k 200g
+noise v(xra.ai,held) Iai dec 3 1k 200g
 setplot previous
 wrdata noise_ai.dat inoise_spectrum
-noise v(xrb.bp,held) Ibp dec 5 1k 200g
+noise v(xrb.bp,held) Ibp dec 3 1k 200g
 setplot previous
 wrdata noise_bp.dat inoise_spectrum
-noise v(xsa.xp,held) Ixp dec 5 1k 200g
+noise v(xsa.xp,held) Ixp dec 3 1k 200g
 setplot previous
 wrdata noise_xp.dat inoise_spectrum
-noise v(xea.pb,held) Ipb dec 5 1k 200g
+noise v(xea.pb,held) Ipb dec 3 1k 200g
 setplot previous
 wrdata noise_pb.dat inoise_spectrum
-noise v(xca.wired,held) Iwired dec 5 1k 200g
+noise v(xca.wired,held) Iwired dec 3 1k 200g
 setplot previous
 wrdata noise_wired.dat inoise_spectrum
-noise v(cb_comb,held) Icomb dec 5 1k 200g
+noise v(cb_comb,held) Icomb dec 3 1k 200g
 setplot previous
 wrdata noise_comb.dat inoise_spectrum
-noise v(xo1.s1,held) Is1 dec 5 1k 200g
+noise v(xo1.s1,held) Is1 dec 3 1k 200g
 setplot previous
 wrdata noise_s1.dat inoise_spectrum
-noise v(xo2.s2,held) Is2 dec 5 1k 200g
+noise v(xo2.s2,held) Is2 dec 3 1k 200g
 setplot previous
 wrdata noise_s2.dat inoise_spectrum
-noise v(xo3.s3,held) Is3 dec 5 1k 200g
+noise v(xo3.s3,held) Is3 dec 3 1k 200g
 setplot previous
 wrdata noise_s3.dat inoise_spectrum
 echo PTAP_END

@@ -96,6 +96,9 @@ Nd10 spare10 spare10 0 0 nmos_lvt nfin=2 l=42n
 Vstartclamp startclamp 0 PWL(0 {vdd} {clamp} {vdd} {clamp+10p} 0)
 .model swclamp sw vt={vdd/2} vh={vdd/4} ron=10 roff=1e15
 
+* KLU here takes about 11% less CPU than Sparse 1.3 and moves the tap edges by
+* under 0.1 fs (the steering run of the chain at tt). Only .noise needs Sparse.
+.options method=trap klu
 .tran 2p {stop} uic
 .control
 set noaskquit
