@@ -191,14 +191,11 @@ that no test or run covers the case in this tree.
        of stage 10, because a refresh just after tap10 rose reached stage 1 40
        to 90 ps into its ramp and one at tap10's fall split a cycle between two
        sets of trims (``doc/failures/conv-refresh-stage-straddle.md``).
-     - The loop bench's transistor run (``doc/runs.rst``, start clamps, CI).
-       With every started node held through the uic start, the tt and ss
-       records hold lock through the release and the step (-1.89 to -2.13 ps
-       and -3.49 to -4.11 ps after it) and the step cycle corrects with the
-       right sign, but the record moves by under 0.5 ps after the step, so no
-       decay fits and K cannot be compared; ff over-corrects (+5.73 ps) and
-       rings. The drift before the step in the earlier runs came from the uic
-       start (``doc/failures/loop-follower-start-kick.md``). Open.
+     - The loop bench's rows ``step_gain_agreement`` and ``step_residual`` on
+       the period step (R28, ``doc/runs.rst``). In CI the residual is 0.063
+       and 0.042 ps at tt and ss and 0.601 ps at ff, and K is +28.8%, +19.0%
+       and -14.7% off the settling run's. Open at tt and ff, where the
+       converter array answers the step (R31 to R34).
    * - R22
      - The transistor loop settled near -10 ps while the settling run settled
        at -1.5 ps.
@@ -210,7 +207,7 @@ that no test or run covers the case in this tree.
        carries the samplers, the bias and the converters' bias.
      - ``benches/balance/balance.py`` with vctl held (-0.07, -0.64 and +0.63 ps at
        tt, ss and ff, against -9.8, -12.2 and -7.3 ps before); the loop
-       bench: the settling runs, which now carry the samplers, settle at -0.91, -1.94 and -0.49 ps. The transistor runs give no valid static error yet (R21).
+       bench: the settling runs, which now carry the samplers, settle at -0.91, -1.94 and -0.49 ps. The transistor runs read d -2.58, -4.10 and +0.62 ps on the period-step bench (CI).
    * - R23
      - The static error was printed signed against an upper limit.
      - Serious
@@ -225,7 +222,10 @@ that no test or run covers the case in this tree.
        corner (pump current, line gain and loop capacitor), and the
        transistor run is judged by its fit residual and by its K against the
        settling run's.
-     - The loop bench: settling runs of 49, 83 and 40 cycles at K 0.124, 0.072 and 0.198; the transistor verdict fails at every corner (R21).
+     - The loop bench: settling runs of 49, 84 and 40 cycles at K 0.123,
+       0.072 and 0.198 (CI). The transistor run is judged by the
+       specification's verdict since R28, and the residual and K agreement
+       are rows of their own.
    * - R25
      - The presets settled too slowly for the lock-time row.
      - Serious
@@ -262,7 +262,8 @@ that no test or run covers the case in this tree.
        correction after the step of the right sign, inside the 20 ps
        window, a settled settling run), and the one-mode test is two rows of
        its own, ``step_gain_agreement`` and ``step_residual``.
-     - The loop bench at tt, ss and ff (``doc/runs.rst``, period step).
+     - The loop bench at tt, ss and ff (``doc/runs.rst``, period step). In
+       CI the loop is locked at all three corners.
    * - R29
      - With the offset free, nine cycles at K near 0.1 trade the offset
        against a slow decay.
@@ -282,7 +283,8 @@ that no test or run covers the case in this tree.
        bench logs each integrator's move a cycle over those cycles. Four
        cycles were tried first and left the ss converters still equalizing
        the wrap interval (-29.5 dBc).
-     - The loop bench at tt, ss and ff (``doc/runs.rst``, period step).
+     - The loop bench at tt, ss and ff (``doc/runs.rst``, period step). In
+       CI -47.1, -37.0 and -31.0 dBc; ff stays open with R31 and R33.
    * - R31
      - Converters 9 and 10 act two refreshes late, x(n+1) = x(n) - g x(n-1),
        and ring above g = 0.25 (the ff record rings with a five-cycle
@@ -317,4 +319,19 @@ that no test or run covers the case in this tree.
      - Not fixed in this tree. Measure c on the mismatch seeds, or inject the
        trim after the stage mirror.
      - None yet. The coupling figure of the mismatch bench is not built.
+   * - R35
+     - CI would reach the 120-minute refusal: the loop, line, noise and
+       mismatch benches and the band-bits fault came to about 675 CPU
+       minutes.
+     - Serious
+     - The line bench in CI measures only the codes near 4.0 to 5.0 GHz
+       (full sweep as ``make line``), the noise bench runs KLU in its
+       transients and three ``.noise`` points a decade, the mismatch bench
+       runs seed alder to its end (five seeds as ``make mismatch``), and the
+       loop bench runs its independent ngspice runs two at a time. The line
+       bench still takes 818 to 1229 CPU seconds a point against 300 and the
+       noise bench 637 to 666 against 600, so the band-bits fault, which
+       would rerun six line points at about 1500 s each, is not entered.
+     - CI of the period-step commit: 66.4 minutes on 8 cores
+       (``doc/runs.rst``, CI time).
 

@@ -5,17 +5,19 @@ The real-number SystemVerilog model, its fits and the model bench are not
 built yet, and its rows stand on ``signoff/pending``. Two rules are fixed
 already.
 
-Phase-step comparison
----------------------
+Period-step comparison
+----------------------
 
-A reference phase step also enters the delay line, so the cycle on which the
-step lands is never fitted: ``fit_decay`` starts after it. The loop bench
-starts two cycles after it, because converter 1 still answers the step
-cycle's gap on the next cycle. ``model_error_pct`` compares the loop's
-correction (the change of line delay that the step causes, and the fitted
-K), model against transistors, as a share of the transistors' correction, not
-of the applied step. A model whose K is twice the transistors' must fail
-that comparison.
+A reference phase step passes through the delay line in one cycle, so only K
+times the step is left to decay, and the loop bench steps the reference
+period by +10 ps instead (``doc/design_review.rst``, R28).
+``model_error_pct`` is made on that period step. The model and the
+transistors each give the static error d over the two cycles in lock before
+the step and the fit of e(n) = d + A (1 - K)^n with d given
+(``ptap.measure.fit_step``), and the comparison is of the loop's correction
+(the fitted K and the change of line delay over the cycles after the step),
+model against transistors, as a share of the transistors' correction. A
+model whose K is twice the transistors' must fail that comparison.
 
 Converter offsets
 -----------------

@@ -487,6 +487,41 @@ bias, pump and filter at every corner are over their own shares. The earlier
 CI figures (3.23, 3.22 and 3.02 ps) were made on the stiff hold divider that
 the hold bus replaced.
 
+The bench was then cut for CI. The kick run and the chain use KLU, and the
+``.noise`` sweeps take three points a decade. Runs of ``signoff sim
+signoff/ptap.toml noise --corner C`` on that version (estimate, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - rj_rms_ps
+     - 3.529
+     - 3.584
+     - 2.977
+   * - line stages, bias pump and filter, converters, output path
+     - 2.23, 2.61, 0.80, 0.02
+     - 2.48, 2.52, 0.55, 0.07
+     - 1.86, 2.16, 0.88, 0.01
+   * - CPU (s): held state, chain, ``.noise``, kick run, whole bench
+     - 113, 61, 26, 364, 565
+     - 149, 71, 39, 435, 694
+     - 176, 67, 27, 385, 655
+
+Against five points a decade the total at tt moved by 0.001 ps, and the same
+tt run on the earlier version read 3.5298 ps in 709 CPU seconds. The kick run
+still reads its baseline from cycles 3 and 4 with the kicks in cycles 5 and 6.
+With the baseline in cycles 2 and 3 the check fails at every corner (stages 3
+and 4 at tt, stage 2 at ss, stages 3, 4 and 6 to 9 at ff), and with the start
+clamps held through the first pass stage 2 still moves by 3.0 ps from cycle 1
+to 2 at tt. Every kick is read, and the largest baseline drift is 0.25 ps a
+cycle (ff). The bench stays over 600 CPU seconds at ss and ff. The kick run,
+seven cycles at a 2 ps step, is about 60% of it, and the unchanged held-state
+run alone took 113 to 176 s with the machine's load.
+
 Band coverage (``make line``)
 -----------------------------
 
@@ -586,6 +621,81 @@ point run the stage took its new code at all three strobe phases of the carry
 case, and no cycle moved by more than the one-code step. A run takes 20 to 42
 CPU minutes, against the 3 minutes of the plan.
 
+In CI the bench now runs a shorter form. It probes codes 0 and 63 at both
+vctl ends and each band bit alone at 0.43 V, estimates every code's delay
+from them, and measures at 0.27 and 0.43 V only the codes whose estimated
+range comes within 5% of 4.0 to 5.0 GHz, with their neighbours, in slots
+ordered by estimated delay. It sweeps more codes if the estimate's own error
+calls for it, and fails if any are still missing. fmin and fmax come from the
+whole line as before. ``make line`` runs the bench ``line_sweep``
+(``PTAP_LINE_SWEEP=full``), which measures as above. Runs of ``signoff sim
+signoff/ptap.toml line --corner C --at temp=T`` with two workers, schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - fmin (GHz)
+     - fmax (GHz)
+     - overlap (%)
+     - locked code step (ps)
+     - codes measured
+     - CPU (s)
+   * - tt, -40 C
+     - 1.2640
+     - 9.5878
+     - 97.36
+     - 9.16
+     - 0 to 49
+     - 1056
+   * - tt, 105 C
+     - 1.9889
+     - 10.119
+     - 96.03
+     - 5.61
+     - 4 to 55
+     - 1013
+   * - ss, -40 C
+     - 0.8782
+     - 7.1265
+     - 97.17
+     - 4.98
+     - 0 to 26
+     - 874
+   * - ss, 105 C
+     - 1.4127
+     - 7.4092
+     - 94.00
+     - 8.34
+     - 0 to 30
+     - 638
+   * - ff, -40 C
+     - 1.8285
+     - 12.688
+     - 97.63
+     - 6.90
+     - 0 to 63
+     - 1044
+   * - tt, -40 C, band bits 0 and 5 swapped
+       (``tests/faults/stage_band_bits_swapped.patch`` in a copy)
+     - 1.2640
+     - 9.5874
+     - -30.20 (codes 31 and 32)
+     - 273.2
+     - 0 to 63
+     - 1554
+
+ff at 105 C was not run in this form before CI. The figures agree with the
+last CI run of the full sweep within its rounding, and overlap within 0.01
+points. The form misses its 300 CPU seconds a point by a
+factor of 2 to 3.5, because both decks run at a 2 ps maximum step: the whole
+line at code 63 and 0.27 V alone takes 139 to 256 s, the probes 71 to 143 s,
+and 27 to 64 codes reach 4.0 to 5.0 GHz. A 5 ps step in the stage deck and a
+10 ps step in the whole-line deck each stopped with a time step too small.
+Under the band-bits fault every code reaches the band, so the fault would
+cost about 1500 CPU seconds at each of six points in CI, and it is not
+entered as a ``[[fault]]`` yet.
+
 Mismatch jitter at ss (``benches/mismatch/mismatch.py``)
 -----------------------------------------------
 
@@ -634,6 +744,42 @@ over 14.46, 4.3. A correction worker simulates 135 ns and took 3223 CPU
 seconds, a fallback worker about 450, so the whole bench is about 4.5 CPU
 hours. In CI the bench runs two workers and stops at its 20-minute limit, so
 the jitter row is not measured there.
+
+In CI the bench now runs seed alder, the first of its five, to its end in
+correction and fallback on two workers (``PTAP_MISMATCH_SEEDS=alder``), and
+``make mismatch`` runs all five (bench ``mismatch_seeds``). A run of that CI
+form with ``signoff sim signoff/ptap.toml mismatch --corner ss`` on the tree
+with the hold bus and the refresh timed by detector 9 took 48.5 minutes
+(schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - alder
+   * - band code, vctl, K_DL
+     - 6, 0.3266 V, -6.466 ns/V
+   * - period jitter pp, correction (ps)
+     - 16.26
+   * - period jitter pp, fallback (ps), ratio
+     - 59.45, 3.66
+   * - line delay error before and after the vctl correction (ps)
+     - 34.36, 19.57
+   * - interval residual rms, correction and fallback (ps)
+     - 4.09, 18.57
+   * - converter time constant (cycles)
+     - 7.77
+   * - nearest trim to a rail (mV)
+     - 204
+   * - CPU (s): code runs, search runs, correction, fallback, whole bench
+     - 113, 260, 2698, 385, 3455
+
+The converter time constant at ss is now 7.77 cycles, so the 48 settle cycles
+are 6.2 time constants, and the line delay error after the correction is
+19.57 ps against 3 ps. The bench fails its own checks on both counts and
+signoff reads its figures as not measured. A second run with KLU in the deck
+read the same figures within 0.012 ps and took more CPU (3487 s), so the deck
+keeps the default solver. The other four seeds were not run on this tree.
 
 Closed loop at three corners (``make corners``)
 -----------------------------------------------
@@ -869,6 +1015,40 @@ integrators of converters 1 and 10 swing by up to 15 mV with a period of about
 five cycles (read from the run's saved waveforms), so the ringing is in the
 converter array's answer to the step that converter 1 reads.
 
+How the transistor run reached lock
+-----------------------------------
+
+These notes were kept in the README while the loop bench was being brought
+up, and the runs they quote are in the tables above.
+
+- Two repairs of the converters came first. In hold the integrators share a
+  bus that only the common-mode loop drives, and the refresh runs in both
+  modes, so release moves the line by +0.26 and -0.52 ps in the converter
+  array (it stepped -4.3 and -8.2 ps before). The refresh is timed by edge
+  detector 9's pulse, in the second half of stage 10, where a trim change that
+  reaches the stage in flight costs a ninth of what it cost in stage 1
+  (``doc/failures/conv-refresh-stage-straddle.md``).
+- The start of every transient was the other fault. ngspice's uic start sets
+  the node voltages but not the charges inside the transistor models, so its
+  first time step kicked vctl by about 3 mV, the hold bus by tens of
+  millivolts, and the pump's replica amplifier off its level for several
+  cycles, and the transistor runs drifted by 12 to 16 ps before their step.
+  The loop and noise decks now hold every node they start from a state
+  through switches that open before the first reference edge
+  (``doc/failures/loop-follower-start-kick.md``).
+- On that start the transistor runs at tt and ss held lock through the
+  converters' release and a 10 ps reference phase step (CI of the start-clamp
+  commit: -1.89 to -2.13 ps and -3.49 to -4.11 ps in the nine cycles after
+  it, ten output edges every cycle), and the step cycle corrected with the
+  right sign (+1.32 and +0.77 ps). The record then moved by under 0.5 ps, so
+  no decay fitted. A phase step passes through the line in one cycle, and
+  only K times the step is left to decay, so the bench now steps the
+  reference period instead (below). At ff the cycle after the step corrected
+  5.7 ps where the loop alone gives about 2, and the record rang between +5.4
+  and -3.3 ps.
+- A charge step on vctl, tried at tt outside the bench, decayed on
+  transistors but fitted K 0.073 against 0.112 with the offset free.
+
 Closed loop with the reference period step
 -------------------------------------------
 
@@ -958,3 +1138,115 @@ the bench read -42.1 dBc ten cycles after release. The bench therefore
 releases the converters eight cycles before the spur window (second form,
 below). At ff the integrator of converter 10 moved by +4.2 and -1.7 mV a cycle
 before the step and the record rings after it, as in the start-clamp runs.
+
+Second form, as in the tree: the converters released at the refresh of cycle
+1, d and the spur read over cycles 10 and 11, the step at edge 12 and 21
+cycles in all. The CI run of the commit that brought the period step
+(``.ci/run`` on a clean clone, bench ``loop``). Schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - settling run: cycles, e(0) (ps), d (ps), K
+     - 49, -36.5, -0.94, 0.124
+     - 84, -35.1, -1.96, 0.084
+     - 40, -38.0, -0.50, 0.221
+   * - error by cycle (ps), 0 to 11
+     - -7.41, -2.24, -2.79, -3.67, -3.45, -3.01, -2.85, -2.83, -2.84, -2.77,
+       -2.65, -2.51
+     - -9.90, -4.64, -4.73, -5.00, -4.96, -4.83, -4.71, -4.58, -4.44, -4.30,
+       -4.17, -4.04
+     - -5.29, -2.32, -3.93, -4.40, -0.44, 0.48, -1.22, -2.86, -3.81, -1.27,
+       1.00, 0.25
+   * - error by cycle (ps), 12 (step cycle) to 20
+     - -12.38, -10.64, -9.48, -8.38, -7.49, -6.70, -6.07, -5.43, -4.92
+     - -13.92, -12.83, -12.04, -11.28, -10.57, -9.91, -9.31, -8.76, -8.27
+     - -11.03, -9.34, -6.67, -4.77, -3.40, -3.37, -3.01, -2.90, -2.16
+   * - d (ps), cycles 10 and 11
+     - -2.58
+     - -4.10
+     - +0.62
+   * - fit with d given: A (ps), K, residual (ps)
+     - -9.73, 0.160, 0.063
+     - -9.79, 0.100, 0.042
+     - -11.52, 0.188, 0.601
+   * - K against the settling run's
+     - +28.8%
+     - +19.0%
+     - -14.7%
+   * - corrections after the step cycle (ps), all of the right sign
+     - 1.74, 1.16, 1.10, 0.89, 0.79, 0.63, 0.64, 0.51
+     - 1.09, 0.79, 0.76, 0.70, 0.66, 0.60, 0.55, 0.50
+     - 1.69, 2.67, 1.91, 1.37, 0.03, 0.36, 0.11, 0.74
+   * - spur, both edges, cycles 10 and 11 (dBc)
+     - -47.1
+     - -37.0
+     - -31.0
+   * - largest integrator move a cycle, cycles 10 and 11 (mV)
+     - 0.10
+     - 0.47 (converter 10)
+     - 4.42 (converter 10)
+   * - power, cycles 8 to 11 (mW)
+     - 0.418
+     - 0.332
+     - 0.537
+   * - locked
+     - 1
+     - 1
+     - 1
+   * - CPU: calibration, settling, transistor, whole bench (s)
+     - 441, 788, 1432, 3294
+     - 424, 1219, 1388, 3667
+     - 537, 559, 1512, 3158
+   * - whole bench wall (s)
+     - 3153
+     - 3534
+     - 2936
+
+The calibration pairs and the held state at the lock vctl now run beside the
+other ngspice run of their step, so the bench's wall time is a little under
+its CPU time. With d free the tt record fits d -2.33 ps and K 0.153 (+23%),
+and the ss record d -3.39 ps and K 0.091 (+8%); the first correction at tt is
+1.74 ps against about 1.2 ps from the settling run's K. At ff the record is
+not steady before the step (-3.81 to +1.00 ps over cycles 8 to 11) and every
+correction after it has the right sign, so the loop is locked by the
+specification's verdict while the residual and the spur fail.
+
+CI time
+-------
+
+``.ci/run`` on a clean clone of the commit that brought the period step, with
+an empty HOME, on 8 cores: 66.4 minutes (3986 s), SIGNOFF OPEN.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU a run (s)
+     - Wall a run (s)
+   * - loop
+     - tt, ss, ff
+     - 3294, 3667, 3158
+     - 3153, 3534, 2936
+   * - line, CI form, one worker
+     - tt, ss, ff at -40 and 105 C
+     - 1210, 1005, 1055, 818, 1229, 820
+     -
+   * - noise
+     - tt, ss, ff
+     - 666, 641, 637
+     -
+   * - mismatch, seed alder, two workers
+     - ss
+     - 3567 (correction 2793, fallback 435)
+     - 3063
+
+signoff starts the benches in the order of the rows, eight at a time. The six
+line points and the loop at tt and ss start first, and the loop at ff, the
+mismatch bench and the noise bench as line points end, so the mismatch bench
+starts about 15 minutes in. It and the loop at ss set the wall time.

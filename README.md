@@ -10,10 +10,11 @@ of all ten and trims the stage's starving current. The ten trims are steered
 from one shared tail, so they sum to zero and never fight the main loop.
 
 This tree holds every analog block on transistors with the converters in
-correction mode, the loop bench at tt, ss and ff, the line, noise and mismatch
-benches, and the repairs from the review of the first loop. The controller
-and the model are not built yet; `signoff/pending` lists them and every row
-that is still open.
+correction mode, the loop bench at tt, ss and ff with a step of the reference
+period, the line, noise and mismatch benches, and the repairs from the review
+of the first loop. The loop locks on transistors at all three corners. The
+controller and the model are not built yet; `signoff/pending` lists them and
+every row that is still open.
 
 ## Block diagram
 
@@ -31,80 +32,76 @@ tap0 -> refdiv /4 -> clk_ctrl;  taps, vctl -> sample -> q1..q10, early, late, vc
 ## Results
 
 Every figure below is from the schematic unless it says otherwise. "CI" is
-`signoff run signoff/ptap.toml` on a clean clone (`.ci/run`); the block and
-design-review runs are in `doc/runs.rst` with their commands.
+`signoff run signoff/ptap.toml` on a clean clone (`.ci/run`) of the commit
+that brought the period step; the block and design-review runs are in
+`doc/runs.rst` with their commands.
 
 | Figure | tt | ss | ff | Run | Kind |
 |---|---|---|---|---|---|
 | band code, lock vctl | 16, 0.3540 V | 5, 0.3321 V | 33, 0.3689 V | loop bench, calibration on the whole IP, CI | schematic |
 | line gain (ns/V), pump (uA) | -8.22, 18.0 | -6.99, 14.3 | -8.97, 22.5 | loop bench, calibration, CI | schematic |
 | loop gain K calibrated, and at cscale 0.85 (bar 0.25) | 0.123, 0.145 | 0.072, 0.098 | 0.198, 0.198 | loop bench, calibration, CI | schematic |
-| settling run: cycles, start error, static error, K | 49, -36.5 ps, -0.94 ps, 0.124 | 84, -35.1 ps, -1.96 ps, 0.084 | 40, -38.0 ps, -0.50 ps, 0.221 | loop bench, settling run (behavioural line), CI | model of the line, transistors elsewhere |
-| locked (limit 1) | 0 | 0 | 0 | loop bench, CI | schematic |
-| static phase error (ps, limit 15) | no fit (record flat at -1.89 to -2.13) | no fit (flat at -3.49 to -4.11) | 1.19 (ringing record) | loop bench, transistor run, CI | schematic |
-| transistor run: correction in the cycle after the step, K and fit residual | +1.32 ps, no fit | +0.77 ps, no fit | +5.73 ps, 0.315, 2.09 ps | loop bench, transistor run, CI | schematic |
-| reference spur, both edges (dBc, limit -35) | -46.0 | -42.1 | -30.5 | loop bench, transistor run, last two cycles, CI | schematic |
-| power at 5 GHz (mW, limit 20, tt row) | 0.42 | 0.33 | 0.54 | loop bench, transistor run, last four cycles, CI | schematic |
-| loop bench CPU (s) | 3089 | 3562 | 2740 | CI | CPU seconds |
+| settling run: cycles, start error, static error, K | 49, -36.5 ps, -0.94 ps, 0.124 | 84, -35.1 ps, -1.96 ps, 0.084 | 40, -38.0 ps, -0.50 ps, 0.221 | loop bench, settling run, CI | behavioural line, transistors elsewhere |
+| locked (limit 1) | 1 | 1 | 1 | loop bench, CI | schematic |
+| static phase error d, signed (ps, limit 15 as a magnitude) | -2.58 | -4.10 | +0.62 (ringing record) | loop bench, transistor run, cycles 10 and 11, CI | schematic |
+| K on the 10 ps period step with d given, off the settling run's (limit 20%) | 0.160, +28.8% | 0.100, +19.0% | 0.188, -14.7% | loop bench, transistor run, CI | schematic |
+| fit residual (ps, limit 0.1) | 0.063 | 0.042 | 0.601 | loop bench, transistor run, CI | schematic |
+| reference spur, both edges (dBc, limit -35) | -47.1 | -37.0 | -31.0 | loop bench, transistor run, cycles 10 and 11, CI | schematic |
+| largest integrator move a cycle in cycles 10 and 11 (mV) | 0.10 | 0.47 | 4.42 | loop bench, transistor run, CI | schematic |
+| power at 5 GHz (mW, limit 20, tt row) | 0.42 | 0.33 | 0.54 | loop bench, transistor run, cycles 8 to 11, CI | schematic |
 | lowest output frequency, slowest code at 0.27 V (GHz, limit 4.0), -40 and 105 C | 1.264, 1.989 | 0.878, 1.413 | 1.829, 2.809 | line bench, CI | schematic |
 | highest output frequency, fastest code at 0.43 V (GHz, limit 5.0), -40 and 105 C | 9.588, 10.119 | 7.127, 7.409 | 12.688, 13.576 | line bench, CI | schematic |
-| least band overlap, 4 to 5 GHz (%, limit 10), -40 and 105 C | 97.36, 96.02 | 97.16, 93.99 | 97.63, 97.25 | line bench, CI | schematic |
-| code step where a stage sits at 200 to 250 ps (ps, bar 10), -40 and 105 C | 9.16, 5.61 | 4.98, 8.34 | 6.90, 4.74 | line bench, CI | schematic |
-| random jitter, 10 kHz to 100 MHz (ps rms, limit 4) | 3.53 | 3.59 | 2.98 | noise bench, CI | estimate |
-| peak-to-peak period jitter with mismatch (ps, limit 14) | | 14.46, seed alder only | | mismatch bench script (not measured in CI) | schematic |
-| fallback over correction jitter (stretch, at least 2) | | 4.3, seed alder only | | mismatch bench script | schematic |
+| least band overlap, 4 to 5 GHz (%, limit 10), -40 and 105 C | 97.36, 96.03 | 97.17, 94.00 | 97.63, 97.25 | line bench, CI | schematic |
+| code step where a stage sits at 200 to 250 ps (ps, bar 10), -40 and 105 C | 9.16, 5.61 | 4.98, 8.34 | 6.90, 4.74 | line bench, full sweep, earlier CI run | schematic |
+| random jitter, 10 kHz to 100 MHz (ps rms, limit 4) | 3.53 | 3.58 | 2.98 | noise bench, CI | estimate |
+| peak-to-peak period jitter with mismatch, seed alder (ps, limit 14) | | 16.26, not valid (see below) | | mismatch bench, CI | schematic |
+| fallback over correction jitter, seed alder (stretch, at least 2) | | 3.66, not valid | | mismatch bench, CI | schematic |
 | preset settling within 5 mV from either rail (ns, bar 100) | 51.5 | 69.3 | 36.7 | `make preset` | schematic |
 | detector and pump balance with vctl held (ps) | -0.07 | -0.64 | +0.63 | `benches/balance/balance.py` | schematic |
 
 The random-jitter bench is an estimate from kick sensitivities and `.noise`
-with BSIM-CMG's default flicker parameters, never a noiseless transient. Its
-kick run now holds the converters' stored nodes through the uic start and
-reads its baseline two cycles later than before, and it meets 4 ps at every
-corner; the line stages and the bias, pump and filter are over their own
-shares of the budget. The mismatch bench needs about 4.5 CPU hours, so CI runs
-it on two workers and stops it at its 20-minute limit, and the jitter row is
-not measured there.
+with BSIM-CMG's default flicker parameters, never a noiseless transient. It
+meets 4 ps at every corner, but the line stages and the bias, pump and filter
+are over their own shares of the budget.
+
+The mismatch bench runs seed alder in CI to its end in both modes and prints
+16.26 ps in correction and 59.45 ps in fallback, but the figures do not
+stand: the converter time constant at ss is now 7.77 cycles, so the 48 settle
+cycles are 6.2 time constants where the bench asks for eight, and the line
+delay error after the vctl correction is 19.57 ps where it asks for under 3.
+The bench exits on those checks and signoff reads the row as not measured.
 
 The loop bench uses the two-run form. The settling run puts the transistor
 refbuf, detector, pump, filter, bias, samplers and converters' bias around a
 behavioural line fitted to the transistor line at the corner, from a preset
 error of at least 30 ps, for at least 6/K cycles at the calibrated K. The
-transistor run is the whole IP for 14 reference cycles. The blocks on vctl
-start from the settling run's state 0.5 ns before its last reference edge,
-the converters from a held-state run of the converter array at the lock vctl
-(`benches/loop/loop_midscale.sp`), and conv_en rises three cycles in, so the
-converters leave hold at the refresh one cycle before a 10 ps reference step
-at edge 5. Its verdict is its fit of e(n) = d + A (1 - K)^n from the cycle
-after the step (residual under 0.1 ps, K within 20% of the settling run's).
+transistor run is the whole IP for 21 reference cycles, started from the
+settling run's state on vctl and from a held state of the converter array at
+the lock vctl, with every started node held through the uic start
+(`doc/failures/loop-follower-start-kick.md`). The converters leave hold at
+the refresh of cycle 1. The static error d is the mean error over cycles 10
+and 11, and the spur is read from both edges of clk_out over the same two
+cycles, eight cycles after the release. From edge 12 on, every reference
+period is 10 ps longer, so the line holds the step as a phase error until the
+loop has moved its delay, and the bench fits e(n) = d + A (1 - K)^n from the
+step cycle with d given. `locked` is 1 when every cycle from cycle 1 carries
+ten output edges, every correction after the step moves the error toward d,
+every error stays inside 20 ps, and the settling run settled. The transistor
+K against the settling run's and the fit residual are rows of their own
+(`step_gain_agreement`, `step_residual`).
 
-Two repairs of the converters are in this tree. In hold the integrators
-share a bus that only the common-mode loop drives, and the refresh runs in
-both modes, so release moves the line by +0.26 and -0.52 ps in the converter
-array (it stepped -4.3 and -8.2 ps before). And the refresh is timed by edge
-detector 9's pulse, in the second half of stage 10, where a trim change that
-reaches the stage in flight costs a ninth of what it cost in stage 1
-(`doc/failures/conv-refresh-stage-straddle.md`).
-
-The start of every transient was the other fault. ngspice's uic start sets
-the node voltages but not the charges inside the transistor models, so its
-first time step kicked vctl by about 3 mV, the hold bus by tens of millivolts,
-and the pump's replica amplifier off its level for several cycles; the
-transistor runs drifted by 12 to 16 ps before their step. The loop and noise
-decks now hold every node they start from a state through switches that open
-before the first reference edge (`doc/failures/loop-follower-start-kick.md`).
-On that start the transistor runs at tt and ss hold lock through the
-converters' release and the 10 ps reference step (CI: -1.89 to -2.13 ps and
--3.49 to -4.11 ps in the nine cycles after it, ten output edges every cycle),
-and the step cycle corrects with the right sign (+1.32 and +0.77 ps). The
-bench's verdict still fails: after the step the record moves by under 0.5 ps,
-so no decay fits and its K cannot be compared with the settling run's, and so
-the static error has no figure at tt and ss. At ff the cycle after the step
-corrects 5.7 ps where the loop alone gives about 2, and the record rings
-between +5.4 and -3.3 ps, which sets the -30.5 dBc spur. A charge step on
-vctl, tried at tt outside the bench, decays on transistors but fits K 0.073
-against 0.112. The converters' answer to the phase error that converter 1
-reads, a second path around the loop, is the suspected cause of both and is
-not isolated.
+The converters still answer the period step themselves. Converter 1 reads
+the wrap interval (the last tap10 to tap1), which carries the step, and the
+first correction after the step is 1.74 ps at tt where the settling run's K
+gives about 1.2 ps. K with d given reads 29% above the settling run's at tt
+(23% with d free) and 19% above at ss. At ff the converter array still rings
+eight cycles after its release (converter 10's integrator moves 3.5 to 4.4 mV
+a cycle before the step) and the record rings after the step. Every
+correction there has the right sign, so the loop is locked by the
+specification's verdict, but the fit residual (0.60 ps) and the spur (-31.0
+dBc) fail. Converters 9 and 10 acting two refreshes late (R31), the converter
+gain spread over corners (R33) and trim-mirror coupling (R34) are the repairs
+that come next (`doc/design_review.rst`).
 
 ## Commands
 
@@ -118,31 +115,40 @@ make test     # pytest on the measurement code, then signoff run signoff/ptap.to
 `make loop` follows the bench's progress (calibration, settling run,
 transistor run, each with its CPU time) from `build/loop-progress.log`, prints
 the row table whatever rows are still open, and keeps signoff's exit status.
-`make corners`, `make line` and `make noise` run those benches at every
-corner. `make pdcp`, `make sample`, `make edges`, `make convarray`,
+`make corners` and `make noise` run those benches at every corner. `make
+line` runs the full sweep of the line bench (every code at both ends of the
+vctl window, the carry and stage-bias cases; bench `line_sweep`), and `make
+mismatch` the five seeds in both modes at ss (bench `mismatch_seeds`, about
+4.5 CPU hours). `make pdcp`, `make sample`, `make edges`, `make convarray`,
 `make pulses`, `make preset` and `make balance` rerun the block and
 design-review runs recorded in `doc/runs.rst`. `make plots` redraws
 `doc/tuning.png` and `doc/phase_noise.png` from the records of `make line` and
 `make noise` (it installs matplotlib from `requirements-plots.txt`).
 `make pending` prints what is not met or not built.
 
-The project needs `signoff`, the sign-off tool installed on this machine
-(`signoff help`), and ngspice with the ASAP7 BSIM-CMG OSDI model under
-`$PDK_ROOT/asap7`. Only a last line of SIGNOFF PASS from
-`signoff run signoff/ptap.toml` is signed off. Every item that failed in the
-last CI run is now on `signoff/pending`, so the run should end SIGNOFF OPEN;
-the last CI run itself ended SIGNOFF FAIL, as the next paragraph says.
+Each bench has a folder under `benches/` with its decks and the script that
+sets their parameters, runs them and measures. The project needs `signoff`,
+the sign-off tool installed on this machine (`signoff help`), and ngspice with
+the ASAP7 BSIM-CMG OSDI model under `$PDK_ROOT/asap7`. Only a last line of
+SIGNOFF PASS from `signoff run signoff/ptap.toml` is signed off.
 
-CI (`.ci/run` on a clean clone, 8 cores) took 81.8 minutes on the commit that
-brought the start clamps, against an aim of 30 and a limit of 120, and ended
-SIGNOFF FAIL: two rows that were taken off `signoff/pending` before that run,
-static_phase_error and ref_spur, failed in it (no decay to fit at tt and ss,
-and -30.5 dBc at ff). The commits after it put both rows back with those
-figures, add notes, and move the held-state nodeset into one helper (the noise
-bench at tt reads the same 3.52982 ps after that change); CI was not run again
-on them. Every other failing
-item of that run is on `signoff/pending`. The loop bench sets the time: 46 to
-59 CPU minutes a corner.
+CI (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 66.4 minutes
+on the commit that brought the period step and ended SIGNOFF OPEN, with every
+failing item on `signoff/pending`. The commit after it changes only the
+README, `doc/` and `signoff/pending`: it drops the pending row of `lock`,
+which passed at all three corners in that run. The benches in that run:
+
+| Bench | Runs | CPU a run (s) | Wall a run (s) |
+|---|---|---|---|
+| loop | tt, ss, ff | 3294, 3667, 3158 | 3153, 3534, 2936 |
+| line (CI form, one worker) | three corners at -40 and 105 C | 818 to 1229 | about the same |
+| noise | tt, ss, ff | 666, 641, 637 | |
+| mismatch (seed alder, two workers) | ss | 3567 | 3063 |
+
+signoff starts the benches in the order of the rows, eight at a time, so the
+mismatch bench starts about 15 minutes in, after the line points, and it and
+the loop bench at ss set the wall time. The line bench misses its plan of 5
+CPU minutes a point and the noise bench its 10 (`signoff/pending`).
 
 ## Blocks
 
