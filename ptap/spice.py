@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -72,6 +73,18 @@ def run_timed(deck, name, workdir, end_marker="PTAP_END"):
     if end_marker not in text:
         raise SimulationError("%s: run did not reach its end, see %s" % (name, log))
     return text, cpu
+
+
+def side_by_side(calls, workers):
+    """Results of (function, arguments...) calls run on that many threads, in the calls' order.
+
+    Each call is meant to wait on one ngspice run, so workers is the number of runs at once.
+    """
+    if workers < 1:
+        raise ValueError("workers must be at least 1")
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(call[0], *call[1:]) for call in calls]
+        return [future.result() for future in futures]
 
 
 def measures(text, names):

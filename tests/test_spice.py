@@ -64,3 +64,25 @@ def test_operating_guide_reads_vp_and_ibias():
 def test_operating_guide_fails_without_vp():
     with pytest.raises(spice.SimulationError):
         spice.operating_guide("ibias = 3.3e-01\nvpp = 0.5\n")
+
+
+def test_side_by_side_keeps_order():
+    import time
+
+    def wait(seconds, value):
+        time.sleep(seconds)
+        return value
+
+    calls = [(wait, 0.05, "slow"), (wait, 0.0, "fast"), (wait, 0.02, "middle")]
+    assert spice.side_by_side(calls, 2) == ["slow", "fast", "middle"]
+    assert spice.side_by_side(calls, 1) == ["slow", "fast", "middle"]
+
+
+def test_side_by_side_raises_a_failed_run():
+    def fail():
+        raise spice.SimulationError("ngspice stopped")
+
+    with pytest.raises(spice.SimulationError):
+        spice.side_by_side([(fail,), (len, "ab")], 2)
+    with pytest.raises(ValueError):
+        spice.side_by_side([(len, "ab")], 0)

@@ -2,8 +2,6 @@ import csv
 import os
 import resource
 import sys
-import re
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -122,7 +120,7 @@ class Bench:
         self.env = spice.environment()
         self.work = Path(self.env["SIGNOFF_DIR"])
         self.vdd = spice.parameter("vdd", 0.7)
-        self.analysis = {}
+        self.run_cpu = {}
         self.start = resource.getrusage(resource.RUSAGE_CHILDREN)
         includes = [self.env["SIGNOFF_HEADER"], self.env["SIGNOFF_NETLIST"], BENCHES.parents[1] / "spice" / "ptap_line.sp"]
         self.includes = "".join(".include %s\n" % path for path in includes)
@@ -148,9 +146,7 @@ class Bench:
         return folder, text
 
     def simulate(self, name, folder, text, data, columns):
-        # Two runs go side by side, so each run's own time comes from its log.
-        spice.run(text, name, folder)
-        self.analysis[name] = run_seconds((folder / (name + ".log")).read_text())
+        self.run_cpu[name] = spice.run_timed(text, name, folder)[1]
         time, values = spice.read_wrdata(folder / data)
         if values.shape[1] != columns:
             raise spice.SimulationError("%s: %d columns, expected %d" % (name, values.shape[1], columns))
@@ -210,11 +206,6 @@ class Bench:
         return taps
 
 
-def run_seconds(log):
-    found = re.findall(r"Total analysis time \(seconds\) = (%s)" % spice.NUMBER, log)
-    return float(found[-1]) if found else float("nan")
-
-
 # BENCH
 
 def estimate(probe, weights):
@@ -239,10 +230,7 @@ def guess(code, vctl):
 
 
 def parallel(*calls):
-    workers = int(os.environ.get("LINE_WORKERS", "2"))
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(*call) for call in calls]
-        return [future.result() for future in futures]
+    return spice.side_by_side(calls, int(os.environ.get("LINE_WORKERS", "2")))
 
 
 def main():
@@ -330,16 +318,7 @@ def full_sweep(bench, probe, delay):
         raise spice.SimulationError("sweep_high: a stage edge is missing in the carry cycles")
 
     # Slots too short for codes slower than the estimate, as with codes out of order
-    missing = [point for point, value in measured.items() if np.isnan(value)]
-    if missing:
-        print("retried %d codes with long slots" % len(missing), file=sys.stderr)
-        longest = {vctl: 1.3 * delay(CODES - 1, vctl) for vctl in (VCTL_LOW, VCTL_HIGH, CARRY_VCTL)}
-        retry = [Slot(missing[0][0], missing[0][1], longest[missing[0][1]])]
-        retry += [Slot(code, vctl, longest[vctl]) for code, vctl in missing]
-        values = bench.stage_run("retry", retry)
-        if np.any(np.isnan(values[1:])):
-            raise spice.SimulationError("retry: a stage edge is missing with long slots")
-        measured.update(zip(missing, values[1:]))
+    measured.update(retry_short(bench, measured, delay))
 
     sweep = np.array([measured[(code, VCTL_LOW)] for code in range(CODES)])
     fast = np.array([measured[(code, VCTL_HIGH)] for code in range(CODES)])
@@ -369,16 +348,8 @@ def full_sweep(bench, probe, delay):
     slow_line = slow_taps[-1] - slow_taps[0]
     fast_line = fast_taps[-1] - fast_taps[0]
 
-    # Records
-    with open(bench.work / "tuning.csv", "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["code", "vctl", "delay_ps"])
-        for (code, vctl), value in sorted(measured.items()):
-            writer.writerow([code, "%.2f" % vctl, "%.3f" % (value * 1e12)])
-
-    print("fmin_ghz = %.4f" % (STAGES / slow_line * 1e-9))
-    print("fmax_ghz = %.4f" % (STAGES / fast_line * 1e-9))
-    print("overlap_pct = %.2f" % overlap)
+    write_delays(bench.work / "tuning.csv", measured)
+    print_range(slow_line, fast_line, overlap)
     print("stage_fmin_ghz = %.4f" % (1e-9 / sweep[-1]))
     print("stage_fmax_ghz = %.4f" % (1e-9 / fast[0]))
     print("line_stage_gap_slow_pct = %.2f" % (100 * (slow_line / STAGES / sweep[-1] - 1)))
@@ -397,9 +368,24 @@ def full_sweep(bench, probe, delay):
     print("trim_top_fmin_ghz = %.4f" % (1e-9 / trim_top[1]))
     print("vmid_delay_code0_ps = %.2f" % (measured[(0, CARRY_VCTL)] * 1e12))
     print("vmid_delay_code63_ps = %.2f" % (measured[(CODES - 1, CARRY_VCTL)] * 1e12))
-    for name, seconds in bench.analysis.items():
-        print("analysis_%s_s = %.0f" % (name, seconds))
+    for name, seconds in bench.run_cpu.items():
+        print("cpu_%s_s = %.0f" % (name, seconds))
     print("cpu_s = %.0f" % bench.cpu_total())
+
+
+def write_delays(path, measured):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["code", "vctl", "delay_ps"])
+        for (code, vctl), value in sorted(measured.items()):
+            writer.writerow([code, "%.2f" % vctl, "%.3f" % (value * 1e12)])
+
+
+def print_range(slow_line, fast_line, overlap):
+    """The three row figures, from the whole line's delays at the end codes."""
+    print("fmin_ghz = %.4f" % (STAGES / slow_line * 1e-9))
+    print("fmax_ghz = %.4f" % (STAGES / fast_line * 1e-9))
+    print("overlap_pct = %.2f" % overlap)
 
 
 def serving_codes(slow, fast, widen):
@@ -441,10 +427,10 @@ def retry_short(bench, measured, delay):
     if not missing:
         return {}
     print("retried %d codes with long slots" % len(missing), file=sys.stderr)
-    longest = {vctl: 1.3 * delay(CODES - 1, vctl) for vctl in (VCTL_LOW, VCTL_HIGH)}
+    longest = {vctl: 1.3 * delay(CODES - 1, vctl) for _, vctl in missing}
     retry = [Slot(missing[0][0], missing[0][1], longest[missing[0][1]])]
     retry += [Slot(code, vctl, longest[vctl]) for code, vctl in missing]
-    values = bench.stage_run("retry_%d" % len(bench.analysis), retry)
+    values = bench.stage_run("retry_%d" % len(bench.run_cpu), retry)
     if np.any(np.isnan(values[1:])):
         raise spice.SimulationError("retry: a stage edge is missing with long slots")
     return dict(zip(missing, values[1:]))
@@ -499,23 +485,16 @@ def ci_form(bench, probe, delay):
     slow_line = slow_taps[-1] - slow_taps[0]
     fast_line = fast_taps[-1] - fast_taps[0]
 
-    with open(bench.work / "codes.csv", "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["code", "vctl", "delay_ps"])
-        for (code, vctl), value in sorted(measured.items()):
-            writer.writerow([code, "%.2f" % vctl, "%.3f" % (value * 1e12)])
-
-    print("fmin_ghz = %.4f" % (STAGES / slow_line * 1e-9))
-    print("fmax_ghz = %.4f" % (STAGES / fast_line * 1e-9))
-    print("overlap_pct = %.2f" % overlap)
+    write_delays(bench.work / "codes.csv", measured)
+    print_range(slow_line, fast_line, overlap)
     print("stage_fmin_ghz = %.4f" % (1e-9 / probe[(CODES - 1, VCTL_LOW)]))
     print("stage_fmax_ghz = %.4f" % (1e-9 / probe[(0, VCTL_HIGH)]))
     if steps:
         print("code_step_locked_ps = %.3f" % (max(step for step, _ in steps) * 1e12))
     print("codes_measured = %d" % len(codes))
     print("measured codes: %s" % " ".join(map(str, codes)), file=sys.stderr)
-    for name, seconds in bench.analysis.items():
-        print("analysis_%s_s = %.0f" % (name, seconds))
+    for name, seconds in bench.run_cpu.items():
+        print("cpu_%s_s = %.0f" % (name, seconds))
     print("cpu_s = %.0f" % bench.cpu_total())
 
 

@@ -6,7 +6,6 @@ import re
 import resource
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -68,10 +67,8 @@ def log(text):
 
 
 def together(*calls):
-    """Run (function, arguments...) calls on two threads, one ngspice run each, in order."""
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        futures = [pool.submit(call[0], *call[1:]) for call in calls]
-        return [future.result() for future in futures]
+    """Two ngspice runs at a time."""
+    return spice.side_by_side(calls, 2)
 
 
 # DECKS

@@ -2,7 +2,6 @@ import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from time import monotonic
 
@@ -27,7 +26,7 @@ WINDOW = (0.27, 0.43)      # vctl that band search and tracking may use
 SEARCH_STEP = 0.015        # vctl either side of vmid in the search runs
 HELD_ROWS = 1              # the first edge is slow, so the converters wait one cycle
 RELEASE_AFTER = 0.1e-9     # past the second tap0 edge, as in the loop bench
-SETTLE_ROWS = 48           # eight converter time constants of six cycles at ss
+SETTLE_ROWS = 48           # eight time constants of six cycles; alder now settles in 7.77
 RESETTLE_ROWS = 14         # the converters work off the correction's own step
 HELD_SETTLE_ROWS = 4       # the held line still drifts by about 1 ps a cycle after power-up
 MEASURED_ROWS = 2          # whole reference cycles of clk_out periods
@@ -237,9 +236,7 @@ def analyse(work, seed, mode, vdd, output, time, waves, cpu):
 
 
 def run_all(jobs):
-    with ThreadPoolExecutor(max_workers=max(1, min(WORKERS, 10))) as pool:
-        futures = [pool.submit(function, *arguments) for function, arguments in jobs]
-        return [future.result() for future in futures]
+    return spice.side_by_side([(function, *arguments) for function, arguments in jobs], max(1, min(WORKERS, 10)))
 
 
 # MAIN

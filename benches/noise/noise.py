@@ -21,7 +21,7 @@ CODE_BITS = 6
 # Cycle 0 is the first pass, in which tap10 starts high from the uic start and falls 0.6 ns
 # in. Converter 2's held integrator was pulled about 10 mV off the hold bus during its pulse
 # in that cycle (tt), and stage 2's delay then moved by 8.6 ps between cycles 1 and 2, so the
-# baseline is taken from cycles 3 and 4. A shorter lead fails the baseline check at tt
+# baseline is taken from cycles 3 and 4. Fewer start cycles fail the baseline check at tt
 # (schematic): with the clamps opened at 0.25 ns, stages 3 and 4 move by 0.77 ps from cycle 2
 # to 3, and with the clamps held through the first pass, stage 2 moves by 3.0 ps from cycle 1
 # to 2.

@@ -134,9 +134,12 @@ SIGNOFF PASS from `signoff run signoff/ptap.toml` is signed off.
 
 CI (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 66.4 minutes
 on the commit that brought the period step and ended SIGNOFF OPEN, with every
-failing item on `signoff/pending`. The commit after it changes only the
-README, `doc/` and `signoff/pending`: it drops the pending row of `lock`,
-which passed at all three corners in that run. The benches in that run:
+failing item on `signoff/pending`. The commits after it record that run, drop
+the pending row of `lock`, which passed at all three corners, move the
+benches' side-by-side ngspice runs into one helper (`ptap.spice.side_by_side`)
+and let the line bench's full sweep and CI form share their retry and
+records. CI was run once more on the last of them, before it landed.
+The benches in the run of the period-step commit:
 
 | Bench | Runs | CPU a run (s) | Wall a run (s) |
 |---|---|---|---|

@@ -6,4 +6,4 @@ Fix: cycle 0 is a first pass that is not read, and cycles 1 and 2 form a straigh
 
 Second fix: on the hold bus that the common-mode loop drives, the bench stopped at its own baseline check (2 and 3 stages of 10 read at tt). The uic start dropped the hold bus by about 38 mV, and in the first pass, where tap10 starts high and falls 0.6 ns in, converter 2's held integrator was pulled about 10 mV off the bus during its pulse, so stage 2's delay moved by 8.6 ps between cycles 1 and 2 (runs of the noise bench at tt, schematic). The kick run now ties the hold bus, vcm and the converters' integrators and steering gates to their held values until 0.25 ns (start clamps, `doc/failures/loop-follower-start-kick.md`), and its baseline is cycles 3 and 4 with the kicks in cycles 5 and 6. The largest baseline drift is then 0.12 ps a cycle at tt, and every kick is read at tt, ss and ff (CI of the start-clamp commit).
 
-Shorter leads were tried later to save CPU. With the baseline in cycles 2 and 3 the check fails at every corner, and with the start clamps held through the first pass it fails at tt between cycles 1 and 2, so the lead stays at three cycles.
+Fewer start cycles before the baseline were tried later to save CPU. With the baseline in cycles 2 and 3 the check fails at every corner, and with the start clamps held through the first pass it fails at tt between cycles 1 and 2, so the baseline stays in cycles 3 and 4.
