@@ -1250,3 +1250,9 @@ signoff starts the benches in the order of the rows, eight at a time. The six
 line points and the loop at tt and ss start first, and the loop at ff, the
 mismatch bench and the noise bench as line points end, so the mismatch bench
 starts about 15 minutes in. It and the loop at ss set the wall time.
+
+The same CI on the commit after it, which changes no deck and no figure,
+took 74.8 minutes (4489 s) and read every figure above unchanged. Every
+bench took 12 to 20% more CPU (loop 3707, 4124 and 3520 s; line 947 to 1428
+s; noise 763 to 795 s; mismatch 3949 s and 3379 s wall), so the machine, not
+the tree, moved the time.

@@ -138,7 +138,9 @@ failing item on `signoff/pending`. The commits after it record that run, drop
 the pending row of `lock`, which passed at all three corners, move the
 benches' side-by-side ngspice runs into one helper (`ptap.spice.side_by_side`)
 and let the line bench's full sweep and CI form share their retry and
-records. CI was run once more on the last of them, before it landed.
+records. CI on the last of those commits read the same figures and ended
+SIGNOFF OPEN, but took 74.8 minutes, with 12 to 20% more CPU in every bench
+than the first run, so the 70-minute bar is not met with margin.
 The benches in the run of the period-step commit:
 
 | Bench | Runs | CPU a run (s) | Wall a run (s) |
