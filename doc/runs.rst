@@ -522,6 +522,81 @@ cycle (ff). The bench stays over 600 CPU seconds at ss and ff. The kick run,
 seven cycles at a 2 ps step, is about 60% of it, and the unchanged held-state
 run alone took 113 to 176 s with the machine's load.
 
+The bench was then cut again. The loop bench's held-state deck runs here at
+a 3 ps maximum step (the loop bench keeps 1 ps) and the chain at 3 ps. The
+kicks are behavioural sources, which set no breakpoints, so the kick run
+takes about 7385 time points instead of 7794. The ``.noise`` nodes are spread
+over three small decks (``noise_line.sp``, ``noise_path.sp``,
+``noise_loop.sp``), because every noise analysis repeats the operating point
+of its whole deck: the same spectra took 8 CPU seconds instead of 42 at ss
+(both forms run by hand). The kick run stays at 2 ps. At 3 ps the held
+state's steering gates sit 0.10 mV from those of the 1 ps run at tt. Runs of
+``signoff sim signoff/ptap.toml noise --corner C`` on that version, before
+the held-state deck took KLU (estimate, schematic), with the second CI run of
+the version before it in brackets:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - rj_rms_ps
+     - 3.525 (3.529)
+     - 3.584 (3.584)
+     - 2.981 (2.977)
+   * - line stages, bias pump and filter, converters, output path
+     - 2.230, 2.610, 0.801, 0.024
+     - 2.483, 2.525, 0.551, 0.072
+     - 1.854, 2.161, 0.880, 0.010
+   * - steering gain (ps/V)
+     - 992.3 (988.2)
+     - 649.1 (649.6)
+     - 1139.4 (1135.9)
+   * - CPU (s): held state, chain, ``.noise``, kick run, whole bench
+     - 61, 57, 8, 443, 569 (194, 78, 47, 456, 774)
+     - 59, 63, 11, 462, 593 (192, 90, 38, 442, 763)
+     - 80, 72, 10, 427, 589 (175, 92, 44, 484, 795)
+
+Every kick is read, and the baseline drifts are those of the CI run. The
+total moved by at most 0.004 ps and the line, bias and converter blocks by at
+most 0.42% (converters at tt, through the steering gain). The output-path
+block moved by +6%, -1% and -30% of itself at tt, ss and ff, which is 0.09,
+0.05 and 0.29 points of its 1.5 ps budget. Its few single kicks read under
+20 ps/fC and move with any change of the kick run's time points.
+
+The runs shared the machine at a load average of 3 to 7. The parts other than
+the kick run fell from 311 to 321 CPU seconds a corner to 126 to 162 s, but
+the kick run, seven cycles at 2 ps, took 427 to 462 s, as long as in the
+busier CI run. The bench is therefore just under 600 CPU seconds a corner
+under that load and does not reach 500.
+
+These were tried on the CI run's decks with ngspice by hand, with the estimate
+rebuilt from that run's other figures, and not kept:
+
+- The kick run at 3 ps takes 26% fewer Newton iterations, but it moved
+  rj_rms_ps by +0.029 ps at tt (bias, pump and filter +1.2%). At ff ngspice
+  stopped with a time step too small on ref_in 10 ps after the first falling
+  reference edge, also with the edges 0.37 ps off the grid, on Sparse 1.3 and
+  with itl4=40. At 2.5 ps it stopped about 50 ps after the second rising edge
+  (Sparse 1.3 too), and at 3 ps with xmu=0.4 at 0.39 ns. Gear at 3 ps ran,
+  but moved rj_rms_ps at ff by +0.147 ps and left two kicks unread.
+- The held state at 4 ps moved the steering gates by 0.39 mV at tt. That adds
+  to converter 2's step in the steering run and raised the steering gain by
+  1.6% (two ``signoff sim`` runs at tt, stopped in the kick run). At 8 ps the
+  deck stopped at ff with a time step too small on ibias.
+- ``.noise`` at two points a decade moved the total at ss by 0.002 ps and
+  saved about 1 s.
+
+With the held-state deck on KLU as well (the loop bench's change above), the
+same command at ss and ff, two runs at once on a machine with about four
+other ngspice runs, read rj_rms_ps 3.5843 and 2.9811 ps (3.5843 and 2.9805
+before KLU) in 415 and 442 CPU seconds: held state 46 and 56 s, chain
+calibration 85 and 97 s in all, kick run 324 and 340 s. The kick run took
+about 25% less CPU than in the runs above on the same deck, which is
+the machine's load, not the tree.
+
 Band coverage (``make line``)
 -----------------------------
 
@@ -696,6 +771,119 @@ Under the band-bits fault every code reaches the band, so the fault would
 cost about 1500 CPU seconds at each of six points in CI, and it is not
 entered as a ``[[fault]]`` yet.
 
+Shorter CI form of the line bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The CI form picks its codes and prints its three figures as before, with
+three changes to its decks and slots.
+
+* The seven idle converters of the stage deck are one instance, whose pin
+  currents F sources copy six more times onto the shared nets. On the tt,
+  -40 C probe deck the stage delays matched seven instances within 0.0002 ps
+  (rising) and 0.0014 ps (falling), at 51.5 s of CPU against 69.8 s.
+* A sweep slot lasts 1.08 times the estimated delay plus 70 ps in each phase
+  (1.15 times plus 100 ps before), and its low phase also covers the next
+  code. A slot counts only if the output edge came at least 30 ps before the
+  input's next edge in both phases and the measured stage held the slot's
+  code at its input edge. Other codes are measured again, first with slots
+  for 1.3 times their own estimate, then with the long slots. The probe runs
+  again only the points that a guess left short.
+* The whole-line runs end 1.03 periods after the launch instead of 1.1, and
+  run again at full length if tap10 has not risen.
+
+Both decks keep the 2 ps step (``doc/failures/line-step-converter-pulse.md``).
+Launching the whole line's rising edge 1.5 stage delays behind the falling
+one, instead of a quarter period, moved fmax by +0.27% at tt and -40 C and
++0.48% at ff and -40 C, so the quarter period stays. Runs of ``signoff sim
+signoff/ptap.toml line --corner C --at temp=T`` in a copy of the tree, one
+worker, two points at a time, schematic. The CI figures in brackets are from
+the second CI run of the period-step tree. CPU time on this machine moved by
+up to 35% with its load (the same tt, -40 C sweep deck took 412 s and 302 s),
+so the simulated time is given as well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - fmin (GHz)
+     - fmax (GHz)
+     - overlap (%)
+     - codes measured
+     - stage and whole-line decks (ns simulated)
+     - CPU (s)
+   * - tt, -40 C
+     - 1.2640
+     - 9.5878
+     - 97.38 (97.36)
+     - 50 (50)
+     - 103 and 12.3 (114 and 12.9)
+     - 893 (1406)
+   * - tt, 105 C
+     - 1.9889
+     - 10.119
+     - 95.87 (96.03)
+     - 52 (52)
+     - 90.0 and 8.5 (101 and 8.9)
+     - 827 (1180)
+   * - ss, -40 C
+     - 0.8782
+     - 7.1265
+     - 97.22 (97.17)
+     - 29 (27)
+     - 99.8 and 17.2 (83.5 and 18.1)
+     - 793 (1216)
+   * - ss, 105 C
+     - 1.4127
+     - 7.4092
+     - 94.22 (94.00)
+     - 32 (31)
+     - 76.5 and 11.6 (70.3 and 12.2)
+     - 637 (947)
+   * - ff, -40 C
+     - 1.8285
+     - 12.688
+     - 97.65 (97.63)
+     - 64 (64)
+     - 107 and 8.8 (119 and 9.3)
+     - 725 (1428)
+   * - ff, 105 C
+     - 2.8090
+     - 13.576
+     - 97.25 (97.25)
+     - 47 (48)
+     - 72.6 and 6.3 (82.6 and 6.6)
+     - 717 (983)
+   * - tt, -40 C, band bits 0 and 5 swapped
+       (``tests/faults/stage_band_bits_swapped.patch`` in a copy)
+     - 1.2640
+     - 9.5874
+     - -29.91 (-30.20)
+     - 64 (64)
+     - 139 and 12.3
+     - 1190 (1554)
+
+fmin and fmax are those of the CI run. Against the CI records, the median
+stage delay of each point and vctl end came out 0.1 to 0.8 ps shorter, and
+code 32 at 0.27 V came out 1.3 to 3.7 ps longer at tt and at ff and 105 C,
+because a slot's delay depends on the slots before it. The overlap moved by
+-0.16 to +0.22 points. The probe at ss and -40 C read code 0 at 0.43 V as
+143.4 ps in its first slot, against 141.1 ps in the CI run's longer one. The
+earlier probe read code 63 at 0.43 V with a low phase too short for that
+code's fall (303.1 ps, about 307.4 ps with a longer low phase), which the new
+slot checks catch.
+
+The form still misses 300 CPU seconds a point by a factor of 2.1 to 3, and
+the band-bits fault costs about 1200 s. Three parts set the rest at tt and
+-40 C: the whole line at code 63 and 0.27 V (10.5 ns of the whole-line deck,
+238 s), the two sweeps (59.5 and 28.1 ns of the stage deck for 50 codes,
+480 s) and the probes (124 s). At ss the tighter slots cost more time than
+they save. At -40 C the driver's latch window at code 7 came to 71 ps, too
+short at that corner, so six codes ran again at each ss point, and the
+estimate's larger error (4.1 and 4.2%) added one code. The stage deck then
+simulated 99.8 and 76.5 ns against the CI run's 83.5 and 70.3 ns, and the
+CPU fell only through the smaller deck. The full sweep (``make line``) shares
+the stage deck but was not rerun.
+
 Mismatch jitter at ss (``benches/mismatch/mismatch.py``)
 -----------------------------------------------
 
@@ -780,6 +968,85 @@ are 6.2 time constants, and the line delay error after the correction is
 signoff reads its figures as not measured. A second run with KLU in the deck
 read the same figures within 0.012 ps and took more CPU (3487 s), so the deck
 keeps the default solver. The other four seeds were not run on this tree.
+
+The CI form now settles for 63 cycles, 8.1 time constants at 7.78 cycles,
+before the first vctl correction. With no pump the trims' common mode walks
+the line delay by 0.9 to 1.5 ps a cycle in seed alder (from -24 ps at cycle 8
+to +34 ps at cycle 49 in the run above), so one correction and 14 resettling
+cycles cannot end within 3 ps. The bench therefore corrects vctl a second
+time, two cycles before the measured ones. That step's gain is the line's
+answer two cycles after the first step less two cycles of the walk, and the
+step aims at the error expected halfway through the measured cycles. Every
+delay the deck reads is a trig and targ measure, since a measured time keeps
+only seven digits (0.1 ps at 100 ns). The settling cycles of the correction
+run step at most 4 ps. From a quarter period before the measured cycles, a
+PWL source with a corner every 3.6 ps holds every step at 1.9 ps or less, and
+the bench fails a run with a longer step there. The fallback run keeps 2 ps
+throughout.
+
+We compared the two steps on the old schedule (48 cycles, one correction,
+alder, schematic, the correction run by hand in a copy of the tree):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 2 ps (CI run above)
+     - 4 ps, 1.9 ps when measured
+   * - period jitter pp, correction (ps)
+     - 16.26
+     - 15.97
+   * - line delay error before and after the correction (ps)
+     - 34.36, 19.57
+     - 34.46, 19.39
+   * - interval residual rms (ps)
+     - 4.09
+     - 4.07
+   * - converter time constant (cycles)
+     - 7.766
+     - 7.777
+   * - time points, CPU of the correction run (s)
+     - 68410, 3081 (CI)
+     - 39983, about 2150
+
+Tap edges moved by up to 0.28 ps. The jitter moved by 0.29 ps, all of it in
+the wrap interval, which carries the line delay error. On the first 8.5 ns of
+the CI correction deck KLU saved about 5%, within the machine's load, so the
+deck keeps the default solver.
+
+A run of the new form with ``signoff sim signoff/ptap.toml mismatch --corner
+ss`` (schematic, alder, beside three other workers' runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - alder
+   * - band code, vctl, K_DL
+     - 6, 0.3266 V, -6.466 ns/V
+   * - period jitter pp, correction and fallback (ps), ratio
+     - 14.65, 59.46, 4.06
+   * - line delay error before the first correction (ps), step
+     - 53.06, 8.21 mV
+   * - error after 14 resettling cycles (ps), walk (ps a cycle)
+     - 14.41, 0.87
+   * - step gain (ns/V), second step
+     - -6.59, 2.52 mV
+   * - line delay error in the measured cycles, correction and fallback (ps)
+     - 0.35 and 1.27, 1.32
+   * - time constants before the correction, time constant (cycles)
+     - 8.10, 7.78
+   * - interval residual rms, correction and fallback (ps)
+     - 4.31, 18.57
+   * - nearest trim to a rail (mV)
+     - 191
+   * - CPU (s): code, search, correction, fallback, whole bench
+     - 120, 252, 2433, 507, 3312
+
+The jitter row is now measured, 14.65 ps against 14. In the measured cycles
+the wrap interval is 205.5 and 207.5 ps against 192 to 203 ps for the others,
+because the converters are still working off the second step. The bench took
+44 minutes of wall time. The other four seeds were not run.
 
 Closed loop at three corners (``make corners``)
 -----------------------------------------------
@@ -1256,3 +1523,64 @@ took 74.8 minutes (4489 s) and read every figure above unchanged. Every
 bench took 12 to 20% more CPU (loop 3707, 4124 and 3520 s; line 947 to 1428
 s; noise 763 to 795 s; mismatch 3949 s and 3379 s wall), so the machine, not
 the tree, moved the time.
+
+Solver and time step on the largest decks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We took the decks of the second CI run above out of its run folders,
+shortened their stop time, and ran each variant by hand with ``ngspice -b``
+and signoff's start-up file, several at once on an otherwise idle machine.
+Matrix load (BSIM-CMG evaluation) was over 95% of every run, and every run
+sat at its maximum step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck (corner)
+     - Variant
+     - CPU (s)
+     - Against the 2 ps run with Sparse 1.3
+   * - loop transistor run, first 8 ns (ss)
+     - 2 ps, Sparse 1.3
+     - 445
+     -
+   * -
+     - 2 ps, KLU
+     - 369
+     - no edge of tap0, tap10 or clk_out moved by 0.001 ps
+   * -
+     - 3 ps, KLU
+     - 273
+     - clk_out edges moved by up to 0.45 ps
+   * - loop settling run, first 12 ns (ss)
+     - 2 ps, KLU
+     - 145 (147 with Sparse 1.3)
+     - unchanged
+   * -
+     - 3 ps, KLU
+     - 102
+     - tap10 edges moved by up to 0.22 ps
+   * - line stage deck, sweep at 0.27 V, first 20 ns (tt, -40 C)
+     - 3 ps, KLU
+     - 126 (177 at 2 ps)
+     - stage delays within 0.011 ps (rising) and 0.049 ps (falling)
+   * -
+     - 4, 5, 8 and 10 ps
+     - stopped
+     - "Timestep too small", trouble with node band0, with trap and with gear, with rshunt 1e12, with itl4 50, and with Sparse 1.3
+   * - line whole-line deck, code 63 at 0.27 V (tt, -40 C)
+     - 3 ps, KLU
+     - stopped
+     - "Timestep too small" at 2.37 ns, trouble with node load (265 s for the whole run at 2 ps)
+
+So the loop bench's transistor, calibration and held-state decks now run on
+KLU, and no loop deck takes a larger step. The loop bench at ss with KLU
+(``signoff sim signoff/ptap.toml loop --corner ss``, beside three other
+workers) read the figures of the second CI run within a few thousandths:
+locked 1, d -4.105 ps (-4.102 ps in CI), K 0.1000 against the settling run's
+0.0840 (+19.00%, against +18.97% in CI), residual 0.0418 ps (0.0417 ps),
+spur -36.966 dBc (-36.969 dBc), power 0.332 mW.
+Its calibration took 427 s against 501 s, the settling run 1489 s against
+1495 s, and the transistor run 1400 s against 1398 s on that busier machine,
+so the whole-run gain of the 8 ns test was not seen there; the bench took
+4010 s of CPU and 3927 s of wall time.

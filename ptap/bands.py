@@ -95,17 +95,20 @@ def worst_deviation(reference, records):
     return float(np.max(np.abs(rows - base)))
 
 
-def slot_delays(input_rises, input_falls, output_rises, starts, stops):
+def slot_delays(input_rises, input_falls, output_rises, starts, stops, guard=0.0):
     """Delay in each window from the input's rising edge to the output's, or nan.
 
     A window gives nan when the input did not rise in it, or when the output did not
-    rise before the input fell again (the slot was too short for the stage).
+    rise at least guard before the input fell again (the slot was too short for the
+    stage). Swapping rises and falls gives the falling delays the same way.
     """
     rises = np.asarray(input_rises, dtype=float)
     falls = np.asarray(input_falls, dtype=float)
     outputs = np.asarray(output_rises, dtype=float)
     if len(starts) != len(stops) or len(starts) == 0:
         raise ValueError("windows are empty or unpaired")
+    if not np.isfinite(guard) or guard < 0:
+        raise ValueError("guard must be finite and not negative")
     delays = np.full(len(starts), np.nan)
     for index, (start, stop) in enumerate(zip(starts, stops)):
         found = rises[(rises >= start) & (rises < stop)]
@@ -115,7 +118,7 @@ def slot_delays(input_rises, input_falls, output_rises, starts, stops):
             continue
         turn = falls[falls > found[0]]
         end = min(stop, turn[0]) if turn.size else stop
-        later = outputs[(outputs > found[0]) & (outputs < end)]
+        later = outputs[(outputs > found[0]) & (outputs < end - guard)]
         if later.size:
             delays[index] = later[0] - found[0]
     return delays
@@ -136,3 +139,26 @@ def largest_step_within(delays, low, high, codes=None, count=None):
     first, second = max(pairs, key=lambda pair: abs(array[pair[1]] - array[pair[0]]))
     step = abs(array[second] - array[first])
     return float(step), int(first if codes is None else codes[first])
+
+
+def held_codes(time, bits, rises, starts, stops, level):
+    """Code on the bit columns (bit 0 first) at the one rising edge in each window, or -1.
+
+    A window without exactly one edge gives -1.
+    """
+    times = np.asarray(time, dtype=float)
+    levels = np.asarray(bits, dtype=float)
+    edges = np.asarray(rises, dtype=float)
+    if times.ndim != 1 or levels.ndim != 2 or levels.shape[0] != times.size or times.size < 2:
+        raise ValueError("bits must be one column a bit over the time points")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(levels))) or np.any(np.diff(times) <= 0):
+        raise ValueError("time must rise and every level be finite")
+    if len(starts) != len(stops) or len(starts) == 0:
+        raise ValueError("windows are empty or unpaired")
+    codes = np.full(len(starts), -1)
+    for index, (start, stop) in enumerate(zip(starts, stops)):
+        found = edges[(edges >= start) & (edges < stop)]
+        if found.size == 1:
+            held = [np.interp(found[0], times, levels[:, bit]) > level for bit in range(levels.shape[1])]
+            codes[index] = sum(1 << bit for bit, value in enumerate(held) if value)
+    return codes

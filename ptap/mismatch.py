@@ -153,6 +153,42 @@ def line_delay_errors(table, period):
     return table[:, -1] - table[:, 0] - period
 
 
+def step_gain(errors, row, step, lead=2):
+    """Line delay change per volt of a vctl step made just after row, read lead rows later.
+
+    The walk of the row before the step is taken out of the change.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if not 1 <= row < row + lead < len(errors) or lead < 1:
+        raise ValueError("rows %d to %d are outside the record" % (row - 1, row + lead))
+    if not np.isfinite(step) or step == 0:
+        raise ValueError("no vctl step")
+    walk = errors[row] - errors[row - 1]
+    gain = (errors[row + lead] - errors[row] - lead * walk) / step
+    if not np.isfinite(gain) or gain == 0:
+        raise ValueError("the line delay did not answer the step")
+    return float(gain)
+
+
+def aimed_step(errors, row, rows_ahead, gain):
+    """vctl step that cancels the error expected rows_ahead rows after row, at the walk of that row."""
+    errors = np.asarray(errors, dtype=float)
+    if not 1 <= row < len(errors):
+        raise ValueError("row %d is outside the record" % row)
+    if not np.isfinite(gain) or gain == 0 or not rows_ahead >= 0:
+        raise ValueError("bad gain or row count")
+    walk = errors[row] - errors[row - 1]
+    return float(-(errors[row] + rows_ahead * walk) / gain)
+
+
+def largest_magnitude(values):
+    """The entry of a sequence that lies farthest from zero, with its sign."""
+    values = np.asarray(values, dtype=float).ravel()
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise ValueError("no finite values")
+    return float(values[np.argmax(np.abs(values))])
+
+
 def intervals(table):
     """The ten intervals that the converters compare, from the second row on.
 
@@ -207,6 +243,20 @@ def window_jitter(clock_edges, start, periods):
     if after.size < periods + 1:
         raise ValueError("%d clock edges after %.4g, %d needed" % (after.size, start, periods + 1))
     return period_jitter_pp(after[:periods + 1])
+
+
+def largest_step(time, start):
+    """Largest time step of a record from the step that holds start to the end.
+
+    wrdata prints ten digits, so the points that ngspice takes just after a breakpoint can print equal.
+    """
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or time.size < 2 or not np.all(np.isfinite(time)) or np.any(np.diff(time) < 0):
+        raise ValueError("time must be finite and rising")
+    if not time[0] <= start < time[-1]:
+        raise ValueError("start %.4g is outside the record" % start)
+    first = np.searchsorted(time, start, side="right") - 1
+    return float(np.diff(time[first:]).max())
 
 
 def clock_edges(time, value, vdd):

@@ -113,6 +113,35 @@ def test_slot_delays_missing_input_gives_nan():
     assert np.isnan(delays[1])
 
 
+def test_slot_delays_guard_known_answer():
+    # outputs 100 ps and 20 ps ahead of the input falls, against a 50 ps guard
+    rises = [1.0e-9, 3.0e-9]
+    falls = [2.0e-9, 4.0e-9]
+    outputs = [1.9e-9, 3.98e-9]
+    delays = bands.slot_delays(rises, falls, outputs, [0.9e-9, 2.9e-9], [2.9e-9, 4.9e-9], guard=50e-12)
+    assert delays[0] == pytest.approx(0.9e-9)
+    assert np.isnan(delays[1])
+    assert bands.slot_delays(rises, falls, outputs, [0.9e-9, 2.9e-9], [2.9e-9, 4.9e-9])[1] == pytest.approx(0.98e-9)
+
+
+def test_slot_delays_falling_edges_with_swapped_inputs():
+    # the same windows read from each input fall to the output fall
+    rises = [1.0e-9, 3.0e-9]
+    falls = [2.0e-9, 4.0e-9]
+    output_falls = [2.3e-9, 4.2e-9]
+    delays = bands.slot_delays(falls, rises, output_falls, [1.5e-9, 3.5e-9], [3.5e-9, 5.5e-9], guard=50e-12)
+    assert delays == pytest.approx([0.3e-9, 0.2e-9])
+    # an output fall 40 ps ahead of the next input rise is too late
+    late = bands.slot_delays(falls, rises, [2.96e-9, 4.2e-9], [1.5e-9, 3.5e-9], [3.5e-9, 5.5e-9], guard=50e-12)
+    assert np.isnan(late[0])
+
+
+def test_slot_delays_garbled_guard_fails():
+    for guard in (-1e-12, float("nan")):
+        with pytest.raises(ValueError):
+            bands.slot_delays([1e-9], [2e-9], [1.2e-9], [0.9e-9], [2.9e-9], guard=guard)
+
+
 def test_slot_delays_two_inputs_fail():
     with pytest.raises(ValueError):
         bands.slot_delays([1e-9, 1.5e-9], [1.2e-9, 2e-9], [1.1e-9], [0.9e-9], [2.9e-9])
@@ -183,3 +212,43 @@ def test_step_within_over_codes_needs_neighbours():
     # code 20 lies in the window, code 19 was not measured
     with pytest.raises(ValueError):
         bands.largest_step_within([212e-12, 260e-12], 200e-12, 250e-12, codes=[20, 21], count=64)
+
+
+# HELD CODES
+
+def held_levels():
+    # bits 0 and 2 high until 2 ns, then bit 1 alone
+    time = np.array([0.0, 1.0e-9, 2.0e-9, 2.1e-9, 4.0e-9])
+    bits = np.array([[0.7, 0.0, 0.7], [0.7, 0.0, 0.7], [0.7, 0.0, 0.7], [0.0, 0.7, 0.0], [0.0, 0.7, 0.0]])
+    return time, bits
+
+
+def test_held_codes_known_answer():
+    time, bits = held_levels()
+    codes = bands.held_codes(time, bits, [1.5e-9, 3.0e-9], [1.0e-9, 2.5e-9], [2.5e-9, 4.0e-9], 0.35)
+    assert list(codes) == [5, 2]
+
+
+def test_held_codes_bit_order_matters():
+    # bits 0 and 1 swapped read 6 and 1
+    time, bits = held_levels()
+    swapped = bits[:, [1, 0, 2]]
+    assert list(bands.held_codes(time, swapped, [1.5e-9, 3.0e-9], [1.0e-9, 2.5e-9], [2.5e-9, 4.0e-9], 0.35)) == [6, 1]
+
+
+def test_held_codes_window_without_one_edge():
+    time, bits = held_levels()
+    codes = bands.held_codes(time, bits, [1.5e-9, 1.6e-9], [1.0e-9, 2.5e-9], [2.5e-9, 4.0e-9], 0.35)
+    assert list(codes) == [-1, -1]
+
+
+def test_held_codes_garbled_input_fails():
+    time, bits = held_levels()
+    with pytest.raises(ValueError):
+        bands.held_codes(time[:-1], bits, [1.5e-9], [1.0e-9], [2.5e-9], 0.35)
+    garbled = bits.copy()
+    garbled[1, 0] = float("nan")
+    with pytest.raises(ValueError):
+        bands.held_codes(time, garbled, [1.5e-9], [1.0e-9], [2.5e-9], 0.35)
+    with pytest.raises(ValueError):
+        bands.held_codes(time, bits, [1.5e-9], [1.0e-9], [], 0.35)

@@ -5,9 +5,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ptap.mismatch import (clock_edges, gaussian_offsets, intervals, largest, line_delay_errors, line_gain,
-                           mismatch_copy, named, parse_subcircuits, rail_distance, ratios, residual_rms, smallest,
-                           tap_table, time_constant, vctl_for, window_jitter)
+from ptap.mismatch import (aimed_step, clock_edges, gaussian_offsets, intervals, largest, largest_magnitude,
+                           largest_step, line_delay_errors, line_gain, mismatch_copy, named, parse_subcircuits,
+                           rail_distance, ratios, residual_rms, smallest, step_gain, tap_table, time_constant,
+                           vctl_for, window_jitter)
 
 CASES = Path(__file__).parent / "cases"
 PERIOD = 2000.0  # ps
@@ -145,6 +146,55 @@ def test_time_constant_rejects_growth_and_flat_records(rows, first, last):
         time_constant(rows, first, last)
 
 
+# VCTL STEPS
+
+def walking_errors(rows, walk, step_row=None, change=0.0):
+    """Line delay errors in s that walk by a fixed amount a row, with a step's change two rows on."""
+    errors = walk * np.arange(rows, dtype=float)
+    if step_row is not None:
+        errors[step_row + 1] += 0.4 * change
+        errors[step_row + 2:] += change
+    return errors
+
+
+def test_step_gain_takes_out_the_walk():
+    errors = walking_errors(12, 1.5e-12, step_row=5, change=-32.5e-12)
+    assert step_gain(errors, 5, 0.005) == pytest.approx(-6.5e-9)
+    assert step_gain(errors, 5, -0.005) == pytest.approx(6.5e-9)
+    falling = walking_errors(12, -1.5e-12, step_row=5, change=16.25e-12)
+    assert step_gain(falling, 5, -0.0025) == pytest.approx(-6.5e-9)
+
+
+@pytest.mark.parametrize("row, step", [(0, 0.005), (10, 0.005), (5, 0.0), (5, float("nan"))])
+def test_step_gain_rejects_bad_rows_and_steps(row, step):
+    with pytest.raises(ValueError):
+        step_gain(walking_errors(12, 1.5e-12, step_row=5, change=-32.5e-12), row, step)
+
+
+def test_aimed_step_cancels_the_error_ahead():
+    errors = walking_errors(12, 1.2e-12) - 1.2e-12    # 10.8 ps at row 10
+    step = aimed_step(errors, 10, 2.5, -6.5e-9)
+    assert step == pytest.approx(13.8e-12 / 6.5e-9)
+    assert errors[10] + 2.5 * 1.2e-12 - 6.5e-9 * step == pytest.approx(0.0, abs=1e-18)
+    assert aimed_step(-errors, 10, 2.5, -6.5e-9) == pytest.approx(-step)
+    assert aimed_step(errors, 10, 0.0, -6.5e-9) == pytest.approx(10.8e-12 / 6.5e-9)
+
+
+@pytest.mark.parametrize("row, ahead, gain", [(0, 2.5, -6.5e-9), (12, 2.5, -6.5e-9), (10, -1.0, -6.5e-9),
+                                              (10, 2.5, 0.0), (10, 2.5, float("nan"))])
+def test_aimed_step_rejects_bad_input(row, ahead, gain):
+    with pytest.raises(ValueError):
+        aimed_step(walking_errors(12, 1.2e-12), row, ahead, gain)
+
+
+def test_largest_magnitude_keeps_its_sign():
+    assert largest_magnitude([1.0, -3.0, 2.0]) == -3.0
+    assert largest_magnitude(np.array([[0.5, 2.5], [-1.0, 0.0]])) == 2.5
+    for values in ([], [1.0, float("nan")]):
+        with pytest.raises(ValueError):
+            largest_magnitude(values)
+
+
 # OUTPUT CLOCK
 
 def test_window_jitter_from_start_and_count():
@@ -164,6 +214,25 @@ def test_window_jitter_needs_enough_edges():
         window_jitter(edges, 0.0, 20)
     with pytest.raises(ValueError):
         window_jitter(edges, 0.0, 1)
+
+
+def test_largest_step_from_the_step_that_holds_start():
+    time = np.concatenate([np.arange(0.0, 100.0, 4.0), np.arange(100.0, 150.0, 2.0), [150.0, 152.5]])
+    assert largest_step(time, 100.0) == pytest.approx(2.5)
+    assert largest_step(time, 99.0) == pytest.approx(4.0)
+    assert largest_step(time, 0.0) == pytest.approx(4.0)
+
+
+def test_largest_step_takes_repeated_points():
+    assert largest_step([0.0, 2.0, 2.0, 3.5, 5.0], 2.0) == pytest.approx(1.5)
+    assert largest_step([0.0, 2.0, 2.0, 3.5, 5.0], 1.0) == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("time, start", [([0.0, 2.0, 4.0], 4.0), ([0.0, 2.0, 4.0], -1.0), ([0.0, 2.0, 1.0], 0.5),
+                                         ([0.0, float("nan"), 4.0], 1.0), ([0.0], 0.0)])
+def test_largest_step_rejects_bad_records(time, start):
+    with pytest.raises(ValueError):
+        largest_step(time, start)
 
 
 def test_clock_edges_are_rising_at_half_supply():

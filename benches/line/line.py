@@ -25,7 +25,11 @@ LEAD = 300e-12
 SOURCE_EDGE = 20e-12
 MARGIN = 100e-12
 SETTLE = 60e-12   # vp and the trim nodes after a vctl step
-MAX_STEP = "2p"   # at 5 ps the code latches stopped the run with a time step too small
+MAX_STEP = "2p"   # longer steps stop at a converter pulse (doc/failures/line-step-converter-pulse.md)
+CI_SCALE = 1.08   # CI slots, the estimate is within about 3% on measured codes
+CI_MARGIN = 70e-12
+WHOLE_STRETCH = 1.03   # whole-line run after the launch in periods, the line is within 1% of ten stages
+GUARD = 30e-12    # least time from an output edge to the input's next edge in the CI form
 SWEEP = os.environ.get("PTAP_LINE_SWEEP", "ci")   # full for make line
 SELECT_MARGIN = 0.05   # estimated ranges widened by this much when picking codes
 
@@ -33,11 +37,19 @@ SELECT_MARGIN = 0.05   # estimated ranges widened by this much when picking code
 # STIMULUS
 
 class Slot:
-    def __init__(self, code, vctl, delay, high=None):
+    def __init__(self, code, vctl, delay, high=None, scale=1.15, margin=MARGIN):
         self.code, self.vctl, self.delay = code, vctl, delay
-        self.high = high if high is not None else 1.15 * delay + MARGIN
+        self.scale, self.margin = scale, margin
+        self.high = high if high is not None else scale * delay + margin
         self.low = self.high
         self.rise = 0.0
+        self.follow = False   # low phase also long enough for the next slot's code
+
+
+def tight(code, vctl, delay):
+    slot = Slot(code, vctl, delay, scale=CI_SCALE, margin=CI_MARGIN)
+    slot.follow = True
+    return slot
 
 
 def pwl(points):
@@ -55,13 +67,21 @@ def bits(code):
 
 
 def schedule(slots):
-    """Slot start times. A vctl step gets a longer low phase, after the measured fall."""
+    """Slot start times. A vctl step gets a longer low phase, after the measured fall.
+
+    The falling edge already runs on the next slot's code, so a tight slot's low phase
+    also covers the next code's delay.
+    """
     time = LEAD
     for index, slot in enumerate(slots):
         slot.rise = time
-        if index + 1 < len(slots) and slots[index + 1].vctl != slot.vctl:
-            delay = max(slot.delay, slots[index + 1].delay)
-            slot.low = max(slot.low, 2.2 * delay + MARGIN + SETTLE)
+        if index + 1 < len(slots):
+            after = slots[index + 1]
+            if after.vctl != slot.vctl:
+                delay = max(slot.delay, after.delay)
+                slot.low = max(slot.low, 2.2 * delay + MARGIN + SETTLE)
+            elif slot.follow:
+                slot.low = max(slot.low, slot.scale * after.delay + slot.margin)
         time += slot.high + slot.low
     return time
 
@@ -152,28 +172,42 @@ class Bench:
             raise spice.SimulationError("%s: %d columns, expected %d" % (name, values.shape[1], columns))
         return time, values
 
-    def stage_run(self, name, slots, trim_end=0, load=None, carry_events=()):
+    def stage_run(self, name, slots, trim_end=0, load=None, carry_events=(), checked=False):
         """Stage delay of every slot, nan where a slot or the one before it came out too short.
 
         A stage whose output never rose also skipped its latch window, so the next slot
-        may have run on the old code.
+        may have run on the old code. A checked run also needs each output edge GUARD ahead
+        of the input's next edge, and the measured stage's latched code to be the slot's.
         """
         pattern = stage_pattern(slots, self.vdd, load, carry_events)
         folder, text = self.deck(name, "line_stage.sp", "line_stage_pattern.inc", pattern, {"trim_end": trim_end})
-        time, values = self.simulate(name, folder, text, "line_stage.dat", 6)
+        time, values = self.simulate(name, folder, text, "line_stage.dat", 12)
         level = self.vdd / 2
+        guard = GUARD if checked else 0.0
+        input_rises = edges(time, values[:, 0], level)
+        input_falls = edges(time, values[:, 0], level, rising=False)
         starts = [slot.rise for slot in slots]
         stops = [slot.rise + slot.high + slot.low for slot in slots]
-        delays = bands.slot_delays(edges(time, values[:, 0], level), edges(time, values[:, 0], level, rising=False),
-                                   edges(time, values[:, 2], level), starts, stops)
+        delays = bands.slot_delays(input_rises, input_falls, edges(time, values[:, 2], level), starts, stops, guard)
+        if checked:
+            # Falling edges in windows from each source fall to the next one
+            fall_starts = [slot.rise + slot.high for slot in slots]
+            fall_stops = [slot.rise + slot.high for slot in slots[1:]] + [time[-1]]
+            falls = bands.slot_delays(input_falls, input_rises, edges(time, values[:, 2], level, rising=False),
+                                      fall_starts, fall_stops, guard)
+            delays[1:][np.isnan(falls[:-1])] = np.nan
+            seen = bands.held_codes(time, values[:, 6:12], input_rises, starts, stops, level)
+            wrong = seen != np.array([slot.code for slot in slots])
+            delays[1:][wrong[1:]] = np.nan
         delays[1:][np.isnan(delays[:-1])] = np.nan
         return delays
 
-    def whole_run(self, name, code, vctl, period):
+    def whole_run(self, name, code, vctl, period, stretch=None):
+        """Rising edge time at every tap, or None when a run of stretch periods ended before tap10 rose."""
         vdd = self.vdd
         fall = LEAD
         rise = LEAD + period / 4
-        stop = rise + 1.1 * period + MARGIN
+        stop = rise + (stretch or 1.1) * period + MARGIN
         lines = ["Vref ref_source 0 %s" % pwl([(0, vdd), (fall, vdd), (fall + SOURCE_EDGE, 0),
                                                (rise, 0), (rise + SOURCE_EDGE, vdd)]),
                  "Vctl vctl 0 %g" % vctl,
@@ -184,7 +218,8 @@ class Bench:
                 lines.append("Rb%d_%d b%d_%d_source b%d_%d 1k" % (stage, bit, stage, bit, stage, bit))
                 lines.append("Cw_b%d_%d b%d_%d vss {cwire}" % (stage, bit, stage, bit))
         # Start with the line high, so the measured rising edge runs a quarter period behind a
-        # falling one and meets band plates already charged, as in a running line.
+        # falling one and meets band plates already charged, as in a running line. At 1.5
+        # stage delays behind it the fast line came out 0.3 to 0.5% faster.
         lines.append(".ic %s" % " ".join("v(xline.q%d_%d)=%g v(xline.xstage%d.xl%d.qb)=%g"
                                          % (stage, bit, vdd * level, stage, bit, vdd * (1 - level))
                                          for stage in range(1, STAGES + 1) for bit, level in enumerate(bits(code))))
@@ -197,6 +232,8 @@ class Bench:
         for tap in range(STAGES + 1):
             found = edges(time, values[:, tap], vdd / 2)
             found = found[found > rise]
+            if stretch and tap == STAGES and found.size == 0 and len(taps) == STAGES:
+                return None
             if found.size != 1:
                 raise spice.SimulationError("%s: tap%d has %d rising edges after the launch" % (name, tap, found.size))
             taps.append(found[0])
@@ -239,7 +276,7 @@ def main():
     if SWEEP not in ("ci", "full"):
         raise ValueError("PTAP_LINE_SWEEP is %r, not full or unset" % SWEEP)
     print("line bench at %s and %g C, %s form" % (spice.corner(), temp, SWEEP), file=sys.stderr)
-    probe, weights, delay = probe_line(bench)
+    probe, weights, delay = probe_line(bench, checked=SWEEP == "ci")
 
     if os.environ.get("LINE_PROBE_ONLY"):
         # Design runs outside CI stop here, with the sweep's figures estimated from the probe
@@ -258,28 +295,53 @@ def main():
         ci_form(bench, probe, delay)
 
 
-def probe_line(bench):
+def probe_line(bench, checked=False):
     # Probe the corners of the code and vctl window, with longer slots if a guess was short
     points = [(0, VCTL_HIGH), (0, VCTL_HIGH), (CODES - 1, VCTL_HIGH), (CODES - 1, VCTL_LOW), (0, VCTL_LOW)]
-    for scale in (1, 2, 4):
-        slots = [Slot(code, vctl, scale * guess(code, vctl)) for code, vctl in points]
-        slots[0] = Slot(0, VCTL_HIGH, scale * guess(CODES - 1, VCTL_HIGH))
-        delays = bench.stage_run("probe", slots)
-        if not np.any(np.isnan(delays[1:])):
-            break
+    if checked:
+        delays = probe_points(bench, points)
     else:
-        raise spice.SimulationError("probe: a stage edge is missing with slots four times the guess")
+        for scale in (1, 2, 4):
+            slots = [Slot(code, vctl, scale * guess(code, vctl)) for code, vctl in points]
+            slots[0] = Slot(0, VCTL_HIGH, scale * guess(CODES - 1, VCTL_HIGH))
+            delays = bench.stage_run("probe", slots)
+            if not np.any(np.isnan(delays[1:])):
+                break
+        else:
+            raise spice.SimulationError("probe: a stage edge is missing with slots four times the guess")
     probe = {point: value for point, value in zip(points[1:], delays[1:])}
 
     # Each bit alone, so codes out of order still get long enough slots
     longest = probe[(CODES - 1, VCTL_HIGH)]
     bit_codes = [1 << bit for bit in range(6)]
-    delays = bench.stage_run("probe_bits", [Slot(0, VCTL_HIGH, longest)] + [Slot(code, VCTL_HIGH, longest) for code in bit_codes])
+    make = tight if checked else Slot
+    delays = bench.stage_run("probe_bits", [make(0, VCTL_HIGH, longest)] + [make(code, VCTL_HIGH, longest) for code in bit_codes],
+                             checked=checked)
     if np.any(np.isnan(delays[1:])):
         raise spice.SimulationError("probe_bits: a stage edge is missing")
     weights = [value - probe[(0, VCTL_HIGH)] for value in delays[1:]]
     delay = estimate(probe, weights)
     return probe, weights, delay
+
+
+def probe_points(bench, points):
+    """Stage delays at the points after the first, with the points a guess left short run again on their own."""
+    delays = np.full(len(points), np.nan)
+    missing = list(range(len(points)))
+    for scale in (1, 2, 4):
+        first = points[missing[0]]
+        slots = [Slot(first[0], first[1], scale * guess(CODES - 1, first[1]))]
+        slots += [Slot(points[index][0], points[index][1], scale * guess(*points[index])) for index in missing[1:]]
+        for slot in slots:
+            slot.follow = True
+        values = bench.stage_run("probe" if scale == 1 else "probe_%d" % scale, slots, checked=True)
+        delays[missing[1:]] = values[1:]
+        if not np.any(np.isnan(delays[1:])):
+            return delays
+        # The short points again, behind a long unmeasured slot
+        missing = [index for index in range(1, len(points)) if np.isnan(delays[index])]
+        missing = [missing[0]] + missing
+    raise spice.SimulationError("probe: a stage edge is missing with slots four times the guess")
 
 
 def full_sweep(bench, probe, delay):
@@ -409,7 +471,7 @@ def sweep_slots(codes, delay):
     for vctl, backwards in ((VCTL_LOW, False), (VCTL_HIGH, True)):
         order = sorted(codes, key=lambda code: delay(code, vctl), reverse=backwards)
         longest = max(delay(code, vctl) for code in order)
-        runs.append([Slot(order[0], vctl, longest)] + [Slot(code, vctl, delay(code, vctl)) for code in order])
+        runs.append([tight(order[0], vctl, longest)] + [tight(code, vctl, delay(code, vctl)) for code in order])
     return runs
 
 
@@ -421,19 +483,48 @@ def measured_slots(runs, results):
     return measured
 
 
-def retry_short(bench, measured, delay):
-    """Codes whose slot came out too short, again with long slots."""
+def retry_short(bench, measured, delay, checked=False):
+    """Codes whose slot came out too short, again with longer slots.
+
+    A checked run first gives each code 1.3 times its own estimate, and only the codes
+    still short get the long slots, 1.3 times the slowest code's estimate.
+    """
     missing = [point for point, value in measured.items() if np.isnan(value)]
     if not missing:
         return {}
+    found = {}
+    if checked:
+        print("retried %d codes with slots for 1.3 times their estimate" % len(missing), file=sys.stderr)
+        values = retry_run(bench, missing, lambda code, vctl: 1.3 * delay(code, vctl), checked)
+        found = {point: value for point, value in zip(missing, values) if not np.isnan(value)}
+        missing = [point for point in missing if point not in found]
+        if not missing:
+            return found
     print("retried %d codes with long slots" % len(missing), file=sys.stderr)
-    longest = {vctl: 1.3 * delay(CODES - 1, vctl) for _, vctl in missing}
-    retry = [Slot(missing[0][0], missing[0][1], longest[missing[0][1]])]
-    retry += [Slot(code, vctl, longest[vctl]) for code, vctl in missing]
-    values = bench.stage_run("retry_%d" % len(bench.run_cpu), retry)
-    if np.any(np.isnan(values[1:])):
+    values = retry_run(bench, missing, lambda code, vctl: 1.3 * delay(CODES - 1, vctl), checked)
+    if np.any(np.isnan(values)):
         raise spice.SimulationError("retry: a stage edge is missing with long slots")
-    return dict(zip(missing, values[1:]))
+    found.update(zip(missing, values))
+    return found
+
+
+def retry_run(bench, points, length, checked):
+    """Delays of the points in one run, each slot as long as length gives, behind a long first slot."""
+    first = max(length(code, vctl) for code, vctl in points if vctl == points[0][1])
+    retry = [Slot(points[0][0], points[0][1], first)] + [Slot(code, vctl, length(code, vctl)) for code, vctl in points]
+    for slot in retry:
+        slot.follow = checked
+    return bench.stage_run("retry_%d" % len(bench.run_cpu), retry, checked=checked)[1:]
+
+
+def whole_line(bench, name, code, vctl, period):
+    """Taps of a short whole-line run, or of a long one if the line came out slower than the probe."""
+    taps = bench.whole_run(name, code, vctl, period, WHOLE_STRETCH)
+    if taps is None:
+        print("%s ended before tap10 rose, run again at full length" % name, file=sys.stderr)
+        bench.run_cpu[name + "_short"] = bench.run_cpu.pop(name)
+        taps = bench.whole_run(name, code, vctl, period)
+    return taps
 
 
 def ci_form(bench, probe, delay):
@@ -448,15 +539,15 @@ def ci_form(bench, probe, delay):
     # Whole line at the end codes beside the code sweeps, longest runs first
     runs = sweep_slots(codes, delay)
     slow_taps, low_delays, high_delays, fast_taps = parallel(
-        (bench.whole_run, "whole_slow", CODES - 1, VCTL_LOW, STAGES * probe[(CODES - 1, VCTL_LOW)]),
-        (bench.stage_run, "sweep_low", runs[0]),
-        (bench.stage_run, "sweep_high", runs[1]),
-        (bench.whole_run, "whole_fast", 0, VCTL_HIGH, STAGES * probe[(0, VCTL_HIGH)]))
+        (whole_line, bench, "whole_slow", CODES - 1, VCTL_LOW, STAGES * probe[(CODES - 1, VCTL_LOW)]),
+        (bench.stage_run, "sweep_low", runs[0], 0, None, (), True),
+        (bench.stage_run, "sweep_high", runs[1], 0, None, (), True),
+        (whole_line, bench, "whole_fast", 0, VCTL_HIGH, STAGES * probe[(0, VCTL_HIGH)]))
     measured = measured_slots(runs, (low_delays, high_delays))
 
     # Codes the estimate missed by more than its own error on the measured codes
     for attempt in range(2):
-        measured.update(retry_short(bench, measured, delay))
+        measured.update(retry_short(bench, measured, delay, checked=True))
         error = max(abs(measured[(code, vctl)] / delay(code, vctl) - 1) for code in codes for vctl in (VCTL_LOW, VCTL_HIGH))
         wider = serving_codes(slow_estimate, fast_estimate, max(SELECT_MARGIN, 1.5 * error))
         slow = np.array([measured.get((code, VCTL_LOW), slow_estimate[code]) for code in range(CODES)])
@@ -470,8 +561,8 @@ def ci_form(bench, probe, delay):
             raise ValueError("codes %s still reach the band after a second sweep" % " ".join(map(str, added)))
         print("added codes: %s" % " ".join(map(str, added)), file=sys.stderr)
         runs = sweep_slots(added, delay)
-        measured.update(measured_slots(runs, parallel((bench.stage_run, "added_low", runs[0]),
-                                                      (bench.stage_run, "added_high", runs[1]))))
+        measured.update(measured_slots(runs, parallel((bench.stage_run, "added_low", runs[0], 0, None, (), True),
+                                                      (bench.stage_run, "added_high", runs[1], 0, None, (), True))))
         codes = sorted(codes + added)
 
     slow = np.array([measured[(code, VCTL_LOW)] for code in codes])

@@ -4,6 +4,7 @@
 
 .param trim_end = 0          $ 0 converter held at mid-scale, 1 no trim current, 2 twice the held share
 .param source_ohms = 500
+.param idle_copies = 6       $ converters 5 to 10, drawn as current copies of converter 4
 
 * SUPPLIES AND CONTROLS
 Vdd vdd 0 {vdd}
@@ -49,20 +50,32 @@ Xconvbias vp conv_en vss vss chg ctail ttail vload hold vhold refresh refresh_n 
 Xconv1 tap0_n tap1_p cpulse3 cpulse1 chg ctail ttail vload hold vhold refresh refresh_n trim1 vdd vss ptap_conv
 Xconv2 tap1_n tap2_p cpulse1 cpulse2 chg ctail ttail vload hold vhold refresh refresh_n trim2_conv vdd vss ptap_conv
 Xconv3 tap2_n tap3_p cpulse2 cpulse3 chg ctail ttail vload hold vhold refresh refresh_n trim3 vdd vss ptap_conv
-Xconv4 vdd vss vdd cpulse4 chg ctail ttail vload hold vhold refresh refresh_n trim4 vdd vss ptap_conv
-Xconv5 vdd vss vdd cpulse5 chg ctail ttail vload hold vhold refresh refresh_n trim5 vdd vss ptap_conv
-Xconv6 vdd vss vdd cpulse6 chg ctail ttail vload hold vhold refresh refresh_n trim6 vdd vss ptap_conv
-Xconv7 vdd vss vdd cpulse7 chg ctail ttail vload hold vhold refresh refresh_n trim7 vdd vss ptap_conv
-Xconv8 vdd vss vdd cpulse8 chg ctail ttail vload hold vhold refresh refresh_n trim8 vdd vss ptap_conv
-Xconv9 vdd vss vdd cpulse9 chg ctail ttail vload hold vhold refresh refresh_n trim9 vdd vss ptap_conv
-Xconv10 vdd vss vdd cpulse10 chg ctail ttail vload hold vhold refresh refresh_n trim10 vdd vss ptap_conv
-Xdiode4 trim4 vp vdd vss line_stage_diode
-Xdiode5 trim5 vp vdd vss line_stage_diode
-Xdiode6 trim6 vp vdd vss line_stage_diode
-Xdiode7 trim7 vp vdd vss line_stage_diode
-Xdiode8 trim8 vp vdd vss line_stage_diode
-Xdiode9 trim9 vp vdd vss line_stage_diode
-Xdiode10 trim10 vp vdd vss line_stage_diode
+
+* IDLE CONVERTERS
+* Converters 4 to 10 are identical and static, so one instance stands for all seven. Its
+* pins reach the shared nets through 0 V sources, and F sources draw each pin current six
+* more times from those nets. Against seven instances, the probe run at tt and -40 C gave
+* the same stage delays within 0.002 ps, at three quarters of the CPU time.
+Xconv4 vdd vss vdd cpulse4 idle_chg idle_ctail idle_ttail idle_vload idle_hold idle_vhold idle_refresh idle_refresh_n trim4 vdd vss ptap_conv
+Xdiode4 trim4 idle_vp vdd vss line_stage_diode
+Vidle_chg chg idle_chg 0
+Vidle_ctail ctail idle_ctail 0
+Vidle_ttail ttail idle_ttail 0
+Vidle_vload vload idle_vload 0
+Vidle_hold hold idle_hold 0
+Vidle_vhold vhold idle_vhold 0
+Vidle_refresh refresh idle_refresh 0
+Vidle_refresh_n refresh_n idle_refresh_n 0
+Vidle_vp vp idle_vp 0
+Fidle_chg chg vss Vidle_chg {idle_copies}
+Fidle_ctail ctail vss Vidle_ctail {idle_copies}
+Fidle_ttail ttail vss Vidle_ttail {idle_copies}
+Fidle_vload vload vss Vidle_vload {idle_copies}
+Fidle_hold hold vss Vidle_hold {idle_copies}
+Fidle_vhold vhold vss Vidle_vhold {idle_copies}
+Fidle_refresh refresh vss Vidle_refresh {idle_copies}
+Fidle_refresh_n refresh_n vss Vidle_refresh_n {idle_copies}
+Fidle_vp vp vss Vidle_vp {idle_copies}
 
 * TRIM OF THE MEASURED STAGE
 * For the ends of the trim range the converter's current goes to a diode copy, and a
@@ -125,9 +138,9 @@ Cw_next_band5 next_band5 vss {cwire}
 .options method=trap klu minbreak=0.1p
 
 .control
-save v(tap1_p) v(tap1_n) v(tap2_p) v(tap2_n) v(vctl) i(Vtrim)
+save v(tap1_p) v(tap1_n) v(tap2_p) v(tap2_n) v(vctl) i(Vtrim) v(q2_0) v(q2_1) v(q2_2) v(q2_3) v(q2_4) v(q2_5)
 run
-wrdata line_stage.dat v(tap1_p) v(tap1_n) v(tap2_p) v(tap2_n) v(vctl) i(Vtrim)
+wrdata line_stage.dat v(tap1_p) v(tap1_n) v(tap2_p) v(tap2_n) v(vctl) i(Vtrim) v(q2_0) v(q2_1) v(q2_2) v(q2_3) v(q2_4) v(q2_5)
 rusage all
 echo PTAP_END
 .endc

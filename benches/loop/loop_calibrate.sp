@@ -31,6 +31,7 @@ Xtop ref_in clk_out clk_ctrl vctl
 Vstartclamp startclamp 0 PWL(0 {vdd} {clamp} {vdd} {clamp+10p} 0)
 .model swclamp sw vt={vdd/2} vh={vdd/4} ron=10 roff=1e15
 
+.options klu
 .tran 2p {stop} uic
 .control
 set noaskquit

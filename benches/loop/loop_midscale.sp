@@ -86,6 +86,7 @@ Xdiode8 trim8 vp vdd 0 held_stage_diode
 Xdiode9 trim9 vp vdd 0 held_stage_diode
 Xdiode10 trim10 vp vdd 0 held_stage_diode
 
+.options klu
 .tran 1p {stop}
 .control
 set noaskquit

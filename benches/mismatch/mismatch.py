@@ -26,15 +26,17 @@ WINDOW = (0.27, 0.43)      # vctl that band search and tracking may use
 SEARCH_STEP = 0.015        # vctl either side of vmid in the search runs
 HELD_ROWS = 1              # the first edge is slow, so the converters wait one cycle
 RELEASE_AFTER = 0.1e-9     # past the second tap0 edge, as in the loop bench
-SETTLE_ROWS = 48           # eight time constants of six cycles; alder now settles in 7.77
-RESETTLE_ROWS = 14         # the converters work off the correction's own step
+SETTLE_ROWS = 63           # eight time constants of 7.77 cycles (alder)
+RESETTLE_ROWS = 14         # the converters work off the first correction's own step
 HELD_SETTLE_ROWS = 4       # the held line still drifts by about 1 ps a cycle after power-up
 MEASURED_ROWS = 2          # whole reference cycles of clk_out periods
 CORRECT_AFTER = 0.15       # of a period after the tap10 edge
 STOP_AFTER = 0.3           # of a period after the last measured row
-WRAP_LIMIT = 3e-12
+FINE_BEFORE = 0.25         # of a period of fine time points before the first measured row
+FINE_STEP = 2e-12
+MAX_STEP = 4e-12           # settling rows of the correction run
+READ_TOLERANCE = 0.05e-12  # between the deck's and the waves' line delay errors
 RESIDUAL_BUDGET = 0.8e-12
-MIN_TIME_CONSTANTS = 8
 WORKERS = int(os.environ.get("PTAP_MISMATCH_WORKERS", "10"))
 
 TAPS = ["v(tap%d_p)" % k for k in range(STAGES + 1)]
@@ -138,7 +140,8 @@ def hold_level(env, work):
 
 def base_values(vhold, code, vctl, stop):
     values = {"period": PERIOD, "first_edge": FIRST_EDGE, "vctl_start": vctl, "line_gain": -8e-9,
-              "release": stop + 1e-9, "correct_at": stop + 1e-9, "stop_at": stop, "vhold_start": vhold}
+              "release": stop + 1e-9, "correct_at": stop + 1e-9, "recorrect_at": stop + 1e-9, "walk_rows": 0,
+              "fine_from": stop + 1e-9, "max_step": 2e-12, "stop_at": stop, "vhold_start": vhold}
     values.update(code_values(code))
     return values
 
@@ -163,14 +166,31 @@ def search_point(env, work, seed, vhold, vdd, code, vctl):
 
 
 def schedule(mode):
-    """Rows of the correction and of the measurement, and the run's timing."""
-    correct_row = HELD_ROWS + (SETTLE_ROWS if mode == "correction" else HELD_SETTLE_ROWS)
-    first_measured = correct_row + 2 + (RESETTLE_ROWS if mode == "correction" else 0)
+    """Rows of the corrections and of the measurement, and the run's timing.
+
+    Correction mode steps vctl twice, after the settling rows and again just before the
+    measured rows, and runs its settling rows at MAX_STEP. Fallback mode holds the
+    converters, steps vctl once and runs at FINE_STEP throughout.
+    """
+    if mode == "correction":
+        correct_row = HELD_ROWS + SETTLE_ROWS
+        recorrect_row = correct_row + 2 + RESETTLE_ROWS
+        first_measured = recorrect_row + 2
+    else:
+        correct_row = HELD_ROWS + HELD_SETTLE_ROWS
+        recorrect_row = None
+        first_measured = correct_row + 2
     stop = FIRST_EDGE + (first_measured + MEASURED_ROWS + STOP_AFTER) * PERIOD
     return {
         "correct_row": correct_row,
+        "recorrect_row": recorrect_row,
         "first_measured": first_measured,
         "correct_at": FIRST_EDGE + (correct_row + 1 + CORRECT_AFTER) * PERIOD,
+        "recorrect_at": (FIRST_EDGE + (recorrect_row + 1 + CORRECT_AFTER) * PERIOD if recorrect_row
+                         else stop + 1e-9),
+        "walk_rows": first_measured - recorrect_row + (MEASURED_ROWS - 1) / 2 if recorrect_row else 0,
+        "fine_from": FIRST_EDGE + (first_measured - FINE_BEFORE) * PERIOD,
+        "max_step": MAX_STEP if mode == "correction" else FINE_STEP,
         "release": FIRST_EDGE + HELD_ROWS * PERIOD + RELEASE_AFTER if mode == "correction" else stop + 1e-9,
         "stop": stop,
     }
@@ -179,15 +199,23 @@ def schedule(mode):
 def main_run(env, work, seed, mode, vhold, vdd, code, vctl, gain):
     plan = schedule(mode)
     values = base_values(vhold, code, vctl, plan["stop"])
-    values.update({"line_gain": gain, "release": plan["release"], "correct_at": plan["correct_at"]})
+    values.update({name: plan[name] for name in ("release", "correct_at", "recorrect_at", "walk_rows", "max_step")})
+    values["line_gain"] = gain
+    if plan["max_step"] > FINE_STEP:
+        values["fine_from"] = plan["fine_from"]
     output, time, waves, cpu = line_run(env, work / seed, mode, values)
     return analyse(work, seed, mode, vdd, output, time, waves, cpu)
 
 
+def check_reading(seed, mode, name, deck, waves):
+    """The deck's own reading of a line delay error must be the one taken from the waves."""
+    if abs(deck - waves) > READ_TOLERANCE:
+        raise spice.SimulationError("%s %s: deck read %.3f ps, waves %.3f ps (%s)"
+                                    % (seed, mode, deck * 1e12, waves * 1e12, name))
+
+
 def analyse(work, seed, mode, vdd, output, time, waves, cpu):
     plan = schedule(mode)
-    step = spice.measures(output, ["correction_step_v", "correction_delay_s"])
-
     table = tap_table(time, waves, vdd)
     errors = mismatch.line_delay_errors(table, PERIOD)
     spans = mismatch.intervals(table)
@@ -196,40 +224,61 @@ def analyse(work, seed, mode, vdd, output, time, waves, cpu):
         raise spice.SimulationError("%s %s: %d rows, %d needed" % (seed, mode, len(table), first + rows))
     clock = mismatch.clock_edges(time, waves["v(clk_out)"], vdd)
     start = table[first, 0]
+    coarsest = mismatch.largest_step(time, plan["fine_from"])
+    if coarsest > FINE_STEP * (1 + 1e-6):
+        raise spice.SimulationError("%s %s: a %.3f ps time step in the measured rows" % (seed, mode, coarsest * 1e12))
     jitter = mismatch.window_jitter(clock, start, STAGES * rows)
     in_window = clock[(clock >= start) & (clock < start + rows * PERIOD)]
     if in_window.size != STAGES * rows:
         raise spice.SimulationError("%s %s: %d clk_out edges in %d reference cycles"
                                     % (seed, mode, in_window.size, rows))
 
-    # the deck's own reading of the error must be the one taken from the waves
-    before = errors[plan["correct_row"]]
-    if abs(before - step["correction_delay_s"]) > 0.05e-12:
-        raise spice.SimulationError("%s %s: deck read %.3f ps, waves %.3f ps before the correction"
-                                    % (seed, mode, step["correction_delay_s"] * 1e12, before * 1e12))
-
+    # Deck readings
+    correct_row = plan["correct_row"]
+    step = spice.measures(output, ["correction_step_v", "correction_delay_s"])
+    check_reading(seed, mode, "first correction", step["correction_delay_s"], errors[correct_row])
     result = {
         "seed": seed, "mode": mode, "cpu": cpu, "rows": len(table),
         "jitter": jitter,
-        "error_before": before,
-        "error_after": max(errors[first:first + rows], key=abs),
+        "error_before": errors[correct_row],
+        "error_after": mismatch.largest_magnitude(errors[first:first + rows]),
         "step": step["correction_step_v"],
         "residual": mismatch.residual_rms(spans[first - 1:first - 1 + rows]),
         "measured": spans[first - 1:first - 1 + rows],
         "spans": spans, "errors": errors,
     }
+    recorrect_row = plan["recorrect_row"]
+    if recorrect_row:
+        again = spice.measures(output, ["earlier_delay_s", "answer_delay_s", "previous_delay_s",
+                                        "recorrection_delay_s", "step_gain_s_per_v", "recorrection_step_v"])
+        for name, row in (("earlier_delay_s", correct_row - 1), ("answer_delay_s", correct_row + 2),
+                          ("previous_delay_s", recorrect_row - 1), ("recorrection_delay_s", recorrect_row)):
+            check_reading(seed, mode, name, again[name], errors[row])
+        gain = mismatch.step_gain(errors, correct_row, result["step"])
+        aimed = mismatch.aimed_step(errors, recorrect_row, plan["walk_rows"], gain)
+        # Each figure rests on up to six readings, so it may differ by six tolerances of delay.
+        if abs((again["step_gain_s_per_v"] - gain) * result["step"]) > 6 * READ_TOLERANCE or \
+                abs((again["recorrection_step_v"] - aimed) * gain) > 6 * READ_TOLERANCE:
+            raise spice.SimulationError("%s %s: deck stepped %.3f mV at %.3f ns/V, waves give %.3f mV at %.3f ns/V"
+                                        % (seed, mode, again["recorrection_step_v"] * 1e3,
+                                           again["step_gain_s_per_v"] * 1e9, aimed * 1e3, gain * 1e9))
+        result.update({"error_resettled": errors[recorrect_row], "step_gain": gain,
+                       "walk": errors[recorrect_row] - errors[recorrect_row - 1],
+                       "restep": again["recorrection_step_v"]})
+
     end = time >= time[-1] - PERIOD
     result["rails"] = [mismatch.rail_distance(float(waves[name][end].mean()), vdd) for name in TRIMS]
     if mode == "correction":
         release_row = HELD_ROWS + 1
-        # A record that does not decay leaves the time constant unknown, which fails the run later.
+        # A record that does not decay leaves the time constant unknown, which fails the bench.
         try:
-            result["tau"] = mismatch.time_constant(spans, release_row - 1, plan["correct_row"] - 1)
+            result["tau"] = mismatch.time_constant(spans, release_row - 1, correct_row - 1)
+            result["time_constants"] = (correct_row + 1 - release_row) / result["tau"]
         except ValueError as error:
-            log("%s correction: no converter time constant (%s)" % (seed, error))
-            result["tau"] = float("nan")
-        result["time_constants"] = (plan["correct_row"] + 1 - release_row) / result["tau"]
+            result["failure"] = "%s correction: no converter time constant (%s)" % (seed, error)
+            log(result["failure"])
     numpy.savetxt(work / seed / (mode + "_intervals_ps.txt"), 1e12 * spans, fmt="%.3f")
+    numpy.savetxt(work / seed / (mode + "_errors_ps.txt"), 1e12 * errors, fmt="%.3f")
     log("%s %s finished: period jitter %.3f ps, line delay error %.3f ps, cpu %.0f s"
         % (seed, mode, jitter * 1e12, result["error_after"] * 1e12, cpu))
     return result
@@ -295,12 +344,16 @@ def main():
 
 def report(results, search, seeds, modes, code, cpu, wall):
     for (seed, mode), result in sorted(results.items()):
-        log("%s %s: line delay error %.3f ps before the correction, %.3f ps after (vctl step %.3f mV),"
+        log("%s %s: line delay error %.3f ps before the correction, %.3f ps in the measured rows (vctl step %.3f mV),"
             " period jitter %.3f ps, interval residual %.3f ps rms, cpu %.0f s"
             % (seed, mode, result["error_before"] * 1e12, result["error_after"] * 1e12, result["step"] * 1e3,
                result["jitter"] * 1e12, result["residual"] * 1e12, result["cpu"]))
-        if mode == "correction":
-            log("%s correction: converter time constant %.2f cycles, %.1f time constants before the vctl correction"
+        if "error_resettled" in result:
+            log("%s %s: %.3f ps after resettling, walk %.3f ps a row, second step %.3f mV at a step gain of %.3f ns/V"
+                % (seed, mode, result["error_resettled"] * 1e12, result["walk"] * 1e12, result["restep"] * 1e3,
+                   result["step_gain"] * 1e9))
+        if "time_constants" in result:
+            log("%s correction: converter time constant %.2f cycles, %.2f time constants before the vctl correction"
                 % (seed, result["tau"], result["time_constants"]))
 
     figures = [("band_code", code)]
@@ -315,11 +368,15 @@ def report(results, search, seeds, modes, code, cpu, wall):
         if "correction" in modes:
             result = results[(seed, "correction")]
             figures += [("residual_%s_ps" % seed, result["residual"] * 1e12),
-                        ("time_constant_%s_cycles" % seed, result["tau"])]
+                        ("resettled_error_%s_ps" % seed, result["error_resettled"] * 1e12),
+                        ("walk_%s_ps_per_row" % seed, result["walk"] * 1e12),
+                        ("step_gain_%s_ns_per_v" % seed, result["step_gain"] * 1e9)]
+            if "tau" in result:
+                figures.append(("time_constant_%s_cycles" % seed, result["tau"]))
             figures += [("trim_rail_%s_%d_mv" % (seed, k + 1), rail * 1e3) for k, rail in enumerate(result["rails"])]
     figures += [("cpu_%s_s" % name, value) for name, value in cpu.items()]
 
-    failures = []
+    failures = [result["failure"] for result in results.values() if "failure" in result]
     if "correction" in modes:
         corrected = {seed: results[(seed, "correction")]["jitter"] for seed in seeds}
         worst_seed, worst = mismatch.largest(corrected)
@@ -331,10 +388,9 @@ def report(results, search, seeds, modes, code, cpu, wall):
         figures += [("jitter_pp_ps", worst * 1e12), ("converter_residual_ps", residual * 1e12)]
         rails = [min(results[(seed, "correction")]["rails"]) for seed in seeds]
         figures.append(("trim_rail_min_mv", min(rails) * 1e3))
-        short = [seed for seed in seeds if not results[(seed, "correction")]["time_constants"] >= MIN_TIME_CONSTANTS]
-        if short:
-            failures.append("fewer than %d converter time constants before the vctl correction: %s"
-                            % (MIN_TIME_CONSTANTS, ", ".join(short)))
+        if not failures:
+            figures.append(("settle_time_constants",
+                            min(results[(seed, "correction")]["time_constants"] for seed in seeds)))
         if "fallback" in modes:
             fallen = {seed: results[(seed, "fallback")]["jitter"] for seed in seeds}
             # The worst seed for the ratio is the one with the smallest ratio.
@@ -342,10 +398,8 @@ def report(results, search, seeds, modes, code, cpu, wall):
             log("smallest fallback ratio: %s" % ratio_seed)
             figures += [("fallback_ratio", ratio),
                         ("fallback_worst_over_correction_worst", mismatch.largest(fallen)[1] / worst)]
-    for (seed, mode), result in sorted(results.items()):
-        if abs(result["error_after"]) >= WRAP_LIMIT:
-            failures.append("%s %s: line delay error %.2f ps after the correction"
-                            % (seed, mode, result["error_after"] * 1e12))
+    after = mismatch.largest_magnitude([result["error_after"] for result in results.values()])
+    figures.append(("correction_error_ps", abs(after) * 1e12))
 
     total = sum(cpu.values()) + sum(result["cpu"] for result in results.values())
     log("seeds run: %s, modes %s, wall time %.0f s, cpu %.0f s" % (", ".join(seeds), ", ".join(modes), wall, total))

@@ -6,7 +6,11 @@
 .param vctl_start=0.3325
 .param line_gain=-8e-9                 $ s/V, negative since raising vctl speeds the line
 .param release=1                       $ conv_en rises here, after stop for fallback
-.param correct_at=1                    $ one vctl correction here, none if after stop
+.param correct_at=1                    $ first vctl correction here, none if after stop
+.param recorrect_at=1                  $ second vctl correction here, none if after stop
+.param walk_rows=2.5                   $ rows from the second correction to the middle of the measured ones
+.param fine_from=1                     $ steps of 2 ps or less from here to stop
+.param max_step=2p
 .param stop_at=4.7n
 .param vhold_start=0.306
 .param bit0=0 bit1=1 bit2=1 bit3=0 bit4=0 bit5=0
@@ -18,6 +22,8 @@
 .csparam period={period}
 .csparam line_gain={line_gain}
 .csparam correct_at={correct_at}
+.csparam recorrect_at={recorrect_at}
+.csparam walk_rows={walk_rows}
 .csparam stop_at={stop_at}
 
 * SUPPLIES AND CONTROLS
@@ -123,9 +129,14 @@ Cw_comb comb 0 {cwire}
 .ic v(xline.xconv9.integ)={vhold_start} v(xline.xconv9.steer)={vhold_start}
 .ic v(xline.xconv10.integ)={vhold_start} v(xline.xconv10.steer)={vhold_start}
 
-* 2 ps steps, 100 points a stage interval
+* TIME STEP
+* The settling rows run at max_step. From fine_from on, Vfine puts a corner every 3.6 ps,
+* and since ngspice restarts at a tenth of the spacing after a corner and at most doubles
+* its step, no step there exceeds 2 ps. Corners every 2 ps would cost twice the points.
+Vfine fine 0 pwl(0 0 3.6p 1 7.2p 0) td={fine_from} r=0
+Rfine fine 0 1meg
 .options method=trap
-.tran 2p {stop_at} uic
+.tran 2p {stop_at} 0 {max_step} uic
 
 .control
 set noaskquit
@@ -135,17 +146,64 @@ if correct_at < stop_at
 end
 run
 
-* VCTL CORRECTION
-* The line delay of the last edge to reach tap10, against the period, over the line gain.
+* FIRST VCTL CORRECTION
+* The line delay of the last row to reach tap10, against the period, over the line gain.
+* Each delay is a trig and targ measure, since a measured time keeps only seven digits.
 if correct_at < stop_at
+  let level = mean(v(half))
   meas tran correction_tap10 when v(tap10_p)=v(half) rise=last
   let launch_after = correction_tap10 - 1.5 * period
-  meas tran correction_tap0 when v(tap0_p)=v(half) rise=1 td=$&launch_after
-  let correction_delay = correction_tap10 - correction_tap0 - period
+  let arrive_after = correction_tap10 - 0.5 * period
+  meas tran correction_line trig v(tap0_p) val=$&level rise=1 td=$&launch_after targ v(tap10_p) val=$&level rise=1 td=$&arrive_after
+  let correction_delay = correction_line - period
   let correction_step = -correction_delay / line_gain
   echo correction_delay_s = $&correction_delay
   echo correction_step_v = $&correction_step
   alter vcorrection dc = $&correction_step
+  delete all
+  if recorrect_at < stop_at
+    stop when time > $&recorrect_at
+  end
+  resume
+end
+
+* SECOND VCTL CORRECTION
+* With no pump the trims' common mode walks the line delay by about a picosecond a
+* row. The gain is the line's answer two rows after the first step, less two rows of
+* the walk before it, and the second step aims at the error expected walk_rows later.
+if recorrect_at < stop_at
+  let launch_after = correction_tap10 - 2.5 * period
+  let arrive_after = correction_tap10 - 1.5 * period
+  meas tran earlier_line trig v(tap0_p) val=$&level rise=1 td=$&launch_after targ v(tap10_p) val=$&level rise=1 td=$&arrive_after
+  let earlier_delay = earlier_line - period
+
+  let launch_after = correction_tap10 + 0.5 * period
+  let arrive_after = correction_tap10 + 1.5 * period
+  meas tran answer_line trig v(tap0_p) val=$&level rise=1 td=$&launch_after targ v(tap10_p) val=$&level rise=1 td=$&arrive_after
+  let answer_delay = answer_line - period
+
+  meas tran recorrection_tap10 when v(tap10_p)=v(half) rise=last
+  let launch_after = recorrection_tap10 - 1.5 * period
+  let arrive_after = recorrection_tap10 - 0.5 * period
+  meas tran recorrection_line trig v(tap0_p) val=$&level rise=1 td=$&launch_after targ v(tap10_p) val=$&level rise=1 td=$&arrive_after
+  let recorrection_delay = recorrection_line - period
+
+  let launch_after = recorrection_tap10 - 2.5 * period
+  let arrive_after = recorrection_tap10 - 1.5 * period
+  meas tran previous_line trig v(tap0_p) val=$&level rise=1 td=$&launch_after targ v(tap10_p) val=$&level rise=1 td=$&arrive_after
+  let previous_delay = previous_line - period
+
+  let step_gain = (answer_delay - 3 * correction_delay + 2 * earlier_delay) / correction_step
+  let walk = recorrection_delay - previous_delay
+  let recorrection_step = -(recorrection_delay + walk_rows * walk) / step_gain
+  let vctl_offset = correction_step + recorrection_step
+  echo earlier_delay_s = $&earlier_delay
+  echo answer_delay_s = $&answer_delay
+  echo previous_delay_s = $&previous_delay
+  echo recorrection_delay_s = $&recorrection_delay
+  echo step_gain_s_per_v = $&step_gain
+  echo recorrection_step_v = $&recorrection_step
+  alter vcorrection dc = $&vctl_offset
   delete all
   resume
 end

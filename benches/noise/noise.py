@@ -63,6 +63,11 @@ OUTPUT_NODES = {"pb": "xline.xedge{k}.pb", "wired": "xcomb.wired", "comb": "comb
                 "s1": "xoutbuf.s1", "s2": "xoutbuf.s2", "s3": "xoutbuf.s3"}
 REFBUF_KICKS = {5: ("ai", -6), 6: ("bp", 0)}   # ps after the baseline tap0 edge
 REFBUF_WINDOW = 10e-12      # assumed width of a refbuf node's sensitivity, one kick each
+# The loop bench runs its held-state deck at a 1 ps maximum step. Here the held state only
+# starts the chain and kick runs, so the deck runs at 3 ps, at under half the CPU. The
+# steering gates then move by 0.10 mV at tt. At 4 ps they moved by 0.39 mV, which is added
+# to converter 2's step in the steering run and raised the steering gain by 1.6%.
+HELD_STEP = "3p"
 
 
 def cpu_seconds():
@@ -86,7 +91,7 @@ class Decks:
         # the held-state deck is the loop bench's, which includes signoff.inc
         (self.work / "signoff.inc").write_text(".include header.sp\n.include netlist.sp\n")
 
-    def run(self, deck, name, params):
+    def run(self, deck, name, params, step=None):
         folder = LOOP if deck.startswith("loop_") else HERE
         text = (folder / (deck + ".sp")).read_text()
         for key, value in params.items():
@@ -94,6 +99,10 @@ class Decks:
                                   text, flags=re.M)
             if count != 1:
                 raise spice.SimulationError("%s.sp has no single .param %s" % (deck, key))
+        if step is not None:
+            text, count = re.subn(r"^(\.tran\s+)\S+", lambda m: m.group(1) + step, text, flags=re.M)
+            if count != 1:
+                raise spice.SimulationError("%s.sp has no single .tran line" % deck)
         before = cpu_seconds()
         output = spice.run(text, name, self.work)
         return output, cpu_seconds() - before
@@ -115,8 +124,10 @@ def held_state(decks):
     """
     bias, seconds = decks.run("loop_bias", "noise_held_bias", {"vc": VDD / 2})
     decks.include("stimulus.inc", spice.operating_guide(bias))
-    text, more = decks.run("loop_midscale", "noise_held", {"vc": VDD / 2})
-    return dict(spice.held_nodes(text)), seconds + more
+    text, more = decks.run("loop_midscale", "noise_held", {"vc": VDD / 2}, step=HELD_STEP)
+    held = dict(spice.held_nodes(text))
+    log("held state: vhold %.4f V (cpu %.0f s)" % (float(held["vhold"]), seconds + more))
+    return held, seconds + more
 
 
 def mid_scale(held, prefix, bias, converters):
@@ -226,8 +237,11 @@ def device_noise(decks, cal):
     text, seconds = decks.run("noise_op", "noise_op", {"vc": cal["vctl"]})
     op = spice.measures(text, ["v(vp)", "v(trim)"])
     log("bias at lock: vp %.4f V, trim %.4f V (cpu %.0f s)" % (op["v(vp)"], op["v(trim)"], seconds))
-    text, seconds = decks.run("noise_ac", "noise_ac", {"vc": cal["vctl"], "vpop": op["v(vp)"],
-                                                       "trimop": op["v(trim)"]})
+    text, seconds = decks.run("noise_loop", "noise_loop", {"vc": cal["vctl"]})
+    _, more = decks.run("noise_line", "noise_line", {"vc": cal["vctl"], "vpop": op["v(vp)"]})
+    seconds += more
+    _, more = decks.run("noise_path", "noise_path", {"trimop": op["v(trim)"]})
+    seconds += more
     values = spice.measures(text, ["i(vup)", "i(vdn)", "cvctl"])
     pump = (abs(values["i(vup)"]) + abs(values["i(vdn)"])) / 2
     if values["cvctl"] <= 0:
@@ -249,9 +263,12 @@ def device_noise(decks, cal):
 # KICKS
 
 def kick_source(name, node, at):
+    # The kicks are behavioural sources, which set no breakpoints. The three corners of a PWL
+    # kick each cut the time step to a tenth, about 500 time points in the run. On a uniform
+    # 2 ps step the triangle's samples still add up to its charge.
     peak = 2 * CHARGE / KICK_WIDTH
-    return "I%s 0 %s PWL(0 0 %.6gps 0 %.6gps %.6g %.6gps 0)\n" % (
-        name, node, at * 1e12, (at + KICK_WIDTH / 2) * 1e12, peak, (at + KICK_WIDTH) * 1e12)
+    return "B%s 0 %s I=%.6g*max(0, 1-abs(time-%.6gp)/%.6gp)\n" % (
+        name, node, peak, (at + KICK_WIDTH / 2) * 1e12, KICK_WIDTH / 2 * 1e12)
 
 
 def plan_kicks(cal):

@@ -88,6 +88,8 @@ Vstartclamp startclamp 0 PWL(0 {vdd} {clamp} {vdd} {clamp+10p} 0)
 
 * KLU here takes about 11% less CPU than Sparse 1.3 and moves the tap edges by
 * under 0.1 fs (the steering run of the chain at tt). Only .noise needs Sparse.
+* The step stays at 2 ps. At 3 ps rj_rms_ps moved by +0.029 ps at tt, and at ff ngspice
+* stopped with a time step too small on ref_in at 3 and 2.5 ps.
 .options method=trap klu
 .tran 2p {stop} uic
 .control

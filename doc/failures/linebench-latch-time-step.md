@@ -7,3 +7,5 @@ Fix: the line bench keeps the 2 ps maximum step of the other stage decks, which 
 Cause, second case: at ss and 105 C the sweep at 0.43 V stopped at 50 ns with a time step too small on the sampler clock source, with the 2 ps step.
 
 Fix: both line decks set `minbreak=0.1p`, which the converter array deck already needed for the same kind of stop at a source breakpoint. The rerun at ss and 105 C finished.
+
+Later finding: the node named in the message is only the first unknown that fails its convergence test, and the stops at larger steps follow the converters' pulses, not the code latch (`line-step-converter-pulse.md`).
