@@ -325,13 +325,16 @@ that no test or run covers the case in this tree.
        minutes.
      - Serious
      - The line bench in CI measures only the codes near 4.0 to 5.0 GHz
-       (full sweep as ``make line``), the noise bench runs KLU in its
-       transients and three ``.noise`` points a decade, the mismatch bench
-       runs seed alder to its end (five seeds as ``make mismatch``), and the
-       loop bench runs its independent ngspice runs two at a time. The line
-       bench still takes 818 to 1229 CPU seconds a point against 300 and the
-       noise bench 637 to 666 against 600, so the band-bits fault, which
-       would rerun six line points at about 1500 s each, is not entered.
-     - CI of the period-step commit: 66.4 minutes on 8 cores
+       (full sweep as ``make line``) with its idle converters drawn as one
+       instance and checked, tighter slots; the noise bench splits its
+       ``.noise`` decks and runs its held state and chain at 3 ps; the
+       mismatch bench runs seed alder to its end (five seeds as ``make
+       mismatch``) at a 4 ps step outside the measured cycles; the loop
+       bench's whole-IP decks run on KLU. The noise bench now meets 10 CPU
+       minutes a corner (487 to 539 s in CI), but the line bench still takes
+       629 to 963 CPU seconds a point against 300, so the band-bits fault,
+       which signoff would plant after every other check at about 1200 s a
+       point, is not entered.
+     - CI of the commit that cut the benches' CPU: 61.7 minutes on 8 cores
        (``doc/runs.rst``, CI time).
 

@@ -1524,6 +1524,41 @@ bench took 12 to 20% more CPU (loop 3707, 4124 and 3520 s; line 947 to 1428
 s; noise 763 to 795 s; mismatch 3949 s and 3379 s wall), so the machine, not
 the tree, moved the time.
 
+``.ci/run`` on a clean clone of the commit that cut the line, noise and
+mismatch benches' CPU, with ``../shared`` beside it and an empty HOME, on 8
+cores: 61.7 minutes (3702 s), SIGNOFF OPEN with exit 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU a run (s)
+     - Wall a run (s)
+   * - loop
+     - tt, ss, ff
+     - 3253, 3798, 3198
+     - 3132, 3672, 2983
+   * - line, CI form, one worker
+     - tt, ss, ff at -40 and 105 C
+     - 947, 779, 963, 724, 941, 629
+     -
+   * - noise
+     - tt, ss, ff
+     - 538, 487, 539
+     -
+   * - mismatch, seed alder, two workers
+     - ss
+     - 3335 (correction 2553, fallback 408)
+     - 2820
+
+The line points took about 14 minutes of wall time beside the loop at tt and
+ss, and the loop at ff and the mismatch bench started as they ended. Every
+figure at tt and ss read as in the runs above within a few thousandths. At
+ff the transistor run's record rings, and with KLU in the whole-IP decks its
+fit residual read 0.658 ps (0.601 ps on Sparse 1.3), K -15.4% off the
+settling run's (-14.7%) and the spur -31.02 dBc (-31.04 dBc).
+
 Solver and time step on the largest decks
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -153,18 +153,18 @@ def line_delay_errors(table, period):
     return table[:, -1] - table[:, 0] - period
 
 
-def step_gain(errors, row, step, lead=2):
-    """Line delay change per volt of a vctl step made just after row, read lead rows later.
+def step_gain(errors, row, step, rows=2):
+    """Line delay change per volt of a vctl step made just after row, read that many rows later.
 
     The walk of the row before the step is taken out of the change.
     """
     errors = np.asarray(errors, dtype=float)
-    if not 1 <= row < row + lead < len(errors) or lead < 1:
-        raise ValueError("rows %d to %d are outside the record" % (row - 1, row + lead))
+    if not 1 <= row < row + rows < len(errors) or rows < 1:
+        raise ValueError("rows %d to %d are outside the record" % (row - 1, row + rows))
     if not np.isfinite(step) or step == 0:
         raise ValueError("no vctl step")
     walk = errors[row] - errors[row - 1]
-    gain = (errors[row + lead] - errors[row] - lead * walk) / step
+    gain = (errors[row + rows] - errors[row] - rows * walk) / step
     if not np.isfinite(gain) or gain == 0:
         raise ValueError("the line delay did not answer the step")
     return float(gain)

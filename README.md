@@ -33,8 +33,8 @@ tap0 -> refdiv /4 -> clk_ctrl;  taps, vctl -> sample -> q1..q10, early, late, vc
 
 Every figure below is from the schematic unless it says otherwise. "CI" is
 `signoff run signoff/ptap.toml` on a clean clone (`.ci/run`) of the commit
-that brought the period step; the block and design-review runs are in
-`doc/runs.rst` with their commands.
+that cut the line, noise and mismatch benches' CPU; the block and
+design-review runs are in `doc/runs.rst` with their commands.
 
 | Figure | tt | ss | ff | Run | Kind |
 |---|---|---|---|---|---|
@@ -43,19 +43,20 @@ that brought the period step; the block and design-review runs are in
 | loop gain K calibrated, and at cscale 0.85 (bar 0.25) | 0.123, 0.145 | 0.072, 0.098 | 0.198, 0.198 | loop bench, calibration, CI | schematic |
 | settling run: cycles, start error, static error, K | 49, -36.5 ps, -0.94 ps, 0.124 | 84, -35.1 ps, -1.96 ps, 0.084 | 40, -38.0 ps, -0.50 ps, 0.221 | loop bench, settling run, CI | behavioural line, transistors elsewhere |
 | locked (limit 1) | 1 | 1 | 1 | loop bench, CI | schematic |
-| static phase error d, signed (ps, limit 15 as a magnitude) | -2.58 | -4.10 | +0.62 (ringing record) | loop bench, transistor run, cycles 10 and 11, CI | schematic |
-| K on the 10 ps period step with d given, off the settling run's (limit 20%) | 0.160, +28.8% | 0.100, +19.0% | 0.188, -14.7% | loop bench, transistor run, CI | schematic |
-| fit residual (ps, limit 0.1) | 0.063 | 0.042 | 0.601 | loop bench, transistor run, CI | schematic |
+| static phase error d, signed (ps, limit 15 as a magnitude) | -2.58 | -4.11 | +0.62 (ringing record) | loop bench, transistor run, cycles 10 and 11, CI | schematic |
+| K on the 10 ps period step with d given, off the settling run's (limit 20%) | 0.160, +28.8% | 0.100, +19.0% | 0.187, -15.4% | loop bench, transistor run, CI | schematic |
+| fit residual (ps, limit 0.1) | 0.063 | 0.042 | 0.658 | loop bench, transistor run, CI | schematic |
 | reference spur, both edges (dBc, limit -35) | -47.1 | -37.0 | -31.0 | loop bench, transistor run, cycles 10 and 11, CI | schematic |
-| largest integrator move a cycle in cycles 10 and 11 (mV) | 0.10 | 0.47 | 4.42 | loop bench, transistor run, CI | schematic |
+| largest integrator move a cycle in cycles 10 and 11 (mV) | 0.10 | 0.47 | 4.43 | loop bench, transistor run, CI | schematic |
 | power at 5 GHz (mW, limit 20, tt row) | 0.42 | 0.33 | 0.54 | loop bench, transistor run, cycles 8 to 11, CI | schematic |
 | lowest output frequency, slowest code at 0.27 V (GHz, limit 4.0), -40 and 105 C | 1.264, 1.989 | 0.878, 1.413 | 1.829, 2.809 | line bench, CI | schematic |
 | highest output frequency, fastest code at 0.43 V (GHz, limit 5.0), -40 and 105 C | 9.588, 10.119 | 7.127, 7.409 | 12.688, 13.576 | line bench, CI | schematic |
-| least band overlap, 4 to 5 GHz (%, limit 10), -40 and 105 C | 97.36, 96.03 | 97.17, 94.00 | 97.63, 97.25 | line bench, CI | schematic |
+| least band overlap, 4 to 5 GHz (%, limit 10), -40 and 105 C | 97.38, 95.87 | 97.22, 94.22 | 97.65, 97.25 | line bench, CI | schematic |
 | code step where a stage sits at 200 to 250 ps (ps, bar 10), -40 and 105 C | 9.16, 5.61 | 4.98, 8.34 | 6.90, 4.74 | line bench, full sweep, earlier CI run | schematic |
-| random jitter, 10 kHz to 100 MHz (ps rms, limit 4) | 3.53 | 3.58 | 2.98 | noise bench, CI | estimate |
-| peak-to-peak period jitter with mismatch, seed alder (ps, limit 14) | | 16.26, not valid (see below) | | mismatch bench, CI | schematic |
-| fallback over correction jitter, seed alder (stretch, at least 2) | | 3.66, not valid | | mismatch bench, CI | schematic |
+| random jitter, 10 kHz to 100 MHz (ps rms, limit 4) | 3.52 | 3.58 | 2.98 | noise bench, CI | estimate |
+| peak-to-peak period jitter with mismatch, seed alder (ps, limit 14) | | 14.65 | | mismatch bench, CI | schematic |
+| fallback over correction jitter, seed alder (stretch, at least 2) | | 4.06 | | mismatch bench, CI | schematic |
+| mismatch run: time constants before the first correction (at least 8), line delay error in the measured cycles (ps, at most 3) | | 8.10, 1.32 | | mismatch bench, CI | schematic |
 | preset settling within 5 mV from either rail (ns, bar 100) | 51.5 | 69.3 | 36.7 | `make preset` | schematic |
 | detector and pump balance with vctl held (ps) | -0.07 | -0.64 | +0.63 | `benches/balance/balance.py` | schematic |
 
@@ -64,12 +65,15 @@ with BSIM-CMG's default flicker parameters, never a noiseless transient. It
 meets 4 ps at every corner, but the line stages and the bias, pump and filter
 are over their own shares of the budget.
 
-The mismatch bench runs seed alder in CI to its end in both modes and prints
-16.26 ps in correction and 59.45 ps in fallback, but the figures do not
-stand: the converter time constant at ss is now 7.77 cycles, so the 48 settle
-cycles are 6.2 time constants where the bench asks for eight, and the line
-delay error after the vctl correction is 19.57 ps where it asks for under 3.
-The bench exits on those checks and signoff reads the row as not measured.
+The mismatch bench runs seed alder in CI to its end in both modes. The
+converters settle for 63 cycles, 8.1 time constants at 7.78 cycles, and
+vctl is then corrected twice, because with no pump in the bench the trims'
+common mode walks the line delay by about a picosecond a cycle. The line
+delay then sits within 1.32 ps of one period over the measured cycles, and
+the two run conditions are project rows of their own (`mismatch_settle`,
+`mismatch_correction`). The jitter reads 14.65 ps in correction, over the
+14 ps row, and 59.46 ps in fallback. The wrap interval still carries the
+second correction's transient in the measured cycles.
 
 The loop bench uses the two-run form. The settling run puts the transistor
 refbuf, detector, pump, filter, bias, samplers and converters' bias around a
@@ -98,8 +102,10 @@ gives about 1.2 ps. K with d given reads 29% above the settling run's at tt
 eight cycles after its release (converter 10's integrator moves 3.5 to 4.4 mV
 a cycle before the step) and the record rings after the step. Every
 correction there has the right sign, so the loop is locked by the
-specification's verdict, but the fit residual (0.60 ps) and the spur (-31.0
-dBc) fail. Converters 9 and 10 acting two refreshes late (R31), the converter
+specification's verdict, but the fit residual (0.66 ps) and the spur (-31.0
+dBc) fail. The ringing record also makes the ff figures sensitive to the
+solver: with KLU in the whole-IP decks the residual read 0.658 ps where
+Sparse 1.3 gave 0.601 ps, while tt and ss moved by thousandths. Converters 9 and 10 acting two refreshes late (R31), the converter
 gain spread over corners (R33) and trim-mirror coupling (R34) are the repairs
 that come next (`doc/design_review.rst`).
 
@@ -132,28 +138,23 @@ the sign-off tool installed on this machine (`signoff help`), and ngspice with
 the ASAP7 BSIM-CMG OSDI model under `$PDK_ROOT/asap7`. Only a last line of
 SIGNOFF PASS from `signoff run signoff/ptap.toml` is signed off.
 
-CI (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 66.4 minutes
-on the commit that brought the period step and ended SIGNOFF OPEN, with every
-failing item on `signoff/pending`. The commits after it record that run, drop
-the pending row of `lock`, which passed at all three corners, move the
-benches' side-by-side ngspice runs into one helper (`ptap.spice.side_by_side`)
-and let the line bench's full sweep and CI form share their retry and
-records. CI on the last of those commits read the same figures and ended
-SIGNOFF OPEN, but took 74.8 minutes, with 12 to 20% more CPU in every bench
-than the first run, so the 70-minute bar is not met with margin.
-The benches in the run of the period-step commit:
+CI (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 61.7
+minutes (3702 s) on the commit that cut the benches' CPU and ended SIGNOFF
+OPEN, with every failing item on `signoff/pending`. The benches in that run:
 
 | Bench | Runs | CPU a run (s) | Wall a run (s) |
 |---|---|---|---|
-| loop | tt, ss, ff | 3294, 3667, 3158 | 3153, 3534, 2936 |
-| line (CI form, one worker) | three corners at -40 and 105 C | 818 to 1229 | about the same |
-| noise | tt, ss, ff | 666, 641, 637 | |
-| mismatch (seed alder, two workers) | ss | 3567 | 3063 |
+| loop | tt, ss, ff | 3253, 3798, 3198 | 3132, 3672, 2983 |
+| line (CI form, one worker) | tt, ss, ff at -40 and 105 C | 947, 779, 963, 724, 941, 629 | |
+| noise | tt, ss, ff | 538, 487, 539 | |
+| mismatch (seed alder, two workers) | ss | 3335 (correction 2553, fallback 408) | 2820 |
 
 signoff starts the benches in the order of the rows, eight at a time, so the
-mismatch bench starts about 15 minutes in, after the line points, and it and
-the loop bench at ss set the wall time. The line bench misses its plan of 5
-CPU minutes a point and the noise bench its 10 (`signoff/pending`).
+loop at ff and the mismatch bench start about 14 minutes in, after the first
+line points, and those two and the loop at ss set the wall time. The noise
+bench now meets its plan of 10 CPU minutes a corner. The line bench still
+misses its 5 CPU minutes a point (`signoff/pending`), so the band-bits fault,
+which signoff would plant after every other check, is not entered.
 
 ## Blocks
 
