@@ -1559,6 +1559,10 @@ ff the transistor run's record rings, and with KLU in the whole-IP decks its
 fit residual read 0.658 ps (0.601 ps on Sparse 1.3), K -15.4% off the
 settling run's (-14.7%) and the spur -31.02 dBc (-31.04 dBc).
 
+The same CI on the commit that records this run took 62.0 minutes (3717 s)
+and read the same figures. The line points took 713 to 1028 CPU seconds, the
+noise bench 555 to 587 s and the mismatch bench 2715 s of wall time.
+
 Solver and time step on the largest decks
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -140,7 +140,9 @@ SIGNOFF PASS from `signoff run signoff/ptap.toml` is signed off.
 
 CI (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 61.7
 minutes (3702 s) on the commit that cut the benches' CPU and ended SIGNOFF
-OPEN, with every failing item on `signoff/pending`. The benches in that run:
+OPEN, with every failing item on `signoff/pending`. CI on the commit that
+records it read the same figures in 62.0 minutes (3717 s). The benches in the
+first run:
 
 | Bench | Runs | CPU a run (s) | Wall a run (s) |
 |---|---|---|---|
