@@ -324,17 +324,16 @@ that no test or run covers the case in this tree.
        mismatch benches and the band-bits fault came to about 675 CPU
        minutes.
      - Serious
-     - The line bench in CI measures only the codes near 4.0 to 5.0 GHz
-       (full sweep as ``make line``) with its idle converters drawn as one
-       instance and checked, tighter slots; the noise bench splits its
-       ``.noise`` decks and runs its held state and chain at 3 ps; the
-       mismatch bench runs seed alder to its end (five seeds as ``make
-       mismatch``) at a 4 ps step outside the measured cycles; the loop
-       bench's whole-IP decks run on KLU. The noise bench now meets 10 CPU
-       minutes a corner (487 to 539 s in CI), but the line bench still takes
-       629 to 963 CPU seconds a point against 300, so the band-bits fault,
-       which signoff would plant after every other check at about 1200 s a
-       point, is not entered.
+     - The line bench in CI runs the stage deck alone: codes 0 and 63 and
+       each band bit at both vctl ends, every code's delay summed from the
+       bits, and the pairs of least overlap and code 31 measured (full sweep
+       and whole line as ``make line``), with its idle converters drawn as one
+       instance; the noise bench splits its ``.noise`` decks and runs its
+       held state and chain at 3 ps; the mismatch bench runs seed alder to
+       its end (five seeds as ``make mismatch``) at a 4 ps step outside the
+       measured cycles; the loop bench's whole-IP decks run on KLU. The noise
+       bench meets 10 CPU minutes a corner and the line bench 5 a point, and
+       the band-bits fault is entered on ``band_overlap``.
      - CI of the commit that cut the benches' CPU: 61.7 minutes on 8 cores
        (``doc/runs.rst``, CI time).
 

@@ -884,6 +884,121 @@ simulated 99.8 and 76.5 ns against the CI run's 83.5 and 70.3 ns, and the
 CPU fell only through the smaller deck. The full sweep (``make line``) shares
 the stage deck but was not rerun.
 
+Superposed CI form of the line bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In CI the line bench now runs only the stage deck, in three runs a point.
+
+* The probe measures code 0 and code 63 at both vctl ends. fmin and fmax are
+  one over the stage delay at code 63 and 0.27 V and at code 0 and 0.43 V,
+  because the combiner gives one output edge a stage delay.
+* Each band bit alone is measured at both ends. Every code's delay at each
+  end is then code 0's delay plus the weights of its set bits.
+* The two neighbouring pairs of least overlap on that table, and code 31,
+  are measured. Those codes carry their measured delays, and the overlap row
+  is the least over the serving pairs of the table. Code 31 and code 63 check
+  the sum of the bits. If any checked code is more than 3% off its summed
+  delay, the bench measures every serving code instead, as the earlier form
+  did.
+
+Each vctl step keeps the code, and each following slot's high phase also
+covers the driver's faster fall (``doc/failures/line-slot-driver-fall.md``).
+Runs of ``signoff sim signoff/ptap.toml line --corner C`` (both temperatures)
+in copies of the tree, the three corners at once, one worker a point,
+schematic. In brackets are the earlier form's figures in the CI run on the
+commit that recorded the CPU cut, where fmin and fmax came from the whole
+line and overlap from every serving code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - fmin (GHz)
+     - fmax (GHz)
+     - overlap (%)
+     - least pair
+     - largest check off its sum (%)
+     - codes measured
+     - probe, bits and check (ns simulated)
+     - CPU (s)
+   * - tt, -40 C
+     - 1.2630 (1.2640)
+     - 9.5481 (9.5878)
+     - 97.33 (97.38)
+     - 0 and 1
+     - -1.27 (63 at 0.43 V)
+     - 9
+     - 10.0, 10.8, 4.1
+     - 170 (1012)
+   * - tt, 105 C
+     - 1.9888 (1.9889)
+     - 10.058 (10.119)
+     - 95.94 (95.87)
+     - 6 and 7
+     - -0.99
+     - 11
+     - 10.0, 8.4, 5.0
+     - 170 (875)
+   * - ss, -40 C
+     - 0.8772 (0.8782)
+     - 7.0905 (7.1265)
+     - 97.23 (97.22)
+     - 0 and 1
+     - -1.32
+     - 9
+     - 10.0, 14.3, 5.5
+     - 190 (1028)
+   * - ss, 105 C
+     - 1.4117 (1.4127)
+     - 7.3391 (7.4092)
+     - 94.11 (94.22)
+     - 1 and 2
+     - +0.77
+     - 9
+     - 10.0, 10.8, 3.9
+     - 162 (825)
+   * - ff, -40 C
+     - 1.8277 (1.8285)
+     - 12.649 (12.688)
+     - 97.70 (97.65)
+     - 3 and 4
+     - -1.38
+     - 10
+     - 10.0, 8.4, 4.0
+     - 160 (994)
+   * - ff, 105 C
+     - 2.8102 (2.8090)
+     - 13.499 (13.576)
+     - 97.26 (97.25)
+     - 19 and 20
+     - -1.31
+     - 13
+     - 10.0, 6.7, 6.3
+     - 161 (713)
+
+The summed delays lie 0 to 1.4% above the measured ones at the larger codes,
+because the delay grows a little less than the load. The overlap moved by at
+most 0.11 points against the CI run's full measurement of the serving codes,
+and in the five runs made on the way to this form it moved by up to 0.3
+points at one point, with the slots before the measured ones. Each bit took
+0.91 to 1.08 times its binary share of the code-63 delay. fmin lies within
+0.11% of the whole line's, and fmax 0.3 to 1.0% below it, so the stage's
+fmax is the lower figure. Code 0 at 0.43 V read 141.1 ps at ss and -40 C
+after a vctl step from 0.27 V and 143.4 ps as the first slot of an earlier
+probe, so a stage's delay depends on the slots before it by up to about 1.5%
+(the open band plates have no DC path, ``band-plate-operating-point`` on
+``signoff/pending``). The whole line at the end codes stays in ``make line``.
+
+The band-bits fault (``tests/faults/stage_band_bits_swapped.patch``, applied
+to a copy) costs 195 to 348 CPU s a point in the same form, because the bits
+whose capacitors are swapped need slots for code 63. The overlap reads
+-30.40 and -42.01% at tt, -34.93 and -188.17% at ss, and -22.94 and -118.10%
+at ff (-40 and 105 C), against the row's 10%, so it is entered as a
+``[[fault]]`` on ``band_overlap``. These runs took the same commands in
+patched copies, one or two corners at a time. The fallback that measures every
+serving code, taken when a check is more than 3% off its sum, was not reached
+in any run of this form.
+
 Mismatch jitter at ss (``benches/mismatch/mismatch.py``)
 -----------------------------------------------
 

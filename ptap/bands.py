@@ -34,6 +34,12 @@ def overlap_pct(low_ghz, high_ghz, target=TARGET_GHZ, codes=None, count=None):
     belong to those codes out of count, and every code that reaches into the target
     must have its neighbours among them.
     """
+    pairs = pair_overlaps(low_ghz, high_ghz, target, codes, count)
+    return float(min(value for value, _ in pairs))
+
+
+def pair_overlaps(low_ghz, high_ghz, target=TARGET_GHZ, codes=None, count=None):
+    """Overlap in percent and the lower index of every counted pair, as overlap_pct counts them."""
     low = np.asarray(low_ghz, dtype=float)
     high = np.asarray(high_ghz, dtype=float)
     if low.shape != high.shape or low.ndim != 1 or low.size < 2:
@@ -42,17 +48,45 @@ def overlap_pct(low_ghz, high_ghz, target=TARGET_GHZ, codes=None, count=None):
         raise ValueError("every range must be finite with its high end above its low end")
 
     serves = (high >= target[0]) & (low <= target[1])
-    worst = None
+    pairs = []
     for first, second in neighbours(codes, count, low.size, serves, "reaches into %.1f to %.1f GHz" % target):
         if not (serves[first] or serves[second]):
             continue
         shared = min(high[first], high[second]) - max(low[first], low[second])
         narrower = min(high[first] - low[first], high[second] - low[second])
-        value = 100.0 * shared / narrower
-        worst = value if worst is None else min(worst, value)
-    if worst is None:
+        pairs.append((100.0 * shared / narrower, first))
+    if not pairs:
         raise ValueError("no code reaches into %.1f to %.1f GHz" % target)
-    return float(worst)
+    return pairs
+
+
+def superposed(base, weights, count=64):
+    """Delay of every code as the code-0 delay plus the weight of each bit that is set.
+
+    weights[bit] is the delay that bit adds alone (bit 0 first), so a stage whose band
+    capacitors add their loads independently is described at one vctl.
+    """
+    values = np.asarray(weights, dtype=float)
+    if values.ndim != 1 or count != 1 << values.size:
+        raise ValueError("%d codes need %d bit weights" % (count, max(count, 1).bit_length() - 1))
+    if not (np.isfinite(base) and base > 0 and np.all(np.isfinite(values))):
+        raise ValueError("base and weights must be finite, with a positive base")
+    codes = np.arange(count)
+    set_bits = (codes[:, None] >> np.arange(values.size)[None, :]) & 1
+    return base + set_bits @ values
+
+
+def largest_departure_pct(measured, expected):
+    """Largest magnitude of measured over expected minus one, in percent, and its index."""
+    found = np.asarray(measured, dtype=float)
+    wanted = np.asarray(expected, dtype=float)
+    if found.ndim != 1 or found.shape != wanted.shape or found.size == 0:
+        raise ValueError("measured and expected need one equal non-empty row")
+    if not (np.all(np.isfinite(found)) and np.all(np.isfinite(wanted))) or np.any(wanted <= 0):
+        raise ValueError("values must be finite, with positive expected values")
+    departures = 100.0 * (found / wanted - 1.0)
+    index = int(np.argmax(np.abs(departures)))
+    return float(departures[index]), index
 
 
 def neighbours(codes, count, size, needed, reason):

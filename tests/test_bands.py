@@ -252,3 +252,55 @@ def test_held_codes_garbled_input_fails():
         bands.held_codes(time, garbled, [1.5e-9], [1.0e-9], [2.5e-9], 0.35)
     with pytest.raises(ValueError):
         bands.held_codes(time, bits, [1.5e-9], [1.0e-9], [], 0.35)
+
+
+# SUPERPOSED CODES
+
+def test_superposed_known_answer():
+    table = bands.superposed(100e-12, [1e-12, 2e-12, 4e-12, 8e-12, 16e-12, 32e-12])
+    assert table.shape == (64,)
+    assert table[0] == pytest.approx(100e-12)
+    assert table[5] == pytest.approx(105e-12)   # bits 0 and 2
+    assert table[63] == pytest.approx(163e-12)
+
+
+def test_superposed_bit_order_matters():
+    weights = [1e-12, 2e-12, 4e-12, 8e-12, 16e-12, 40e-12]
+    table = bands.superposed(100e-12, weights)
+    swapped = bands.superposed(100e-12, weights[::-1])
+    assert table[1] == pytest.approx(101e-12)
+    assert swapped[1] == pytest.approx(140e-12)
+    assert table[32] - table[31] == pytest.approx(9e-12)
+
+
+def test_superposed_garbled_input_fails():
+    with pytest.raises(ValueError):
+        bands.superposed(100e-12, [1e-12] * 5)
+    with pytest.raises(ValueError):
+        bands.superposed(100e-12, [1e-12, 2e-12, float("nan"), 8e-12, 16e-12, 32e-12])
+    with pytest.raises(ValueError):
+        bands.superposed(0.0, [1e-12] * 6)
+
+
+def test_largest_departure_either_order():
+    assert bands.largest_departure_pct([101.0, 97.0], [100.0, 100.0]) == (pytest.approx(-3.0), 1)
+    assert bands.largest_departure_pct([97.0, 101.0], [100.0, 100.0]) == (pytest.approx(-3.0), 0)
+    assert bands.largest_departure_pct([204.0], [200.0])[0] == pytest.approx(2.0)
+
+
+def test_largest_departure_garbled_input_fails():
+    with pytest.raises(ValueError):
+        bands.largest_departure_pct([1.0, 2.0], [1.0])
+    with pytest.raises(ValueError):
+        bands.largest_departure_pct([1.0, float("nan")], [1.0, 2.0])
+    with pytest.raises(ValueError):
+        bands.largest_departure_pct([], [])
+
+
+def test_pair_overlaps_match_least_overlap():
+    low = np.array([4.0, 4.5, 4.2])
+    high = np.array([5.0, 5.5, 5.1])
+    pairs = bands.pair_overlaps(low, high)
+    assert [first for _, first in pairs] == [0, 1]
+    assert min(value for value, _ in pairs) == pytest.approx(bands.overlap_pct(low, high))
+    assert pairs[0][0] == pytest.approx(50.0)

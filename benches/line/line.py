@@ -28,10 +28,13 @@ SETTLE = 60e-12   # vp and the trim nodes after a vctl step
 MAX_STEP = "2p"   # longer steps stop at a converter pulse (doc/failures/line-step-converter-pulse.md)
 CI_SCALE = 1.08   # CI slots, the estimate is within about 3% on measured codes
 CI_MARGIN = 70e-12
-WHOLE_STRETCH = 1.03   # whole-line run after the launch in periods, the line is within 1% of ten stages
 GUARD = 30e-12    # least time from an output edge to the input's next edge in the CI form
 SWEEP = os.environ.get("PTAP_LINE_SWEEP", "ci")   # full for make line
 SELECT_MARGIN = 0.05   # estimated ranges widened by this much when picking codes
+BIT_CODES = tuple(1 << bit for bit in range(6))
+CHECK_PAIRS = 2        # neighbouring pairs of least superposed overlap, measured code by code
+CHECK_CODES = (31,)    # with code 63, the sums of most bits, measured against their superposed delay
+SUPERPOSITION_LIMIT = 3.0   # percent; a larger departure at a checked code sends the bench to the code sweep
 
 
 # STIMULUS
@@ -69,16 +72,34 @@ def bits(code):
 def schedule(slots):
     """Slot start times. A vctl step gets a longer low phase, after the measured fall.
 
-    The falling edge already runs on the next slot's code, so a tight slot's low phase
-    also covers the next code's delay.
+    The falling edge already runs on the next slot's code, so a following slot's low phase
+    also covers the next code's delay, and its high phase the driver's faster fall.
     """
     time = LEAD
     for index, slot in enumerate(slots):
         slot.rise = time
         if index + 1 < len(slots):
             after = slots[index + 1]
+            if slot.follow:
+                # The driver's falling edge already runs on the next code, which shortens the
+                # measured stage's high input: by the difference for a faster code, and for a
+                # slower one by about half the delay it adds, as the band capacitors switched in
+                # while the driver is high pull its fall in (104 ps for the 223 ps from code 3
+                # to 31 at ss and 105 C). Across a vctl step the driver still falls at this
+                # vctl, where only the same code's delay is known.
+                if after.code == slot.code:
+                    faster = 0.0
+                elif after.vctl != slot.vctl:
+                    faster = slot.delay
+                elif after.delay < slot.delay:
+                    faster = slot.delay - after.delay
+                else:
+                    faster = 0.5 * (after.delay - slot.delay)
+                slot.high = max(slot.high, slot.scale * slot.delay + slot.margin + faster)
             if after.vctl != slot.vctl:
-                delay = max(slot.delay, after.delay)
+                # The stages fall at the old vctl on the next code, whose delay there is
+                # known only when it is this slot's code
+                delay = slot.delay if after.code == slot.code else max(slot.delay, after.delay)
                 slot.low = max(slot.low, 2.2 * delay + MARGIN + SETTLE)
             elif slot.follow:
                 slot.low = max(slot.low, slot.scale * after.delay + slot.margin)
@@ -202,12 +223,12 @@ class Bench:
         delays[1:][np.isnan(delays[:-1])] = np.nan
         return delays
 
-    def whole_run(self, name, code, vctl, period, stretch=None):
-        """Rising edge time at every tap, or None when a run of stretch periods ended before tap10 rose."""
+    def whole_run(self, name, code, vctl, period):
+        """Rising edge time at every tap."""
         vdd = self.vdd
         fall = LEAD
         rise = LEAD + period / 4
-        stop = rise + (stretch or 1.1) * period + MARGIN
+        stop = rise + 1.1 * period + MARGIN
         lines = ["Vref ref_source 0 %s" % pwl([(0, vdd), (fall, vdd), (fall + SOURCE_EDGE, 0),
                                                (rise, 0), (rise + SOURCE_EDGE, vdd)]),
                  "Vctl vctl 0 %g" % vctl,
@@ -232,8 +253,6 @@ class Bench:
         for tap in range(STAGES + 1):
             found = edges(time, values[:, tap], vdd / 2)
             found = found[found > rise]
-            if stretch and tap == STAGES and found.size == 0 and len(taps) == STAGES:
-                return None
             if found.size != 1:
                 raise spice.SimulationError("%s: tap%d has %d rising edges after the launch" % (name, tap, found.size))
             taps.append(found[0])
@@ -263,7 +282,8 @@ def estimate(probe, weights):
 
 
 def guess(code, vctl):
-    return (120e-12 + 8e-12 * code) * (1.6 if vctl < 0.35 else 1.0)
+    # Code 0 at 0.27 V takes 342 ps at ss and -40 C, where a guess of 192 ps left its slot short
+    return 2.0 * (140e-12 + 8e-12 * code) if vctl < 0.35 else 120e-12 + 8e-12 * code
 
 
 def parallel(*calls):
@@ -276,6 +296,9 @@ def main():
     if SWEEP not in ("ci", "full"):
         raise ValueError("PTAP_LINE_SWEEP is %r, not full or unset" % SWEEP)
     print("line bench at %s and %g C, %s form" % (spice.corner(), temp, SWEEP), file=sys.stderr)
+    if SWEEP == "ci" and not os.environ.get("LINE_PROBE_ONLY"):
+        ci_form(bench)
+        return
     probe, weights, delay = probe_line(bench, checked=SWEEP == "ci")
 
     if os.environ.get("LINE_PROBE_ONLY"):
@@ -288,11 +311,7 @@ def main():
               file=sys.stderr)
         print("cpu_s = %.0f" % bench.cpu_total())
         return
-
-    if SWEEP == "full":
-        full_sweep(bench, probe, delay)
-    else:
-        ci_form(bench, probe, delay)
+    full_sweep(bench, probe, delay)
 
 
 def probe_line(bench, checked=False):
@@ -330,7 +349,7 @@ def probe_points(bench, points):
     missing = list(range(len(points)))
     for scale in (1, 2, 4):
         first = points[missing[0]]
-        slots = [Slot(first[0], first[1], scale * guess(CODES - 1, first[1]))]
+        slots = [Slot(first[0], first[1], scale * guess(*first), high=2 * (1.15 * scale * guess(*first) + MARGIN))]
         slots += [Slot(points[index][0], points[index][1], scale * guess(*points[index])) for index in missing[1:]]
         for slot in slots:
             slot.follow = True
@@ -483,17 +502,18 @@ def measured_slots(runs, results):
     return measured
 
 
-def retry_short(bench, measured, delay, checked=False):
+def retry_short(bench, measured, delay, checked=False, own=True):
     """Codes whose slot came out too short, again with longer slots.
 
     A checked run first gives each code 1.3 times its own estimate, and only the codes
-    still short get the long slots, 1.3 times the slowest code's estimate.
+    still short get the long slots, 1.3 times the slowest code's estimate. Without own, the
+    codes go straight to tight slots for the slowest code's delay as delay gives it.
     """
     missing = [point for point, value in measured.items() if np.isnan(value)]
     if not missing:
         return {}
     found = {}
-    if checked:
+    if checked and own:
         print("retried %d codes with slots for 1.3 times their estimate" % len(missing), file=sys.stderr)
         values = retry_run(bench, missing, lambda code, vctl: 1.3 * delay(code, vctl), checked)
         found = {point: value for point, value in zip(missing, values) if not np.isnan(value)}
@@ -501,48 +521,123 @@ def retry_short(bench, measured, delay, checked=False):
         if not missing:
             return found
     print("retried %d codes with long slots" % len(missing), file=sys.stderr)
-    values = retry_run(bench, missing, lambda code, vctl: 1.3 * delay(CODES - 1, vctl), checked)
+    if own:
+        values = retry_run(bench, missing, lambda code, vctl: 1.3 * delay(CODES - 1, vctl), checked)
+    else:
+        values = retry_run(bench, missing, lambda code, vctl: delay(CODES - 1, vctl), checked, tight)
     if np.any(np.isnan(values)):
         raise spice.SimulationError("retry: a stage edge is missing with long slots")
     found.update(zip(missing, values))
     return found
 
 
-def retry_run(bench, points, length, checked):
+def retry_run(bench, points, length, checked, make=Slot):
     """Delays of the points in one run, each slot as long as length gives, behind a long first slot."""
     first = max(length(code, vctl) for code, vctl in points if vctl == points[0][1])
-    retry = [Slot(points[0][0], points[0][1], first)] + [Slot(code, vctl, length(code, vctl)) for code, vctl in points]
+    retry = [make(points[0][0], points[0][1], first)] + [make(code, vctl, length(code, vctl)) for code, vctl in points]
     for slot in retry:
         slot.follow = checked
     return bench.stage_run("retry_%d" % len(bench.run_cpu), retry, checked=checked)[1:]
 
 
-def whole_line(bench, name, code, vctl, period):
-    """Taps of a short whole-line run, or of a long one if the line came out slower than the probe."""
-    taps = bench.whole_run(name, code, vctl, period, WHOLE_STRETCH)
-    if taps is None:
-        print("%s ended before tap10 rose, run again at full length" % name, file=sys.stderr)
-        bench.run_cpu[name + "_short"] = bench.run_cpu.pop(name)
-        taps = bench.whole_run(name, code, vctl, period)
-    return taps
+def ci_form(bench):
+    """The three rows from the stage between its driver and load.
+
+    fmin and fmax are the probe's stage delays at code 63 and 0.27 V and at code 0 and
+    0.43 V, since the combiner gives one output edge a stage delay. The whole line at the
+    end codes (make line, and the earlier CI form at all six points) read fmin within
+    0.11% of these and fmax 0.3 to 1.0% higher. The band table is built from each bit's
+    weight, measured alone at both vctl ends, and checked at code 63, at code 31 and at
+    the codes of the pairs of least overlap, which then carry their measured delays.
+    """
+    # Each vctl step keeps the code, so no slot's driver falls on a faster code
+    points = [(0, VCTL_LOW), (0, VCTL_LOW), (0, VCTL_HIGH), (CODES - 1, VCTL_HIGH), (CODES - 1, VCTL_LOW)]
+    probe = dict(zip(points[1:], probe_points(bench, points)[1:]))
+
+    def bound(code, vctl):
+        # Slot length before the weights are known: a code gets 1.3 times its binary share
+        # of the code-63 delay (each bit took 0.91 to 1.08 times its share at the six points)
+        base = probe[(0, vctl)]
+        return base + (probe[(CODES - 1, vctl)] - base) * min(1.0, 1.3 * code / (CODES - 1))
+
+    measured = dict(probe)
+    # A bit left short goes straight to slots for code 63, the most that any one bit can add
+    measured.update(points_run(bench, "bits", BIT_CODES, bound, own=False))
+    tables = {}
+    for vctl in (VCTL_LOW, VCTL_HIGH):
+        weights = [measured[(code, vctl)] - probe[(0, vctl)] for code in BIT_CODES]
+        tables[vctl] = bands.superposed(probe[(0, vctl)], weights, CODES)
+        print("bit weights at %.2f V in ps: %s" % (vctl, " ".join("%.2f" % (w * 1e12) for w in weights)), file=sys.stderr)
+
+    # The pairs of least overlap on the superposed table, measured code by code
+    pairs = sorted(bands.pair_overlaps(*bands.frequency_ranges(tables[VCTL_LOW], tables[VCTL_HIGH])))
+    checked = set(CHECK_CODES)
+    for _, first in pairs[:CHECK_PAIRS]:
+        checked.update((first, first + 1))
+    new = sorted(code for code in checked if (code, VCTL_LOW) not in measured)
+    measured.update(points_run(bench, "check", new, lambda code, vctl: tables[vctl][code]))
+    compared = [(code, vctl) for code in sorted(checked | {CODES - 1}) for vctl in (VCTL_LOW, VCTL_HIGH)
+                if code not in BIT_CODES + (0,)]
+    departure, worst = bands.largest_departure_pct([measured[point] for point in compared],
+                                                   [tables[point[1]][point[0]] for point in compared])
+    print("measured over superposed delay at the checked codes, in %%: %s" % " ".join(
+        "%d/%.2f:%+.2f" % (code, vctl, 100 * (measured[(code, vctl)] / tables[vctl][code] - 1)) for code, vctl in compared),
+        file=sys.stderr)
+
+    if abs(departure) > SUPERPOSITION_LIMIT:
+        print("code %d at %.2f V is %+.2f%% off its superposed delay, so every serving code is measured"
+              % (compared[worst] + (departure,)), file=sys.stderr)
+        overlap, codes = serving_sweep(bench, lambda code, vctl: tables[vctl][code], measured)
+    else:
+        slow, fast = tables[VCTL_LOW].copy(), tables[VCTL_HIGH].copy()
+        for (code, vctl), value in measured.items():
+            (slow if vctl == VCTL_LOW else fast)[code] = value
+        ranges = bands.frequency_ranges(slow, fast)
+        overlap, least = min(bands.pair_overlaps(*ranges))
+        codes = sorted(set(code for code, _ in measured))
+        print("least overlap between codes %d and %d, %s" % (least, least + 1, "both measured" if
+              least in codes and least + 1 in codes else "superposed"), file=sys.stderr)
+
+    write_delays(bench.work / "codes.csv", measured)
+    print("fmin_ghz = %.4f" % (1e-9 / probe[(CODES - 1, VCTL_LOW)]))
+    print("fmax_ghz = %.4f" % (1e-9 / probe[(0, VCTL_HIGH)]))
+    print("overlap_pct = %.2f" % overlap)
+    print("superposition_error_pct = %.2f" % departure)
+    print("codes_measured = %d" % len(codes))
+    print("measured codes: %s" % " ".join(map(str, codes)), file=sys.stderr)
+    for name, seconds in bench.run_cpu.items():
+        print("cpu_%s_s = %.0f" % (name, seconds))
+    print("cpu_s = %.0f" % bench.cpu_total())
 
 
-def ci_form(bench, probe, delay):
-    # Codes the overlap row needs, picked on the probed estimate
+def points_run(bench, name, codes, length, own=True):
+    """Stage delays of the codes at both vctl ends in one checked run of tight slots.
+
+    The codes run upward at 0.27 V and back down at 0.43 V, so the vctl step keeps the code
+    and each slot's next code is slower at the low end, behind an unmeasured first slot on
+    the first code. Points a slot left short run again with longer slots.
+    """
+    if not codes:
+        return {}
+    points = [(code, VCTL_LOW) for code in codes] + [(code, VCTL_HIGH) for code in reversed(codes)]
+    slots = [tight(code, vctl, length(code, vctl)) for code, vctl in points[:1] + points]
+    values = bench.stage_run(name, slots, checked=True)[1:]
+    measured = dict(zip(points, values))
+    measured.update(retry_short(bench, measured, length, checked=True, own=own))
+    return measured
+
+
+def serving_sweep(bench, delay, known):
+    """Least overlap with every code that reaches the target measured, and those codes."""
     slow_estimate = np.array([delay(code, VCTL_LOW) for code in range(CODES)])
     fast_estimate = np.array([delay(code, VCTL_HIGH) for code in range(CODES)])
     codes = serving_codes(slow_estimate, fast_estimate, SELECT_MARGIN)
     if not codes:
         raise ValueError("no code is estimated to reach into %.1f to %.1f GHz" % bands.TARGET_GHZ)
     print("codes picked on the estimate: %s" % " ".join(map(str, codes)), file=sys.stderr)
-
-    # Whole line at the end codes beside the code sweeps, longest runs first
     runs = sweep_slots(codes, delay)
-    slow_taps, low_delays, high_delays, fast_taps = parallel(
-        (whole_line, bench, "whole_slow", CODES - 1, VCTL_LOW, STAGES * probe[(CODES - 1, VCTL_LOW)]),
-        (bench.stage_run, "sweep_low", runs[0], 0, None, (), True),
-        (bench.stage_run, "sweep_high", runs[1], 0, None, (), True),
-        (whole_line, bench, "whole_fast", 0, VCTL_HIGH, STAGES * probe[(0, VCTL_HIGH)]))
+    low_delays, high_delays = parallel((bench.stage_run, "sweep_low", runs[0], 0, None, (), True),
+                                       (bench.stage_run, "sweep_high", runs[1], 0, None, (), True))
     measured = measured_slots(runs, (low_delays, high_delays))
 
     # Codes the estimate missed by more than its own error on the measured codes
@@ -565,28 +660,11 @@ def ci_form(bench, probe, delay):
                                                       (bench.stage_run, "added_high", runs[1], 0, None, (), True))))
         codes = sorted(codes + added)
 
+    known.update(measured)
     slow = np.array([measured[(code, VCTL_LOW)] for code in codes])
     fast = np.array([measured[(code, VCTL_HIGH)] for code in codes])
     low_ghz, high_ghz = bands.frequency_ranges(slow, fast)
-    overlap = bands.overlap_pct(low_ghz, high_ghz, codes=codes, count=CODES)
-
-    # Locked code step, where a stage takes 200 to 250 ps
-    steps = [bands.largest_step_within(values, *LOCKED_DELAY, codes=codes, count=CODES) for values in (slow, fast)
-             if np.any((values >= LOCKED_DELAY[0]) & (values <= LOCKED_DELAY[1]))]
-    slow_line = slow_taps[-1] - slow_taps[0]
-    fast_line = fast_taps[-1] - fast_taps[0]
-
-    write_delays(bench.work / "codes.csv", measured)
-    print_range(slow_line, fast_line, overlap)
-    print("stage_fmin_ghz = %.4f" % (1e-9 / probe[(CODES - 1, VCTL_LOW)]))
-    print("stage_fmax_ghz = %.4f" % (1e-9 / probe[(0, VCTL_HIGH)]))
-    if steps:
-        print("code_step_locked_ps = %.3f" % (max(step for step, _ in steps) * 1e12))
-    print("codes_measured = %d" % len(codes))
-    print("measured codes: %s" % " ".join(map(str, codes)), file=sys.stderr)
-    for name, seconds in bench.run_cpu.items():
-        print("cpu_%s_s = %.0f" % (name, seconds))
-    print("cpu_s = %.0f" % bench.cpu_total())
+    return bands.overlap_pct(low_ghz, high_ghz, codes=codes, count=CODES), codes
 
 
 if __name__ == "__main__":

@@ -49,9 +49,9 @@ design-review runs are in `doc/runs.rst` with their commands.
 | reference spur, both edges (dBc, limit -35) | -47.1 | -37.0 | -31.0 | loop bench, transistor run, cycles 10 and 11, CI | schematic |
 | largest integrator move a cycle in cycles 10 and 11 (mV) | 0.10 | 0.47 | 4.43 | loop bench, transistor run, CI | schematic |
 | power at 5 GHz (mW, limit 20, tt row) | 0.42 | 0.33 | 0.54 | loop bench, transistor run, cycles 8 to 11, CI | schematic |
-| lowest output frequency, slowest code at 0.27 V (GHz, limit 4.0), -40 and 105 C | 1.264, 1.989 | 0.878, 1.413 | 1.829, 2.809 | line bench, CI | schematic |
-| highest output frequency, fastest code at 0.43 V (GHz, limit 5.0), -40 and 105 C | 9.588, 10.119 | 7.127, 7.409 | 12.688, 13.576 | line bench, CI | schematic |
-| least band overlap, 4 to 5 GHz (%, limit 10), -40 and 105 C | 97.38, 95.87 | 97.22, 94.22 | 97.65, 97.25 | line bench, CI | schematic |
+| lowest output frequency, slowest code at 0.27 V (GHz, limit 4.0), -40 and 105 C | 1.263, 1.989 | 0.877, 1.412 | 1.828, 2.810 | line bench, one stage, CI | schematic |
+| highest output frequency, fastest code at 0.43 V (GHz, limit 5.0), -40 and 105 C | 9.548, 10.058 | 7.091, 7.339 | 12.649, 13.499 | line bench, one stage, CI | schematic |
+| least band overlap, 4 to 5 GHz (%, limit 10), -40 and 105 C | 97.33, 95.94 | 97.23, 94.11 | 97.70, 97.26 | line bench, summed bit weights with the least pairs measured, CI | schematic |
 | code step where a stage sits at 200 to 250 ps (ps, bar 10), -40 and 105 C | 9.16, 5.61 | 4.98, 8.34 | 6.90, 4.74 | line bench, full sweep, earlier CI run | schematic |
 | random jitter, 10 kHz to 100 MHz (ps rms, limit 4) | 3.52 | 3.58 | 2.98 | noise bench, CI | estimate |
 | peak-to-peak period jitter with mismatch, seed alder (ps, limit 14) | | 14.65 | | mismatch bench, CI | schematic |
@@ -216,10 +216,15 @@ The plan is the starting point; these changes follow from measurements.
 - The band capacitors of bits 0 to 4 are drawn larger than binary, because an
   open bottom-plate switch hides part of a small capacitor
   (`doc/failures/stage-band-weights.md`).
-- Measurements disagree with the plan in three places: the converter time
+- Measurements disagree with the plan in four places: the converter time
   constant at ss is 6 to 7 cycles, not near 2; the converters leave about a
-  tenth of the stage mismatch at ss instead of only their own offsets; and the
-  line, mismatch and loop benches take far more CPU than the plan's table.
+  tenth of the stage mismatch at ss instead of only their own offsets; the
+  mismatch and loop benches take far more CPU than the plan's table; and the
+  line bench keeps to its 5 CPU minutes a point only without the whole line.
+  In CI it takes fmin and fmax from one stage between its driver and load,
+  within 0.11% (fmin) and 1.0% (fmax, lower) of the whole line, and the
+  overlap from each code's delay summed from its bits, with the pairs of
+  least overlap measured. `make line` runs the whole line and every code.
 
 Design failures met on the way are under `doc/failures/`, and the review of
 the plan with the test or run that covers each finding is in
