@@ -334,6 +334,7 @@ that no test or run covers the case in this tree.
        measured cycles; the loop bench's whole-IP decks run on KLU. The noise
        bench meets 10 CPU minutes a corner and the line bench 5 a point, and
        the band-bits fault is entered on ``band_overlap``.
-     - CI of the commit that cut the benches' CPU: 61.7 minutes on 8 cores
-       (``doc/runs.rst``, CI time).
+     - CI of the commit that moved the line bench onto the stage deck: 68.4
+       minutes on 8 cores with the band-bits fault, line 128 to 175 CPU s a
+       point, noise 523 to 543 s a corner (README, CI).
 

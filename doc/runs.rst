@@ -999,6 +999,10 @@ patched copies, one or two corners at a time. The fallback that measures every
 serving code, taken when a check is more than 3% off its sum, was not reached
 in any run of this form.
 
+CI on the commit that brought this form read the same figures at all six
+points, in 128 to 175 CPU s a point, and the ``faults`` item passed in 321 s
+(68.4 minutes in all, SIGNOFF OPEN).
+
 Mismatch jitter at ss (``benches/mismatch/mismatch.py``)
 -----------------------------------------------
 

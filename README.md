@@ -33,7 +33,7 @@ tap0 -> refdiv /4 -> clk_ctrl;  taps, vctl -> sample -> q1..q10, early, late, vc
 
 Every figure below is from the schematic unless it says otherwise. "CI" is
 `signoff run signoff/ptap.toml` on a clean clone (`.ci/run`) of the commit
-that cut the line, noise and mismatch benches' CPU; the block and
+that moved the line bench's CI form onto the stage deck; the block and
 design-review runs are in `doc/runs.rst` with their commands.
 
 | Figure | tt | ss | ff | Run | Kind |
@@ -138,25 +138,25 @@ the sign-off tool installed on this machine (`signoff help`), and ngspice with
 the ASAP7 BSIM-CMG OSDI model under `$PDK_ROOT/asap7`. Only a last line of
 SIGNOFF PASS from `signoff run signoff/ptap.toml` is signed off.
 
-CI (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 61.7
-minutes (3702 s) on the commit that cut the benches' CPU and ended SIGNOFF
-OPEN, with every failing item on `signoff/pending`. CI on the commit that
-records it read the same figures in 62.0 minutes (3717 s). The benches in the
-first run:
+CI (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 68.4
+minutes (4101 s) on the commit that moved the line bench's CI form onto the
+stage deck and entered the band-bits fault, and ended SIGNOFF OPEN with exit
+0, with every failing item on `signoff/pending`. The benches in that run:
 
 | Bench | Runs | CPU a run (s) | Wall a run (s) |
 |---|---|---|---|
-| loop | tt, ss, ff | 3253, 3798, 3198 | 3132, 3672, 2983 |
-| line (CI form, one worker) | tt, ss, ff at -40 and 105 C | 947, 779, 963, 724, 941, 629 | |
-| noise | tt, ss, ff | 538, 487, 539 | |
-| mismatch (seed alder, two workers) | ss | 3335 (correction 2553, fallback 408) | 2820 |
+| loop | tt, ss, ff | 3459, 3910, 3398 | 3303, 3767, 3228 |
+| line (CI form, one worker) | tt, ss, ff at -40 and 105 C | 144, 131, 175, 133, 128, 129 | |
+| noise | tt, ss, ff | 528, 523, 543 | |
+| mismatch (seed alder, two workers) | ss | 3491 (correction 2711, fallback 442) | 3016 |
+| band-bits fault (line bench in a patched copy) | six points | | 321 for the `faults` item |
 
-signoff starts the benches in the order of the rows, eight at a time, so the
-loop at ff and the mismatch bench start about 14 minutes in, after the first
-line points, and those two and the loop at ss set the wall time. The noise
-bench now meets its plan of 10 CPU minutes a corner. The line bench still
-misses its 5 CPU minutes a point (`signoff/pending`), so the band-bits fault,
-which signoff would plant after every other check, is not entered.
+signoff starts the benches in the order of the rows, eight at a time, and
+plants the fault after every other check, so the loop at ss (3767 s) and then
+the fault (321 s) set the wall time. The line bench now meets its plan of 5
+CPU minutes a point and the noise bench its 10 minutes a corner. Every figure
+of the rows read as in the CI runs before, except the line bench's, which
+come from the new form (table above).
 
 ## Blocks
 
