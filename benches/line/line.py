@@ -587,7 +587,8 @@ def ci_form(bench):
     if abs(departure) > SUPERPOSITION_LIMIT:
         print("code %d at %.2f V is %+.2f%% off its superposed delay, so every serving code is measured"
               % (compared[worst] + (departure,)), file=sys.stderr)
-        overlap, codes = serving_sweep(bench, lambda code, vctl: tables[vctl][code], measured)
+        overlap, codes, swept = serving_sweep(bench, lambda code, vctl: tables[vctl][code])
+        measured.update(swept)
     else:
         slow, fast = tables[VCTL_LOW].copy(), tables[VCTL_HIGH].copy()
         for (code, vctl), value in measured.items():
@@ -627,8 +628,8 @@ def points_run(bench, name, codes, length, own=True):
     return measured
 
 
-def serving_sweep(bench, delay, known):
-    """Least overlap with every code that reaches the target measured, and those codes."""
+def serving_sweep(bench, delay):
+    """Least overlap with every code that reaches the target measured, those codes and their delays."""
     slow_estimate = np.array([delay(code, VCTL_LOW) for code in range(CODES)])
     fast_estimate = np.array([delay(code, VCTL_HIGH) for code in range(CODES)])
     codes = serving_codes(slow_estimate, fast_estimate, SELECT_MARGIN)
@@ -660,11 +661,10 @@ def serving_sweep(bench, delay, known):
                                                       (bench.stage_run, "added_high", runs[1], 0, None, (), True))))
         codes = sorted(codes + added)
 
-    known.update(measured)
     slow = np.array([measured[(code, VCTL_LOW)] for code in codes])
     fast = np.array([measured[(code, VCTL_HIGH)] for code in codes])
     low_ghz, high_ghz = bands.frequency_ranges(slow, fast)
-    return bands.overlap_pct(low_ghz, high_ghz, codes=codes, count=CODES), codes
+    return bands.overlap_pct(low_ghz, high_ghz, codes=codes, count=CODES), codes, measured
 
 
 if __name__ == "__main__":
