@@ -4,7 +4,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup loop test pytest signoff pending blocks pdcp sample edges convarray pulses preset balance line noise mismatch corners plots clean
+.PHONY: setup loop test pytest signoff pending blocks pdcp sample edges convarray pulses preset balance line noise model fit logic mismatch corners plots clean
 
 # SET-UP
 $(VENV)/ready: requirements.txt
@@ -57,8 +57,16 @@ balance: setup
 	$(SIGNOFF) sim $(CONFIG) balance --corner tt
 
 # CI BENCHES ONE AT A TIME, EVERY CORNER
-noise: setup
+noise model: setup
 	$(SIGNOFF) sim $(CONFIG) $@
+
+# controller around the model, and its reset test
+logic: setup
+	$(SIGNOFF) sim $(CONFIG) logic
+
+# model parameters alone at the typical corner
+fit: setup
+	$(SIGNOFF) sim $(CONFIG) fit --corner tt
 
 # FULL SWEEPS, RECORDED OUTSIDE CI
 # every code at both ends of the vctl window, the carry and stage-bias cases

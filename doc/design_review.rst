@@ -4,9 +4,9 @@ Design review
 The plan was reviewed before any design work by reviewers who had only the
 requirements and the plan, each working concrete cases by hand. Their findings
 (R1 to R14), the cases of a second reading of the plan (R15 to R19) and the
-findings of the review of the first closed loop (R20 to R27) and of the
-corner work (R28 to R35) are kept here
-with the fix and the test or run that covers each. "None yet" means
+findings of the review of the first closed loop (R20 to R27), of the
+corner work (R28 to R35) and of the period-step work (R36, R37) are kept
+here with the fix and the test or run that covers each. "None yet" means
 that no test or run covers the case in this tree.
 
 .. list-table::
@@ -44,7 +44,10 @@ that no test or run covers the case in this tree.
      - Serious
      - False lock is one cyclic run of ones with boundary taps as either value,
        written into ``doc/controller.rst``.
-     - None yet. The controller is not built.
+     - The logic bench (``make logic``): 10^4 samples each at 40, 50 and 60%
+       duty with boundary taps read randomly give no false lock, and a line
+       held at two periods is flagged. The planted fault that takes two runs
+       as one fails the bench (3 misses).
    * - R4
      - The edge pulse width ignored the band code, so duty spanned 24% to over
        100% and pulses merged.
@@ -57,8 +60,12 @@ that no test or run covers the case in this tree.
      - Serious
      - K at or under 0.25 at every corner with C at cscale 0.85. The pump
        current is mirrored from the line's bias so Icp K_DL stays flat.
-     - Partly: the loop bench prints the fitted K at the corner. The model
-       bench with the sampled-loop bandwidth is not built.
+     - ``tests/test_loopgain.py`` (25.9 MHz at K 0.276 and 500 MHz, the
+       worst-K search in both orders). The model bench: 19.0, 16.3 and
+       19.1 MHz at tt, ss and ff at the worst lock point of the fitted
+       tables with C at cscale 0.85 (K 0.257, 0.224, 0.257, over the
+       architecture's 0.25 at tt and ff, on ``signoff/pending``). The
+       planted pump-mirror fault fails ``loop_bandwidth``.
    * - R6
      - The transistor loop run was over time and unsettled.
      - Serious
@@ -94,7 +101,9 @@ that no test or run covers the case in this tree.
      - The controller's clock stops with the reference.
      - Minor
      - No design change; the datasheet must state it.
-     - None yet.
+     - The logic bench's calibration-failure cases run with references of
+       125 MHz and 1.2 GHz, which still clock the controller: cal_fail and
+       fallback held. The datasheet is not written.
    * - R11
      - The loop run left out the samplers, divider and comparators.
      - Minor
@@ -130,7 +139,9 @@ that no test or run covers the case in this tree.
        integrator nodes at mid-scale. The long model runs must include
        converter offsets (``doc/model.rst``).
      - ``make convarray`` with offsets of one sign (mean integrator 0.3271 V
-       to 0.3255 V over 30 cycles). The model part is pending.
+       to 0.3255 V over 30 cycles). The model's ramps carry +0.8 ps on every
+       converter and fail on any trim at its rail: the largest trim is 0.64,
+       1.15 and 0.42 ps at tt, ss and ff (``doc/runs.rst``).
    * - R16
      - At the slow corner a very slow line swallows a 40% duty reference, so
        band search reads it as too fast and ends in cal_fail.
@@ -138,23 +149,28 @@ that no test or run covers the case in this tree.
      - ``ptap_stage`` takes both output edges from slow falls of its two
        starved halves, so it passes the duty cycle on. Band search is written
        to step upward in eights (``doc/controller.rst``).
-     - ``make pulses`` (ss, codes 32 and 63, 40% and 60% duty). The search is
-       pending with the controller.
+     - ``make pulses`` (ss, codes 32 and 63, 40% and 60% duty). The controller steps upward in eights and refines below the first
+       slow reading; the logic bench runs it at tt, at ss/105 C/500 MHz and
+       at ff/-40 C/400 MHz, and at 40 and 60% duty on the model.
    * - R17
      - A stage can capture a half-changed code during drift tracking.
      - Serious
      - ``load`` strobe: each stage latches all six bits together on its own
        quiet phase only while ``load`` is high; the controller raises it a
        cycle after a change (``doc/controller.rst``).
-     - The line bench's carry cycles (R9). The controller's strobe sequence is
-       pending.
+     - The line bench's carry cycles (R9). The logic bench's drift case
+       checks every code change of 67 tracking moves: load low while a band
+       bit changes, raised at least one reference cycle after it and dropped
+       before the next.
    * - R18
      - After a reference pause the loop can lock to two periods, and nothing
        restarts it.
      - Serious
      - False lock or loss of lock disarms the detector and reruns start-up
        (``doc/controller.rst``).
-     - None yet. The controller is not built.
+     - The logic bench's 50 ns pause: vctl falls to 0.072 V, false lock is
+       flagged and start-up reruns, and the loop relocks on one period
+       936 ns after the pause.
    * - R19
      - The phase-step comparison passes a model whose K is twice the
        transistors'.
@@ -162,7 +178,10 @@ that no test or run covers the case in this tree.
      - The fit leaves out the step cycle (the loop bench starts two cycles after it), and the model error is taken
        against the transistors' correction (``doc/model.rst``).
      - ``tests/test_measure.py`` (fit from the cycle after the step). The
-       model comparison is pending.
+       model comparison in the loop bench uses the corrections after the
+       step cycle and takes the error against the transistors' K and
+       correction: 22.8% at tt, from R37 (2.9% from the second correction
+       on).
    * - R20
      - Converter 1's pulse started at tap0, so the shared charging source
        stored the gap from tap10 to the next tap0 (the loop's phase error)
@@ -232,7 +251,8 @@ that no test or run covers the case in this tree.
      - A 28 kohm ladder (25 uA) with the same tap ratios, and 8-fin lvt
        preset switches.
      - ``make preset`` at tt, ss and ff: 69.3 ns worst (ss) from either
-       rail, 0.22 nA off leakage at ss. Lock time is pending with the model.
+       rail, 0.22 nA off leakage at ss. The model's lock from reset, band
+       search included: 996, 874 and 1239 ns at 400 MHz at tt, ss and ff.
    * - R26
      - The spur was measured from rising edges only.
      - Minor
@@ -249,8 +269,9 @@ that no test or run covers the case in this tree.
        prints each trim's distance to its rail; the walk over the ramp is
        left to the model.
      - The mismatch bench (at least 196 mV from a rail after 48 cycles,
-       seed alder, in a run of the bench script at ss). The model part is
-       pending.
+       seed alder, in a run of the bench script at ss). The model's 200 us
+       ramps each way with converter offsets of one sign keep every trim
+       under 2% of its rail at every corner.
    * - R28
      - A reference phase step passes through the line in one cycle, so only
        K times the step (about 1.3 ps at tt) is left to decay and no fit
@@ -338,3 +359,29 @@ that no test or run covers the case in this tree.
        minutes on 8 cores with the band-bits fault, line 128 to 175 CPU s a
        point, noise 523 to 543 s a corner (README, CI).
 
+   * - R36
+     - The record before the step is still settling with the loop's own K, so a
+       d fixed at the mean of cycles 10 and 11 counts that drift as part of
+       the step's decay (K +28.8% at tt, +19.0% at ss).
+     - Serious
+     - K comes from the corrections after the step cycle, fitted as one
+       exponential with no offset (``ptap.measure.fit_corrections``); d
+       stays the mean of the two cycles before the step for the static
+       error, and the bench prints the drift a cycle before the step. The model comparison is made the
+       same way on the same record.
+     - ``tests/test_measure.py`` (a record 1 ps off its level at the step:
+       K within 3% from the corrections, over 10% off with d given; a
+       factor of 2; both signs; garbled records refused). The loop bench at
+       tt, ss and ff (``doc/runs.rst``, corrections after the period step):
+       ss K +18.2%; tt +31.4% because of R37.
+   * - R37
+     - The converter array answers the period step in its first cycle, so
+       the first correction is about a third larger than the loop gives
+       (1.74 ps at tt against 1.16 and 1.10 ps next).
+     - Serious
+     - Not fixed in this tree. The path is to be shown with the converters
+       held and then removed from the line's total delay while keeping
+       R20's tiling.
+     - None yet. The loop bench logs the corrections and, beside the model
+       comparison, the K of both records from the second correction on
+       (4.4% apart at tt against 24.3% with the first counted).

@@ -1602,6 +1602,183 @@ not steady before the step (-3.81 to +1.00 ps over cycles 8 to 11) and every
 correction after it has the right sign, so the loop is locked by the
 specification's verdict while the residual and the spur fail.
 
+Corrections after the period step (R36)
+---------------------------------------
+
+The record before the step is still settling with the loop's own K, so a d
+fixed at the mean of cycles 10 and 11 counts that drift as part of the step's
+decay. K now comes from the corrections e(n+1) - e(n) from the step cycle on,
+fitted as one exponential with no offset (``ptap.measure.fit_corrections``),
+and ``fit_residual_ps`` is that fit's rms residual. d stays the mean of the
+two cycles before the step for the static error, and the bench prints the drift
+a cycle before the step and the fit with d given beside it. The tt figures come from the
+bench's analysis run again on the saved waveforms of a ``signoff sim
+signoff/ptap.toml loop --corner tt`` run of the tree before the change (every
+other figure of that run is the CI run's). The ss and ff figures come from
+``signoff sim`` runs of the changed bench, each in its own copy of the tree.
+Schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - corrections after the step cycle (ps)
+     - +1.739 +1.159 +1.098 +0.886 +0.790 +0.634 +0.638 +0.508
+     - +1.093 +0.788 +0.762 +0.703 +0.659 +0.604 +0.546 +0.496
+     - +1.580 +2.707 +2.023 +1.319 +0.043 +0.194 +0.098 +0.837
+   * - drift over cycles 8 to 11, before the step (ps a cycle)
+     - +0.108
+     - +0.135
+     - +1.353
+   * - K from the corrections, against the settling run's
+     - 0.1628, +31.4%
+     - 0.0994, +18.2%
+     - no single decay (first correction 2.34 ps against a residual of 0.615 ps)
+   * - residual of the corrections fit (ps)
+     - 0.090
+     - 0.055
+     -
+   * - K with d given, residual (ps)
+     - 0.1595, 0.063
+     - 0.1000, 0.042
+     - 0.1869, 0.658
+   * - whole bench CPU, wall (s)
+     - 1833, 1659
+     - 1775, 1609
+     - 1587, 1415
+
+The corrections fit recovers K within 3% on a record still 1 ps
+off its level at the step, where the fit with d given is off by more than 10%
+(``tests/test_measure.py``). On the transistor records it does not lower K at
+tt, because the first correction after the step (1.74 ps, about 1.2 ps from
+the settling run's K) is the converter array's answer to the step (R37). From
+the second correction on, the tt corrections fit K 0.130, within 5% of the
+settling run's. The ff record still rings (R31, R33), so its corrections give
+no single decay and the bench prints no K or residual there.
+
+Model bench (``make model``)
+----------------------------
+
+The model bench fits every model parameter from block runs at the corner
+(``ptap/fit.py``: one stage between its driver and load at codes 0, 31 and 63,
+vctl 0.27, 0.35 and 0.43 V and -40 and 105 C; pump, ladder and presets at
+their operating points; the converters on driven taps; the detector and pump
+against tap10 lag), builds the model with the controller in Verilator and runs
+it. One ``signoff sim signoff/ptap.toml model --corner C`` run at each corner,
+before the last two model changes below. Model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - lock from reset within 15 ps, 500 / 400 MHz (ns, limit 2000)
+     - 739 / 996
+     - 651 / 874
+     - 857 / 1239
+   * - ramp -40 to 105 C in 200 us and back, peak error at 500 / 400 MHz (ps, limit 25)
+     - 0.70 / 0.72
+     - 1.31 / 1.34
+     - 0.44 / 0.45
+   * - loss-of-lock flags and code moves in the ramps
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - largest trim in the ramps, of its rail (ps)
+     - 0.64 of 61.6
+     - 1.15 of 57.2
+     - 0.42 of 65.3
+   * - worst K at cscale 0.85, and its point
+     - 0.257, 400 MHz, -40 C, code 0, 0.270 V
+     - 0.224, 400 MHz, -40 C, code 0, 0.303 V
+     - 0.257, 400 MHz, -40 C, code 59, 0.384 V
+   * - sampled-loop bandwidth there (MHz, limit 25)
+     - 19.02
+     - 16.26
+     - 19.06
+   * - model K on a 10 ps period step there, from the corrections
+     - 0.257
+     - 0.225
+     - 0.257
+   * - fitted conv_gain, conv_dc_gain
+     - 0.432, 53.4
+     - 0.151, 21.6
+     - 1.273, 101.7
+   * - whole bench CPU (s)
+     - 230 to 239 at each corner (fit 185 to 199, Verilator build 24 to 30, ramps 15 to 20)
+     -
+     -
+
+The stage table with a quadratic in vctl read the line gain at the lock point
+30% high at tt and ff (``doc/failures/fit-line-gain-quadratic.md``), so the
+model's stage follows t = a + b / (vctl - knee) through the three points. At
+the tt lock point the model's K is then 0.126 against the loop bench's
+calibrated 0.123. After these runs the pump's current was made to follow vctl
+through a pulse and a trim at its rail was made a reported clamp
+(``doc/failures/model-pump-current-at-rail.md``); the lock and ramp figures
+above were not rerun after that change, and CI's are the later ones.
+
+The planted pump-mirror fault, run by hand in a patched copy at ss, reads
+``loop_bandwidth`` 35.6 MHz against 16.3 MHz without it, and every other model
+row stays met.
+
+Logic bench (``make logic``)
+----------------------------
+
+``signoff sim signoff/ptap.toml logic`` with this tree: the reset test in
+Icarus reads 0 unknown output bits, and the Verilator bench around the model
+(parameter sets generated by the model bench at tt, ss and ff, in
+``tests/cases/``) passes all 16 cases in 44 CPU s. Model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Result
+   * - start at 400 and 500 MHz, correction and fallback
+     - lock 813 to 1174 ns after reset, worst error 0.62 ps
+   * - band search at ss/105 C/500 MHz and ff/-40 C/400 MHz
+     - codes 6 and 51, lock in 789 and 1424 ns, no cal_fail
+   * - calibration failure at 125 MHz and 1.2 GHz
+     - cal_fail and fallback held
+   * - 50 ns reference pause
+     - false lock flagged, relock on one period 936 ns after the pause
+   * - line held at two periods (override code 63)
+     - flagged at 2.00 periods, then lock at code 16
+   * - reference step 500 to 800 MHz
+     - loss of lock 56 ns after the step, relock at code 0
+   * - 40, 50 and 60% duty, 10^4 samples each
+     - no false lock
+   * - drift across bands (period 2150 ps cold, 3500 ps warm)
+     - 34 moves down and 33 up, no loss of lock, strobe rule held
+   * - register writes
+     - tap10 step 0.00 ps into fallback and back, restart, override
+
+The drift case's periods were widened from 2300 and 3200 ps, where vctl with
+the generated tables never left the window
+(``doc/failures/logic-drift-stimulus.md``). The planted false-lock fault, run by hand in a patched copy,
+reads ``failures = 3``.
+
+Model on the transistor run's period step
+-----------------------------------------
+
+The loop bench fits the model from the same block runs as the model bench,
+beside its calibration, and runs it on the period step at the calibrated code,
+started in lock at the vctl its tables give. ``signoff sim signoff/ptap.toml
+loop --corner tt`` in a copy of this tree: model K 0.1257 against the
+transistors' 0.1628 from the corrections (-22.8%), the change of error over the
+eight cycles after the step 6.51 ps against 7.45 ps (-12.6%), so
+``model_error_pct`` reads 22.8. Every correction but the first agrees within
+0.09 ps, and from the second correction on the two K agree within 2.9%. The
+first correction is the converter array's answer to the step (R37). The model
+part took 229 CPU s beside the calibration; the whole bench 1750 CPU s and
+1391 s of wall time. Model and schematic.
+
 CI time
 -------
 

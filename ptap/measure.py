@@ -130,17 +130,8 @@ def fit_decay(errors, start=0):
 STEP_SIGNIFICANCE = 10.0   # fitted amplitude over the rms residual below which no step is seen
 
 
-def fit_step(errors, offset, start=0):
-    """Fit of e(n) = offset + amplitude (1 - gain)^n to errors[start:] with the offset given.
-
-    offset is the static error read before the step. With it free, a short record
-    trades the offset against a slow decay.
-    """
-    if start < 0:
-        raise ValueError("start must not be negative")
-    if not np.isfinite(offset):
-        raise ValueError("offset is not finite")
-    record = _series(errors, "error record", start + 4)[start:] - offset
+def _fit_exponential(record, what):
+    """amplitude, gain and rms residual of record[m] = amplitude (1 - gain)^m, no offset."""
     steps = np.arange(record.size)
 
     def solve(gain):
@@ -153,11 +144,48 @@ def fit_step(errors, offset, start=0):
     amplitude, cost = solve(gain)
     residual = np.sqrt(cost / record.size)
     if gain < 0.005 or gain > 0.995:
-        raise ValueError("error record is not decaying (best gain %.4f)" % gain)
+        raise ValueError("%s is not decaying (best gain %.4f)" % (what, gain))
     if abs(amplitude) < STEP_SIGNIFICANCE * residual:
-        raise ValueError("no single decay in the error record (best gain %.4f, amplitude %.3g, residual %.3g)"
-                         % (gain, amplitude, residual))
-    return Decay(float(offset), float(amplitude), float(gain), float(residual))
+        raise ValueError("no single decay in the %s (best gain %.4f, amplitude %.3g, residual %.3g)"
+                         % (what, gain, amplitude, residual))
+    return float(amplitude), float(gain), float(residual)
+
+
+def fit_step(errors, offset, start=0):
+    """Fit of e(n) = offset + amplitude (1 - gain)^n to errors[start:] with the offset given.
+
+    offset is the static error read before the step. With it free, a short record
+    trades the offset against a slow decay.
+    """
+    if start < 0:
+        raise ValueError("start must not be negative")
+    if not np.isfinite(offset):
+        raise ValueError("offset is not finite")
+    record = _series(errors, "error record", start + 4)[start:] - offset
+    amplitude, gain, residual = _fit_exponential(record, "error record")
+    return Decay(float(offset), amplitude, gain, residual)
+
+
+def fit_corrections(errors, start):
+    """Fit of the corrections c(m) = e(start+m+1) - e(start+m) to amplitude (1 - gain)^m.
+
+    A transient before the step that decays with the loop's own gain adds to the corrections as
+    the same exponential, and a static error drops out of them, so nothing is taken
+    as given. offset is returned as nan, because the corrections do not carry it.
+    """
+    if start < 0:
+        raise ValueError("start must not be negative")
+    moves = np.diff(_series(errors, "error record", start + 5)[start:])
+    amplitude, gain, residual = _fit_exponential(moves, "corrections")
+    return Decay(float("nan"), amplitude, gain, residual)
+
+
+def drift_before(errors, start, cycles):
+    """Mean change of the error a cycle over the cycles errors[start - cycles:start]."""
+    if cycles < 2 or start - cycles < 0:
+        raise ValueError("%d cycles before record %d give no drift" % (cycles, start))
+    record = _series(errors, "error record", start)[start - cycles:start]
+    return float(np.mean(np.diff(record)))
 
 
 def step_corrections(errors, offset, start):

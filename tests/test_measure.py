@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from ptap.measure import (cycle_errors, edges, fit_decay, fit_step, period_jitter_pp,
+from ptap.measure import (cycle_errors, edges, fit_corrections, fit_decay, fit_step, drift_before, period_jitter_pp,
                           period_jitter_rms, spur_dbc, step_corrections)
 
 REFERENCE = 2000.0  # ps
@@ -307,3 +307,72 @@ def test_spur_agrees_with_square_wave_fft(rising_shift, falling_shift):
 def test_spur_rejects_bad_edges(rising, falling, period):
     with pytest.raises(ValueError):
         spur_dbc(rising, falling, period)
+
+
+# CORRECTIONS AFTER THE STEP
+
+def settling_record(gain, left, step=12, cycles=21, offset=-2.0, amplitude=-10.0):
+    """A period step at record `step` on top of a transient still `left` ps off its level at the step."""
+    n = np.arange(cycles)
+    settling = left * (1.0 - gain) ** (n - step)
+    stepped = np.where(n >= step, amplitude * (1.0 - gain) ** np.clip(n - step, 0, None), 0.0)
+    return offset + settling + stepped
+
+
+def test_fit_corrections_where_the_lead_biases_a_given_offset():
+    # The record still 1 ps below its level at the step and rising by about 0.15 ps a cycle,
+    # near the tt transistor record; the offset read from the two cycles before it biases K.
+    errors = settling_record(0.13, -1.0)
+    assert drift_before(errors, 12, 2) == pytest.approx(1 / 0.87 ** 2 - 1 / 0.87, rel=1e-6)
+    fit = fit_corrections(errors, 12)
+    assert fit.gain == pytest.approx(0.13, rel=0.03)
+    assert fit.amplitude == pytest.approx(0.13 * 11.0, rel=0.03)
+    assert np.isnan(fit.offset)
+    given = fit_step(errors, float(np.mean(errors[10:12])), start=12)
+    assert abs(given.gain / 0.13 - 1) > 0.10
+
+
+@pytest.mark.parametrize("gain", [0.072, 0.144])
+def test_fit_corrections_tells_a_factor_of_two(gain):
+    fit = fit_corrections(settling_record(gain, 0.0), 12)
+    assert fit.gain == pytest.approx(gain, rel=0.03)
+    assert fit.amplitude == pytest.approx(10.0 * gain, rel=0.03)
+    assert fit.residual < 1e-6
+
+
+def test_fit_corrections_sign_follows_the_step():
+    late = fit_corrections(settling_record(0.1, 0.0, amplitude=8.0), 12)
+    early = fit_corrections(settling_record(0.1, 0.0, amplitude=-8.0), 12)
+    assert late.amplitude == pytest.approx(-0.8, rel=0.03)
+    assert early.amplitude == pytest.approx(0.8, rel=0.03)
+
+
+def test_drift_before_sign_and_size():
+    rising = -3.0 + 0.1 * np.arange(6)
+    assert drift_before(rising, 5, 4) == pytest.approx(0.1)
+    assert drift_before(rising[::-1], 5, 4) == pytest.approx(-0.1)
+
+
+@pytest.mark.parametrize("errors, start, cycles", [
+    (np.arange(6.0), 5, 1),
+    (np.arange(6.0), 2, 4),
+    (np.arange(3.0), 5, 2),
+    (np.where(np.arange(6) == 3, np.nan, 0.0), 5, 4),
+])
+def test_drift_before_rejects_bad_record(errors, start, cycles):
+    with pytest.raises(ValueError):
+        drift_before(errors, start, cycles)
+
+
+@pytest.mark.parametrize("errors, start", [
+    (np.full(21, -2.0), 12),
+    (-2.0 + 0.05 * np.sin(np.arange(21.0)), 12),
+    (settling_record(0.1, 0.0)[:15], 12),
+    (np.where(np.arange(21) == 14, np.nan, settling_record(0.1, 0.0)), 12),
+    (-2.0 - 10.0 * 1.1 ** np.arange(21), 0),
+    (settling_record(0.1, 0.0), -1),
+    ([], 0),
+])
+def test_fit_corrections_rejects_bad_record(errors, start):
+    with pytest.raises(ValueError):
+        fit_corrections(errors, start)

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from ptap import measure, spice  # noqa: E402
+from ptap import fit as model_fit, loopgain, measure, model_run, spice  # noqa: E402
 
 ROOT = spice.ROOT
 BENCHES = Path(__file__).resolve().parent
@@ -31,6 +31,7 @@ STEP = 10e-12              # reference period step of the transistor run
 RELEASE_EDGE = 1
 LOCK_CYCLES = (10, 11)
 STEP_CYCLE = 12            # error record index that first shows the step
+DRIFT_CYCLES = 4           # cycles before the step over which the drift is read
 AFTER_STEP = 8             # cycles run after the step cycle
 CYCLES = STEP_CYCLE + AFTER_STEP + 1
 CAL_VCTL = (0.34, 0.36)    # then a third point at the predicted lock
@@ -488,13 +489,23 @@ def analyse(t, columns, cpu):
         note = {STEP_CYCLE: " (step cycle)"}.get(n, " (static error and spur)" if n in LOCK_CYCLES else "")
         log("transistor run: cycle %d, e %.3f ps, line delay %.3f ps%s" % (n, e * 1e12, delay[n] * 1e12, note))
 
-    # static error from the cycles in lock before the step, then A and K with it given
+    # The static error is the mean of the two cycles before the step. K comes from the
+    # corrections after it, because those cycles are still settling with the same K and a given d would count
+    # that drift as part of the step's decay. The fit with d given is logged beside it.
     offset = float(np.mean(errors[list(LOCK_CYCLES)])) * 1e12
+    drift = measure.drift_before(errors * 1e12, STEP_CYCLE, DRIFT_CYCLES)
+    log("transistor run: drift before the step %+.3f ps a cycle over cycles %d to %d"
+        % (drift, STEP_CYCLE - DRIFT_CYCLES, STEP_CYCLE - 1))
     try:
-        fit = measure.fit_step(errors * 1e12, offset, start=STEP_CYCLE)
+        fit = measure.fit_corrections(errors * 1e12, STEP_CYCLE)
     except ValueError as exc:
-        log("transistor run: no decay to fit after the step (%s)" % exc)
+        log("transistor run: no decay to fit in the corrections after the step (%s)" % exc)
         fit = None
+    try:
+        given = measure.fit_step(errors * 1e12, offset, start=STEP_CYCLE)
+    except ValueError as exc:
+        log("transistor run: no decay to fit with d given (%s)" % exc)
+        given = None
     moves, right = measure.step_corrections(errors * 1e12, offset, STEP_CYCLE)
     log("transistor run: corrections after the step cycle (ps) %s, right sign %s"
         % (" ".join("%+.3f" % move for move in moves), " ".join("yes" if ok else "NO" for ok in right)))
@@ -528,10 +539,78 @@ def analyse(t, columns, cpu):
         log("transistor run: converter %d integrator moves %s mV a cycle over cycles %d and %d"
             % ((k + 1, " and ".join("%+.3f" % move for move in trim_moves[:, k])) + LOCK_CYCLES))
     return {
-        "errors": errors, "offset": offset, "fit": fit, "moves": moves, "right": right, "counts": counts,
+        "errors": errors, "offset": offset, "fit": fit, "given": given, "drift": drift, "moves": moves,
+        "right": right, "counts": counts,
         "spur": spur, "power_w": power, "trim_end": trims[-1], "trim_moves": trim_moves,
         "in_window": bool(np.all(np.abs(errors) < LOCK_WINDOW)), "cpu": cpu,
     }
+
+
+def calibration(env, decks):
+    cal = calibrate(decks, held_state(decks, CAL_CENTRE, "held_cal"))
+    return cal, loop_gain(env, decks, cal)
+
+
+# MODEL ON THE SAME STEP
+
+MODEL_TOP = "ptap_model_tb"
+MODEL_AFTER = 40           # model cycles after the step cycle for its own fit; the comparison uses AFTER_STEP
+
+
+def model_parameters(env, decks):
+    """Block fits at the corner, the same that the model bench makes, and the model built."""
+    folder = decks.work / "model"
+    values = model_fit.measure(env, folder / "fit")
+    params = (folder / "model_params.txt").resolve()
+    model_fit.write_params(values, params)
+    binary, build_cpu = model_run.build(MODEL_TOP, folder, jobs=1)
+    cpu = sum(values.cpu.values()) + build_cpu
+    log("model: block fits and build, cpu %.0f s" % cpu)
+    return {"params": params, "binary": binary, "folder": folder, "cpu": cpu}
+
+
+def model_comparison(model, cal, run):
+    """The model on the transistor run's period step, at the same code, started in lock.
+
+    The loop's answer is compared by the corrections after the step cycle: the fitted K,
+    and the change of the error over the AFTER_STEP cycles that the transistor run has,
+    each taken against the transistors' own.
+    """
+    tables = loopgain.Tables(loopgain.read_params(model["params"]))
+    temp = spice.parameter("temp", 25.0)
+    vctl = loopgain.lock_vctl(tables, cal["code"], temp, PERIOD / STAGES * 1e12)
+    if vctl is None:
+        raise spice.SimulationError("the model's tables give code %d no lock point inside the window" % cal["code"])
+    cycles = STEP_CYCLE + MODEL_AFTER + 1
+    errors, _, cpu = model_run.period_step(model["binary"], model["params"], model["folder"], vctl, cal["code"],
+                                           cycles, STEP_CYCLE, step_ps=STEP * 1e12, period_ps=PERIOD * 1e12,
+                                           name="model_step")
+    model_fitted = measure.fit_corrections(errors, STEP_CYCLE)
+    transistor = run["errors"] * 1e12
+    span = slice(STEP_CYCLE, CYCLES)
+    model_change = errors[CYCLES - 1] - errors[STEP_CYCLE]
+    transistor_change = transistor[CYCLES - 1] - transistor[STEP_CYCLE]
+    for n in range(STEP_CYCLE, CYCLES - 1):
+        log("model on the period step: correction after cycle %d, model %+.3f ps, transistors %+.3f ps"
+            % (n, errors[n + 1] - errors[n], transistor[n + 1] - transistor[n]))
+    # R37's converter path shows in the first correction alone, so the K of both records
+    # from the second correction on is logged beside the row's figure
+    try:
+        later = abs(measure.fit_corrections(errors, STEP_CYCLE + 1).gain
+                    / measure.fit_corrections(transistor, STEP_CYCLE + 1).gain - 1)
+    except ValueError as exc:
+        log("model on the period step: no fit from the second correction (%s)" % exc)
+        later = float("nan")
+    gain_error = abs(model_fitted.gain / run["fit"].gain - 1)
+    change_error = abs(model_change / transistor_change - 1)
+    log("model on the period step: lock vctl %.4f V at code %d, K %.4f (transistors %.4f, %+.1f%%), change over"
+        " cycles %d to %d %.3f ps (transistors %.3f ps, %+.1f%%), cpu %.1f s"
+        % (vctl, cal["code"], model_fitted.gain, run["fit"].gain, (model_fitted.gain / run["fit"].gain - 1) * 100,
+           span.start, span.stop - 1, model_change, transistor_change, (model_change / transistor_change - 1) * 100,
+           cpu))
+    log("model on the period step: K from the second correction on, model against transistors %.1f%%" % (later * 100))
+    return {"gain": model_fitted.gain, "gain_error": gain_error, "later_error": later, "change_error": change_error,
+            "error": max(gain_error, change_error), "vctl": vctl, "cpu": cpu}
 
 
 def main():
@@ -540,12 +619,13 @@ def main():
     vdd = spice.parameter("vdd", 0.7)
     began, wall = cpu_seconds(), time.time()
 
-    cal = calibrate(decks, held_state(decks, CAL_CENTRE, "held_cal"))
-    gain = loop_gain(env, decks, cal)
+    # the model's block fits need nothing from the calibration, so they run beside it
+    model, (cal, gain) = together((model_parameters, env, decks), (calibration, env, decks))
     # the converters' held state at the lock vctl needs nothing from the settling run
     settle, held = together((settling_run, decks, cal, gain), (held_state, decks, cal["vctl"], "held_lock"))
     run = transistor_run(decks, cal, settle, held)
     fit = run["fit"]
+    compared = model_comparison(model, cal, run) if fit is not None else None
 
     edges_ok = bool(run["counts"]) and min(run["counts"]) == STAGES and max(run["counts"]) == STAGES
     sign_ok = bool(np.all(run["right"]))
@@ -553,9 +633,12 @@ def main():
     agreement = (fit.gain / settle["fit"].gain - 1) if fit is not None else float("nan")
     log("transistor run: static error d %.3f ps (signed), mean of cycles %d and %d" % ((run["offset"],) + LOCK_CYCLES))
     if fit is not None:
-        log("transistor run: fit with d given from the step cycle: A %.3f ps, K %.4f, residual %.3f ps;"
-            " K %+.1f%% from the settling run's %.4f" % (fit.amplitude, fit.gain, fit.residual, agreement * 100,
-                                                       settle["fit"].gain))
+        log("transistor run: fit of the corrections from the step cycle: first correction %.3f ps, K %.4f,"
+            " residual %.3f ps; K %+.1f%% from the settling run's %.4f"
+            % (fit.amplitude, fit.gain, fit.residual, agreement * 100, settle["fit"].gain))
+    if run["given"] is not None:
+        log("transistor run: fit with d given from the step cycle: A %.3f ps, K %.4f, residual %.3f ps"
+            % (run["given"].amplitude, run["given"].gain, run["given"].residual))
     log("transistor run: output edges per reference cycle from cycle 1 %s" % run["counts"])
     log("transistor run: cpu %.0f s; whole bench cpu %.0f s, wall %.0f s"
         % (run["cpu"], cpu_seconds() - began, time.time() - wall))
@@ -590,12 +673,35 @@ def main():
     ]
     if fit is not None:
         figures += [
-            ("loop_gain", fit.gain, "transistor run, fit with d given from the step cycle"),
-            ("step_amplitude_ps", fit.amplitude, "transistor run, fit with d given from the step cycle"),
-            ("fit_residual_ps", fit.residual, "transistor run, fit with d given from the step cycle"),
+            ("loop_gain", fit.gain, "transistor run, fit of the corrections from the step cycle"),
+            ("step_first_correction_fit_ps", fit.amplitude, "transistor run, fit of the corrections from the step"
+             " cycle"),
+            ("fit_residual_ps", fit.residual, "transistor run, fit of the corrections from the step cycle, rms"),
             ("gain_agreement_pct", abs(agreement) * 100, "transistor run K against the settling run's, magnitude"),
             ("gain_agreement_signed_pct", agreement * 100, "transistor run K against the settling run's"),
         ]
+    if compared is not None:
+        figures += [
+            ("model_error_pct", compared["error"] * 100, "model against transistors on the period step, the larger"
+             " of the K and correction errors, as a share of the transistors'"),
+            ("model_loop_gain", compared["gain"], "model on the period step, fit of the corrections from the step"
+             " cycle"),
+            ("model_gain_error_pct", compared["gain_error"] * 100, "model K against the transistors' K"),
+            ("model_correction_error_pct", compared["change_error"] * 100, "model's change of error over the"
+             " cycles after the step against the transistors'"),
+            ("model_gain_error_second_on_pct", compared["later_error"] * 100, "model K against the transistors'"
+             " K, both fitted from the second correction after the step"),
+            ("model_lock_vctl_v", compared["vctl"], "model tables at the corner temperature and the band code"),
+            ("cpu_model_s", model["cpu"] + compared["cpu"], "model block fits, build and step run"),
+        ]
+    if run["given"] is not None:
+        figures += [
+            ("loop_gain_d_given", run["given"].gain, "transistor run, fit with d given from the step cycle"),
+            ("fit_residual_d_given_ps", run["given"].residual, "transistor run, fit with d given from the step"
+             " cycle"),
+        ]
+    figures.append(("drift_before_step_ps_per_cycle", run["drift"], "transistor run, mean error change a cycle over"
+                    " the cycles before the step"))
     if run["spur"] is not None:
         figures.append(("spur_dbc", run["spur"], "transistor run, both edges of clk_out, the cycles in lock before"
                         " the step"))
@@ -613,7 +719,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, ValueError) as exc:
+    except (spice.SimulationError, model_run.ModelError, ValueError) as exc:
         log("loop bench failed: %s" % exc)
         print("loop bench failed: %s" % exc, file=sys.stderr)
         sys.exit(1)

@@ -13,8 +13,10 @@ This tree holds every analog block on transistors with the converters in
 correction mode, the loop bench at tt, ss and ff with a step of the reference
 period, the line, noise and mismatch benches, and the repairs from the review
 of the first loop. The loop locks on transistors at all three corners. The
-controller and the model are not built yet; `signoff/pending` lists them and
-every row that is still open.
+controller (`rtl/ptap_ctrl.sv`) starts, calibrates and tracks the loop, and a
+real-number SystemVerilog model (`model/`), fitted from block runs at each
+corner, shows cold start, band search, the temperature ramp and the loop
+bandwidth. `signoff/pending` lists every row that is still open.
 
 ## Block diagram
 
@@ -44,8 +46,8 @@ design-review runs are in `doc/runs.rst` with their commands.
 | settling run: cycles, start error, static error, K | 49, -36.5 ps, -0.94 ps, 0.124 | 84, -35.1 ps, -1.96 ps, 0.084 | 40, -38.0 ps, -0.50 ps, 0.221 | loop bench, settling run, CI | behavioural line, transistors elsewhere |
 | locked (limit 1) | 1 | 1 | 1 | loop bench, CI | schematic |
 | static phase error d, signed (ps, limit 15 as a magnitude) | -2.58 | -4.11 | +0.62 (ringing record) | loop bench, transistor run, cycles 10 and 11, CI | schematic |
-| K on the 10 ps period step with d given, off the settling run's (limit 20%) | 0.160, +28.8% | 0.100, +19.0% | 0.187, -15.4% | loop bench, transistor run, CI | schematic |
-| fit residual (ps, limit 0.1) | 0.063 | 0.042 | 0.658 | loop bench, transistor run, CI | schematic |
+| K from the corrections after the 10 ps period step, off the settling run's (limit 20%) | 0.163, +31.4% | 0.099, +18.2% | no single decay | loop bench, transistor run, `signoff sim` of this tree's bench | schematic |
+| residual of that fit (ps, limit 0.1) | 0.090 | 0.055 | | loop bench, transistor run, `signoff sim` of this tree's bench | schematic |
 | reference spur, both edges (dBc, limit -35) | -47.1 | -37.0 | -31.0 | loop bench, transistor run, cycles 10 and 11, CI | schematic |
 | largest integrator move a cycle in cycles 10 and 11 (mV) | 0.10 | 0.47 | 4.43 | loop bench, transistor run, CI | schematic |
 | power at 5 GHz (mW, limit 20, tt row) | 0.42 | 0.33 | 0.54 | loop bench, transistor run, cycles 8 to 11, CI | schematic |
@@ -57,6 +59,11 @@ design-review runs are in `doc/runs.rst` with their commands.
 | peak-to-peak period jitter with mismatch, seed alder (ps, limit 14) | | 14.65 | | mismatch bench, CI | schematic |
 | fallback over correction jitter, seed alder (stretch, at least 2) | | 4.06 | | mismatch bench, CI | schematic |
 | mismatch run: time constants before the first correction (at least 8), line delay error in the measured cycles (ps, at most 3) | | 8.10, 1.32 | | mismatch bench, CI | schematic |
+| lock from reset with band search, 500 / 400 MHz (ns, limit 2000) | 739 / 996 | 651 / 874 | 857 / 1239 | model bench | model |
+| peak phase error through -40 to 105 C in 200 us and back (ps, limit 25), loss-of-lock flags | 0.72, 0 | 1.34, 0 | 0.45, 0 | model bench | model |
+| sampled-loop bandwidth at the worst K with C at cscale 0.85 (MHz, limit 25) | 19.02 | 16.26 | 19.06 | model bench | model |
+| model against transistors on the period step (%, limit 20) | 22.8 | | | loop bench, tt, a copy of this tree | model and schematic |
+| logic bench failures, unknown outputs after reset (limit 0 each) | 0, 0 | | | logic bench | model and RTL |
 | preset settling within 5 mV from either rail (ns, bar 100) | 51.5 | 69.3 | 36.7 | `make preset` | schematic |
 | detector and pump balance with vctl held (ps) | -0.07 | -0.64 | +0.63 | `benches/balance/balance.py` | schematic |
 
@@ -87,8 +94,11 @@ the refresh of cycle 1. The static error d is the mean error over cycles 10
 and 11, and the spur is read from both edges of clk_out over the same two
 cycles, eight cycles after the release. From edge 12 on, every reference
 period is 10 ps longer, so the line holds the step as a phase error until the
-loop has moved its delay, and the bench fits e(n) = d + A (1 - K)^n from the
-step cycle with d given. `locked` is 1 when every cycle from cycle 1 carries
+loop has moved its delay. Because the record before the step is still settling with the loop's
+own K, the bench fits K on the corrections e(n+1) - e(n) from the step cycle
+on, as one exponential with no offset, and logs the fit with d given beside
+it. The same block fits as the model bench's give the model, which runs on
+the same step and prints `model_error_pct`. `locked` is 1 when every cycle from cycle 1 carries
 ten output edges, every correction after the step moves the error toward d,
 every error stays inside 20 ps, and the settling run settled. The transistor
 K against the settling run's and the fit residual are rows of their own
@@ -97,13 +107,14 @@ K against the settling run's and the fit residual are rows of their own
 The converters still answer the period step themselves. Converter 1 reads
 the wrap interval (the last tap10 to tap1), which carries the step, and the
 first correction after the step is 1.74 ps at tt where the settling run's K
-gives about 1.2 ps. K with d given reads 29% above the settling run's at tt
-(23% with d free) and 19% above at ss. At ff the converter array still rings
+gives about 1.2 ps. K from the corrections reads 31% above the settling
+run's at tt (4.4% from the second correction on) and 18% above at ss, and the
+model, which has no such path, reads 22.8% under the transistors at tt. At ff the converter array still rings
 eight cycles after its release (converter 10's integrator moves 3.5 to 4.4 mV
 a cycle before the step) and the record rings after the step. Every
 correction there has the right sign, so the loop is locked by the
-specification's verdict, but the fit residual (0.66 ps) and the spur (-31.0
-dBc) fail. The ringing record also makes the ff figures sensitive to the
+specification's verdict, but the corrections give no single decay and the
+spur (-31.0 dBc) fails. The ringing record also makes the ff figures sensitive to the
 solver: with KLU in the whole-IP decks the residual read 0.658 ps where
 Sparse 1.3 gave 0.601 ps, while tt and ss moved by thousandths. Converters 9 and 10 acting two refreshes late (R31), the converter
 gain spread over corners (R33) and trim-mirror coupling (R34) are the repairs
@@ -121,7 +132,9 @@ make test     # pytest on the measurement code, then signoff run signoff/ptap.to
 `make loop` follows the bench's progress (calibration, settling run,
 transistor run, each with its CPU time) from `build/loop-progress.log`, prints
 the row table whatever rows are still open, and keeps signoff's exit status.
-`make corners` and `make noise` run those benches at every corner. `make
+`make corners`, `make noise` and `make model` run those benches at every
+corner, `make logic` runs the controller's reset test and its testbench around
+the model, and `make fit` prints the model's parameters at tt. `make
 line` runs the full sweep of the line bench (every code at both ends of the
 vctl window, the carry and stage-bias cases; bench `line_sweep`), and `make
 mismatch` the five seeds in both modes at ss (bench `mismatch_seeds`, about
@@ -179,6 +192,12 @@ behavioural line of the settling run and is never part of the IP.
 | ptap_bias | 3 + ladder | vctl to current, pump reference, 28 kohm preset and window ladder |
 | ptap_sample | 238 | tap samplers, early/late window, two vctl comparators behind followers |
 | ptap_refdiv | 2 kit flops | tap0 divided by four for the controller |
+
+The controller, `ptap_ctrl`, is synthesisable SystemVerilog clocked by the
+reference over four (`doc/controller.rst`). The model has one module a block
+under `model/`, with the equations and the fitted parameters in
+`doc/model.rst`; `doc/lock.png` and `doc/ramp.png` come from
+`doc/model_plots.py`.
 
 ## Where the design departs from the plan
 
