@@ -1779,8 +1779,20 @@ first correction is the converter array's answer to the step (R37). The model
 part took 229 CPU s beside the calibration; the whole bench 1750 CPU s and
 1391 s of wall time. Model and schematic.
 
+In CI (clean clone of the commit that added the model) the comparison read
+22.8% at tt and 30.2% at ss: model K 0.1258 and 0.0693 against 0.1628 and
+0.0994, and 2.9% and 5.5% from the second correction on. At ff the transistor
+corrections give no single decay, so no figure is printed.
+
 CI time
 -------
+
+``.ci/run`` on a clean clone of the commit that added the controller, the
+model and their benches (empty HOME, ``../shared`` beside it, 8 cores): 33.2
+minutes (1989 s), SIGNOFF OPEN with exit 0, faults 3 of 3. Every bench used
+about 45% of the CPU of the run before on the same work, with the same
+figures (loop at ss 1831 CPU s against 3910), so the machine is about twice as
+fast and the times below are not comparable with this one.
 
 ``.ci/run`` on a clean clone of the commit that brought the period step, with
 an empty HOME, on 8 cores: 66.4 minutes (3986 s), SIGNOFF OPEN.

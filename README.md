@@ -46,8 +46,8 @@ design-review runs are in `doc/runs.rst` with their commands.
 | settling run: cycles, start error, static error, K | 49, -36.5 ps, -0.94 ps, 0.124 | 84, -35.1 ps, -1.96 ps, 0.084 | 40, -38.0 ps, -0.50 ps, 0.221 | loop bench, settling run, CI | behavioural line, transistors elsewhere |
 | locked (limit 1) | 1 | 1 | 1 | loop bench, CI | schematic |
 | static phase error d, signed (ps, limit 15 as a magnitude) | -2.58 | -4.11 | +0.62 (ringing record) | loop bench, transistor run, cycles 10 and 11, CI | schematic |
-| K from the corrections after the 10 ps period step, off the settling run's (limit 20%) | 0.163, +31.4% | 0.099, +18.2% | no single decay | loop bench, transistor run, `signoff sim` of this tree's bench | schematic |
-| residual of that fit (ps, limit 0.1) | 0.090 | 0.055 | | loop bench, transistor run, `signoff sim` of this tree's bench | schematic |
+| K from the corrections after the 10 ps period step, off the settling run's (limit 20%) | 0.163, +31.4% | 0.099, +18.2% | no single decay | loop bench, transistor run, CI | schematic |
+| residual of that fit (ps, limit 0.1) | 0.090 | 0.055 | | loop bench, transistor run, CI | schematic |
 | reference spur, both edges (dBc, limit -35) | -47.1 | -37.0 | -31.0 | loop bench, transistor run, cycles 10 and 11, CI | schematic |
 | largest integrator move a cycle in cycles 10 and 11 (mV) | 0.10 | 0.47 | 4.43 | loop bench, transistor run, CI | schematic |
 | power at 5 GHz (mW, limit 20, tt row) | 0.42 | 0.33 | 0.54 | loop bench, transistor run, cycles 8 to 11, CI | schematic |
@@ -59,11 +59,11 @@ design-review runs are in `doc/runs.rst` with their commands.
 | peak-to-peak period jitter with mismatch, seed alder (ps, limit 14) | | 14.65 | | mismatch bench, CI | schematic |
 | fallback over correction jitter, seed alder (stretch, at least 2) | | 4.06 | | mismatch bench, CI | schematic |
 | mismatch run: time constants before the first correction (at least 8), line delay error in the measured cycles (ps, at most 3) | | 8.10, 1.32 | | mismatch bench, CI | schematic |
-| lock from reset with band search, 500 / 400 MHz (ns, limit 2000) | 739 / 996 | 651 / 874 | 857 / 1239 | model bench | model |
-| peak phase error through -40 to 105 C in 200 us and back (ps, limit 25), loss-of-lock flags | 0.72, 0 | 1.34, 0 | 0.45, 0 | model bench | model |
-| sampled-loop bandwidth at the worst K with C at cscale 0.85 (MHz, limit 25) | 19.02 | 16.26 | 19.06 | model bench | model |
-| model against transistors on the period step (%, limit 20) | 22.8 | | | loop bench, tt, a copy of this tree | model and schematic |
-| logic bench failures, unknown outputs after reset (limit 0 each) | 0, 0 | | | logic bench | model and RTL |
+| lock from reset with band search, 500 / 400 MHz (ns, limit 2000) | 739 / 996 | 651 / 874 | 857 / 1239 | model bench, CI (400 MHz) and `make model` | model |
+| peak phase error through -40 to 105 C in 200 us and back (ps, limit 25), loss-of-lock flags | 0.72, 0 | 1.34, 0 | 0.45, 0 | model bench, CI | model |
+| sampled-loop bandwidth at the worst K with C at cscale 0.85 (MHz, limit 25) | 19.02 | 16.26 | 19.06 | model bench, CI | model |
+| model against transistors on the period step (%, limit 20), and from the second correction on | 22.8, 2.9 | 30.2, 5.5 | no figure | loop bench, CI | model and schematic |
+| logic bench failures, unknown outputs after reset (limit 0 each) | 0, 0 | | | logic bench, CI | model and RTL |
 | preset settling within 5 mV from either rail (ns, bar 100) | 51.5 | 69.3 | 36.7 | `make preset` | schematic |
 | detector and pump balance with vctl held (ps) | -0.07 | -0.64 | +0.63 | `benches/balance/balance.py` | schematic |
 
@@ -109,7 +109,8 @@ the wrap interval (the last tap10 to tap1), which carries the step, and the
 first correction after the step is 1.74 ps at tt where the settling run's K
 gives about 1.2 ps. K from the corrections reads 31% above the settling
 run's at tt (4.4% from the second correction on) and 18% above at ss, and the
-model, which has no such path, reads 22.8% under the transistors at tt. At ff the converter array still rings
+model, which has no such path, reads 22.8% under the transistors at tt and
+30.2% at ss (2.9% and 5.5% from the second correction on). At ff the converter array still rings
 eight cycles after its release (converter 10's integrator moves 3.5 to 4.4 mV
 a cycle before the step) and the record rings after the step. Every
 correction there has the right sign, so the loop is locked by the
@@ -151,25 +152,26 @@ the sign-off tool installed on this machine (`signoff help`), and ngspice with
 the ASAP7 BSIM-CMG OSDI model under `$PDK_ROOT/asap7`. Only a last line of
 SIGNOFF PASS from `signoff run signoff/ptap.toml` is signed off.
 
-CI (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 68.4
-minutes (4101 s) on the commit that moved the line bench's CI form onto the
-stage deck and entered the band-bits fault, and ended SIGNOFF OPEN with exit
-0, with every failing item on `signoff/pending`. The benches in that run:
+CI (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 33.2
+minutes (1989 s) on the commit that added the controller, the model and their
+benches, and ended SIGNOFF OPEN with exit 0, with every failing item on
+`signoff/pending`. The benches in that run:
 
 | Bench | Runs | CPU a run (s) | Wall a run (s) |
 |---|---|---|---|
-| loop | tt, ss, ff | 3459, 3910, 3398 | 3303, 3767, 3228 |
-| line (CI form, one worker) | tt, ss, ff at -40 and 105 C | 144, 131, 175, 133, 128, 129 | |
-| noise | tt, ss, ff | 528, 523, 543 | |
-| mismatch (seed alder, two workers) | ss | 3491 (correction 2711, fallback 442) | 3016 |
-| band-bits fault (line bench in a patched copy) | six points | | 321 for the `faults` item |
+| loop | tt, ss, ff | 1626, 1831, 1606 (model fits, build and step run 214, 210, and none at ff) | 1459, 1681, 1403 |
+| line (CI form, one worker) | tt, ss, ff at -40 and 105 C | 76, 68, 90, 71, 71, 71 | |
+| noise | tt, ss, ff | 258, 249, 256 | |
+| mismatch (seed alder, two workers) | ss | 1434 (correction 1064, fallback 199) | 1319 |
+| model | tt, ss, ff | 212, 203, 229 | |
+| logic | one run | 40 | |
+| faults (band bits, pump mirror, false lock, in patched copies) | | | 300 for the `faults` item |
 
-signoff starts the benches in the order of the rows, eight at a time, and
-plants the fault after every other check, so the loop at ss (3767 s) and then
-the fault (321 s) set the wall time. The line bench now meets its plan of 5
-CPU minutes a point and the noise bench its 10 minutes a corner. Every figure
-of the rows read as in the CI runs before, except the line bench's, which
-come from the new form (table above).
+Every bench took about 45% of the CPU of the CI run before it on the same
+work (the loop at ss 1831 s against 3910 s), with the same figures, so this
+machine runs ngspice about twice as fast as the one of the earlier runs; the
+times are not comparable with them. The loop at ss and then the faults set the
+wall time.
 
 ## Blocks
 
