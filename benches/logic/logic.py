@@ -29,11 +29,10 @@ CASES = (
     ("search_ss_105c_500", "ss", START + MISMATCH + ("+ref_mhz=500", "+temp_c=105", "+seed=5")),
     ("search_ff_m40c_400", "ff", START + MISMATCH + ("+ref_mhz=400", "+temp_c=-40", "+seed=6")),
     ("cal_fail_125mhz", "tt", ("+case=cal_fail", "+ref_mhz=125")),
-    # The next four cases put the line on two or more periods and run in fallback mode,
-    # because the false-lock and restart logic they check does not depend on the mode. The
-    # 1.2 GHz case starts the filter at the mid level, since the line at vctl 0 V spans
-    # more periods than the model pairs edges over.
-    ("cal_fail_1200mhz", "tt", ("+case=cal_fail", "+ref_mhz=1200", "+mode=0", "+vctl_start=0.35")),
+    # The next four cases put the line on more than one period, where the model's converters
+    # stop the run on a negative wrap interval, so they run in fallback mode. The false-lock
+    # and restart logic they check does not depend on the mode.
+    ("cal_fail_1200mhz", "tt", ("+case=cal_fail", "+ref_mhz=1200", "+mode=0")),
     ("pause_50ns", "tt", MISMATCH + ("+case=pause", "+ref_mhz=500", "+mode=0", "+seed=7")),
     ("false_lock_two_periods", "tt", ("+case=false_lock", "+ref_mhz=500", "+mode=0", "+code=63")),
     ("lol_reference_step", "tt", ("+case=lol", "+ref_mhz=500", "+to_mhz=800", "+mode=0")),
