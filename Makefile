@@ -73,9 +73,13 @@ fit: setup
 line: setup
 	$(SIGNOFF) sim $(CONFIG) line_sweep
 
-# five seeds in both modes at the slow corner
+# five seeds in both modes at the slow corner, then the bench's record of each seed
+MISMATCH_LOG := build/signoff/ptap.sim.mismatch_seeds/spec/mismatch_seeds/ss/command.log
+
 mismatch: setup
-	$(SIGNOFF) sim $(CONFIG) mismatch_seeds --corner ss
+	$(SIGNOFF) sim $(CONFIG) mismatch_seeds --corner ss; status=$$?; \
+	echo; sed -n '/^seed /,/^bars:/p' $(MISMATCH_LOG) | grep . || echo "no per-seed record was written"; \
+	exit $$status
 
 corners: setup
 	$(SIGNOFF) sim $(CONFIG) loop

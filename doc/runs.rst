@@ -293,6 +293,106 @@ The cases with offsets of one sign and with mixed offsets (recorded before
 the refresh change as a 1.06 ps line move and 0.82 ps rms) were not rerun, and
 the array was not run at ss or ff.
 
+Converter array at three corners, one stage stepped (R31, R33)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The array bench's ``stage_step`` case holds vctl and the band code where the
+held line delay is near 2000 ps (tt code 20 and 0.364 V, ss code 5 and 0.318
+V, ff code 34 and 0.364 V to 0.37 V), lets the converters settle from
+release, and then steps the current into the diode nodes of stages 1, 5, 9
+and 10 one after another, eight cycles apart, each by about 10 ps (2.8% of the
+trim sum; 5.5 to 8 ps on the netlists before the change). Converter 1's answer
+comes from the two reference-offset cases, because with vctl held the total
+delay's shortfall lands in the wrap interval. The ``held_step`` case holds
+stage 5 stepped for 40 cycles at ss. The runs were made with
+``CONVARRAY_CASES=stage_step python3 benches/convarray/convarray.py`` and the
+corner's header and netlist built from the tree's cells outside signoff;
+``CONVARRAY_CASES=stage_step signoff sim signoff/ptap.toml convarray --corner
+C`` is the same run and was not made. CPU includes the bench's held-delay run
+(2.2 to 4.2 minutes). Schematic, 2-fin stage devices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Converters 5, 9 and 10
+     - before, tt
+     - before, ss
+     - before, ff
+     - after, tt
+     - after, ss
+     - after, ff
+   * - g
+     - 0.35, 0.39, 0.39
+     - 0.15, 0.15, 0.15
+     - 0.70, 1.02, 0.75
+     - 0.22, 0.23, 0.22
+     - 0.14, 0.13, 0.14
+     - 0.31, 0.34, 0.33
+   * - overshoot (%)
+     - 0, 1.7, 0
+     - 0
+     - 22, 115, 43
+     - 0
+     - 0
+     - 0
+   * - cycles to 10%
+     - 5
+     - over 8
+     - 5 to 7
+     - 5 to 6
+     - 5 to 7
+     - 5
+   * - line delay move a window (ps)
+     - +0.57 to +0.78
+     - +0.41 to +0.63
+     - rings by 1.5
+     - +1.2 to +2.3
+     - +0.7 to +2.0
+     - +2.9 to +3.8
+   * - trim sum over the run (uA)
+     - 32.53 to 32.35
+     - 23.64 to 23.53
+     - 37.9 to 38.7
+     - 32.07 to 32.13
+     - 23.73 to 23.82
+     - 37.33 to 35.48
+   * - CPU (min)
+     - 34.2
+     - 36.0
+     - 32.2
+     - 28.6
+     - 28.6
+     - 28.9
+
+Converter 1 after the change, from the reference-offset cases: g 0.37 (long)
+and 0.20 (short) at tt, 0.55 and 0.28 at ff, overshoot 0.2% or less, trim
+sum -0.11 and -0.16 uA at tt and -0.88 and -1.03 uA at ff, line delay +2.4
+and +4.4 ps at tt and +7.9 and +14.8 ps at ff over the run (15 to 16 CPU
+minutes a case). These cases were not run at ss.
+
+The netlists after the change take the reference current from a PTAT source
+(``doc/failures/conv-gain-spread-over-corners.md``), the input device at
+l=168n (``doc/failures/conv-dc-loop-gain.md``) and Cint at 0.52 pF. Every
+converter settles with no overshoot at every corner, so the ring of R31 is
+gone, but g at ff (0.31 to 0.55) is over the 0.25 aim. In the ``held_step``
+case at ss (33.1 CPU minutes) interval 5 came back from -8.68 ps to +0.18 ps,
+monotone, with g 0.148; the case starts two cycles after release, so it does
+not resolve a 1% residual, and the one-sign offset case was not run. A zero-sum
+move still reaches the line's total delay by about a tenth
+(``doc/failures/conv-zero-sum-total-delay.md``), and at ff the trim sum falls
+through the whole run with the integrators' common mode rising.
+
+Design tries that missed a target, each a recorded attempt:
+
+- Input device length alone (ten converters at DC, ss): integrator DC gain
+  14 at the minimum length, 23 at l=42n, 30 at l=84n, 39 at l=168n.
+- Hold switch as rvt: no change (the slvt switch leaks 0.25 nS at 105 C). A
+  longer pmos load lowered the gain slightly.
+- Trim tail of 14 fins at l=84n: the trim sum fell 1.5 uA over the ff run
+  (tt 35.4, ss 45.8 and ff 32.1 CPU minutes); reverted.
+- PTAT reference with a 28-fin charging source: the ramp reached 0.6 V and g
+  fell to 0.055 at ss; rejected.
+
 Preset settling and filter leakage (``make preset``)
 -----------------------------------------------------
 
@@ -596,6 +696,103 @@ before KLU) in 415 and 442 CPU seconds: held state 46 and 56 s, chain
 calibration 85 and 97 s in all, kick run 324 and 340 s. The kick run took
 about 25% less CPU than in the runs above on the same deck, which is
 the machine's load, not the tree.
+
+Stacked stage bias devices (R32)
+--------------------------------
+
+The stage's mirror, diode and two starving devices are each two 4-fin
+devices at l=42n in series, which keeps the W/L of the old single 2-fin device
+and gives it four times the gate area; the bias master Nbp and the edge
+detector's replica follow the same stack, and the pump mirror became a stack
+as well (``ptap_bias``). The spread of starving current, from a DC run of one
+stage with DELVTRAND drawn on its bias devices over 60 fixed seeds (xp held at
+0.35 V, vctl 0.35 V), fell from 19.3% to 10.5% at tt, 15.3% to 8.5% at ss and
+24.1% to 12.8% at ff (``doc/failures/stage-bias-mismatch.md``). Bit 0 went
+from 0.223 to 0.208 fF, because the stacked starving device's drain shares
+charge with xp and made the code-0 step 10.26 ps at tt, -40 C
+(``doc/failures/stage-code-step-stacked-drain.md``). The runs are ``signoff
+sim signoff/ptap.toml line|line_sweep|noise --corner C`` on copies of the
+tree with the stacked stage and the converters before their change; "before"
+is the CI record. Schematic; noise is an estimate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - fmin (GHz), before and after
+     - fmax (GHz), before and after
+     - overlap (%), before and after
+     - code step where a stage sits at 200 to 250 ps (ps), before and after
+   * - tt, -40 C
+     - 1.2630, 1.2727
+     - 9.5481, 10.132
+     - 97.33, 97.36
+     - 9.16, 9.42
+   * - tt, 105 C
+     - 1.9888, 2.0047
+     - 10.058, 10.548
+     - 95.94, 95.84
+     - 5.61, 6.21
+   * - ss, -40 C
+     - 0.8772, 0.8878
+     - 7.0905, 7.5004
+     - 97.23, 97.21
+     - 4.98, 5.13
+   * - ss, 105 C
+     - 1.4117, 1.4286
+     - 7.3391, 7.6567
+     - 94.11, 93.80
+     - 8.34, 8.98
+   * - ff, -40 C
+     - 1.8277, 1.8332
+     - 12.649, 13.466
+     - 97.70, 97.57
+     - 6.90, 7.55
+   * - ff, 105 C
+     - 2.8102, 2.8220
+     - 13.499, 14.232
+     - 97.26, 96.69
+     - 4.74, 4.76
+
+The CI form of the line bench took 63 to 96 CPU seconds a point, and the full
+sweep 506 to 1010 CPU seconds a point. On the whole vctl grid the largest code
+step is 14.65 ps at ss, -40 C (14.05 before) and 11.39 ps at tt, -40 C (9.80
+before), both where a stage sits far outside 200 to 250 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - random jitter (ps), before and after
+     - line stages (ps)
+     - bias, pump and filter (ps)
+     - converters (ps)
+     - CPU after (s)
+   * - tt
+     - 3.529, 3.590
+     - 2.23, 2.251
+     - 2.61, 2.669
+     - 0.80, 0.834
+     - 316
+   * - ss
+     - 3.584, 3.767
+     - 2.48, 2.529
+     - 2.52, 2.736
+     - 0.55, 0.551
+     - 300
+   * - ff
+     - 2.977, 3.073
+     - 1.86, 1.900
+     - 2.16, 2.225
+     - 0.88, 0.939
+     - 319
+
+The stacks lower the flicker density at xp to 0.54 of the old at 10 kHz, but
+the white floor above 1 MHz sets the 10 kHz to 100 MHz figure, so the line's
+share did not fall. The noise runs had the stacked master with the single
+pump mirror, which raised the pump current by 2 to 7% and K by about 10% at
+tt and ff. The pump mirror is now a stack at 1.5 times the stage current
+(R34, below), and CI reruns the noise bench on it.
 
 Band coverage (``make line``)
 -----------------------------
@@ -1658,6 +1855,47 @@ the settling run's K) is the converter array's answer to the step (R37). From
 the second correction on, the tt corrections fit K 0.130, within 5% of the
 settling run's. The ff record still rings (R31, R33), so its corrections give
 no single decay and the bench prints no K or residual there.
+
+The period step with the converters held (R37)
+----------------------------------------------
+
+To show how much of the first correction after the step comes from the
+converters, the loop bench ran once more at tt with the converters held
+through the transistor run (``PTAP_LOOP_MODE=fallback signoff sim
+signoff/ptap.toml loop --corner tt``, a copy of the tree before the stacked
+stage, 2-fin stage devices and the first converter). Both runs start from the
+same settled state, so cycles 0 and 1 read the same errors (-7.413 and
+-2.241 ps). Schematic, tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - converters released at cycle 1
+     - converters held
+   * - corrections after the step cycle (ps)
+     - +1.739 +1.159 +1.098 +0.886 +0.790 +0.634 +0.638 +0.508
+     - +1.590 +1.105 +1.064 +0.862 +0.825 +0.669 +0.590 +0.559
+   * - static error d (ps), drift before the step (ps a cycle)
+     - -2.58, +0.108
+     - -2.45, +0.057
+   * - first correction over the settling run's K times the step
+     - +40%
+     - +29.5%
+   * - K from the corrections, against the settling run's 0.1239
+     - 0.1628, +31.4%
+     - 0.1436, +15.9%
+
+The converters add about 0.15 ps to the first correction, 12% of the loop's
+own 1.23 ps. The larger part of the excess, about 0.35 ps, is there with every
+trim held, so it is not the converters' answer to the step. It comes once, in
+the cycle after the step, and the corrections after it follow one decay. Two
+causes fit that: a line delay that depends on the period it runs at (each
+stage's nodes get 10 ps more time to recover before the next edge), and the
+lead cycles, which still drift toward a level about 1 ps above d, so that the
+later corrections read K near the settling run's (0.119 to 0.135 when d is
+taken 1 ps higher) while the first reads 0.146. Neither has been isolated
+with its own run (``first-correction-held``).
 
 Model bench (``make model``)
 ----------------------------

@@ -204,6 +204,17 @@ def step_corrections(errors, offset, start):
     return moves, right
 
 
+def first_correction_excess(errors, offset, start, gain):
+    """First correction after errors[start] over the loop's own, gain times (errors[start] - offset), less one."""
+    if not np.isfinite(gain) or gain <= 0:
+        raise ValueError("loop gain %r is not a positive number" % gain)
+    moves, _ = step_corrections(errors, offset, start)
+    step = _series(errors, "error record", start + 2)[start] - offset
+    if step == 0:
+        raise ValueError("no error left at record %d to correct" % start)
+    return float(moves[0] / (-gain * step) - 1)
+
+
 # REFERENCE SPUR
 
 def _sideband(rising, falling, omega, span):

@@ -117,6 +117,34 @@ def gaussian_offsets(seed, sigma_one_fin):
     return offset
 
 
+def move_gate(text, subcircuit, device, source, value):
+    """Netlist text in which a series voltage source drives one device's gate in one subcircuit.
+
+    The device's gate moves to a new node, which the source holds value above the old gate node.
+    """
+    lines = text.splitlines()
+    opens = [k for k, line in enumerate(lines) if line.split()[:2] == [".subckt", subcircuit]]
+    if len(opens) != 1:
+        raise ValueError("%d subcircuits named %s" % (len(opens), subcircuit))
+    end = next((k for k in range(opens[0] + 1, len(lines)) if lines[k].split()[:1] == [".ends"]), None)
+    if end is None:
+        raise ValueError("subcircuit %s has no .ends" % subcircuit)
+    found = [k for k in range(opens[0] + 1, end) if lines[k].lower().split()[:1] == [device.lower()]]
+    if len(found) != 1:
+        raise ValueError("%d devices named %s in %s" % (len(found), device, subcircuit))
+    words = lines[found[0]].split()
+    if words[0][0].upper() != "N" or len(words) < 6 or "=" in "".join(words[1:5]):
+        raise ValueError("%s in %s is not a four-terminal device: %s" % (device, subcircuit, lines[found[0]]))
+    gate = words[2]
+    moved = "%s_%s" % (gate, source.lower())
+    if any(moved in line.split() for line in lines[opens[0]:end]):
+        raise ValueError("node %s is already in %s" % (moved, subcircuit))
+    words[2] = moved
+    lines[found[0]] = " ".join(words)
+    lines.insert(found[0] + 1, "%s %s %s %s" % (source, moved, gate, value))
+    return "\n".join(lines) + ("\n" if text.endswith("\n") else "")
+
+
 # TAP EDGES
 
 def tap_table(tap_edges):
@@ -232,6 +260,53 @@ def time_constant(rows, first, last):
     return -1.0 / slope
 
 
+# COUPLING
+
+def coupling(more, less, rows):
+    """Line delay change over stage 1's delay change between two tap tables, on the rows given.
+
+    more and less are the runs with converter 1 steering more and less current, with every
+    other input alike, so the power-up drift and the even-order part of the answer cancel.
+    """
+    more = np.asarray(more, dtype=float)
+    less = np.asarray(less, dtype=float)
+    if more.ndim != 2 or less.ndim != 2 or more.shape[1] != STAGES + 1 or less.shape[1] != STAGES + 1:
+        raise ValueError("need tap tables of %d columns" % (STAGES + 1))
+    rows = list(rows)
+    if not rows or any(not 0 <= row < min(len(more), len(less)) for row in rows):
+        raise ValueError("rows %s are outside the records" % rows)
+    launch = more[rows, 0] - less[rows, 0]
+    stage_delay = (less[rows, -1] - less[rows, 0]).mean() / STAGES
+    if not np.all(np.isfinite(launch)) or np.any(np.abs(launch) > 0.1 * abs(stage_delay)):
+        raise ValueError("the two runs do not launch the same rows")
+    stage = (more[rows, 1] - more[rows, 0]) - (less[rows, 1] - less[rows, 0])
+    total = (more[rows, -1] - more[rows, 0]) - (less[rows, -1] - less[rows, 0])
+    if not np.all(np.isfinite(total)) or not np.all(np.isfinite(stage)):
+        raise ValueError("tap edges must be finite")
+    if np.any(stage == 0) or np.any(np.sign(stage) != np.sign(stage[0])):
+        raise ValueError("stage 1 did not answer the move")
+    return float(total.sum() / stage.sum())
+
+
+def coupled_gain(gain, coupling, share=0.9):
+    """Loop gain with converter 1's second path, gain / (1 - share coupling)."""
+    if not np.isfinite(gain) or gain <= 0 or not np.isfinite(coupling):
+        raise ValueError("bad loop gain or coupling")
+    rest = 1 - share * coupling
+    if rest <= 0:
+        raise ValueError("a coupling of %.3f leaves no loop" % coupling)
+    return float(gain / rest)
+
+
+# SETTLE SCHEDULE
+
+def rows_for(time_constant, count, least=1):
+    """Whole cycles that span count time constants of the given length in cycles."""
+    if not np.isfinite(time_constant) or time_constant <= 0 or not np.isfinite(count) or count <= 0:
+        raise ValueError("time constant and count must be positive")
+    return max(int(math.ceil(count * time_constant - 1e-9)), least)
+
+
 # OUTPUT CLOCK
 
 def window_jitter(clock_edges, start, periods):
@@ -313,6 +388,16 @@ def smallest(values):
     if not values:
         raise ValueError("no values")
     name = min(values, key=lambda key: values[key])
+    return name, values[name]
+
+
+def largest_magnitude_of(values):
+    """Name and signed value of the entry of a mapping that lies farthest from zero."""
+    if not values:
+        raise ValueError("no values")
+    if not all(np.isfinite(value) for value in values.values()):
+        raise ValueError("values must be finite")
+    name = max(values, key=lambda key: abs(values[key]))
     return name, values[name]
 
 

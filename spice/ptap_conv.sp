@@ -21,10 +21,10 @@ Cs ramp vss {2.6f*cscale}                          $ with the input gate, 1.5 mV
 Cw_ramp ramp vss {cwire}
 
 * MEAN COMPARISON AND INTEGRATOR
-Ninput integ ramp ctail vss nmos_rvt nfin=300       $ 0.7 mV offset, rvt lifts ctail for the tail sink
+Ninput integ ramp ctail vss nmos_rvt nfin=300 l=168n  $ 0.7 mV offset, long for output resistance; its gate adds little below threshold
 Nload integ vload source vdd pmos_slvt nfin=32      $ degenerated, so its mismatch adds about 0.2 mV
 Rload vdd source {100k*rscale}
-Cint integ vss {0.4p*cscale}                       $ trim time constant near two cycles at 500 MHz
+Cint integ vss {0.52p*cscale}                      $ g near 0.16 at ss and 0.3 at ff, 500 MHz
 Cw_integ integ vss {cwire}
 Cw_source source vss {cwire}
 

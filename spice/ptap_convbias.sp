@@ -68,8 +68,16 @@ Cw_pulse_mid pulse_mid vss {cwire}
 Cw_window window vss {cwire}
 
 * REFERENCE CURRENT
-Nref ref ref vdd vdd pmos_lvt nfin=4 l=42n        $ about 4 uA from Rref
-Rref ref vss {100k*rscale}
+* ref carries n UT ln(8) / Rptat, so the pair's gm no longer goes as 1/UT and the ramp's
+* slope goes as UT, which the steering's own 1/UT takes back out of the converter gain.
+Nref ref ref vdd vdd pmos_lvt nfin=4 l=42n        $ about 4 uA, diode of the reference branch
+Nptat ref core ptat_source vss nmos_lvt nfin=128 l=42n  $ eight units, deep below threshold
+Rptat ptat_source vss {15k*rscale}
+Ncore_p core ref vdd vdd pmos_lvt nfin=4 l=42n    $ 1:1 copy of Nref
+Ncore core core vss vss nmos_lvt nfin=16 l=42n    $ one unit
+Rstart vdd core {20meg*rscale}                    $ start-up, under 1 percent of the branch
+Cw_core core vss {cwire}
+Cw_ptat_source ptat_source vss {cwire}
 Nref_n nbias ref vdd vdd pmos_lvt nfin=4 l=42n       $ 1:1 copy into the NMOS diode
 Ndiode_n nbias nbias vss vss nmos_lvt nfin=4 l=42n   $ unit for the tails below
 Cw_ref ref vss {cwire}

@@ -5,10 +5,12 @@
 * HALF-SCALE REPLICA
 Npre xr tap_p vdd vdd pmos_lvt nfin=1         $ half the stage precharge
 Nin  xr tap_p sr vss nmos_lvt nfin=2          $ switch, wide so sr sits near vss
-Nst  sr vn vss vss nmos_lvt nfin=2 l=42n      $ same starving device as the next stage
+Nst_upper sr vn sr_mid vss nmos_lvt nfin=4 l=42n  $ same stacked starving device as the next stage
+Nst_lower sr_mid vn vss vss nmos_lvt nfin=4 l=42n
 Cfix xr vss {1.1f*cscale}                     $ sets the width near half the stage delay at both end codes
 Cw_xr xr vss {cwire}
 Cw_sr sr vss {cwire}
+Cw_sr_mid sr_mid vss {cwire}
 
 * HALF BAND CAPACITORS
 Xb0 xr q0 vss ptap_edge_bit cb=0.0685f nsw=1

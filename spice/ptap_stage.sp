@@ -3,26 +3,37 @@
 .subckt ptap_stage in_p in_n out_p out_n vp trim load band0 band1 band2 band3 band4 band5 q0 q1 q2 q3 q4 q5 vdd vss
 
 * LOCAL BIAS
-* trim is the diode node, so the converter's steered current adds to the vctl copy
-Nmir trim vp vdd vdd pmos_lvt nfin=2 l=42n    $ 1:1 copy of the bias diode, long for flicker
-Ndio trim trim vss vss nmos_lvt nfin=2 l=42n  $ diode for both starving devices
+* trim is the diode node, so the converter's steered current adds to the vctl copy.
+* Mirror, diode and starving devices are each two 4-fin devices in series. The pair has
+* the W/L of one 2-fin device and four times its gate area, which halves the spread of
+* starving current between stages.
+Nmir_upper mir_mid vp vdd vdd pmos_lvt nfin=4 l=42n    $ 1:1 copy of the bias diode, stacked as it is
+Nmir_lower trim vp mir_mid vdd pmos_lvt nfin=4 l=42n
+Ndio_upper trim trim dio_mid vss nmos_lvt nfin=4 l=42n $ diode for both starving devices
+Ndio_lower dio_mid trim vss vss nmos_lvt nfin=4 l=42n
 Ctrim trim vss {cwire}
+Cw_mir_mid mir_mid vss {cwire}
+Cw_dio_mid dio_mid vss {cwire}
 
 * STARVED HALVES
 * Only the pull-down is starved. Each output edge comes from a slow fall of xp or xn,
 * so rising and falling delays match and the duty cycle passes down the line unchanged.
 Npre_p xp in_p vdd vdd pmos_lvt nfin=2        $ fast precharge
 Nin_p  xp in_p sp vss nmos_lvt nfin=3         $ switch, kept wide so sp sits near vss
-Nst_p  sp trim vss vss nmos_lvt nfin=2 l=42n  $ matches Ndio
+Nst_p_upper sp trim sp_mid vss nmos_lvt nfin=4 l=42n  $ stacked as Ndio, so the copy stays 1:1
+Nst_p_lower sp_mid trim vss vss nmos_lvt nfin=4 l=42n
 Npre_n xn in_n vdd vdd pmos_lvt nfin=2
 Nin_n  xn in_n sn vss nmos_lvt nfin=3
-Nst_n  sn trim vss vss nmos_lvt nfin=2 l=42n
+Nst_n_upper sn trim sn_mid vss nmos_lvt nfin=4 l=42n
+Nst_n_lower sn_mid trim vss vss nmos_lvt nfin=4 l=42n
 Cfix_p xp vss {2f*cscale}                     $ code-0 load, sets the light starving
 Cfix_n xn vss {2f*cscale}
 Cw_xp xp vss {cwire}
 Cw_xn xn vss {cwire}
 Cw_sp sp vss {cwire}
 Cw_sn sn vss {cwire}
+Cw_sp_mid sp_mid vss {cwire}
+Cw_sn_mid sn_mid vss {cwire}
 
 * OUTPUT LATCH
 * out_p = nand(xp, out_n), out_n = nand(xn, out_p)
@@ -41,8 +52,10 @@ Cw_ln ln vss {cwire}
 * Bottom-plate switches, so each capacitor sees the full swing of xp and xn.
 * An open switch leaves its capacitor in series with the plate's own load (about 0.14 fF),
 * which hides most of a small capacitor. The small bits are therefore drawn larger than
-* binary, so every bit switches twice the load of the one below it.
-Xb0 xp xn q0 vss ptap_stage_bit cb=0.223f nsw=1
+* binary, so every bit switches twice the load of the one below it. Bit 0 is drawn
+* smaller than that, because xp shares charge with sp when the switch closes, and the
+* stacked starving device's drain makes that drop largest at code 0.
+Xb0 xp xn q0 vss ptap_stage_bit cb=0.208f nsw=1
 Xb1 xp xn q1 vss ptap_stage_bit cb=0.376f nsw=1
 Xb2 xp xn q2 vss ptap_stage_bit cb=0.662f nsw=1
 Xb3 xp xn q3 vss ptap_stage_bit cb=1.21f nsw=2

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from ptap.measure import (cycle_errors, edges, fit_corrections, fit_decay, fit_step, drift_before, period_jitter_pp,
-                          period_jitter_rms, spur_dbc, step_corrections)
+from ptap.measure import (cycle_errors, edges, first_correction_excess, fit_corrections, fit_decay, fit_step,
+                          drift_before, period_jitter_pp, period_jitter_rms, spur_dbc, step_corrections)
 
 REFERENCE = 2000.0  # ps
 OUTPUT = REFERENCE / 10
@@ -202,6 +202,34 @@ def test_step_corrections_signs():
 def test_step_corrections_rejects_bad_record(errors, offset, start):
     with pytest.raises(ValueError):
         step_corrections(errors, offset, start)
+
+
+def test_first_correction_excess_known_answer():
+    # d -2 ps, a 10 ps step, K 0.12: the loop alone corrects 1.2 ps in the first cycle
+    errors = [-2.0, -2.0, 8.0, 8.0 - 1.74, 8.0 - 1.74 - 1.16]
+    assert first_correction_excess(errors, -2.0, 2, 0.12) == pytest.approx(0.45)
+    # a correction the loop alone gives reads zero, a doubled gain half of it less
+    errors[3] = 8.0 - 1.2
+    assert first_correction_excess(errors, -2.0, 2, 0.12) == pytest.approx(0.0, abs=1e-12)
+    assert first_correction_excess(errors, -2.0, 2, 0.24) == pytest.approx(-0.5)
+
+
+def test_first_correction_excess_sign():
+    # a step of the other sign, and a first move of the wrong sign, which reads below -1
+    assert first_correction_excess([0.0, -10.0, -8.5], 0.0, 1, 0.1) == pytest.approx(0.5)
+    assert first_correction_excess([0.0, -10.0, -11.0], 0.0, 1, 0.1) == pytest.approx(-2.0)
+
+
+@pytest.mark.parametrize("errors, offset, start, gain", [
+    ([-2.0, 8.0], -2.0, 1, 0.12),
+    ([-2.0, 8.0, 7.0], -2.0, 1, 0.0),
+    ([-2.0, 8.0, 7.0], -2.0, 1, np.nan),
+    ([-2.0, -2.0, -1.0], -2.0, 1, 0.12),
+    ([-2.0, np.nan, 7.0], -2.0, 1, 0.12),
+])
+def test_first_correction_excess_rejects_bad_record(errors, offset, start, gain):
+    with pytest.raises(ValueError):
+        first_correction_excess(errors, offset, start, gain)
 
 
 # REFERENCE SPUR

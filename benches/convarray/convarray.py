@@ -13,7 +13,6 @@ from ptap import spice  # noqa: E402
 
 DECK = Path(__file__).with_suffix(".sp")
 STAGES = 10
-CODE = 20
 LEAD = 50e-12
 HOLD_CYCLES = 4  # the line needs three edges to leave its DC state
 SETTLE_EDGES = 2  # edges after release that carry the hold-to-correction step
@@ -24,7 +23,30 @@ DELAY_CYCLES = 3.4  # the line-delay run, held throughout
 PERIOD_OFFSET = 20e-12
 ONE_SIGN_OFFSET = 5e-3
 SEED = 1
-CODE_STEPS = (-2, 2, -1, 1, 0, 0, 2, -2, 1, -1)  # mixed case, codes around CODE
+CODE_STEPS = (-2, 2, -1, 1, 0, 0, 2, -2, 1, -1)  # mixed case, codes around the corner's code
+
+# Band code where the loop locks at 500 MHz, and the vctl that puts the held line near 2000 ps
+OPERATING_POINT = {"tt": (20, 0.364), "ss": (5, 0.318), "ff": (34, 0.364)}
+
+# At ff ngspice finds no operating point for the array (vctl 0.36 to 0.378 V tried, with
+# nodesets, gmin and source steps, and 100 Gohm shunts). With 1 Gohm on every node it finds
+# one, but the shunt and Rsteer halve every steering gate and the common-mode loop starts
+# railed, so the integrators and steering gates are also held at their level from the
+# converters' own operating point while it is solved.
+START = {"ff": (1e9, 0.36)}
+
+# STAGE STEPS
+# A current step into one stage's diode node moves that stage by about 10 ps. The stages are
+# stepped one after another, each once the last answer has settled, and stay stepped.
+STEPPED_STAGES = (1, 5, 9, 10)
+STEP_FIRST_CYCLE = 8
+STEP_SPACING = 8
+STAGE_STEPS = (STEPPED_STAGES, STEP_FIRST_CYCLE, STEP_SPACING)
+# One stage held stepped for about six converter time constants at ss, for the DC loop gain
+HELD_STEPS = ((5,), 6, 40)
+STEP_SHARE = 0.028  # of the held trim sum, about 8% of one stage's current
+STEP_RISE = 10e-12
+STEP_PHASE = 0.4  # of a stage after tap k, so the whole step lands on the next interval
 
 # Each case's reference period is the held line delay of its codes plus an offset, so the
 # cases follow the stage as it changes. The two reference-offset cases run by default, and
@@ -34,6 +56,10 @@ CASES = {
     "short_reference": {"offset": -PERIOD_OFFSET, "cycles": 20, "offsets": "none", "codes": "equal"},
     "one_sign": {"offset": 0.0, "cycles": 22, "offsets": "one_sign", "codes": "equal"},
     "mixed": {"offset": 0.0, "cycles": 22, "offsets": "mixed", "codes": "mixed"},
+    "stage_step": {"offset": 0.0, "cycles": STEP_FIRST_CYCLE + STEP_SPACING * len(STEPPED_STAGES),
+                   "offsets": "none", "codes": "equal", "steps": STAGE_STEPS},
+    "held_step": {"offset": 0.0, "cycles": HELD_STEPS[1] + HELD_STEPS[2], "offsets": "none", "codes": "equal",
+                  "steps": HELD_STEPS},
 }
 DEFAULT_CASES = ("long_reference", "short_reference")
 
@@ -97,20 +123,60 @@ def set_parameters(text, values):
 
 # RUNS
 
+def operating_point():
+    name = spice.corner()
+    if name not in OPERATING_POINT:
+        raise spice.SimulationError("no band code and vctl for corner %s" % name)
+    return OPERATING_POINT[name]
+
+
 def case_codes(name):
+    code = operating_point()[0]
     if CASES[name]["codes"] == "mixed":
-        return [CODE] + [CODE + step for step in CODE_STEPS]
-    return [CODE] * (STAGES + 1)
+        return [code] + [code + step for step in CODE_STEPS]
+    return [code] * (STAGES + 1)
 
 
-def start_run(env, folder, netlist_text, converter_text, codes, parameters):
+def step_times(period, plan=STAGE_STEPS):
+    """Start of each stage's current step, just after its own tap edge."""
+    stages, first, spacing = plan
+    times = {}
+    for number, stage in enumerate(stages):
+        cycle = first + spacing * number
+        # Stage 0 puts tap0 about a stage after the reference edge.
+        times[stage] = LEAD + cycle * period + (stage + 1 + STEP_PHASE) * period / STAGES
+    return times
+
+
+def step_sources(period, current, plan=STAGE_STEPS):
+    if current is None:
+        return "* no stage steps\n"
+    lines = []
+    for stage, start in step_times(period, plan).items():
+        lines.append("Istep%d 0 trim%d pwl(0 0 %.6gp 0 %.6gp %.6gu)"
+                     % (stage, stage, 1e12 * start, 1e12 * (start + STEP_RISE), 1e6 * current))
+    return "\n".join(lines) + "\n"
+
+
+def start_options(corner):
+    if corner not in START:
+        return "* no shunts\n"
+    shunt, level = START[corner]
+    held = " ".join("v(xconv%d.integ)=%g v(xconv%d.steer)=%g" % (k, level, k, level) for k in range(1, STAGES + 1))
+    return ".option rshunt=%g\n.ic %s\n" % (shunt, held)
+
+
+def start_run(env, folder, netlist_text, converter_text, codes, parameters, step_current=None, plan=STAGE_STEPS):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(Path(env["SIGNOFF_HEADER"]).read_text())
     (folder / "cells.spice").write_text(netlist_text)
     (folder / "converters.inc").write_text(converter_text)
     (folder / "codes.inc").write_text(code_pattern(codes))
+    (folder / "steps.inc").write_text(step_sources(parameters["period"], step_current, plan))
+    (folder / "start.inc").write_text(start_options(spice.corner()))
     values = {"period": "%.6gn" % (parameters["period"] * 1e9), "cycles": parameters["cycles"],
-              "hold_cycles": parameters["hold_cycles"], "lead": "%gp" % (LEAD * 1e12)}
+              "hold_cycles": parameters["hold_cycles"], "lead": "%gp" % (LEAD * 1e12),
+              "vctl": "%.6g" % operating_point()[1]}
     (folder / DECK.name).write_text(set_parameters(DECK.read_text(), values))
     log = open(folder / (folder.name + ".log"), "w")
     process = subprocess.Popen(["ngspice", "-b", DECK.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
@@ -127,16 +193,19 @@ def held_line_delays(env, netlist_text, sigma, names, vdd):
         running[pattern] = start_run(env, folder, netlist_text, converters(netlist_text, "none", sigma),
                                      case_codes(name), {"period": PERIOD_GUESS, "cycles": DELAY_CYCLES,
                                                         "hold_cycles": DELAY_CYCLES + 1})
-    delays = {}
+    delays, trim_sums = {}, {}
     for pattern, (folder, process) in running.items():
         time, waves, minutes = finish_case(folder.name, folder, process)
-        edges = [crossings(time, waves["tap%d" % k], vdd / 2) for k in (0, STAGES)]
-        if edges[0].size < 3 or edges[1].size < 3:
-            raise spice.SimulationError("%s: too few edges for the line delay" % folder.name)
-        delays[pattern] = edges[1][2] - edges[0][2]
+        # The first edge leaves the DC state and is slow, and at ss its tap10 edge comes
+        # late in the run, so the delay is the last edge that crossed the whole line.
+        table = edge_table(time, waves, vdd, rows=2)
+        delays[pattern] = table[-1, -1] - table[-1, 0]
+        trim_sums[pattern] = sum(cycle_mean(time, waves["trim%d" % k], table[-2, 0], table[-1, 0])
+                                 for k in range(1, STAGES + 1))
         print("line_delay_held_%s_ps = %.6g" % (pattern, 1e12 * delays[pattern]))
+        print("trim_sum_held_%s_ua = %.6g" % (pattern, 1e6 * trim_sums[pattern]))
         print("line_delay_run_%s_cpu_minutes = %.2f" % (pattern, minutes))
-    return delays
+    return delays, trim_sums
 
 
 def finish_case(name, folder, process):
@@ -178,10 +247,10 @@ def crossings(time, wave, level, rising=True):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def edge_table(time, waves, vdd):
+def edge_table(time, waves, vdd, rows=HOLD_CYCLES + SETTLE_EDGES + 2):
     """Rising edge times, one row per reference edge, one column per tap."""
     edges = [crossings(time, waves["tap%d" % k], vdd / 2) for k in range(STAGES + 1)]
-    rows = []
+    table = []
     for start in edges[0]:
         row = [start]
         for k in range(1, STAGES + 1):
@@ -190,10 +259,10 @@ def edge_table(time, waves, vdd):
                 break
             row.append(later[0])
         if len(row) == STAGES + 1:
-            rows.append(row)
-    if len(rows) < HOLD_CYCLES + SETTLE_EDGES + 2:
-        raise spice.SimulationError("only %d edges crossed the line" % len(rows))
-    return numpy.array(rows)
+            table.append(row)
+    if len(table) < rows:
+        raise spice.SimulationError("only %d edges crossed the line" % len(table))
+    return numpy.array(table)
 
 
 def tiled_intervals(table):
@@ -276,7 +345,7 @@ def refresh_timing(time, waves, vdd, after):
     return numpy.array(lags), numpy.array(widths)
 
 
-def analyse(time, waves, vdd, period, release):
+def analyse(time, waves, vdd, period, release, offset=0.0):
     table = edge_table(time, waves, vdd)
     intervals = tiled_intervals(table)
     delays = table[:, -1] - table[:, 0]
@@ -326,6 +395,14 @@ def analyse(time, waves, vdd, period, release):
     result["conv1_reading_error_end_ps"] = errors[-1]
     result["ramp_gain_mv_per_ps"] = 1e3 * 1e-12 * ramp_gain(time, waves, table, first)
 
+    # Converter 1 meets the reference offset as a step at release, its interval held off
+    # the mean by the gap through the hold cycles.
+    if offset:
+        deviation = intervals[:, 0] - intervals.mean(axis=1)
+        answer, _ = step_response(deviation, first - 1, len(intervals), baseline=0.0)
+        for key, value in answer.items():
+            result["conv1_%s" % key] = value
+
     lags, widths = refresh_timing(time, waves, vdd, release)
     result["refresh_lag_ps"] = 1e12 * numpy.median(lags)
     result["refresh_width_min_ps"] = 1e12 * widths.min()
@@ -343,6 +420,89 @@ def analyse(time, waves, vdd, period, release):
     return result, intervals, errors
 
 
+def step_response(record, first_row, end_row, baseline=None):
+    """Figures of one converter's answer to a step, from its interval error by row.
+
+    record holds the interval less the mean of the ten, first_row is the first row that
+    carries the whole step and end_row the first row of the next step (or the end).
+    The error is counted from baseline, or from the row before the step, and the last
+    row of the window gives its final value.
+    """
+    if first_row < 1 or end_row - first_row < 5 or end_row > len(record):
+        raise spice.SimulationError("step window rows %d to %d do not fit a record of %d" % (first_row, end_row, len(record)))
+    error = record[first_row:end_row] - (record[first_row - 1] if baseline is None else baseline)
+    final = error[-1]
+    correction = final - error[0]
+    if abs(error[0]) < 1e-12 or correction * error[0] >= 0:
+        raise spice.SimulationError("the stage's interval moved by %.3g ps and came back by %.3g ps" % (1e12 * error[0], 1e12 * correction))
+    removed = -numpy.diff(error) / error[0]
+    beyond = (error - final) / correction
+    settled = numpy.abs(error - final) <= 0.1 * abs(correction)
+    late = numpy.nonzero(~settled)[0]
+    return {
+        "step_ps": 1e12 * error[0],
+        "g_first": removed[0],
+        "g_second": removed[1],
+        "g": max(removed[0], removed[1]),
+        "overshoot_pct": 100 * max(0.0, beyond.max()),
+        "cycles_to_10pct": (late[-1] + 1) if late.size else 0,
+        "residual_share": final / error[0],
+        "window_cycles": end_row - first_row,
+    }, error
+
+
+def step_case(time, waves, table, intervals, period, folder, plan=STAGE_STEPS):
+    """Each stepped stage's answer, the line's total delay over it, and the trim sum by row."""
+    deviation = intervals - intervals.mean(axis=1, keepdims=True)
+    delays = table[:, -1] - table[:, 0]
+    trim_sums = numpy.array([sum(cycle_mean(time, waves["trim%d" % k], table[r, 0], table[r + 1, 0])
+                                 for k in range(1, STAGES + 1)) for r in range(len(table) - 1)])
+    # intervals[n] is row n+1, and interval k of a row starts at tap k-1 of that row (the
+    # last row's tap10 for k = 1), so the first whole row of a step is the first that starts after it.
+    stages = plan[0]
+    starts = {stage: (table[:-1, -1] if stage == 1 else table[1:, stage - 1]) for stage in stages}
+    times = step_times(period, plan)
+    firsts = {}
+    for stage in stages:
+        later = numpy.nonzero(starts[stage] > times[stage])[0]
+        if later.size == 0:
+            raise spice.SimulationError("the run ends before stage %d's step" % stage)
+        firsts[stage] = later[0]
+    figures = {}
+    ends = [firsts[stage] for stage in stages[1:]] + [len(intervals)]
+    for stage, end in zip(stages, ends):
+        first = firsts[stage]
+        # intervals row n is table row n+1, and table row first is the last one the step
+        # leaves whole, so the line's total is counted from it.
+        total = delays[first + 1:end + 1] - delays[first]
+        error = deviation[first:end, stage - 1] - deviation[first - 1, stage - 1]
+        if stage == 1:
+            # With vctl held the reference fixes tap0, so interval 1 takes the line's total
+            # delay as its wrap gap from the next row on and sees stage 1 only as a change
+            # from one row to the next. Converter 1's step answer comes from the reference
+            # offset cases; here the window gives the total delay and trim sum only.
+            figures["conv1_step_ps"] = 1e12 * total[0]
+        else:
+            answer, error = step_response(deviation[:, stage - 1], first, end)
+            for key, value in answer.items():
+                figures["conv%d_%s" % (stage, key)] = value
+            figures["conv%d_total_share" % stage] = (total[-1] - total[0]) / (error[-1] - error[0])
+        figures["conv%d_total_delay_move_ps" % stage] = 1e12 * (total[-1] - total[0])
+        figures["conv%d_total_delay_worst_ps" % stage] = 1e12 * (total - total[0])[numpy.argmax(numpy.abs(total - total[0]))]
+        sums = trim_sums[first:end]
+        figures["conv%d_trim_sum_move_ua" % stage] = 1e6 * (sums[-1] - trim_sums[first - 1])
+        rows = numpy.column_stack([numpy.arange(len(error)), 1e12 * error, 1e12 * total, 1e6 * sums])
+        numpy.savetxt(folder / ("step_stage%d.txt" % stage), rows, fmt="%.4f",
+                      header="cycle, interval error (ps), total delay from the first stepped row (ps), trim sum (uA)")
+    figures["trim_sum_min_ua"] = 1e6 * trim_sums.min()
+    figures["trim_sum_max_ua"] = 1e6 * trim_sums.max()
+    figures["trim_sum_first_ua"] = 1e6 * trim_sums[0]
+    figures["trim_sum_last_ua"] = 1e6 * trim_sums[-1]
+    numpy.savetxt(folder / "trim_sum_ua.txt", 1e6 * trim_sums, fmt="%.4f")
+    numpy.savetxt(folder / "line_delay_ps.txt", 1e12 * delays, fmt="%.3f")
+    return figures
+
+
 def main():
     env = spice.environment()
     vdd = spice.parameter("vdd")
@@ -355,26 +515,36 @@ def main():
     if unknown or not names:
         raise spice.SimulationError("unknown case in CONVARRAY_CASES: %s" % ", ".join(unknown or ["(none)"]))
 
-    delays = held_line_delays(env, netlist_text, sigma, names, vdd)
+    code, vctl = operating_point()
+    print("band_code = %d" % code)
+    print("vctl_v = %.4g" % vctl)
+    delays, trim_sums = held_line_delays(env, netlist_text, sigma, names, vdd)
     periods = {name: delays[CASES[name]["codes"]] + CASES[name]["offset"] for name in names}
     running = {}
     for name in names:
         case = CASES[name]
+        current = STEP_SHARE * trim_sums[case["codes"]] if case.get("steps") else None
+        if current is not None:
+            print("%s_current_ua = %.4g" % (name, 1e6 * current))
         running[name] = start_run(env, Path(env["SIGNOFF_DIR"]) / name, netlist_text,
                                   converters(netlist_text, case["offsets"], sigma), case_codes(name),
-                                  {"period": periods[name], "cycles": case["cycles"], "hold_cycles": HOLD_CYCLES})
+                                  {"period": periods[name], "cycles": case["cycles"], "hold_cycles": HOLD_CYCLES},
+                                  current, case.get("steps", STAGE_STEPS))
     results = {name: finish_case(name, *running[name]) for name in names}
 
     for name in names:
         time, waves, minutes = results[name]
         period = periods[name]
         release = LEAD + HOLD_CYCLES * period
-        figures, intervals, errors = analyse(time, waves, vdd, period, release)
+        figures, intervals, errors = analyse(time, waves, vdd, period, release, CASES[name]["offset"])
         print("%s_period_ps = %.6g" % (name, period * 1e12))
+        folder = Path(env["SIGNOFF_DIR"]) / name
+        if CASES[name].get("steps"):
+            figures.update(step_case(time, waves, edge_table(time, waves, vdd), intervals, period, folder,
+                                     CASES[name]["steps"]))
         for key, value in figures.items():
             print("%s_%s = %.6g" % (name, key, value))
         print("%s_cpu_minutes = %.2f" % (name, minutes))
-        folder = Path(env["SIGNOFF_DIR"]) / name
         numpy.savetxt(folder / "intervals_ps.txt", 1e12 * intervals, fmt="%.3f")
         numpy.savetxt(folder / "conv1_reading_error_ps.txt", errors, fmt="%.3f")
 

@@ -16,6 +16,7 @@ Converter array around ten line stages
 .include cells.spice
 .include converters.inc
 .include codes.inc
+.include steps.inc
 
 * SUPPLIES AND CONTROLS
 Vdd vdd 0 {vdd}
@@ -88,6 +89,9 @@ Vtrim10 trim_conv10 trim10 0
 * A source corner that falls between two 1 ps steps can stop the run with a time
 * step too small, so breakpoints closer than 0.1 ps are merged.
 .options method=trap minbreak=0.1p
+
+* Shunts where a corner's operating point needs them
+.include start.inc
 .tran 1p {stop} 0 1p
 .control
 save v(tap0_p) v(tap1_p) v(tap2_p) v(tap3_p) v(tap4_p) v(tap5_p) v(tap6_p) v(tap7_p) v(tap8_p) v(tap9_p) v(tap10_p)

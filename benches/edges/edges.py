@@ -65,7 +65,8 @@ def deck(env, code, vdd, toggles, stop, stages=STAGES):
     lines += [
         "",
         "* BIAS STAND-IN",
-        "Nbp vp vp vdd vdd pmos_lvt nfin=2 l=42n",
+        "Nbp_upper bp_mid vp vdd vdd pmos_lvt nfin=4 l=42n",
+        "Nbp_lower vp vp bp_mid vdd pmos_lvt nfin=4 l=42n",
         "Nbv vp vctl sb vss nmos_slvt nfin=4",
         "Rbs sb vss {13k*rscale}",
         "",

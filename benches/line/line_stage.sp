@@ -90,8 +90,10 @@ Ftrim vss trim2 Vtrim {2*(trim_end - 1)}
 .endif
 
 .subckt line_stage_diode trim vp vdd vss
-Nmir trim vp vdd vdd pmos_lvt nfin=2 l=42n    $ as the stage's own mirror
-Ndio trim trim vss vss nmos_lvt nfin=2 l=42n  $ as the stage's own diode
+Nmir_upper mir_mid vp vdd vdd pmos_lvt nfin=4 l=42n    $ as the stage's own mirror
+Nmir_lower trim vp mir_mid vdd pmos_lvt nfin=4 l=42n
+Ndio_upper trim trim dio_mid vss nmos_lvt nfin=4 l=42n  $ as the stage's own diode
+Ndio_lower dio_mid trim vss vss nmos_lvt nfin=4 l=42n
 .ends line_stage_diode
 
 * WIRE LOAD

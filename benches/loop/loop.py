@@ -52,6 +52,9 @@ FINE_STEP = 1e-12
 GRID_OFFSET = 0.37e-12
 
 PROGRESS = os.environ.get("PTAP_PROGRESS")
+# Fallback keeps the converters held through the transistor run, so that the step's first
+# correction can be read without them (R37). CI runs correction.
+MODE = os.environ.get("PTAP_LOOP_MODE", "correction")
 END_STATE = "* state prints"  # the line in loop_settle.sp that the bench replaces
 
 
@@ -447,16 +450,17 @@ def transistor_run(decks, cal, settle, start):
     release = FIRST_EDGE + RELEASE_EDGE * PERIOD + 0.1e-9
     state = {name if name == "vctl" else "xtop." + name: value for name, value in settle["state"].items()}
     stimulus = (level("load", 1) + level("preset_mid", 0) + level("preset_fast", 0)
-                + step_level("arm", FIRST_EDGE - 0.2e-9) + step_level("conv_en", release)
+                + step_level("arm", FIRST_EDGE - 0.2e-9)
+                + (step_level("conv_en", release) if MODE == "correction" else level("conv_en", 0))
                 + band_sources(cal["code"]) + reference(edges_at, stop) + latch_ic(cal["code"]) + start
                 + "".join(".ic v(%s)=%.7g\n" % item for item in state.items())
                 + spice.start_clamps(state, "v")
                 + pd_quiet("xtop."))
+    held = "converters released at %.2f ns" % (release * 1e9) if MODE == "correction" else "converters held"
     log("transistor run: %d reference cycles, vctl and the blocks on it start from the settling run's state one cycle"
-        " before its end (vctl %.4f V), converters released at %.2f ns, static error and spur over cycles %d and %d,"
+        " before its end (vctl %.4f V), %s, static error and spur over cycles %d and %d,"
         " reference period %g ps longer from edge %d"
-        % (CYCLES, settle["state"]["vctl"], release * 1e9, LOCK_CYCLES[0], LOCK_CYCLES[1], STEP * 1e12,
-           STEP_CYCLE))
+        % (CYCLES, settle["state"]["vctl"], held, LOCK_CYCLES[0], LOCK_CYCLES[1], STEP * 1e12, STEP_CYCLE))
     _, cpu = decks.run_fine("loop_transistor", "transistor", {"stop": stop}, stimulus)
     t, columns = decks.data("transistor")
     return analyse(t, columns, cpu)
@@ -614,6 +618,8 @@ def model_comparison(model, cal, run):
 
 
 def main():
+    if MODE not in ("correction", "fallback"):
+        raise ValueError("PTAP_LOOP_MODE must be correction or fallback, not %r" % MODE)
     env = spice.environment()
     decks = Decks(env)
     vdd = spice.parameter("vdd", 0.7)
@@ -631,6 +637,12 @@ def main():
     sign_ok = bool(np.all(run["right"]))
     locked = settle["settled"] and edges_ok and sign_ok and run["in_window"]
     agreement = (fit.gain / settle["fit"].gain - 1) if fit is not None else float("nan")
+
+    # The converters must not answer the step through the line's total delay (R37), so the first
+    # correction is compared with the settling run's K times the step.
+    excess = measure.first_correction_excess(run["errors"] * 1e12, run["offset"], STEP_CYCLE, settle["fit"].gain)
+    log("transistor run: first correction after the step %+.3f ps, %+.1f%% over the settling run's K times the"
+        " step" % (run["moves"][0], excess * 100))
     log("transistor run: static error d %.3f ps (signed), mean of cycles %d and %d" % ((run["offset"],) + LOCK_CYCLES))
     if fit is not None:
         log("transistor run: fit of the corrections from the step cycle: first correction %.3f ps, K %.4f,"
@@ -663,6 +675,8 @@ def main():
         ("edges_per_cycle_min", min(run["counts"]) if run["counts"] else 0, "transistor run"),
         ("edges_per_cycle_max", max(run["counts"]) if run["counts"] else 0, "transistor run"),
         ("first_correction_ps", run["moves"][0], "transistor run, error change in the cycle after the step cycle"),
+        ("first_correction_excess_pct", excess * 100, "transistor run, first correction over the settling run's K"
+         " times the step cycle's error less d, signed"),
         ("trim_move_largest_mv", largest_move, "transistor run, largest integrator move a cycle over the cycles in"
          " lock before the step"),
         ("cpu_calibration_s", cal["cpu"], "calibration"),

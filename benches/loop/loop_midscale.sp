@@ -72,8 +72,10 @@ Xconv10 tap9_n tap10_p cpulse9 cpulse10 chg ctail ttail vload hold vhold refresh
 * STAGE BIAS NODES
 * Each trim flows into a copy of the stage's local bias, as in ptap_stage.
 .subckt held_stage_diode trim vp vdd vss
-Nmir trim vp vdd vdd pmos_lvt nfin=2 l=42n
-Ndio trim trim vss vss nmos_lvt nfin=2 l=42n
+Nmir_upper mir_mid vp vdd vdd pmos_lvt nfin=4 l=42n
+Nmir_lower trim vp mir_mid vdd pmos_lvt nfin=4 l=42n
+Ndio_upper trim trim dio_mid vss nmos_lvt nfin=4 l=42n
+Ndio_lower dio_mid trim vss vss nmos_lvt nfin=4 l=42n
 .ends held_stage_diode
 Xdiode1 trim1 vp vdd 0 held_stage_diode
 Xdiode2 trim2 vp vdd 0 held_stage_diode

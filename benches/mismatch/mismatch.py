@@ -26,8 +26,11 @@ WINDOW = (0.27, 0.43)      # vctl that band search and tracking may use
 SEARCH_STEP = 0.015        # vctl either side of vmid in the search runs
 HELD_ROWS = 1              # the first edge is slow, so the converters wait one cycle
 RELEASE_AFTER = 0.1e-9     # past the second tap0 edge, as in the loop bench
-SETTLE_ROWS = 63           # eight time constants of 7.77 cycles (alder)
-RESETTLE_ROWS = 14         # the converters work off the first correction's own step
+TIME_CONSTANT = 7.78       # cycles, converter loop at ss (alder, CI form)
+SETTLED = 8                # time constants before the first vctl correction
+SETTLE_TIME_CONSTANTS = 8.4   # SETTLED, and 5% for a seed slower than the stated time constant
+RESETTLE_TIME_CONSTANTS = 1.75  # the converters work off the first correction's own step
+RESETTLE_LEAST = 4         # rows the second correction's readings need
 HELD_SETTLE_ROWS = 4       # the held line still drifts by about 1 ps a cycle after power-up
 MEASURED_ROWS = 2          # whole reference cycles of clk_out periods
 CORRECT_AFTER = 0.15       # of a period after the tap10 edge
@@ -37,6 +40,11 @@ FINE_STEP = 2e-12
 MAX_STEP = 4e-12           # settling rows of the correction run
 READ_TOLERANCE = 0.05e-12  # between the deck's and the waves' line delay errors
 RESIDUAL_BUDGET = 0.8e-12
+CORRECTION_LIMIT = 3e-12
+COUPLING_MOVE = 0.01       # V either way on converter 1's steering gate
+COUPLING_ROWS = (1, 2)     # past the slow first edge
+COUPLING_SOURCE = "Vmove"
+LOOP_GAIN = 0.205          # worst model K with C at cscale 0.85 (ff, 400 MHz, -40 C, code 63)
 WORKERS = int(os.environ.get("PTAP_MISMATCH_WORKERS", "10"))
 
 TAPS = ["v(tap%d_p)" % k for k in range(STAGES + 1)]
@@ -50,13 +58,19 @@ def log(text):
 
 # NETLISTS
 
-def write_drawn(folder, blocks, offset):
-    """Drawn copies of the IP blocks in the run, with names ending in _drawn."""
+def write_drawn(folder, blocks, offset, moved=False):
+    """Drawn copies of the IP blocks in the run, with names ending in _drawn.
+
+    With moved, converter 1's steering gate sits steer_move above its held node.
+    """
     folder.mkdir(parents=True, exist_ok=True)
     texts = []
     for name in TOPS:
         texts += mismatch.mismatch_copy(blocks, name, "drawn", offset)[1]
-    (folder / "drawn.spice").write_text("\n\n".join(texts) + "\n")
+    text = "\n\n".join(texts) + "\n"
+    if moved:
+        text = mismatch.move_gate(text, "ptap_conv_drawn_xconv1", "Nsteer", COUPLING_SOURCE, "{steer_move}")
+    (folder / "drawn.spice").write_text(text)
 
 
 def write_netlist(env, folder, drawn):
@@ -165,6 +179,40 @@ def search_point(env, work, seed, vhold, vdd, code, vctl):
     return table[1, -1] - table[1, 0], cpu
 
 
+def stated_time_constant():
+    """Converter time constant in cycles that the schedule follows, PTAP_MISMATCH_TIME_CONSTANT if set."""
+    text = os.environ.get("PTAP_MISMATCH_TIME_CONSTANT", "")
+    if not text:
+        return TIME_CONSTANT
+    try:
+        value = float(text)
+    except ValueError:
+        raise spice.SimulationError("PTAP_MISMATCH_TIME_CONSTANT=%r is not a number" % text)
+    if not 0 < value < 100:
+        raise spice.SimulationError("PTAP_MISMATCH_TIME_CONSTANT=%r is outside 0 to 100 cycles" % text)
+    return value
+
+
+def coupling_run(env, work, seed, vhold, vdd, code, vctl, move):
+    """Held run with converter 1's steering gate moved by move, at the seed's vctl."""
+    name = "steer_%+.0fmv" % (move * 1e3)
+    stop = FIRST_EDGE + (max(COUPLING_ROWS) + 1.25) * PERIOD
+    values = base_values(vhold, code, vctl, stop)
+    values["steer_move"] = move
+    _, time, waves, cpu = line_run(env, work / seed / "moved", name, values)
+    return tap_table(time, waves, vdd), cpu
+
+
+def coupling(seed, runs):
+    """c of one seed from its two moved runs, the lower gate (more current) first."""
+    (more, cpu_more), (less, cpu_less) = runs
+    for row in COUPLING_ROWS:
+        stage = (more[row, 1] - more[row, 0]) - (less[row, 1] - less[row, 0])
+        total = (more[row, -1] - more[row, 0]) - (less[row, -1] - less[row, 0])
+        log("%s coupling row %d: stage 1 moved %.3f ps, line %.3f ps" % (seed, row, stage * 1e12, total * 1e12))
+    return mismatch.coupling(more, less, COUPLING_ROWS), cpu_more + cpu_less
+
+
 def schedule(mode):
     """Rows of the corrections and of the measurement, and the run's timing.
 
@@ -173,8 +221,9 @@ def schedule(mode):
     converters, steps vctl once and runs at FINE_STEP throughout.
     """
     if mode == "correction":
-        correct_row = HELD_ROWS + SETTLE_ROWS
-        recorrect_row = correct_row + 2 + RESETTLE_ROWS
+        tau = stated_time_constant()
+        correct_row = HELD_ROWS + mismatch.rows_for(tau, SETTLE_TIME_CONSTANTS)
+        recorrect_row = correct_row + 2 + mismatch.rows_for(tau, RESETTLE_TIME_CONSTANTS, RESETTLE_LEAST)
         first_measured = recorrect_row + 2
     else:
         correct_row = HELD_ROWS + HELD_SETTLE_ROWS
@@ -304,6 +353,11 @@ def main():
     write_drawn(work / "nominal", blocks, nominal)
     vhold = hold_level(env, work)
     log("mid-scale hold level %.4f V, %d parallel workers" % (vhold, max(1, min(WORKERS, 10))))
+    if "correction" in modes:
+        plan = schedule("correction")
+        resettle = plan["recorrect_row"] - plan["correct_row"] - 2
+        log("converter time constant taken as %.2f cycles: %d settle rows, %d resettle rows"
+            % (stated_time_constant(), plan["correct_row"] - HELD_ROWS, resettle))
     for mode in modes:
         log("%s runs simulate %.1f ns each" % (mode, schedule(mode)["stop"] * 1e9))
     cpu = {}
@@ -320,6 +374,7 @@ def main():
     # Draws, then vctl for one period with the converters held
     for seed in seeds:
         write_drawn(work / seed, blocks, mismatch.gaussian_offsets(seed, sigma))
+        write_drawn(work / seed / "moved", blocks, mismatch.gaussian_offsets(seed, sigma), moved=True)
     levels = (0.5 * vdd + SEARCH_STEP, 0.5 * vdd - SEARCH_STEP)
     jobs = [(search_point, (env, work, seed, vhold, vdd, code, vctl)) for seed in seeds for vctl in levels]
     found = iter(run_all(jobs))
@@ -336,13 +391,27 @@ def main():
             raise spice.SimulationError("%s: vctl %.4f V for one period is outside the window" % (seed, vctl))
         search[seed] = (vctl, gain)
 
-    # Correction and fallback runs, the long ones first
+    # Correction and fallback runs, the long ones first, then the coupling runs
     jobs = [(main_run, (env, work, seed, mode, vhold, vdd, code) + search[seed]) for mode in modes for seed in seeds]
-    results = {(result["seed"], result["mode"]): result for result in run_all(jobs)}
-    report(results, search, seeds, modes, code, cpu, monotonic() - started)
+    jobs += [(coupling_run, (env, work, seed, vhold, vdd, code, search[seed][0], move))
+             for seed in seeds for move in (-COUPLING_MOVE, COUPLING_MOVE)]
+    done = run_all(jobs)
+    results = {(result["seed"], result["mode"]): result for result in done[:len(done) - 2 * len(seeds)]}
+    moved = done[len(done) - 2 * len(seeds):]
+    couplings = {}
+    for k, seed in enumerate(seeds):
+        couplings[seed], cpu["coupling_" + seed] = coupling(seed, moved[2 * k:2 * k + 2])
+    report(results, search, couplings, seeds, modes, code, cpu, monotonic() - started)
 
 
-def report(results, search, seeds, modes, code, cpu, wall):
+def entry(values, key, scale, width, digits):
+    """A table entry, or a dash where the run was not made."""
+    if key not in values:
+        return "%*s" % (width, "-")
+    return "%*.*f" % (width, digits, values[key] * scale)
+
+
+def report(results, search, couplings, seeds, modes, code, cpu, wall):
     for (seed, mode), result in sorted(results.items()):
         log("%s %s: line delay error %.3f ps before the correction, %.3f ps in the measured rows (vctl step %.3f mV),"
             " period jitter %.3f ps, interval residual %.3f ps rms, cpu %.0f s"
@@ -355,8 +424,18 @@ def report(results, search, seeds, modes, code, cpu, wall):
         if "time_constants" in result:
             log("%s correction: converter time constant %.2f cycles, %.2f time constants before the vctl correction"
                 % (seed, result["tau"], result["time_constants"]))
+            if result["time_constants"] < SETTLED:
+                log("%s correction: settled too briefly, so state the time constant as at least %.2f cycles"
+                    " (TIME_CONSTANT, or PTAP_MISMATCH_TIME_CONSTANT for a trial)" % (seed, result["tau"]))
+    for seed in seeds:
+        log("%s: coupling c %.4f (cpu %.0f s)" % (seed, couplings[seed], cpu["coupling_" + seed]))
 
+    # PER SEED
     figures = [("band_code", code)]
+    ratios = {}
+    if "correction" in modes and "fallback" in modes:
+        ratios = mismatch.ratios({seed: results[(seed, "fallback")]["jitter"] for seed in seeds},
+                                 {seed: results[(seed, "correction")]["jitter"] for seed in seeds})
     for seed in seeds:
         vctl, gain = search[seed]
         figures += [("vctl_%s_v" % seed, vctl), ("line_gain_%s_ns_per_v" % seed, gain * 1e9)]
@@ -374,15 +453,20 @@ def report(results, search, seeds, modes, code, cpu, wall):
             if "tau" in result:
                 figures.append(("time_constant_%s_cycles" % seed, result["tau"]))
             figures += [("trim_rail_%s_%d_mv" % (seed, k + 1), rail * 1e3) for k, rail in enumerate(result["rails"])]
+            figures.append(("trim_rail_min_%s_mv" % seed, min(result["rails"]) * 1e3))
+        if ratios:
+            figures.append(("fallback_ratio_%s" % seed, ratios[seed]))
+        figures.append(("coupling_%s" % seed, couplings[seed]))
     figures += [("cpu_%s_s" % name, value) for name, value in cpu.items()]
 
+    # OVER THE SEEDS
     failures = [result["failure"] for result in results.values() if "failure" in result]
     if "correction" in modes:
         corrected = {seed: results[(seed, "correction")]["jitter"] for seed in seeds}
         worst_seed, worst = mismatch.largest(corrected)
         pooled = numpy.concatenate([results[(seed, "correction")]["measured"] for seed in seeds])
         residual = mismatch.residual_rms(pooled)
-        log("worst seed in correction: %s" % worst_seed)
+        log("worst seed in correction: %s, %.3f ps" % (worst_seed, worst * 1e12))
         log("converter residual over %s %.3f ps rms, budget %.1f ps"
             % (", ".join(seeds), residual * 1e12, RESIDUAL_BUDGET * 1e12))
         figures += [("jitter_pp_ps", worst * 1e12), ("converter_residual_ps", residual * 1e12)]
@@ -391,15 +475,40 @@ def report(results, search, seeds, modes, code, cpu, wall):
         if not failures:
             figures.append(("settle_time_constants",
                             min(results[(seed, "correction")]["time_constants"] for seed in seeds)))
-        if "fallback" in modes:
+        if ratios:
             fallen = {seed: results[(seed, "fallback")]["jitter"] for seed in seeds}
             # The worst seed for the ratio is the one with the smallest ratio.
-            ratio_seed, ratio = mismatch.smallest(mismatch.ratios(fallen, corrected))
+            ratio_seed, ratio = mismatch.smallest(ratios)
             log("smallest fallback ratio: %s" % ratio_seed)
             figures += [("fallback_ratio", ratio),
                         ("fallback_worst_over_correction_worst", mismatch.largest(fallen)[1] / worst)]
     after = mismatch.largest_magnitude([result["error_after"] for result in results.values()])
     figures.append(("correction_error_ps", abs(after) * 1e12))
+
+    # The worst seed's c is taken as a magnitude, so the bar holds for either sign.
+    coupled_seed, coupled = mismatch.largest_magnitude_of(couplings)
+    raised = mismatch.coupled_gain(LOOP_GAIN, abs(coupled))
+    log("largest coupling: %s, c %.4f; K/(1 - 0.9 |c|) %.4f with K %.3f (worst model K at cscale 0.85)"
+        % (coupled_seed, coupled, raised, LOOP_GAIN))
+    figures += [("coupling_worst", abs(coupled)), ("coupling_loop_gain", LOOP_GAIN), ("coupled_loop_gain", raised)]
+
+    # RECORD
+    titles = [("jitter corr", "ps", 11), ("jitter fall", "ps", 11), ("ratio", "", 5), ("residual", "ps", 8),
+              ("rail", "mV", 6), ("vctl err", "ps", 8), ("tau", "cycles", 6), ("c", "", 7)]
+    log("%-7s  %s" % ("seed", "  ".join("%*s" % (width, title) for title, _, width in titles)))
+    log("%-7s  %s" % ("", "  ".join("%*s" % (width, unit) for _, unit, width in titles)))
+    for seed in seeds:
+        corrected = results.get((seed, "correction"), {})
+        fallen = results.get((seed, "fallback"), {})
+        rail = {"rail": min(corrected["rails"])} if corrected else {}
+        entries = [entry(corrected, "jitter", 1e12, 11, 3), entry(fallen, "jitter", 1e12, 11, 3),
+                   entry(ratios, seed, 1, 5, 2), entry(corrected, "residual", 1e12, 8, 3),
+                   entry(rail, "rail", 1e3, 6, 0),
+                   entry(corrected, "error_after", 1e12, 8, 3), entry(corrected, "tau", 1, 6, 2),
+                   entry(couplings, seed, 1, 7, 4)]
+        log("%-7s  %s" % (seed, "  ".join(entries)))
+    log("bars: residual %.1f ps rms, vctl correction error %.0f ps after %d time constants, K/(1 - 0.9 |c|) 0.25"
+        % (RESIDUAL_BUDGET * 1e12, CORRECTION_LIMIT * 1e12, SETTLED))
 
     total = sum(cpu.values()) + sum(result["cpu"] for result in results.values())
     log("seeds run: %s, modes %s, wall time %.0f s, cpu %.0f s" % (", ".join(seeds), ", ".join(modes), wall, total))

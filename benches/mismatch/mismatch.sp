@@ -13,6 +13,7 @@
 .param max_step=2p
 .param stop_at=4.7n
 .param vhold_start=0.306
+.param steer_move=0                     $ V on converter 1's steering gate, coupling runs only
 .param bit0=0 bit1=1 bit2=1 bit3=0 bit4=0 bit5=0
 
 * netlist.spice includes the corner header, the cell netlist and the drawn copies,

@@ -69,8 +69,10 @@ Vtrim10 conv_trim10 trim10 0
 
 * STAGE BIAS NODES
 .subckt fit_stage_diode trim vp vdd vss
-Nmir trim vp vdd vdd pmos_lvt nfin=2 l=42n    $ as the stage's own mirror
-Ndio trim trim vss vss nmos_lvt nfin=2 l=42n  $ as the stage's own diode
+Nmir_upper mir_mid vp vdd vdd pmos_lvt nfin=4 l=42n    $ as the stage's own mirror
+Nmir_lower trim vp mir_mid vdd pmos_lvt nfin=4 l=42n
+Ndio_upper trim trim dio_mid vss nmos_lvt nfin=4 l=42n  $ as the stage's own diode
+Ndio_lower dio_mid trim vss vss nmos_lvt nfin=4 l=42n
 .ends fit_stage_diode
 Xdiode1 trim1 vp vdd 0 fit_stage_diode
 Xdiode2 trim2 vp vdd 0 fit_stage_diode
@@ -104,8 +106,9 @@ Cw_trim9 trim9 0 {cwire}
 Cw_trim10 trim10 0 {cwire}
 
 * At ff the held array found no operating point without a shunt on every node
-* (benches/loop/loop_midscale.sp); 100 Gohm moves the integrators by about a millivolt.
-.option rshunt=1e11
+* (benches/loop/loop_midscale.sp). With the converters' self-biased reference it needs
+* 10 Gohm, where 100 Gohm stopped with the time step too small at the operating point.
+.option rshunt=1e10
 .options method=trap klu minbreak=0.1p
 .tran 1p {stop} 0 {maxstep}
 
