@@ -304,42 +304,64 @@ that no test or run covers the case in this tree.
        bench logs each integrator's move a cycle over those cycles. Four
        cycles were tried first and left the ss converters still equalizing
        the wrap interval (-29.5 dBc).
-     - The loop bench at tt, ss and ff (``doc/runs.rst``, period step). In
-       CI -47.1, -37.0 and -31.0 dBc; ff stays open with R31 and R33.
+     - The loop bench at tt, ss and ff (``doc/runs.rst``, period step):
+       -50.2, -37.4 and -48.7 dBc on the repaired converters, where the
+       earlier CI read -31.0 dBc at ff.
    * - R31
      - Converters 9 and 10 act two refreshes late, x(n+1) = x(n) - g x(n-1),
        and ring above g = 0.25 (the ff record rings with a five-cycle
        period).
      - Serious
-     - Not fixed in this tree. Every reading must be complete before the
-       refresh it acts through, or g must stay between 0.12 and 0.25 at
-       every corner.
-     - None yet. The converter array's one-interval step at three corners is
-       not built. The period-step runs at ff show the ring (``lock``,
-       ``ref_spur`` on ``signoff/pending``).
+     - Partly fixed. The refresh stays simultaneous, because a staggered
+       refresh of trims that share one tail puts a share of every move into
+       one cycle's line delay. The gain is lowered and drawn together over
+       corners instead (PTAT reference, Cint 0.52 pF), so the late
+       converters no longer ring: g 0.22 to 0.23 at tt, 0.13 to 0.14 at ss
+       and 0.31 to 0.34 at ff for converters 5, 9 and 10, with no overshoot
+       at any corner (22 to 115% at ff before). g at ff is over the 0.25 aim
+       (``converter-gain-ff``).
+     - The converter array's stage-step case at tt, ss and ff before and
+       after (``doc/runs.rst``), and the loop bench at ff: lock, and the
+       spur at -48.7 dBc over the cycles before the step.
    * - R32
      - The converter is a leaky integrator with a DC gain near ten, so a
        tenth of the stage spread stays (14.46 ps at ss, seed alder).
      - Serious
-     - Not fixed in this tree. A DC loop gain of at least 100 at the
-       integrating node, and 8-fin mirror, diode and starving devices.
-     - None yet. The mismatch bench runs seed alder in CI and shows the
-       residual.
+     - Partly fixed. The stage's mirror, diode and starving devices are two
+       4-fin devices in series each, which halves the spread of starving
+       current (15.3% to 8.5% at ss). The integrator's DC gain is set by the
+       input device's output resistance and rose from 14 to about 38 at ss
+       with the device at l=168n, short of 100, because a cascode needs 0.26
+       V where 0.14 V is left (``converter-dc-gain``).
+     - The stage's current spread over 60 seeds, and ``make mismatch``, five
+       seeds at ss: 4.91 to 19.48 ps in correction (hazel worst), residual
+       1.54 to 4.89 ps rms (``jitter_pp`` and ``converter-residual`` on
+       ``signoff/pending``).
    * - R33
      - The converter gain spreads over corners (6 to 7 cycles at ss, a ring
        at ff).
      - Serious
-     - Not fixed in this tree. The charging source stays fixed and only the
-       trim tail follows the stage current.
-     - None yet. The converter array's step response at three corners is
-       not built.
+     - Partly fixed. The charging source and the pair's tail come from a
+       PTAT reference, so the ramp's slope goes as UT and cancels the
+       steering's 1/UT, and the pair's gm goes as one over a resistor. The
+       spread of g from ss to ff fell from 5 to 7 times to about 2.4 times,
+       what is left going as 1/(R C) squared. The trim tail still follows
+       the stage's current.
+     - The converter array's stage-step case at three corners
+       (``doc/runs.rst``, ``doc/failures/conv-gain-spread-over-corners.md``).
    * - R34
      - Mismatched trim mirrors couple converter 1 into the loop's total
        delay, raising K by up to 1/(1 - 0.9 c).
      - Serious
-     - Not fixed in this tree. Measure c on the mismatch seeds, or inject the
-       trim after the stage mirror.
-     - None yet. The coupling figure of the mismatch bench is not built.
+     - The pump runs at 1.5 times the stage current (twice before), so the
+       model's worst K with C at cscale 0.85 is 0.204. The measured c is
+       mostly not mirror mismatch: a zero-sum move reaches the line delay by
+       about a tenth at nominal matching too, through the trim sum and the
+       stages' 1/I^2 delay (``doc/failures/conv-zero-sum-total-delay.md``).
+     - The mismatch bench's coupling runs (converter 1's steering gate 10 mV
+       either side, held): c from -0.014 to 0.149 over five seeds, hazel
+       worst, K/(1 - 0.9 c) 0.237 against 0.25 (``mismatch_coupling``); the
+       model bench's worst K.
    * - R35
      - CI would reach the 120-minute refusal: the loop, line, noise and
        mismatch benches and the band-bits fault came to about 675 CPU
@@ -379,9 +401,12 @@ that no test or run covers the case in this tree.
        the first correction is about a third larger than the loop gives
        (1.74 ps at tt against 1.16 and 1.10 ps next).
      - Serious
-     - Not fixed in this tree. The path is to be shown with the converters
-       held and then removed from the line's total delay while keeping
-       R20's tiling.
-     - None yet. The loop bench logs the corrections and, beside the model
-       comparison, the K of both records from the second correction on
-       (4.4% apart at tt against 24.3% with the first counted).
+     - Not fixed. With the converters held the first correction at tt is
+       still +29.5% over the settling run's K times the step, against +40%
+       with them released, so the converters' share was about 0.15 ps of
+       0.5 ps (``first-correction-held``). On the repaired converters the
+       first correction is 108%, 115% and 58% over the loop's own at tt, ss
+       and ff, because converter 1 answers faster and the loop gain is
+       lower, and the step rows lost their figures.
+     - The loop bench's ``first_correction_excess_pct`` at tt, ss and ff
+       and the run with the converters held (``doc/runs.rst``).

@@ -1364,6 +1364,86 @@ the wrap interval is 205.5 and 207.5 ps against 192 to 203 ps for the others,
 because the converters are still working off the second step. The bench took
 44 minutes of wall time. The other four seeds were not run.
 
+Five seeds on the stacked stage and the repaired converters
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make mismatch`` (``signoff sim signoff/ptap.toml mismatch_seeds --corner
+ss``, five workers, 8329 CPU s, 1865 s wall) on a copy of the tree with the
+stacked stage and the PTAT-referenced converters. The schedule follows the
+stated converter time constant of 7.78 cycles: 66 settle cycles and 14
+resettle cycles. c is converter 1's coupling from two held runs with its
+steering gate 10 mV either side of the held level. Schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - jitter, correction (ps)
+     - jitter, fallback (ps)
+     - ratio
+     - residual (ps rms)
+     - nearest trim to a rail (mV)
+     - vctl correction error (ps)
+     - time constant (cycles)
+     - c
+   * - alder
+     - 8.551
+     - 22.547
+     - 2.64
+     - 1.705
+     - 279
+     - 0.615
+     - 7.88
+     - 0.0946
+   * - birch
+     - 4.905
+     - 18.929
+     - 3.86
+     - 1.825
+     - 266
+     - -0.256
+     - 10.26
+     - 0.1164
+   * - cedar
+     - 8.109
+     - 28.858
+     - 3.56
+     - 1.543
+     - 297
+     - -0.210
+     - 5.92
+     - -0.0076
+   * - hazel
+     - 19.484
+     - 25.376
+     - 1.30
+     - 4.894
+     - 251
+     - -0.205
+     - 3.95
+     - 0.1493
+   * - rowan
+     - 17.681
+     - 39.528
+     - 2.24
+     - 3.669
+     - 138
+     - 4.501
+     - 153.56
+     - -0.0136
+
+The stacked stage brings fallback jitter down from 59.5 ps to 18.9 to 39.5 ps,
+and three seeds meet 14 ps in correction, but hazel reads 19.48 ps and rowan
+17.68 ps. hazel's converters settle fast (3.95 cycles) and still leave 4.89
+ps rms between intervals, which the integrators' DC gain near 30 does not
+explain alone; rowan's do not settle within the run (153.6 cycles), so its
+vctl correction misses 3 ps. birch settled for 6.4 time constants, under the
+bench's eight. The worst coupling, hazel's 0.149, raises the worst model K of
+0.205 to 0.237, under 0.25. CI now runs hazel. Before this change, on the
+2-fin stage, the same bench read 14.79 ps for alder (CI form, 66 settle
+cycles, c 0.068), and with the stacked stage but the earlier converters
+20.25 ps (converter time constant 180 cycles, c 0.091).
+
 Closed loop at three corners (``make corners``)
 -----------------------------------------------
 
@@ -1892,10 +1972,75 @@ trim held, so it is not the converters' answer to the step. It comes once, in
 the cycle after the step, and the corrections after it follow one decay. Two
 causes fit that: a line delay that depends on the period it runs at (each
 stage's nodes get 10 ps more time to recover before the next edge), and the
-lead cycles, which still drift toward a level about 1 ps above d, so that the
+cycles before the step, which still drift toward a level about 1 ps above d, so that the
 later corrections read K near the settling run's (0.119 to 0.135 when d is
 taken 1 ps higher) while the first reads 0.146. Neither has been isolated
 with its own run (``first-correction-held``).
+
+Loop on the repaired converters
+-------------------------------
+
+``signoff sim signoff/ptap.toml loop`` on a copy of the tree with the stacked
+stage, the PTAT-referenced converters and the pump at 1.5 times the stage
+current, all three corners at once alongside the five mismatch seeds.
+Schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - band code, lock vctl
+     - 18, 0.3523 V
+     - 8, 0.3404 V
+     - 36, 0.3702 V
+   * - pump (uA), K calibrated, at cscale 0.85
+     - 13.61, 0.099, 0.117
+     - 11.46, 0.058, 0.078
+     - 17.24, 0.156, 0.156
+   * - settling run: cycles, K, static error (ps)
+     - 61, 0.0961, -0.51
+     - 104, 0.0673, -1.78
+     - 40, 0.1801, -0.29
+   * - locked, static error d (ps), spur (dBc)
+     - 1, -2.33, -50.2
+     - 1, -4.85, -37.4
+     - 1, +3.46, -48.7
+   * - drift before the step (ps a cycle)
+     - +0.118
+     - +0.201
+     - +0.203
+   * - corrections after the step cycle (ps)
+     - +1.961 +0.777 +0.842 +0.714 +0.692 +0.592 +0.503 +0.501
+     - +1.407 +0.610 +0.642 +0.607 +0.563 +0.528 +0.501 +0.459
+     - +2.764 +0.853 +1.078 +0.908 +0.859 +0.580 +0.536 +0.399
+   * - first correction over the settling run's K times the step
+     - +108%
+     - +115%
+     - +58%
+   * - K with d given, residual (ps)
+     - 0.1267, 0.189
+     - 0.0911, 0.135
+     - 0.1918, 0.242
+   * - whole bench CPU, wall (s)
+     - 1799, 1602
+     - 2019, 1821
+     - 1725, 1495
+
+The ring is gone at ff: every correction after the step has the right sign
+and the spur over the two cycles before the step meets -35 dBc at every
+corner. The first correction after the step is now about twice the loop's own
+at tt and ss, so the corrections give no single decay and the bench prints no
+K, residual or model comparison at any corner (``step_gain_agreement``,
+``step_residual`` and ``model_agreement`` on ``signoff/pending``). Converter 1
+answers the step faster than before (g 0.37 at tt in the long-reference
+array case, against a time constant near two cycles) and the loop's own
+correction is a quarter smaller with the lower pump, while about a tenth of
+converter 1's move reaches the line delay. At ff the line delay grows by 6.6
+ps over the ten cycles after the converters' release (``converter-trim-sum-ff``),
+so d there is +3.46 ps and the record before the step still drifts.
 
 Model bench (``make model``)
 ----------------------------

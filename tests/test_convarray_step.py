@@ -30,9 +30,9 @@ def late_answer(step, g, cycles):
     return np.array(x[:cycles])
 
 
-def record_with(answer, lead=3, level=0.4 * PS):
-    """Interval error by row: a steady level, then the answer added on from row `lead`."""
-    return np.concatenate([np.full(lead, level), level + answer]), lead
+def record_with(answer, start=3, level=0.4 * PS):
+    """Interval error by row: a steady level, then the answer added on from row `start`."""
+    return np.concatenate([np.full(start, level), level + answer]), start
 
 
 # STEP ANSWER

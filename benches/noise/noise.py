@@ -68,6 +68,10 @@ REFBUF_WINDOW = 10e-12      # assumed width of a refbuf node's sensitivity, one 
 # steering gates then move by 0.10 mV at tt. At 4 ps they moved by 0.39 mV, which is added
 # to converter 2's step in the steering run and raised the steering gain by 1.6%.
 HELD_STEP = "3p"
+# At ff, code 0 and 0.3675 V the chain run stopped 0.48 ns in with a time step too small
+# (ref_in), where 1.5 and 1 ps both ran to the end, so a chain run that stops is run again
+# at half its 3 ps step.
+CHAIN_FINE_STEP = "1.5p"
 
 
 def cpu_seconds():
@@ -105,6 +109,23 @@ class Decks:
                 raise spice.SimulationError("%s.sp has no single .tran line" % deck)
         before = cpu_seconds()
         output = spice.run(text, name, self.work)
+        return output, cpu_seconds() - before
+
+    def run_fine(self, deck, name, params, fine):
+        """Run at the deck's own step, and once more at fine if ngspice stops on its step.
+
+        The CPU of both runs is counted.
+        """
+        before = cpu_seconds()
+        try:
+            output, _ = self.run(deck, name, params)
+        except spice.SimulationError as exc:
+            record = self.work / (name + ".log")
+            text = record.read_text() if record.exists() else str(exc)
+            if "timestep too small" not in text.lower():
+                raise
+            log("%s: ngspice stopped with a time step too small; run again at a %s maximum step" % (name, fine))
+            output, _ = self.run(deck, name, params, step=fine)
         return output, cpu_seconds() - before
 
     def include(self, name, text):
@@ -172,7 +193,8 @@ def chain_taps(decks, cal, code, vctl, guess, steer=None):
                    "Vrefresh2_n srefresh2_n 0 {vdd}\nRrefresh2_n srefresh2_n refresh2_n 1k\n")
         name = "chain_c%d_v%.0f_steer" % (code, vctl * 1e4)
     decks.include("chain_refresh.inc", refresh)
-    _, seconds = decks.run("noise_chain", name, {"code": code, "vc": vctl, "edge_at": EDGE_AT, "stop": stop})
+    _, seconds = decks.run_fine("noise_chain", name, {"code": code, "vc": vctl, "edge_at": EDGE_AT, "stop": stop},
+                                CHAIN_FINE_STEP)
     cal["cpu"] += seconds
     t, columns = decks.data("chain.dat")
     taps = []

@@ -72,15 +72,20 @@ with BSIM-CMG's default flicker parameters, never a noiseless transient. It
 meets 4 ps at every corner, but the line stages and the bias, pump and filter
 are over their own shares of the budget.
 
-The mismatch bench runs seed alder in CI to its end in both modes. The
-converters settle for 63 cycles, 8.1 time constants at 7.78 cycles, and
-vctl is then corrected twice, because with no pump in the bench the trims'
-common mode walks the line delay by about a picosecond a cycle. The line
-delay then sits within 1.32 ps of one period over the measured cycles, and
-the two run conditions are project rows of their own (`mismatch_settle`,
-`mismatch_correction`). The jitter reads 14.65 ps in correction, over the
-14 ps row, and 59.46 ps in fallback. The wrap interval still carries the
-second correction's transient in the measured cycles.
+The mismatch bench runs seed hazel, the worst of the five seeds of `make
+mismatch`, in CI to its end in both modes. The converters settle for 66
+cycles, 8.4 time constants at the stated 7.78 cycles, and vctl is then
+corrected twice, because with no pump in the bench the trims' common mode
+walks the line delay. The stage's mirror, diode and starving devices are two
+4-fin devices in series each, which halves the spread of starving current and
+brings fallback jitter from 59.5 ps to 18.9 to 39.5 ps over the five seeds.
+In correction three seeds meet 14 ps (4.91 to 8.55 ps), but hazel reads
+19.48 ps and rowan 17.68 ps, and the converters leave 1.54 to 4.89 ps rms
+between intervals against the 0.8 ps budget, because the integrator's DC
+gain is about 30 at ss, not 100. rowan's converters do not settle within the
+run. A zero-sum move of converter 1's trim reaches the line delay by up to
+0.149 of stage 1's move (hazel), which raises the worst model K of 0.205 to
+0.237 (`mismatch_coupling`, at most 0.25).
 
 The loop bench uses the two-run form. The settling run puts the transistor
 refbuf, detector, pump, filter, bias, samplers and converters' bias around a
@@ -104,22 +109,21 @@ every error stays inside 20 ps, and the settling run settled. The transistor
 K against the settling run's and the fit residual are rows of their own
 (`step_gain_agreement`, `step_residual`).
 
-The converters still answer the period step themselves. Converter 1 reads
-the wrap interval (the last tap10 to tap1), which carries the step, and the
-first correction after the step is 1.74 ps at tt where the settling run's K
-gives about 1.2 ps. K from the corrections reads 31% above the settling
-run's at tt (4.4% from the second correction on) and 18% above at ss, and the
-model, which has no such path, reads 22.8% under the transistors at tt and
-30.2% at ss (2.9% and 5.5% from the second correction on). At ff the converter array still rings
-eight cycles after its release (converter 10's integrator moves 3.5 to 4.4 mV
-a cycle before the step) and the record rings after the step. Every
-correction there has the right sign, so the loop is locked by the
-specification's verdict, but the corrections give no single decay and the
-spur (-31.0 dBc) fails. The ringing record also makes the ff figures sensitive to the
-solver: with KLU in the whole-IP decks the residual read 0.658 ps where
-Sparse 1.3 gave 0.601 ps, while tt and ss moved by thousandths. Converters 9 and 10 acting two refreshes late (R31), the converter
-gain spread over corners (R33) and trim-mirror coupling (R34) are the repairs
-that come next (`doc/design_review.rst`).
+The converters take their charging source and comparator tail from a PTAT
+reference, so the per-cycle gain g spreads about 2.4 times from ss to ff,
+where it spread five to seven times, and the converters that act a refresh
+late (9 and 10) no longer ring: in the converter array every converter
+settles with no overshoot at tt, ss and ff, and at ff the loop bench's spur
+now meets -35 dBc. g at ff (0.31 to 0.55) is still over the 0.25 aim. The
+repair made the step rows worse. Converter 1 reads the wrap interval (the last
+tap10 to tap1), which carries the step, and about a tenth of its zero-sum
+move reaches the line delay through the trim sum and the stages' 1/I^2 delay.
+With the faster converters and the lower pump, the first correction after
+the step is about twice the loop's own at tt and ss, so the corrections give
+no single decay, and the bench prints no K, residual or model comparison at
+any corner. With the converters held the first correction at tt is still
+29.5% over the loop's own, so part of the excess is in the loop without them
+(`doc/runs.rst`, `signoff/pending`).
 
 ## Commands
 
@@ -139,7 +143,7 @@ the model, and `make fit` prints the model's parameters at tt. `make
 line` runs the full sweep of the line bench (every code at both ends of the
 vctl window, the carry and stage-bias cases; bench `line_sweep`), and `make
 mismatch` the five seeds in both modes at ss (bench `mismatch_seeds`, about
-4.5 CPU hours). `make pdcp`, `make sample`, `make edges`, `make convarray`,
+2.3 CPU hours on five workers). `make pdcp`, `make sample`, `make edges`, `make convarray`,
 `make pulses`, `make preset` and `make balance` rerun the block and
 design-review runs recorded in `doc/runs.rst`. `make plots` redraws
 `doc/tuning.png` and `doc/phase_noise.png` from the records of `make line` and
@@ -182,16 +186,16 @@ behavioural line of the settling run and is never part of the IP.
 | Block | Devices | Function |
 |---|---|---|
 | ptap_refbuf | 16 | reference receiver and split to tap0_p/tap0_n |
-| ptap_stage | 72 | pull-down-starved differential stage with a NAND output latch, 6-bit band capacitors, code latches with a load strobe |
+| ptap_stage | 76 | pull-down-starved differential stage with a NAND output latch, 6-bit band capacitors, code latches with a load strobe |
 | ptap_conv | 14 | interval pulse, shared-source ramp, ten-way mean comparison, integrating trim, steering gate held on 5 fF and refreshed once a cycle, hold |
-| ptap_convbias | 49 | shared charging source, comparator tail, trim tail, mid-scale reference, common-mode feedback, refresh pulse after tap10, retimed release from hold |
-| ptap_edge | 17 | rising-edge pulse timed by a half-scale replica of the next stage |
+| ptap_convbias | 52 | PTAT reference, shared charging source, comparator tail, trim tail, mid-scale reference, common-mode feedback, refresh pulse after tap10, retimed release from hold |
+| ptap_edge | 18 | rising-edge pulse timed by a half-scale replica of the next stage |
 | ptap_comb | 13 | balanced 10-input combiner |
 | ptap_outbuf | 8 | tapered output buffer |
 | ptap_pd | 72 | input inverters that cancel the edge-rate delay, TSPC phase detector with NOR reset and arming on tap0 |
 | ptap_cp | 21 | charge pump balanced at mid-supply |
 | ptap_filter | 8 | 1.2 pF loop capacitor and preset switches |
-| ptap_bias | 3 + ladder | vctl to current, pump reference, 28 kohm preset and window ladder |
+| ptap_bias | 5 + ladder | vctl to current, stage mirror master and pump reference (1.5 times the stage current), 28 kohm preset and window ladder |
 | ptap_sample | 238 | tap samplers, early/late window, two vctl comparators behind followers |
 | ptap_refdiv | 2 kit flops | tap0 divided by four for the controller |
 
@@ -237,9 +241,15 @@ The plan is the starting point; these changes follow from measurements.
 - The band capacitors of bits 0 to 4 are drawn larger than binary, because an
   open bottom-plate switch hides part of a small capacitor
   (`doc/failures/stage-band-weights.md`).
+- The stage's mirror, diode and starving devices are each two 4-fin devices
+  in series, and the converters' reference current is PTAT
+  (`doc/failures/stage-bias-mismatch.md`,
+  `doc/failures/conv-gain-spread-over-corners.md`).
+- The pump runs at 1.5 times the stage current, so the loop gain with the
+  trims' coupling added stays under 0.25 (`doc/failures/mismatch-trim-coupling.md`).
 - Measurements disagree with the plan in four places: the converter time
-  constant at ss is 6 to 7 cycles, not near 2; the converters leave about a
-  tenth of the stage mismatch at ss instead of only their own offsets; the
+  constant at ss is 6 to 8 cycles, not near 2; the converters leave 1.5 to
+  4.9 ps rms between intervals at ss instead of only their own offsets; the
   mismatch and loop benches take far more CPU than the plan's table; and the
   line bench keeps to its 5 CPU minutes a point only without the whole line.
   In CI it takes fmin and fmax from one stage between its driver and load,

@@ -6,4 +6,4 @@ A move to one side only reads c wrong by about the stage's own share of the move
 
 c also falls from 0.070 to 0.060 between the first and the fifth cycle, while the held line still drifts by 0.4 to 3 ps a cycle over those cycles after the uic start (`mismatch-held-line-drift.md`). That spread moves K/(1 - 0.9 c) by under 0.003.
 
-Fix: none yet. The stage and converter work (8-fin mirror and diode devices, or the trim injected after the stage mirror) must be checked on the five seeds with `make mismatch`.
+Fix: the stage's bias devices became two 4-fin devices in series each, but c did not fall: on the stacked stage alder read 0.091 with the earlier converters and 0.095 with the PTAT-referenced ones, and the five seeds read -0.014 to 0.149 (hazel). Most of c is there at nominal matching, from the trim sum and the stages' 1/I^2 delay (conv-zero-sum-total-delay.md), not from mirror mismatch. The pump now runs at 1.5 times the stage current instead of twice, so the model's worst K at cscale 0.85 is 0.204, and with hazel's c K/(1 - 0.9 c) reads 0.237 against 0.25.
