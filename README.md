@@ -35,37 +35,38 @@ tap0 -> refdiv /4 -> clk_ctrl;  taps, vctl -> sample -> q1..q10, early, late, vc
 
 Every figure below is from the schematic unless it says otherwise. "CI" is
 `signoff run signoff/ptap.toml` on a clean clone (`.ci/run`) of the commit
-that moved the line bench's CI form onto the stage deck; the block and
-design-review runs are in `doc/runs.rst` with their commands.
+that stacked the stage's bias devices and repaired the converters; the loop
+figures are from `signoff sim signoff/ptap.toml loop` on the same netlists,
+and the block and design-review runs are in `doc/runs.rst` with their
+commands.
 
 | Figure | tt | ss | ff | Run | Kind |
 |---|---|---|---|---|---|
-| band code, lock vctl | 16, 0.3540 V | 5, 0.3321 V | 33, 0.3689 V | loop bench, calibration on the whole IP, CI | schematic |
-| line gain (ns/V), pump (uA) | -8.22, 18.0 | -6.99, 14.3 | -8.97, 22.5 | loop bench, calibration, CI | schematic |
-| loop gain K calibrated, and at cscale 0.85 (bar 0.25) | 0.123, 0.145 | 0.072, 0.098 | 0.198, 0.198 | loop bench, calibration, CI | schematic |
-| settling run: cycles, start error, static error, K | 49, -36.5 ps, -0.94 ps, 0.124 | 84, -35.1 ps, -1.96 ps, 0.084 | 40, -38.0 ps, -0.50 ps, 0.221 | loop bench, settling run, CI | behavioural line, transistors elsewhere |
-| locked (limit 1) | 1 | 1 | 1 | loop bench, CI | schematic |
-| static phase error d, signed (ps, limit 15 as a magnitude) | -2.58 | -4.11 | +0.62 (ringing record) | loop bench, transistor run, cycles 10 and 11, CI | schematic |
-| K from the corrections after the 10 ps period step, off the settling run's (limit 20%) | 0.163, +31.4% | 0.099, +18.2% | no single decay | loop bench, transistor run, CI | schematic |
-| residual of that fit (ps, limit 0.1) | 0.090 | 0.055 | | loop bench, transistor run, CI | schematic |
-| reference spur, both edges (dBc, limit -35) | -47.1 | -37.0 | -31.0 | loop bench, transistor run, cycles 10 and 11, CI | schematic |
-| largest integrator move a cycle in cycles 10 and 11 (mV) | 0.10 | 0.47 | 4.43 | loop bench, transistor run, CI | schematic |
-| power at 5 GHz (mW, limit 20, tt row) | 0.42 | 0.33 | 0.54 | loop bench, transistor run, cycles 8 to 11, CI | schematic |
-| lowest output frequency, slowest code at 0.27 V (GHz, limit 4.0), -40 and 105 C | 1.263, 1.989 | 0.877, 1.412 | 1.828, 2.810 | line bench, one stage, CI | schematic |
-| highest output frequency, fastest code at 0.43 V (GHz, limit 5.0), -40 and 105 C | 9.548, 10.058 | 7.091, 7.339 | 12.649, 13.499 | line bench, one stage, CI | schematic |
-| least band overlap, 4 to 5 GHz (%, limit 10), -40 and 105 C | 97.33, 95.94 | 97.23, 94.11 | 97.70, 97.26 | line bench, summed bit weights with the least pairs measured, CI | schematic |
-| code step where a stage sits at 200 to 250 ps (ps, bar 10), -40 and 105 C | 9.16, 5.61 | 4.98, 8.34 | 6.90, 4.74 | line bench, full sweep, earlier CI run | schematic |
-| random jitter, 10 kHz to 100 MHz (ps rms, limit 4) | 3.52 | 3.58 | 2.98 | noise bench, CI | estimate |
-| peak-to-peak period jitter with mismatch, seed alder (ps, limit 14) | | 14.65 | | mismatch bench, CI | schematic |
-| fallback over correction jitter, seed alder (stretch, at least 2) | | 4.06 | | mismatch bench, CI | schematic |
-| mismatch run: time constants before the first correction (at least 8), line delay error in the measured cycles (ps, at most 3) | | 8.10, 1.32 | | mismatch bench, CI | schematic |
-| lock from reset with band search, 500 / 400 MHz (ns, limit 2000) | 739 / 996 | 651 / 874 | 857 / 1239 | model bench, CI (400 MHz) and `make model` | model |
-| peak phase error through -40 to 105 C in 200 us and back (ps, limit 25), loss-of-lock flags | 0.72, 0 | 1.34, 0 | 0.45, 0 | model bench, CI | model |
-| sampled-loop bandwidth at the worst K with C at cscale 0.85 (MHz, limit 25) | 19.02 | 16.26 | 19.06 | model bench, CI | model |
-| model against transistors on the period step (%, limit 20), and from the second correction on | 22.8, 2.9 | 30.2, 5.5 | no figure | loop bench, CI | model and schematic |
+| band code, lock vctl | 18, 0.3523 V | 8, 0.3404 V | 36, 0.3702 V | loop bench, calibration on the whole IP | schematic |
+| line gain (ns/V), pump (uA) | -8.76, 13.6 | -6.95, 11.5 | -9.21, 17.2 | loop bench, calibration | schematic |
+| loop gain K calibrated, and at cscale 0.85 (bar 0.25) | 0.099, 0.117 | 0.058, 0.078 | 0.156, 0.156 | loop bench, calibration | schematic |
+| settling run: cycles, start error, static error, K | 61, -36.6 ps, -0.51 ps, 0.096 | 104, -35.2 ps, -1.78 ps, 0.067 | 40, -38.1 ps, -0.29 ps, 0.180 | loop bench, settling run | behavioural line, transistors elsewhere |
+| locked (limit 1) | 1 | 1 | 1 | loop bench | schematic |
+| static phase error d, signed (ps, limit 15 as a magnitude) | -2.33 | -4.85 | +3.46 | loop bench, transistor run, cycles 10 and 11 | schematic |
+| first correction after the 10 ps period step over the settling run's K times the step | +108% | +115% | +58% | loop bench, transistor run | schematic |
+| K from the corrections after the step, off the settling run's (limit 20%), and the fit's residual (ps, limit 0.1) | no single decay | no single decay | no single decay | loop bench, transistor run | schematic |
+| reference spur, both edges (dBc, limit -35) | -50.2 | -37.4 | -48.7 | loop bench, transistor run, cycles 10 and 11 | schematic |
+| power at 5 GHz (mW, limit 20, tt row) | 0.41 | 0.35 | 0.52 | loop bench, transistor run, cycles 8 to 11 | schematic |
+| lowest output frequency, slowest code at 0.27 V (GHz, limit 4.0), -40 and 105 C | 1.285, 2.013 | 0.898, 1.439 | 1.849, 2.833 | line bench, one stage, CI | schematic |
+| highest output frequency, fastest code at 0.43 V (GHz, limit 5.0), -40 and 105 C | 10.084, 10.494 | 7.515, 7.668 | 13.331, 14.045 | line bench, one stage, CI | schematic |
+| least band overlap, 4 to 5 GHz (%, limit 10), -40 and 105 C | 97.33, 95.86 | 97.21, 93.86 | 97.54, 97.52 | line bench, summed bit weights with the least pairs measured, CI | schematic |
+| code step where a stage sits at 200 to 250 ps (ps, bar 10), -40 and 105 C | 9.42, 6.21 | 5.13, 8.98 | 7.55, 4.76 | line bench, full sweep (`make line`), stacked stage | schematic |
+| random jitter, 10 kHz to 100 MHz (ps rms, limit 4) | 3.72 | 3.72 | 3.45 | noise bench, CI at tt and ss, `signoff sim` at ff | estimate |
+| peak-to-peak period jitter with mismatch, worst of five seeds (ps, limit 14) | | 19.48 (hazel; alder 8.55, birch 4.91, cedar 8.11, rowan 17.68) | | `make mismatch` | schematic |
+| fallback over correction jitter, least of five seeds (stretch, at least 2) | | 1.30 (hazel) | | `make mismatch` | schematic |
+| trim coupling c, worst of five seeds, and K/(1 - 0.9 c) with the model's worst K (bar 0.25) | | 0.149, 0.237 | | `make mismatch` | schematic |
+| lock from reset with band search, 400 MHz (ns, limit 2000) | 1014 | 996 | 1251 | model bench, CI | model |
+| peak phase error through -40 to 105 C in 200 us and back (ps, limit 25), loss-of-lock flags | 0.55, 0 | 1.09, 0 | 0.66, 0 | model bench, CI | model |
+| sampled-loop bandwidth at the worst K with C at cscale 0.85 (MHz, limit 25) | 14.46 | 13.17 | 14.56 | model bench, CI | model |
+| model against transistors on the period step (%, limit 20) | no figure | no figure | no figure | loop bench | model and schematic |
 | logic bench failures, unknown outputs after reset (limit 0 each) | 0, 0 | | | logic bench, CI | model and RTL |
-| preset settling within 5 mV from either rail (ns, bar 100) | 51.5 | 69.3 | 36.7 | `make preset` | schematic |
-| detector and pump balance with vctl held (ps) | -0.07 | -0.64 | +0.63 | `benches/balance/balance.py` | schematic |
+| preset settling within 5 mV from either rail (ns, bar 100) | 51.5 | 69.3 | 36.7 | `make preset`, tree before the stacked stage | schematic |
+| detector and pump balance with vctl held (ps) | -0.07 | -0.64 | +0.63 | `benches/balance/balance.py`, tree before the stacked stage and the lower pump | schematic |
 
 The random-jitter bench is an estimate from kick sensitivities and `.noise`
 with BSIM-CMG's default flicker parameters, never a noiseless transient. It
