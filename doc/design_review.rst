@@ -372,8 +372,9 @@ that no test or run covers the case in this tree.
        bits, and the pairs of least overlap and code 31 measured (full sweep
        and whole line as ``make line``), with its idle converters drawn as one
        instance; the noise bench splits its ``.noise`` decks and runs its
-       held state and chain at 3 ps; the mismatch bench runs seed alder to
-       its end (five seeds as ``make mismatch``) at a 4 ps step outside the
+       held state and chain at 3 ps; the mismatch bench runs one named seed
+       to its end, the worst of the five of ``make mismatch`` (hazel now), at
+       a 4 ps step outside the
        measured cycles; the loop bench's whole-IP decks run on KLU. The noise
        bench meets 10 CPU minutes a corner and the line bench 5 a point, and
        the band-bits fault is entered on ``band_overlap``.

@@ -1438,7 +1438,9 @@ and three seeds meet 14 ps in correction, but hazel reads 19.48 ps and rowan
 ps rms between intervals, which the integrators' DC gain near 30 does not
 explain alone; rowan's do not settle within the run (153.6 cycles), so its
 vctl correction misses 3 ps. birch settled for 6.4 time constants, under the
-bench's eight. The worst coupling, hazel's 0.149, raises the worst model K of
+bench's eight. hazel's fallback run leaves -3.79 ps of line delay error in
+the measured cycles after its one vctl correction, over the bench's 3 ps, so
+``mismatch_correction`` misses in CI now that CI runs hazel. The worst coupling, hazel's 0.149, raises the worst model K of
 0.205 to 0.237, under 0.25. CI now runs hazel. Before this change, on the
 2-fin stage, the same bench read 14.79 ps for alder (CI form, 66 settle
 cycles, c 0.068), and with the stacked stage but the earlier converters

@@ -84,7 +84,8 @@ In correction three seeds meet 14 ps (4.91 to 8.55 ps), but hazel reads
 19.48 ps and rowan 17.68 ps, and the converters leave 1.54 to 4.89 ps rms
 between intervals against the 0.8 ps budget, because the integrator's DC
 gain is about 30 at ss, not 100. rowan's converters do not settle within the
-run. A zero-sum move of converter 1's trim reaches the line delay by up to
+run, and in CI hazel's fallback run leaves 3.79 ps of line delay error after
+its vctl correction, over the bench's 3 ps (`mismatch_correction`). A zero-sum move of converter 1's trim reaches the line delay by up to
 0.149 of stage 1's move (hazel), which raises the worst model K of 0.205 to
 0.237 (`mismatch_coupling`, at most 0.25).
 
@@ -157,10 +158,17 @@ the sign-off tool installed on this machine (`signoff help`), and ngspice with
 the ASAP7 BSIM-CMG OSDI model under `$PDK_ROOT/asap7`. Only a last line of
 SIGNOFF PASS from `signoff run signoff/ptap.toml` is signed off.
 
-CI (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 33.2
-minutes (1989 s) on the commit that added the controller, the model and their
-benches, and ended SIGNOFF OPEN with exit 0, with every failing item on
-`signoff/pending`. The benches in that run:
+CI (`.ci/run` on a clean clone of the commit that brought the README's
+results to the repaired converters, empty HOME, 8 cores) took 37.9 minutes and
+ended SIGNOFF FAIL. Two causes: `mismatch_correction` read 3.79 ps for seed
+hazel's fallback run, before that row was put on `signoff/pending`, and
+`step_gain_agreement`, `step_residual` and `model_agreement` print no figure
+at any corner, because the corrections after the period step give no single
+decay there. A row with no figure at every corner fails whether or not it is
+on the pending list, so the loop bench must print the best single decay and its
+residual for those rows to read as open misses. Faults 3 of 3. The table below
+is the earlier run, on the commit that added the controller, the model and
+their benches (33.2 minutes, SIGNOFF OPEN):
 
 | Bench | Runs | CPU a run (s) | Wall a run (s) |
 |---|---|---|---|
