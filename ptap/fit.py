@@ -394,9 +394,8 @@ class Runs:
         """Run, and once more at a 1 ps step if ngspice stops on its step, as the loop bench does."""
         try:
             return self.run(deck, name, params, fragments)
-        except spice.SimulationError:
-            record = self.work / (name + ".log")
-            if not record.exists() or "timestep too small" not in record.read_text().lower():
+        except spice.SimulationError as exc:
+            if not spice.stopped_on_step(self.work, name, exc):
                 raise
             # run_timed gives no CPU for a run that fails, so the stopped run is left out of the count
             log("%s: ngspice stopped with a time step too small (CPU not counted); run again at %s"

@@ -41,6 +41,13 @@ def run(deck, name, workdir, end_marker="PTAP_END"):
     return run_timed(deck, name, workdir, end_marker)[0]
 
 
+def stopped_on_step(workdir, name, error):
+    """Whether the run of that name in workdir stopped on ngspice's time step, from its log or error."""
+    record = Path(workdir) / (name + ".log")
+    text = record.read_text() if record.exists() else str(error)
+    return "timestep too small" in text.lower()
+
+
 def run_timed(deck, name, workdir, end_marker="PTAP_END"):
     """Write the deck, run ngspice in batch mode and return its log and its own CPU seconds.
 

@@ -86,3 +86,15 @@ def test_side_by_side_raises_a_failed_run():
         spice.side_by_side([(fail,), (len, "ab")], 2)
     with pytest.raises(ValueError):
         spice.side_by_side([(len, "ab")], 0)
+
+
+def test_stopped_on_step_reads_the_log(tmp_path):
+    (tmp_path / "chain.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 4.8e-10\n")
+    (tmp_path / "other.log").write_text("Error: no such vector i(vtrim1)\n")
+    assert spice.stopped_on_step(tmp_path, "chain", spice.SimulationError("chain: ngspice exited with 1"))
+    assert not spice.stopped_on_step(tmp_path, "other", spice.SimulationError("other: ngspice exited with 1"))
+
+
+def test_stopped_on_step_without_a_log_reads_the_error(tmp_path):
+    assert spice.stopped_on_step(tmp_path, "gone", spice.SimulationError("gone: TRAN: Timestep too small"))
+    assert not spice.stopped_on_step(tmp_path, "gone", spice.SimulationError("gone: ngspice exited with 1"))

@@ -115,9 +115,7 @@ class Decks:
         try:
             return self.run(deck, name, dict(params, maxstep=MAX_STEP), stimulus, prints)
         except spice.SimulationError as exc:
-            record = self.work / (name + ".log")
-            text = record.read_text() if record.exists() else str(exc)
-            if "timestep too small" not in text.lower():
+            if not spice.stopped_on_step(self.work, name, exc):
                 raise
             log("%s: ngspice stopped with a time step too small; run again at a %g ps maximum step"
                 % (name, FINE_STEP * 1e12))

@@ -120,9 +120,7 @@ class Decks:
         try:
             output, _ = self.run(deck, name, params)
         except spice.SimulationError as exc:
-            record = self.work / (name + ".log")
-            text = record.read_text() if record.exists() else str(exc)
-            if "timestep too small" not in text.lower():
+            if not spice.stopped_on_step(self.work, name, exc):
                 raise
             log("%s: ngspice stopped with a time step too small; run again at a %s maximum step" % (name, fine))
             output, _ = self.run(deck, name, params, step=fine)
