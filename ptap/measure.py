@@ -130,8 +130,8 @@ def fit_decay(errors, start=0):
 STEP_SIGNIFICANCE = 10.0   # fitted amplitude over the rms residual below which no step is seen
 
 
-def _fit_exponential(record, what):
-    """amplitude, gain and rms residual of record[m] = amplitude (1 - gain)^m, no offset."""
+def _best_exponential(record):
+    """amplitude, gain and rms residual of the least-squares record[m] = amplitude (1 - gain)^m, no offset."""
     steps = np.arange(record.size)
 
     def solve(gain):
@@ -142,13 +142,26 @@ def _fit_exponential(record, what):
 
     gain = _best_gain(lambda gain: solve(gain)[1])
     amplitude, cost = solve(gain)
-    residual = np.sqrt(cost / record.size)
+    return float(amplitude), float(gain), float(np.sqrt(cost / record.size))
+
+
+def _single_decay_fault(what, amplitude, gain, residual):
+    """Why the best exponential is not one decay, or None where it is."""
     if gain < 0.005 or gain > 0.995:
-        raise ValueError("%s is not decaying (best gain %.4f)" % (what, gain))
+        return "%s is not decaying (best gain %.4f)" % (what, gain)
     if abs(amplitude) < STEP_SIGNIFICANCE * residual:
-        raise ValueError("no single decay in the %s (best gain %.4f, amplitude %.3g, residual %.3g)"
-                         % (what, gain, amplitude, residual))
-    return float(amplitude), float(gain), float(residual)
+        return ("no single decay in the %s (best gain %.4f, amplitude %.3g, residual %.3g)"
+                % (what, gain, amplitude, residual))
+    return None
+
+
+def _fit_exponential(record, what):
+    """amplitude, gain and rms residual of record[m] = amplitude (1 - gain)^m, no offset; one decay or an error."""
+    amplitude, gain, residual = _best_exponential(record)
+    fault = _single_decay_fault(what, amplitude, gain, residual)
+    if fault:
+        raise ValueError(fault)
+    return amplitude, gain, residual
 
 
 def fit_step(errors, offset, start=0):
@@ -178,6 +191,21 @@ def fit_corrections(errors, start):
     moves = np.diff(_series(errors, "error record", start + 5)[start:])
     amplitude, gain, residual = _fit_exponential(moves, "corrections")
     return Decay(float("nan"), amplitude, gain, residual)
+
+
+def best_corrections(errors, start):
+    """The least-squares exponential of fit_corrections, kept where it is not one decay.
+
+    Returns the Decay (offset nan) and None where the fit is one decay, or the reason
+    it is not: a gain outside 0.005 to 0.995, or an amplitude under STEP_SIGNIFICANCE
+    times the rms residual. A record that is too short or not finite still raises.
+    """
+    if start < 0:
+        raise ValueError("start must not be negative")
+    moves = np.diff(_series(errors, "error record", start + 5)[start:])
+    amplitude, gain, residual = _best_exponential(moves)
+    return (Decay(float("nan"), amplitude, gain, residual),
+            _single_decay_fault("corrections", amplitude, gain, residual))
 
 
 def drift_before(errors, start, cycles):

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from ptap.measure import (cycle_errors, edges, first_correction_excess, fit_corrections, fit_decay, fit_step,
-                          drift_before, period_jitter_pp, period_jitter_rms, spur_dbc, step_corrections)
+from ptap.measure import (best_corrections, cycle_errors, edges, first_correction_excess, fit_corrections, fit_decay,
+                          fit_step, drift_before, period_jitter_pp, period_jitter_rms, spur_dbc, step_corrections)
 
 REFERENCE = 2000.0  # ps
 OUTPUT = REFERENCE / 10
@@ -404,3 +404,50 @@ def test_drift_before_rejects_bad_record(errors, start, cycles):
 def test_fit_corrections_rejects_bad_record(errors, start):
     with pytest.raises(ValueError):
         fit_corrections(errors, start)
+
+
+def first_correction_large(gain, extra, step=12, cycles=21, amplitude=-10.0):
+    """A period step whose first correction is `extra` ps larger than the loop's, the rest one decay."""
+    errors = settling_record(gain, 0.0, step=step, cycles=cycles, amplitude=amplitude)
+    errors[step + 1:] -= np.sign(amplitude) * extra
+    return errors
+
+
+def test_best_corrections_matches_fit_where_one_decay():
+    errors = settling_record(0.13, -1.0)
+    fit, fault = best_corrections(errors, 12)
+    strict = fit_corrections(errors, 12)
+    assert fault is None
+    assert (fit.gain, fit.amplitude, fit.residual) == pytest.approx((strict.gain, strict.amplitude, strict.residual))
+
+
+@pytest.mark.parametrize("amplitude", [-10.0, 10.0])
+def test_best_corrections_keeps_a_first_correction_too_large(amplitude):
+    # corrections 2.3 (1.0 + 1.3 extra), 0.87, 0.76, ... with K 0.13: not one decay
+    errors = first_correction_large(0.13, 1.3, amplitude=amplitude)
+    with pytest.raises(ValueError):
+        fit_corrections(errors, 12)
+    fit, fault = best_corrections(errors, 12)
+    assert fault is not None and "no single decay" in fault
+    # the larger first correction pulls the best gain up, well off 0.13, and leaves a residual
+    assert fit.gain > 0.2
+    assert fit.residual > 0.05
+    assert np.sign(fit.amplitude) == -np.sign(amplitude)
+    smaller, _ = best_corrections(first_correction_large(0.13, 0.4, amplitude=amplitude), 12)
+    assert smaller.residual < fit.residual and smaller.gain < fit.gain
+
+
+def test_best_corrections_reports_no_decay():
+    fit, fault = best_corrections(np.full(21, -2.0) + 0.01 * (np.arange(21) % 2), 12)
+    assert fault is not None
+
+
+@pytest.mark.parametrize("errors, start", [
+    (settling_record(0.1, 0.0)[:15], 12),
+    (np.where(np.arange(21) == 14, np.nan, settling_record(0.1, 0.0)), 12),
+    (settling_record(0.1, 0.0), -1),
+    ([], 0),
+])
+def test_best_corrections_rejects_bad_record(errors, start):
+    with pytest.raises(ValueError):
+        best_corrections(errors, start)

@@ -498,11 +498,16 @@ def analyse(t, columns, cpu):
     drift = measure.drift_before(errors * 1e12, STEP_CYCLE, DRIFT_CYCLES)
     log("transistor run: drift before the step %+.3f ps a cycle over cycles %d to %d"
         % (drift, STEP_CYCLE - DRIFT_CYCLES, STEP_CYCLE - 1))
+    # The best exponential is kept where the corrections are not one decay, so that the step
+    # rows print what the transistors give; single_decay says which it is.
     try:
-        fit = measure.fit_corrections(errors * 1e12, STEP_CYCLE)
+        fit, fault = measure.best_corrections(errors * 1e12, STEP_CYCLE)
     except ValueError as exc:
-        log("transistor run: no decay to fit in the corrections after the step (%s)" % exc)
-        fit = None
+        log("transistor run: no record of corrections to fit after the step (%s)" % exc)
+        fit, fault = None, str(exc)
+    if fit is not None and fault:
+        log("transistor run: the corrections after the step are not one decay (%s); the best single exponential"
+            " stands for K and the residual" % fault)
     try:
         given = measure.fit_step(errors * 1e12, offset, start=STEP_CYCLE)
     except ValueError as exc:
@@ -541,7 +546,8 @@ def analyse(t, columns, cpu):
         log("transistor run: converter %d integrator moves %s mV a cycle over cycles %d and %d"
             % ((k + 1, " and ".join("%+.3f" % move for move in trim_moves[:, k])) + LOCK_CYCLES))
     return {
-        "errors": errors, "offset": offset, "fit": fit, "given": given, "drift": drift, "moves": moves,
+        "errors": errors, "offset": offset, "fit": fit, "single": fit is not None and not fault, "given": given,
+        "drift": drift, "moves": moves,
         "right": right, "counts": counts,
         "spur": spur, "power_w": power, "trim_end": trims[-1], "trim_moves": trim_moves,
         "in_window": bool(np.all(np.abs(errors) < LOCK_WINDOW)), "cpu": cpu,
@@ -587,7 +593,12 @@ def model_comparison(model, cal, run):
     errors, _, cpu = model_run.period_step(model["binary"], model["params"], model["folder"], vctl, cal["code"],
                                            cycles, STEP_CYCLE, step_ps=STEP * 1e12, period_ps=PERIOD * 1e12,
                                            name="model_step")
-    model_fitted = measure.fit_corrections(errors, STEP_CYCLE)
+    model_fitted, model_fault = measure.best_corrections(errors, STEP_CYCLE)
+    if model_fault:
+        log("model on the period step: the model's corrections are not one decay (%s); its best single"
+            " exponential stands" % model_fault)
+    if not run["single"]:
+        log("model on the period step: the transistors' K is their best single exponential, not one decay")
     transistor = run["errors"] * 1e12
     span = slice(STEP_CYCLE, CYCLES)
     model_change = errors[CYCLES - 1] - errors[STEP_CYCLE]
@@ -611,7 +622,8 @@ def model_comparison(model, cal, run):
            span.start, span.stop - 1, model_change, transistor_change, (model_change / transistor_change - 1) * 100,
            cpu))
     log("model on the period step: K from the second correction on, model against transistors %.1f%%" % (later * 100))
-    return {"gain": model_fitted.gain, "gain_error": gain_error, "later_error": later, "change_error": change_error,
+    return {"gain": model_fitted.gain, "single": not model_fault, "gain_error": gain_error, "later_error": later,
+            "change_error": change_error,
             "error": max(gain_error, change_error), "vctl": vctl, "cpu": cpu}
 
 
@@ -643,9 +655,10 @@ def main():
         " step" % (run["moves"][0], excess * 100))
     log("transistor run: static error d %.3f ps (signed), mean of cycles %d and %d" % ((run["offset"],) + LOCK_CYCLES))
     if fit is not None:
-        log("transistor run: fit of the corrections from the step cycle: first correction %.3f ps, K %.4f,"
+        log("transistor run: %s of the corrections from the step cycle: first correction %.3f ps, K %.4f,"
             " residual %.3f ps; K %+.1f%% from the settling run's %.4f"
-            % (fit.amplitude, fit.gain, fit.residual, agreement * 100, settle["fit"].gain))
+            % ("fit" if run["single"] else "best single exponential (not one decay)", fit.amplitude, fit.gain,
+               fit.residual, agreement * 100, settle["fit"].gain))
     if run["given"] is not None:
         log("transistor run: fit with d given from the step cycle: A %.3f ps, K %.4f, residual %.3f ps"
             % (run["given"].amplitude, run["given"].gain, run["given"].residual))
@@ -684,20 +697,26 @@ def main():
         ("wall_bench_s", time.time() - wall, "whole bench"),
     ]
     if fit is not None:
+        kind = ("fit of the corrections from the step cycle" if run["single"] else
+                "best single exponential of the corrections from the step cycle, which are not one decay")
         figures += [
-            ("loop_gain", fit.gain, "transistor run, fit of the corrections from the step cycle"),
-            ("step_first_correction_fit_ps", fit.amplitude, "transistor run, fit of the corrections from the step"
-             " cycle"),
-            ("fit_residual_ps", fit.residual, "transistor run, fit of the corrections from the step cycle, rms"),
-            ("gain_agreement_pct", abs(agreement) * 100, "transistor run K against the settling run's, magnitude"),
-            ("gain_agreement_signed_pct", agreement * 100, "transistor run K against the settling run's"),
+            ("single_decay", int(run["single"]), "transistor run, corrections from the step cycle: 1 where one"
+             " exponential fits them, 0 where its amplitude is under %g times its residual or it does not decay"
+             % measure.STEP_SIGNIFICANCE),
+            ("loop_gain", fit.gain, "transistor run, " + kind),
+            ("step_first_correction_fit_ps", fit.amplitude, "transistor run, " + kind),
+            ("fit_residual_ps", fit.residual, "transistor run, %s, rms" % kind),
+            ("gain_agreement_pct", abs(agreement) * 100, "transistor run K (%s) against the settling run's,"
+             " magnitude" % kind),
+            ("gain_agreement_signed_pct", agreement * 100, "transistor run K (%s) against the settling run's" % kind),
         ]
     if compared is not None:
         figures += [
             ("model_error_pct", compared["error"] * 100, "model against transistors on the period step, the larger"
-             " of the K and correction errors, as a share of the transistors'"),
-            ("model_loop_gain", compared["gain"], "model on the period step, fit of the corrections from the step"
-             " cycle"),
+             " of the K and correction errors, as a share of the transistors'%s"
+             % ("" if run["single"] else " (the transistors' K is their best single exponential, not one decay)")),
+            ("model_loop_gain", compared["gain"], "model on the period step, %s of the corrections from the step"
+             " cycle" % ("fit" if compared["single"] else "best single exponential (not one decay)")),
             ("model_gain_error_pct", compared["gain_error"] * 100, "model K against the transistors' K"),
             ("model_correction_error_pct", compared["change_error"] * 100, "model's change of error over the"
              " cycles after the step against the transistors'"),
