@@ -402,12 +402,18 @@ that no test or run covers the case in this tree.
        the first correction is about a third larger than the loop gives
        (1.74 ps at tt against 1.16 and 1.10 ps next).
      - Serious
-     - Not fixed. With the converters held the first correction at tt is
-       still +29.5% over the settling run's K times the step, against +40%
-       with them released, so the converters' share was about 0.15 ps of
-       0.5 ps (``first-correction-held``). On the repaired converters the
-       first correction is 108%, 115% and 58% over the loop's own at tt, ss
-       and ff, because converter 1 answers faster and the loop gain is
-       lower, and the step rows lost their figures.
-     - The loop bench's ``first_correction_excess_pct`` at tt, ss and ff
-       and the run with the converters held (``doc/runs.rst``).
+     - Not fixed. The cause was found with the loop bench's transistor deck
+       rerun with every tap and trim node saved at tt: the converters add
+       about 0.14 ps, and most of the excess is stage 1 alone (+0.81 ps
+       against +0.11 ps for the others with the converters held), because
+       edge detector 10 kicks stage 1's diode node on tap10, a phase error
+       away from tap0 (``doc/failures/loop-stage1-trim-kick.md``). 40 fF on
+       every diode node removes it in that deck, but the benches that start
+       with uic then start the node off its level, so the change was not
+       kept (``stage1-trim-kick``). The loop bench prints the best single
+       exponential of the corrections and ``single_decay``, so the step
+       rows read 114.0% and 0.240 ps at tt.
+     - The loop bench's ``first_correction_excess_pct`` at tt, ss and ff,
+       the run with the converters held and the saved-node reruns
+       (``doc/runs.rst``); ``tests/test_measure.py`` for the best single
+       exponential (a first correction 1.3 ps too large, both signs).

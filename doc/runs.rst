@@ -2044,6 +2044,121 @@ converter 1's move reaches the line delay. At ff the line delay grows by 6.6
 ps over the ten cycles after the converters' release (``converter-trim-sum-ff``),
 so d there is +3.46 ps and the record before the step still drifts.
 
+Stage 1's trim node and the phase error (R37)
+---------------------------------------------
+
+To find where the first correction after the period step comes from, the loop
+bench ran at tt in two copies of the tree with the stacked stage and the
+PTAT-referenced converters (``signoff sim signoff/ptap.toml loop --corner tt``,
+one with ``PTAP_LOOP_MODE=fallback``). Their transistor decks were then run
+again by ngspice from the same stimulus and started state, with every tap,
+every stage's diode node (trim), vp and the converters' tail saved, and the
+stage delays taken between taps at half the supply. Schematic, tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change of each stage's delay, cycle 12 to 13 (ps)
+     - stage 1
+     - stages 2 to 10
+     - line
+   * - converters held
+     - +0.81
+     - +0.10 to +0.12
+     - +1.823
+   * - converters released at cycle 1
+     - +0.91
+     - +0.07 to +0.19
+     - +1.961
+
+In the cycle after the step every stage takes the loop's own correction
+through vctl, about 0.11 ps, but stage 1 slows by 0.7 ps more, with its
+steering gate unmoved (329.63 against 329.65 mV). Its diode node trim1 is 1.7 mV
+higher 20 ps before tap0 and 0.4 to 1.5 mV lower from 40 to 150 ps after it,
+against the cycle before. The kick comes from edge detector 10, whose replica
+of stage 1 hangs on trim1 and fires on tap10, 12.15 ps before tap0 in the
+first long cycle against 2.27 ps before it. The converters add about 0.14 ps.
+In the cycle after that, with the converters released, converter 1 moves stage
+1 by -3.13 ps and the other nine by +0.47 ps each, of which about 0.11 ps is
+the loop's; that exchange leaves the line delay within about 0.1 ps, so it is
+not the path that makes the first correction large.
+
+The same held deck was then run with a capacitor added on every stage's diode
+node in a copy of the run folder's cells (the started state left as it was,
+so the line re-locks through the run and every stage drifts alike):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Capacitor on trim
+     - none
+     - 10 fF
+     - 20 fF
+     - 40 fF
+   * - stage 1 over the others, cycle 12 to 13 (ps)
+     - +0.70
+     - +0.24
+     - +0.11
+     - +0.15, as in the cycles before the step (+0.18)
+
+With 40 fF the path does not show. The capacitor was then put into
+``ptap_stage`` (40 fF, and an initial condition of 0.55 of the supply for
+runs started with uic) and the loop bench run at tt, ss and ff, with the
+mismatch bench at ss (``signoff sim signoff/ptap.toml loop --corner C`` and
+``mismatch --corner ss`` in copies of the tree), but the change was not kept:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, 40 fF on trim
+     - tt
+     - ss
+     - ff
+   * - band code
+     - 16 (18 without)
+     - 5 (8)
+     - 35 (36)
+   * - transistor run: error of cycle 0, static error d (ps)
+     - -34.7, -15.48
+     - -49.0, -40.85
+     - -16.6, +1.09
+   * - locked
+     - 0
+     - 0
+     - 0
+
+The node charges slowly through the stacked diode (a time constant near
+350 ps at tt, where 150 ps was estimated), and every bench deck that starts
+with uic sends its first edges within 0.3 to 0.5 ns of the start. In a rerun
+of the tt calibration deck with the trim nodes saved they sat at 361 to 376
+mV from 0.1 to 0.5 ns against 388.9 mV once settled (1.5 ns), so the
+calibration read the line slow and the transistor run started 35 ps (tt) to
+49 ps (ss) off lock and did not reach it before the step. The mismatch bench
+at ss read ``jitter_pp`` 19.39 ps, ``mismatch_correction`` 1.73 ps and c
+0.2015 for hazel (0.149 without), so ``mismatch_coupling`` read 0.2504
+against 0.25, from held runs that also start inside that time. The capacitor
+needs bench starts from the nodes' own level (an operating point or a lead of
+about 2 ns in the loop, mismatch, line, edges, converter-array and balance
+benches, which start their first edges 0.05 to 0.5 ns after the start) before
+it can go in; ``stage1-trim-kick`` on ``signoff/pending``.
+
+Step rows from the best single exponential
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Where the corrections after the step give no single decay, the loop bench now
+prints the best single exponential of them with ``single_decay = 0``, so
+``step_gain_agreement``, ``step_residual`` and ``model_agreement`` read as open
+misses. ``signoff sim signoff/ptap.toml loop --corner tt`` on this tree (no
+trim capacitor; the netlists of the loop on the repaired converters, whose
+corrections it repeats to 0.001 ps): K 0.2057 against the settling run's
+0.0961 (+114.0%), first correction of the fit 1.573 ps, residual 0.240 ps,
+model 51.5% (model K 0.0997; every later correction within 0.11 ps of the
+transistors', the change over the eight cycles after the step -14.7%), 1387 s
+of wall time. The same fit on the corrections recorded at ss and ff above
+(``ptap.measure.best_corrections`` applied to the eight printed values)
+gives K 0.1530 (+127.3%) and 0.2727 (+51.4%), residual 0.176 and 0.358 ps.
+Schematic.
+
 Model bench (``make model``)
 ----------------------------
 

@@ -49,7 +49,7 @@ commands.
 | locked (limit 1) | 1 | 1 | 1 | loop bench | schematic |
 | static phase error d, signed (ps, limit 15 as a magnitude) | -2.33 | -4.85 | +3.46 | loop bench, transistor run, cycles 10 and 11 | schematic |
 | first correction after the 10 ps period step over the settling run's K times the step | +108% | +115% | +58% | loop bench, transistor run | schematic |
-| K from the corrections after the step, off the settling run's (limit 20%), and the fit's residual (ps, limit 0.1) | no single decay | no single decay | no single decay | loop bench, transistor run | schematic |
+| K from the corrections after the step, off the settling run's (limit 20%), and the fit's residual (ps, limit 0.1): best single exponential, no single decay | +114.0%, 0.240 | +127.3%, 0.176 | +51.4%, 0.358 | loop bench, transistor run (tt); ss and ff refitted from the recorded corrections | schematic |
 | reference spur, both edges (dBc, limit -35) | -50.2 | -37.4 | -48.7 | loop bench, transistor run, cycles 10 and 11 | schematic |
 | power at 5 GHz (mW, limit 20, tt row) | 0.41 | 0.35 | 0.52 | loop bench, transistor run, cycles 8 to 11 | schematic |
 | lowest output frequency, slowest code at 0.27 V (GHz, limit 4.0), -40 and 105 C | 1.285, 2.013 | 0.898, 1.439 | 1.849, 2.833 | line bench, one stage, CI | schematic |
@@ -117,15 +117,18 @@ where it spread five to seven times, and the converters that act a refresh
 late (9 and 10) no longer ring: in the converter array every converter
 settles with no overshoot at tt, ss and ff, and at ff the loop bench's spur
 now meets -35 dBc. g at ff (0.31 to 0.55) is still over the 0.25 aim. The
-repair made the step rows worse. Converter 1 reads the wrap interval (the last
-tap10 to tap1), which carries the step, and about a tenth of its zero-sum
-move reaches the line delay through the trim sum and the stages' 1/I^2 delay.
-With the faster converters and the lower pump, the first correction after
-the step is about twice the loop's own at tt and ss, so the corrections give
-no single decay, and the bench prints no K, residual or model comparison at
-any corner. With the converters held the first correction at tt is still
-29.5% over the loop's own, so part of the excess is in the loop without them
-(`doc/runs.rst`, `signoff/pending`).
+first correction after the period step is about twice the loop's own at tt
+and ss, so the corrections give no single decay; the bench then prints the
+best single exponential of them with `single_decay = 0`, and the step rows
+and `model_agreement` (51.5% at tt) read as misses. Most of the excess is not
+the converters: with every tap and trim node saved at tt, stage 1 alone slows
+by 0.81 ps in the cycle after the step (0.11 ps for each of the others) with
+the converters held, because edge detector 10 hangs its replica of stage 1
+on stage 1's diode node and fires on tap10, a phase error away from tap0.
+40 fF on every diode node removes that path in the same deck, but the
+benches start their first edges before such a node settles, so it is not in
+the netlist yet (`doc/failures/loop-stage1-trim-kick.md`, `doc/runs.rst`,
+`signoff/pending`).
 
 ## Commands
 
@@ -162,11 +165,13 @@ CI (`.ci/run` on a clean clone of the commit that brought the README's
 results to the repaired converters, empty HOME, 8 cores) took 37.9 minutes and
 ended SIGNOFF FAIL. Two causes: `mismatch_correction` read 3.79 ps for seed
 hazel's fallback run, before that row was put on `signoff/pending`, and
-`step_gain_agreement`, `step_residual` and `model_agreement` print no figure
+`step_gain_agreement`, `step_residual` and `model_agreement` printed no figure
 at any corner, because the corrections after the period step give no single
-decay there. A row with no figure at every corner fails whether or not it is
-on the pending list, so the loop bench must print the best single decay and its
-residual for those rows to read as open misses. Faults 3 of 3. The table below
+decay there; the loop bench now prints the best single exponential for those
+rows. Faults 3 of 3. The run on record for the commit after it (42.8
+minutes, exit 2) failed the same rows and the pending row of the stretch row
+`fallback_ratio`: a stretch row that misses does not fail, so it has no
+pending row now (1.30 for hazel, printed in the table above). The table below
 is the earlier run, on the commit that added the controller, the model and
 their benches (33.2 minutes, SIGNOFF OPEN):
 
