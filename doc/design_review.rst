@@ -190,7 +190,8 @@ that no test or run covers the case in this tree.
      - Serious
      - Converter 1 times the last tap10 to tap1, so the ten pulses tile the
        period with one boundary everywhere, and the detectors and combiner
-       take taps 1 to 10 (detector 10 with stage 1's code). A detector with
+       take taps 1 to 10 (detector 10 first with stage 1's code and trim,
+       now with stage 10's, after R37). A detector with
        its switches off on tap0 keeps tap0 and tap10 at 26 gate fins each.
      - ``make convarray`` at tt with the reference 19.4 ps long and 20.7 ps
        short (fifth array run): release moves the line by +0.26 and -0.52 ps
@@ -402,18 +403,20 @@ that no test or run covers the case in this tree.
        the first correction is about a third larger than the loop gives
        (1.74 ps at tt against 1.16 and 1.10 ps next).
      - Serious
-     - Not fixed. The cause was found with the loop bench's transistor deck
-       rerun with every tap and trim node saved at tt: the converters add
-       about 0.14 ps, and most of the excess is stage 1 alone (+0.81 ps
-       against +0.11 ps for the others with the converters held), because
-       edge detector 10 kicks stage 1's diode node on tap10, a phase error
-       away from tap0 (``doc/failures/loop-stage1-trim-kick.md``). 40 fF on
-       every diode node removes it in that deck, but the benches that start
-       with uic then start the node off its level, so the change was not
-       kept (``stage1-trim-kick``). The loop bench prints the best single
-       exponential of the corrections and ``single_decay``, so the step
-       rows read 114.0% and 0.240 ps at tt.
-     - The loop bench's ``first_correction_excess_pct`` at tt, ss and ff,
-       the run with the converters held and the saved-node reruns
-       (``doc/runs.rst``); ``tests/test_measure.py`` for the best single
-       exponential (a first correction 1.3 ps too large, both signs).
+     - Fixed in part. The cause was found with the loop bench's transistor
+       deck rerun with every tap and trim node saved at tt: the converters
+       added about 0.14 ps, and most of the excess was stage 1 alone (+0.81
+       ps against +0.11 ps for the others with the converters held), because
+       edge detector 10 kicked stage 1's diode node on tap10, a phase error
+       away from tap0 (``doc/failures/loop-stage1-trim-kick.md``). Detector
+       10 now hangs on stage 10's node and takes stage 10's code, where its
+       kick lands after stage 10 has switched. A 40 fF capacitor on every
+       diode node was tried first and not kept (benches started the node off
+       its level). The first correction is still 20.5%, 14.4% and 12.8% over
+       the loop's own at tt, ss and ff (``first-correction-excess``).
+     - ``signoff sim`` of the loop bench at tt, ss and ff: one decay at every
+       corner, K within 13.2%, 11.8% and 6.3% of the settling run's,
+       residual 0.028, 0.014 and 0.085 ps (``doc/runs.rst``, detector 10 on
+       stage 10's diode node); the saved-node reruns; ``tests/test_measure.py``
+       for the best single exponential that the bench prints where there is
+       no single decay (a first correction 1.3 ps too large, both signs).

@@ -2142,6 +2142,72 @@ about 2 ns in the loop, mismatch, line, edges, converter-array and balance
 benches, which start their first edges 0.05 to 0.5 ns after the start) before
 it can go in; ``stage1-trim-kick`` on ``signoff/pending``.
 
+Detector 10 on stage 10's diode node
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The replica of edge detector 10 moved from stage 1's diode node and code to
+stage 10's (``ptap_line``), so its kick lands after stage 10 has switched.
+The held deck above, rerun from the same state with that one change: stage 1
++0.05 ps against +0.10 to +0.12 ps for the others in the cycle after the step,
+and the line's first correction +1.025 ps. Then ``signoff sim
+signoff/ptap.toml loop --corner C`` at tt, ss and ff and ``signoff sim
+signoff/ptap.toml mismatch --corner ss``, each in a copy of the tree, all at
+once. Schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - band code, lock vctl
+     - 18, 0.3523 V
+     - 8, 0.3403 V
+     - 36, 0.3701 V
+   * - static error d (ps), drift before the step (ps a cycle)
+     - -1.69, +0.084
+     - -4.08, +0.155
+     - +3.82, +0.193
+   * - corrections after the step cycle (ps)
+     - +1.145 +0.950 +0.925 +0.792 +0.742 +0.614 +0.538 +0.518
+     - +0.756 +0.670 +0.667 +0.629 +0.586 +0.557 +0.516 +0.472
+     - +1.970 +1.301 +1.218 +0.951 +0.834 +0.644 +0.571 +0.417
+   * - first correction over the settling run's K times the step
+     - +20.5%
+     - +14.4%
+     - +12.8%
+   * - single decay; K, against the settling run's; residual (ps)
+     - yes; 0.1088, +13.2% (0.0962); 0.028
+     - yes; 0.0595, -11.8% (0.0674); 0.014
+     - yes; 0.1914, +6.3% (0.1800); 0.085
+   * - model K (error), change over the eight cycles (error), K from the second correction on
+     - 0.0997 (-8.4%), 5.62 against 6.23 ps (-9.8%), 4.7%
+     - 0.0520 (-12.6%), 3.32 against 4.85 ps (-31.6%), 7.8%
+     - 0.1603 (-16.3%), 7.59 against 7.91 ps (-4.0%), 1.6%
+   * - spur (dBc)
+     - -50.4
+     - -36.4
+     - -56.6
+   * - whole bench CPU, wall (s)
+     - 1700, 1475
+     - 1956, 1699
+     - 2245, 1969 (the transistor run again at 1 ps after ngspice stopped on its step at 2 ps)
+
+``lock``, ``static_phase_error``, ``ref_spur``, ``step_gain_agreement`` and
+``step_residual`` are met at tt, ss and ff: the corrections follow one decay,
+with residuals of 0.028, 0.014 and 0.085 ps, and K within 13.2%, 11.8% and
+6.3% of the settling run's. The first correction is still 20.5%, 14.4% and
+12.8% over the settling run's K times the step, over R37's 10%, and the
+lead still drifts by 0.08 to 0.19 ps a cycle before the step.
+``model_agreement`` reads 9.8% at tt and 16.3% at ff. At ss
+``model_agreement`` misses on the change of error over the eight cycles: the
+transistor record carries that drift and the model, started in lock, does
+not (K agrees within 12.6%). The mismatch bench on seed hazel: ``jitter_pp``
+19.20 ps, fallback 24.95 ps (ratio 1.30), ``mismatch_correction`` 3.14 ps in
+fallback (-0.23 ps in correction), c 0.1740 so ``mismatch_coupling`` 0.243,
+converter residual 4.92 ps rms.
+
 Step rows from the best single exponential
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -29,7 +29,12 @@ Xconv9 tap8_n tap9_p cpulse8 cpulse9 chg ctail ttail vload hold vhold refresh re
 Xconv10 tap9_n tap10_p cpulse9 cpulse10 chg ctail ttail vload hold vhold refresh refresh_n trim10 vdd vss ptap_conv
 
 * EDGE DETECTORS
-* Detector k times its pulse with a half-scale copy of stage k+1, and detector 10 with stage 1.
+* Detector k times its pulse with a half-scale copy of stage k+1, and detector 10 with stage
+* 10. A copy's switching kicks the diode node that it hangs on. Detectors 1 to 9 fire on the
+* edge that starts the stage they copy, so the kick lands at one point of its ramp every
+* cycle. Detector 10 fires on tap10, a phase error before or after tap0: on stage 1's node it
+* moved stage 1's delay by about 0.07 ps per ps of phase error, a path around the loop filter
+* (R37). On stage 10's node the kick comes after stage 10 has switched and moves no delay.
 * Detector 9's trigger copy times the converters' refresh; the other nine drive only their wire.
 Xedge1 tap1_p tap1_n trim2 q2_0 q2_1 q2_2 q2_3 q2_4 q2_5 epulse1 etrig1 vdd vss ptap_edge
 Xedge2 tap2_p tap2_n trim3 q3_0 q3_1 q3_2 q3_3 q3_4 q3_5 epulse2 etrig2 vdd vss ptap_edge
@@ -40,7 +45,7 @@ Xedge6 tap6_p tap6_n trim7 q7_0 q7_1 q7_2 q7_3 q7_4 q7_5 epulse6 etrig6 vdd vss 
 Xedge7 tap7_p tap7_n trim8 q8_0 q8_1 q8_2 q8_3 q8_4 q8_5 epulse7 etrig7 vdd vss ptap_edge
 Xedge8 tap8_p tap8_n trim9 q9_0 q9_1 q9_2 q9_3 q9_4 q9_5 epulse8 etrig8 vdd vss ptap_edge
 Xedge9 tap9_p tap9_n trim10 q10_0 q10_1 q10_2 q10_3 q10_4 q10_5 epulse9 etrig9 vdd vss ptap_edge
-Xedge10 tap10_p tap10_n trim1 q1_0 q1_1 q1_2 q1_3 q1_4 q1_5 epulse10 etrig10 vdd vss ptap_edge
+Xedge10 tap10_p tap10_n trim10 q10_0 q10_1 q10_2 q10_3 q10_4 q10_5 epulse10 etrig10 vdd vss ptap_edge
 
 * TAP0 DUMMY DETECTOR
 * A detector with its starving device and band switches off puts the same gates on tap0

@@ -36,34 +36,35 @@ tap0 -> refdiv /4 -> clk_ctrl;  taps, vctl -> sample -> q1..q10, early, late, vc
 Every figure below is from the schematic unless it says otherwise. "CI" is
 `signoff run signoff/ptap.toml` on a clean clone (`.ci/run`) of the commit
 that stacked the stage's bias devices and repaired the converters; the loop
-figures are from `signoff sim signoff/ptap.toml loop` on the same netlists,
+figures are from `signoff sim signoff/ptap.toml loop` on the netlists with
+detector 10 on stage 10's diode node (the mismatch row for hazel too),
 and the block and design-review runs are in `doc/runs.rst` with their
 commands.
 
 | Figure | tt | ss | ff | Run | Kind |
 |---|---|---|---|---|---|
-| band code, lock vctl | 18, 0.3523 V | 8, 0.3404 V | 36, 0.3702 V | loop bench, calibration on the whole IP | schematic |
+| band code, lock vctl | 18, 0.3523 V | 8, 0.3403 V | 36, 0.3701 V | loop bench, calibration on the whole IP | schematic |
 | line gain (ns/V), pump (uA) | -8.76, 13.6 | -6.95, 11.5 | -9.21, 17.2 | loop bench, calibration | schematic |
 | loop gain K calibrated, and at cscale 0.85 (bar 0.25) | 0.099, 0.117 | 0.058, 0.078 | 0.156, 0.156 | loop bench, calibration | schematic |
-| settling run: cycles, start error, static error, K | 61, -36.6 ps, -0.51 ps, 0.096 | 104, -35.2 ps, -1.78 ps, 0.067 | 40, -38.1 ps, -0.29 ps, 0.180 | loop bench, settling run | behavioural line, transistors elsewhere |
+| settling run: cycles, start error, static error, K | 61, -36.6 ps, -0.51 ps, 0.096 | 104, -35.3 ps, -1.78 ps, 0.067 | 40, -38.1 ps, -0.29 ps, 0.180 | loop bench, settling run | behavioural line, transistors elsewhere |
 | locked (limit 1) | 1 | 1 | 1 | loop bench | schematic |
-| static phase error d, signed (ps, limit 15 as a magnitude) | -2.33 | -4.85 | +3.46 | loop bench, transistor run, cycles 10 and 11 | schematic |
-| first correction after the 10 ps period step over the settling run's K times the step | +108% | +115% | +58% | loop bench, transistor run | schematic |
-| K from the corrections after the step, off the settling run's (limit 20%), and the fit's residual (ps, limit 0.1): best single exponential, no single decay | +114.0%, 0.240 | +127.3%, 0.176 | +51.4%, 0.358 | loop bench, transistor run (tt); ss and ff refitted from the recorded corrections | schematic |
-| reference spur, both edges (dBc, limit -35) | -50.2 | -37.4 | -48.7 | loop bench, transistor run, cycles 10 and 11 | schematic |
+| static phase error d, signed (ps, limit 15 as a magnitude) | -1.69 | -4.08 | +3.82 | loop bench, transistor run, cycles 10 and 11 | schematic |
+| first correction after the 10 ps period step over the settling run's K times the step (R37 aim 10%) | +20.5% | +14.4% | +12.8% | loop bench, transistor run | schematic |
+| K from the corrections after the step, off the settling run's (limit 20%), and the fit's residual (ps, limit 0.1), one decay at every corner | +13.2%, 0.028 | -11.8%, 0.014 | +6.3%, 0.085 | loop bench, transistor run | schematic |
+| reference spur, both edges (dBc, limit -35) | -50.4 | -36.4 | -56.6 | loop bench, transistor run, cycles 10 and 11 | schematic |
 | power at 5 GHz (mW, limit 20, tt row) | 0.41 | 0.35 | 0.52 | loop bench, transistor run, cycles 8 to 11 | schematic |
 | lowest output frequency, slowest code at 0.27 V (GHz, limit 4.0), -40 and 105 C | 1.285, 2.013 | 0.898, 1.439 | 1.849, 2.833 | line bench, one stage, CI | schematic |
 | highest output frequency, fastest code at 0.43 V (GHz, limit 5.0), -40 and 105 C | 10.084, 10.494 | 7.515, 7.668 | 13.331, 14.045 | line bench, one stage, CI | schematic |
 | least band overlap, 4 to 5 GHz (%, limit 10), -40 and 105 C | 97.33, 95.86 | 97.21, 93.86 | 97.54, 97.52 | line bench, summed bit weights with the least pairs measured, CI | schematic |
 | code step where a stage sits at 200 to 250 ps (ps, bar 10), -40 and 105 C | 9.42, 6.21 | 5.13, 8.98 | 7.55, 4.76 | line bench, full sweep (`make line`), stacked stage | schematic |
 | random jitter, 10 kHz to 100 MHz (ps rms, limit 4) | 3.72 | 3.72 | 3.45 | noise bench, CI at tt and ss, `signoff sim` at ff | estimate |
-| peak-to-peak period jitter with mismatch, worst of five seeds (ps, limit 14) | | 19.48 (hazel; alder 8.55, birch 4.91, cedar 8.11, rowan 17.68) | | `make mismatch` | schematic |
+| peak-to-peak period jitter with mismatch, worst of five seeds (ps, limit 14) | | 19.20 (hazel, `signoff sim` after the detector-10 change; before it hazel 19.48, alder 8.55, birch 4.91, cedar 8.11, rowan 17.68) | | `make mismatch`, `signoff sim mismatch` | schematic |
 | fallback over correction jitter, least of five seeds (stretch, at least 2) | | 1.30 (hazel) | | `make mismatch` | schematic |
 | trim coupling c, worst of five seeds, and K/(1 - 0.9 c) with the model's worst K (bar 0.25) | | 0.149, 0.237 | | `make mismatch` | schematic |
 | lock from reset with band search, 400 MHz (ns, limit 2000) | 1014 | 996 | 1251 | model bench, CI | model |
 | peak phase error through -40 to 105 C in 200 us and back (ps, limit 25), loss-of-lock flags | 0.55, 0 | 1.09, 0 | 0.66, 0 | model bench, CI | model |
 | sampled-loop bandwidth at the worst K with C at cscale 0.85 (MHz, limit 25) | 14.46 | 13.17 | 14.56 | model bench, CI | model |
-| model against transistors on the period step (%, limit 20) | no figure | no figure | no figure | loop bench | model and schematic |
+| model against transistors on the period step (%, limit 20) | 9.8 | 31.6 | 16.3 | loop bench | model and schematic |
 | logic bench failures, unknown outputs after reset (limit 0 each) | 0, 0 | | | logic bench, CI | model and RTL |
 | preset settling within 5 mV from either rail (ns, bar 100) | 51.5 | 69.3 | 36.7 | `make preset`, tree before the stacked stage | schematic |
 | detector and pump balance with vctl held (ps) | -0.07 | -0.64 | +0.63 | `benches/balance/balance.py`, tree before the stacked stage and the lower pump | schematic |
@@ -117,18 +118,20 @@ where it spread five to seven times, and the converters that act a refresh
 late (9 and 10) no longer ring: in the converter array every converter
 settles with no overshoot at tt, ss and ff, and at ff the loop bench's spur
 now meets -35 dBc. g at ff (0.31 to 0.55) is still over the 0.25 aim. The
-first correction after the period step is about twice the loop's own at tt
-and ss, so the corrections give no single decay; the bench then prints the
-best single exponential of them with `single_decay = 0`, and the step rows
-and `model_agreement` (51.5% at tt) read as misses. Most of the excess is not
-the converters: with every tap and trim node saved at tt, stage 1 alone slows
-by 0.81 ps in the cycle after the step (0.11 ps for each of the others) with
-the converters held, because edge detector 10 hangs its replica of stage 1
-on stage 1's diode node and fires on tap10, a phase error away from tap0.
-40 fF on every diode node removes that path in the same deck, but the
-benches start their first edges before such a node settles, so it is not in
-the netlist yet (`doc/failures/loop-stage1-trim-kick.md`, `doc/runs.rst`,
-`signoff/pending`).
+first correction after the period step was about twice the loop's own at tt
+and ss, and most of that excess was not the converters: with every tap and
+trim node saved at tt, stage 1 alone slowed by 0.81 ps in the cycle after the
+step (0.11 ps for each of the others) with the converters held, because edge
+detector 10 hung its replica of stage 1 on stage 1's diode node and fires on
+tap10, a phase error away from tap0. Detector 10 now copies stage 10 on stage
+10's node, where its kick comes after the stage has switched. The corrections
+then follow one decay at every corner and the step rows are met; the first
+correction is still 13 to 21% over the loop's own, against R37's 10%, and
+`model_agreement` misses at ss (31.6%) on the change of error over the eight
+cycles, which carries the transistor record's drift before the step
+(`doc/failures/loop-stage1-trim-kick.md`, `doc/runs.rst`,
+`signoff/pending`). Where the corrections give no single decay the bench
+prints the best single exponential of them with `single_decay = 0`.
 
 ## Commands
 
