@@ -35,7 +35,8 @@ tap0 -> refdiv /4 -> clk_ctrl;  taps, vctl -> sample -> q1..q10, early, late, vc
 
 Every figure below is from the schematic unless it says otherwise. "CI" is
 `signoff run signoff/ptap.toml` on a clean clone (`.ci/run`) of the commit
-that stacked the stage's bias devices and repaired the converters; the loop
+that moved detector 10 onto stage 10's diode node (the line and model rows
+read the same as in CI of the commit that repaired the converters); the loop
 figures are from `signoff sim signoff/ptap.toml loop` on the netlists with
 detector 10 on stage 10's diode node (the mismatch row for hazel too),
 and the block and design-review runs are in `doc/runs.rst` with their
@@ -57,7 +58,7 @@ commands.
 | highest output frequency, fastest code at 0.43 V (GHz, limit 5.0), -40 and 105 C | 10.084, 10.494 | 7.515, 7.668 | 13.331, 14.045 | line bench, one stage, CI | schematic |
 | least band overlap, 4 to 5 GHz (%, limit 10), -40 and 105 C | 97.33, 95.86 | 97.21, 93.86 | 97.54, 97.52 | line bench, summed bit weights with the least pairs measured, CI | schematic |
 | code step where a stage sits at 200 to 250 ps (ps, bar 10), -40 and 105 C | 9.42, 6.21 | 5.13, 8.98 | 7.55, 4.76 | line bench, full sweep (`make line`), stacked stage | schematic |
-| random jitter, 10 kHz to 100 MHz (ps rms, limit 4) | 3.72 | 3.72 | 3.45 | noise bench, CI at tt and ss, `signoff sim` at ff | estimate |
+| random jitter, 10 kHz to 100 MHz (ps rms, limit 4) | 3.63 | 3.59 | 3.38 | noise bench, CI of the commit that moved detector 10 | estimate |
 | peak-to-peak period jitter with mismatch, worst of five seeds (ps, limit 14) | | 19.20 (hazel, `signoff sim` after the detector-10 change; before it hazel 19.48, alder 8.55, birch 4.91, cedar 8.11, rowan 17.68) | | `make mismatch`, `signoff sim mismatch` | schematic |
 | fallback over correction jitter, least of five seeds (stretch, at least 2) | | 1.30 (hazel) | | `make mismatch` | schematic |
 | trim coupling c, worst of five seeds, and K/(1 - 0.9 c) with the model's worst K (bar 0.25) | | 0.149, 0.237 | | `make mismatch` | schematic |
@@ -164,17 +165,22 @@ the sign-off tool installed on this machine (`signoff help`), and ngspice with
 the ASAP7 BSIM-CMG OSDI model under `$PDK_ROOT/asap7`. Only a last line of
 SIGNOFF PASS from `signoff run signoff/ptap.toml` is signed off.
 
-CI (`.ci/run` on a clean clone of the commit that brought the README's
-results to the repaired converters, empty HOME, 8 cores) took 37.9 minutes and
-ended SIGNOFF FAIL. Two causes: `mismatch_correction` read 3.79 ps for seed
-hazel's fallback run, before that row was put on `signoff/pending`, and
-`step_gain_agreement`, `step_residual` and `model_agreement` printed no figure
-at any corner, because the corrections after the period step give no single
-decay there; the loop bench now prints the best single exponential for those
-rows. Faults 3 of 3. The run on record for the commit after it (42.8
-minutes, exit 2) failed the same rows and the pending row of the stretch row
-`fallback_ratio`: a stretch row that misses does not fail, so it has no
-pending row now (1.30 for hazel, printed in the table above). The table below
+CI (`.ci/run` on a clean clone of the commit that moved detector 10 onto
+stage 10's diode node, `../shared` beside it, empty HOME, 8 cores) took 43.6
+minutes (2614 s) and ended SIGNOFF OPEN with exit 0: every row that failed is
+on `signoff/pending` (`model_agreement` at ss, `jitter_pp`,
+`mismatch_correction` and the three flow rows), and faults 3 of 3. The
+specification's benches took 2288 s of wall time, set by the loop at ff
+(2185 s, its transistor run again at 1 ps after ngspice stopped on its step
+at 2 ps) and at ss (2009 s); the faults 317 s. The run before it, of the
+commit that first printed the step rows from the best single exponential,
+took 38.3 minutes and ended SIGNOFF OPEN too. The run before that, on the
+commit that repaired the converters, ended SIGNOFF FAIL (37.9 minutes), on
+`mismatch_correction` before it was put on `signoff/pending` and on the three
+step rows, which printed no figure while the corrections gave no single
+decay; the run on record for the commit after it (42.8 minutes, exit 2) also
+failed the pending row of the stretch row `fallback_ratio`, which has none
+now because a missed stretch row does not fail. The table below
 is the earlier run, on the commit that added the controller, the model and
 their benches (33.2 minutes, SIGNOFF OPEN):
 
