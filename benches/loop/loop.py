@@ -563,6 +563,8 @@ def calibration(env, decks):
 
 MODEL_TOP = "ptap_model_tb"
 MODEL_AFTER = 40           # model cycles after the step cycle for its own fit; the comparison uses AFTER_STEP
+MODEL_PROBE_V = 1e-3       # start off lock of the model run that gives the drift's slope
+MODEL_LEAD_MAX = 20e-3     # largest start off lock the comparison accepts
 
 
 def model_parameters(env, decks):
@@ -577,35 +579,77 @@ def model_parameters(env, decks):
     return {"params": params, "binary": binary, "folder": folder, "cpu": cpu}
 
 
-def model_comparison(model, cal, run):
-    """The model on the transistor run's period step, at the same code, started in lock.
+def model_step(model, vctl, code, name):
+    """e(n) in ps of the model on the period step, started at vctl and code; and its CPU seconds."""
+    errors, _, cpu = model_run.period_step(model["binary"], model["params"], model["folder"], vctl, code,
+                                           STEP_CYCLE + MODEL_AFTER + 1, STEP_CYCLE, step_ps=STEP * 1e12,
+                                           period_ps=PERIOD * 1e12, name=name)
+    return errors, cpu
 
-    The loop's answer is compared by the corrections after the step cycle: the fitted K,
-    and the change of the error over the AFTER_STEP cycles that the transistor run has,
-    each taken against the transistors' own.
+
+def model_lead(model, vctl, code, drift):
+    """The model's start off its lock vctl that gives its error the transistor run's drift
+    before the step, found from a run in lock and a run MODEL_PROBE_V off it: the model's
+    vctl is one integrator, so the drift is linear in the start. Returns the offset in V,
+    the run in lock and the CPU seconds."""
+    in_lock, cpu_lock = model_step(model, vctl, code, "model_step_lock")
+    probe, cpu_probe = model_step(model, vctl + MODEL_PROBE_V, code, "model_step_probe")
+    base = measure.drift_before(in_lock, STEP_CYCLE, DRIFT_CYCLES)
+    slope = (measure.drift_before(probe, STEP_CYCLE, DRIFT_CYCLES) - base) / MODEL_PROBE_V
+    if not np.isfinite(slope) or abs(slope) < 1e-3 / MODEL_LEAD_MAX:
+        raise spice.SimulationError("the model's drift before the step does not follow its start (%.4g ps a cycle"
+                                    " per V)" % slope)
+    lead = (drift - base) / slope
+    log("model on the period step: drift before the step %+.4f ps a cycle in lock, %+.4f ps a cycle per mV of"
+        " start; the transistors' %+.4f ps a cycle asks a start %+.3f mV off lock"
+        % (base, slope * 1e-3, drift, lead * 1e3))
+    if abs(lead) > MODEL_LEAD_MAX:
+        raise spice.SimulationError("the model would start %.1f mV off lock to drift as the transistors do, over"
+                                    " the %.0f mV allowed" % (lead * 1e3, MODEL_LEAD_MAX * 1e3))
+    return lead, in_lock, cpu_lock + cpu_probe
+
+
+def compare_step(errors, transistor, transistor_gain):
+    """K of the model's corrections against the transistors' K, and the change of the error
+    over the cycles after the step against the transistors' change; each a share of the
+    transistors' figure, signed."""
+    fitted, fault = measure.best_corrections(errors, STEP_CYCLE)
+    change = errors[CYCLES - 1] - errors[STEP_CYCLE]
+    transistor_change = transistor[CYCLES - 1] - transistor[STEP_CYCLE]
+    return fitted, fault, fitted.gain / transistor_gain - 1, change, change / transistor_change - 1
+
+
+def model_comparison(model, cal, run):
+    """The model on the transistor run's period step, at the same code, with the same lead.
+
+    The transistor record is still settling with the loop's own K when the step comes
+    (R36), so the model is started off its lock vctl by as much as gives its error the
+    transistor run's drift over the DRIFT_CYCLES before the step. The answers are then
+    compared by the corrections after the step cycle: the fitted K, and the change of the
+    error over the AFTER_STEP cycles that the transistor run has, each taken against the
+    transistors' own. The run started in lock is logged beside it.
     """
     tables = loopgain.Tables(loopgain.read_params(model["params"]))
     temp = spice.parameter("temp", 25.0)
     vctl = loopgain.lock_vctl(tables, cal["code"], temp, PERIOD / STAGES * 1e12)
     if vctl is None:
         raise spice.SimulationError("the model's tables give code %d no lock point inside the window" % cal["code"])
-    cycles = STEP_CYCLE + MODEL_AFTER + 1
-    errors, _, cpu = model_run.period_step(model["binary"], model["params"], model["folder"], vctl, cal["code"],
-                                           cycles, STEP_CYCLE, step_ps=STEP * 1e12, period_ps=PERIOD * 1e12,
-                                           name="model_step")
-    model_fitted, model_fault = measure.best_corrections(errors, STEP_CYCLE)
+    lead, in_lock, lead_cpu = model_lead(model, vctl, cal["code"], run["drift"])
+    errors, cpu = model_step(model, vctl + lead, cal["code"], "model_step")
+    cpu += lead_cpu
+    drift = measure.drift_before(errors, STEP_CYCLE, DRIFT_CYCLES)
+    transistor = run["errors"] * 1e12
+    model_fitted, model_fault, gain_signed, model_change, change_signed = compare_step(errors, transistor,
+                                                                                       run["fit"].gain)
     if model_fault:
         log("model on the period step: the model's corrections are not one decay (%s); its best single"
             " exponential stands" % model_fault)
     if not run["single"]:
         log("model on the period step: the transistors' K is their best single exponential, not one decay")
-    transistor = run["errors"] * 1e12
-    span = slice(STEP_CYCLE, CYCLES)
-    model_change = errors[CYCLES - 1] - errors[STEP_CYCLE]
-    transistor_change = transistor[CYCLES - 1] - transistor[STEP_CYCLE]
-    for n in range(STEP_CYCLE, CYCLES - 1):
-        log("model on the period step: correction after cycle %d, model %+.3f ps, transistors %+.3f ps"
-            % (n, errors[n + 1] - errors[n], transistor[n + 1] - transistor[n]))
+    for n in range(STEP_CYCLE - DRIFT_CYCLES, CYCLES - 1):
+        log("model on the period step: correction after cycle %d, model %+.3f ps (in lock %+.3f ps), transistors"
+            " %+.3f ps" % (n, errors[n + 1] - errors[n], in_lock[n + 1] - in_lock[n],
+                           transistor[n + 1] - transistor[n]))
     # R37's converter path shows in the first correction alone, so the K of both records
     # from the second correction on is logged beside the row's figure
     try:
@@ -614,17 +658,21 @@ def model_comparison(model, cal, run):
     except ValueError as exc:
         log("model on the period step: no fit from the second correction (%s)" % exc)
         later = float("nan")
-    gain_error = abs(model_fitted.gain / run["fit"].gain - 1)
-    change_error = abs(model_change / transistor_change - 1)
-    log("model on the period step: lock vctl %.4f V at code %d, K %.4f (transistors %.4f, %+.1f%%), change over"
-        " cycles %d to %d %.3f ps (transistors %.3f ps, %+.1f%%), cpu %.1f s"
-        % (vctl, cal["code"], model_fitted.gain, run["fit"].gain, (model_fitted.gain / run["fit"].gain - 1) * 100,
-           span.start, span.stop - 1, model_change, transistor_change, (model_change / transistor_change - 1) * 100,
-           cpu))
+    _, _, lock_gain_signed, lock_change, lock_change_signed = compare_step(in_lock, transistor, run["fit"].gain)
+    lock_error = max(abs(lock_gain_signed), abs(lock_change_signed))
+    log("model on the period step: lock vctl %.4f V at code %d, started %+.3f mV off it, drift before the step"
+        " %+.4f ps a cycle (transistors %+.4f); K %.4f (transistors %.4f, %+.1f%%), change over cycles %d to %d"
+        " %.3f ps (transistors %.3f ps, %+.1f%%), cpu %.1f s"
+        % (vctl, cal["code"], lead * 1e3, drift, run["drift"], model_fitted.gain, run["fit"].gain,
+           gain_signed * 100, STEP_CYCLE, CYCLES - 1, model_change, transistor[CYCLES - 1] - transistor[STEP_CYCLE],
+           change_signed * 100, cpu))
+    log("model on the period step: started in lock instead, change %.3f ps (%+.1f%%), K %+.1f%%, the larger %.1f%%"
+        % (lock_change, lock_change_signed * 100, lock_gain_signed * 100, lock_error * 100))
     log("model on the period step: K from the second correction on, model against transistors %.1f%%" % (later * 100))
-    return {"gain": model_fitted.gain, "single": not model_fault, "gain_error": gain_error, "later_error": later,
-            "change_error": change_error,
-            "error": max(gain_error, change_error), "vctl": vctl, "cpu": cpu}
+    return {"gain": model_fitted.gain, "single": not model_fault, "gain_error": abs(gain_signed),
+            "later_error": later, "change_error": abs(change_signed),
+            "error": max(abs(gain_signed), abs(change_signed)), "lock_error": lock_error, "lead": lead,
+            "drift": drift, "vctl": vctl, "cpu": cpu}
 
 
 def main():
@@ -712,8 +760,9 @@ def main():
         ]
     if compared is not None:
         figures += [
-            ("model_error_pct", compared["error"] * 100, "model against transistors on the period step, the larger"
-             " of the K and correction errors, as a share of the transistors'%s"
+            ("model_error_pct", compared["error"] * 100, "model, started with the transistor run's drift before"
+             " the step, against transistors on the period step, the larger of the K and correction errors, as a"
+             " share of the transistors'%s"
              % ("" if run["single"] else " (the transistors' K is their best single exponential, not one decay)")),
             ("model_loop_gain", compared["gain"], "model on the period step, %s of the corrections from the step"
              " cycle" % ("fit" if compared["single"] else "best single exponential (not one decay)")),
@@ -723,6 +772,12 @@ def main():
             ("model_gain_error_second_on_pct", compared["later_error"] * 100, "model K against the transistors'"
              " K, both fitted from the second correction after the step"),
             ("model_lock_vctl_v", compared["vctl"], "model tables at the corner temperature and the band code"),
+            ("model_start_off_lock_mv", compared["lead"] * 1e3, "model on the period step, start off the lock vctl"
+             " that gives the transistor run's drift before the step"),
+            ("model_drift_before_step_ps_per_cycle", compared["drift"], "model on the period step, mean error change"
+             " a cycle over the cycles before the step"),
+            ("model_error_in_lock_pct", compared["lock_error"] * 100, "model started in lock against transistors on"
+             " the period step, the larger of the K and correction errors"),
             ("cpu_model_s", model["cpu"] + compared["cpu"], "model block fits, build and step run"),
         ]
     if run["given"] is not None:
