@@ -181,7 +181,9 @@ that no test or run covers the case in this tree.
        model comparison in the loop bench uses the corrections after the
        step cycle and takes the error against the transistors' K and
        correction: 22.8% at tt, from R37 (2.9% from the second correction
-       on).
+       on). With detector 10 on stage 10's node and the model started with
+       the transistor run's drift before the step: 8.4, 12.9 and 16.3% at
+       tt, ss and ff (``doc/runs.rst``).
    * - R20
      - Converter 1's pulse started at tap0, so the shared charging source
        stored the gap from tap10 to the next tap0 (the loop's phase error)
@@ -397,7 +399,10 @@ that no test or run covers the case in this tree.
        K within 3% from the corrections, over 10% off with d given; a
        factor of 2; both signs; garbled records refused). The loop bench at
        tt, ss and ff (``doc/runs.rst``, corrections after the period step):
-       ss K +18.2%; tt +31.4% because of R37.
+       ss K +18.2%; tt +31.4% because of R37. The model comparison starts
+       the model with the transistor run's drift before the step, on the
+       same record: 8.4, 12.9 and 16.3% at tt, ss and ff (31.6% at ss with
+       the model started in lock).
    * - R37
      - The converter array answers the period step in its first cycle, so
        the first correction is about a third larger than the loop gives

@@ -312,9 +312,9 @@ A reference phase step passes through the delay line in one cycle, so only K
 times the step is left to decay, and the loop bench steps the reference
 period by +10 ps instead (``doc/design_review.rst``, R28).
 ``model_error_pct`` is made on that period step. The model runs in step mode
-on the transistor run's stimulus: 500 MHz, started in lock at the transistor
-run's vctl and code with the converters in correction, and every period 10 ps
-longer from the same edge:
+on the transistor run's stimulus: 500 MHz, at the transistor run's code with
+the converters in correction, and every period 10 ps longer from the same
+edge:
 
 ::
 
@@ -330,8 +330,16 @@ comparison is of the loop's correction (the fitted K and the change of line
 delay over the cycles after the step), model against transistors, as a share
 of the transistors' correction. A model whose K is twice the transistors' must
 fail that comparison. The loop bench runs the model this way beside its
-transistor run, at the lock vctl that the model's own tables give for the
+transistor run, near the lock vctl that the model's own tables give for the
 calibrated code.
+
+The transistor record is still settling when the step comes (R36), so its
+correction over the cycles after the step holds that lead's decay too. The
+model is therefore started off its lock vctl by as much as gives its error the
+transistor run's drift over the four cycles before the step. The model's vctl
+is one integrator, so the drift is linear in the start, and two short runs
+(one in lock, one 1 mV off) give the offset. The bench logs the run started in
+lock beside the row's figure.
 
 Converter offsets
 -----------------

@@ -2350,6 +2350,64 @@ In CI (clean clone of the commit that added the model) the comparison read
 0.0994, and 2.9% and 5.5% from the second correction on. At ff the transistor
 corrections give no single decay, so no figure is printed.
 
+The model started with the lead
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With detector 10 on stage 10's node the transistor record still drifts by
++0.084, +0.155 and +0.193 ps a cycle over cycles 8 to 11 at tt, ss and ff, the
+loop still settling from its start (R36). That lead's decay adds to the
+transistors' correction after the step, while the model, started in lock, had
+none. At ss this gave a change of error over the eight cycles after the step
+of 3.32 ps against the transistors' 4.85 ps (-31.6%), while K differed by only
+-12.6%.
+
+The model is now started off its lock vctl by as much as gives its error the
+transistor run's drift over the same four cycles. Its vctl is one integrator,
+so the drift is linear in the start. A run in lock and a run 1 mV off give the
+slope, and a third run at the solved start is compared. The figures below
+come from the loop bench's model comparison (``model_comparison`` in
+``benches/loop/loop.py``, as committed) rerun on the block fits and transistor
+records of the ``signoff sim signoff/ptap.toml loop --corner C`` runs of the
+tree with detector 10 on stage 10's node. The transistor part of the bench
+does not change, so only the model part was rerun.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Start off lock (mV)
+     - Drift before the step, model and transistors (ps a cycle)
+     - K, model and transistors
+     - Change over 8 cycles, model and transistors (ps)
+     - ``model_error_pct``
+     - Started in lock
+   * - tt
+     - +0.291
+     - +0.084, +0.084
+     - 0.0996, 0.1088 (-8.4%)
+     - 6.03, 6.23 (-3.1%)
+     - 8.4
+     - 9.8
+   * - ss
+     - +0.912
+     - +0.157, +0.155
+     - 0.0518, 0.0595 (-12.9%)
+     - 4.37, 4.85 (-10.0%)
+     - 12.9
+     - 31.6
+   * - ff
+     - +0.520
+     - +0.190, +0.193
+     - 0.1602, 0.1914 (-16.3%)
+     - 8.06, 7.91 (+1.9%)
+     - 16.3
+     - 16.3
+
+The row is now set by K at every corner. From the second correction on the
+two K agree within 4.8, 8.4 and 1.6%, so most of the K error is the first
+correction's excess (R37), which the model does not carry. The three model
+runs take under 0.1 CPU s together. Model and schematic.
+
 CI time
 -------
 

@@ -65,7 +65,7 @@ commands.
 | lock from reset with band search, 400 MHz (ns, limit 2000) | 1014 | 996 | 1251 | model bench, CI | model |
 | peak phase error through -40 to 105 C in 200 us and back (ps, limit 25), loss-of-lock flags | 0.55, 0 | 1.09, 0 | 0.66, 0 | model bench, CI | model |
 | sampled-loop bandwidth at the worst K with C at cscale 0.85 (MHz, limit 25) | 14.46 | 13.17 | 14.56 | model bench, CI | model |
-| model against transistors on the period step (%, limit 20) | 9.8 | 31.6 | 16.3 | loop bench | model and schematic |
+| model against transistors on the period step, model started with the transistor run's drift before the step (%, limit 20) | 8.4 | 12.9 | 16.3 | model part of the loop bench on the transistor records of `signoff sim loop` (`doc/runs.rst`) | model and schematic |
 | logic bench failures, unknown outputs after reset (limit 0 each) | 0, 0 | | | logic bench, CI | model and RTL |
 | preset settling within 5 mV from either rail (ns, bar 100) | 51.5 | 69.3 | 36.7 | `make preset`, tree before the stacked stage | schematic |
 | detector and pump balance with vctl held (ps) | -0.07 | -0.64 | +0.63 | `benches/balance/balance.py`, tree before the stacked stage and the lower pump | schematic |
@@ -127,11 +127,12 @@ detector 10 hung its replica of stage 1 on stage 1's diode node and fires on
 tap10, a phase error away from tap0. Detector 10 now copies stage 10 on stage
 10's node, where its kick comes after the stage has switched. The corrections
 then follow one decay at every corner and the step rows are met; the first
-correction is still 13 to 21% over the loop's own, against R37's 10%, and
-`model_agreement` misses at ss (31.6%) on the change of error over the eight
-cycles, which carries the transistor record's drift before the step
+correction is still 13 to 21% over the loop's own, against R37's 10%
 (`doc/failures/loop-stage1-trim-kick.md`, `doc/runs.rst`,
-`signoff/pending`). Where the corrections give no single decay the bench
+`signoff/pending`). The transistor record still drifts by 0.08 to 0.19 ps a
+cycle before the step, so the model is started off its lock vctl by as much
+as gives it the same drift, and `model_agreement` then reads 8.4, 12.9 and
+16.3% (31.6% at ss with the model started in lock). Where the corrections give no single decay the bench
 prints the best single exponential of them with `single_decay = 0`.
 
 ## Commands
