@@ -1446,6 +1446,20 @@ the measured cycles after its one vctl correction, over the bench's 3 ps, so
 cycles, c 0.068), and with the stacked stage but the earlier converters
 20.25 ps (converter time constant 180 cycles, c 0.091).
 
+Reference spur with mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The mismatch bench now reads the first reference spur from both edges of
+clk_out over the measured cycles of each run (``ptap.measure.spur_dbc``, as
+the loop bench does), and prints the rms difference between the output
+periods beside it in both modes. ``signoff sim signoff/ptap.toml mismatch
+--corner ss`` on the tree with detector 10 on stage 10's node, seed hazel:
+-29.8 dBc at 4.92 ps rms in correction and -24.8 dBc at 7.00 ps rms in
+fallback. Jitter, coupling and the line delay errors read as before (19.20
+and 24.95 ps, c 0.174, 0.23 and 3.14 ps), 1352 CPU s for the two main runs.
+Schematic. The datasheet sets these beside the expected spur of a given
+interval rms.
+
 Closed loop at three corners (``make corners``)
 -----------------------------------------------
 

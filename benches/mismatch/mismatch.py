@@ -9,7 +9,7 @@ import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from ptap import mismatch, spice  # noqa: E402
-from ptap.measure import edges  # noqa: E402
+from ptap.measure import edges, spur_dbc  # noqa: E402
 
 ROOT = spice.ROOT
 DECK = ROOT / "benches" / "mismatch" / "mismatch.sp"
@@ -282,13 +282,21 @@ def analyse(work, seed, mode, vdd, output, time, waves, cpu):
         raise spice.SimulationError("%s %s: %d clk_out edges in %d reference cycles"
                                     % (seed, mode, in_window.size, rows))
 
+    # spur from both edges of clk_out over the measured rows
+    falling = edges(time, waves["v(clk_out)"], 0.5 * vdd, rising=False)
+    after = falling[falling > in_window[0]][:in_window.size]
+    try:
+        spur = spur_dbc(in_window, after, PERIOD)
+    except ValueError as error:
+        raise spice.SimulationError("%s %s: no spur from the measured rows (%s)" % (seed, mode, error))
+
     # Deck readings
     correct_row = plan["correct_row"]
     step = spice.measures(output, ["correction_step_v", "correction_delay_s"])
     check_reading(seed, mode, "first correction", step["correction_delay_s"], errors[correct_row])
     result = {
         "seed": seed, "mode": mode, "cpu": cpu, "rows": len(table),
-        "jitter": jitter,
+        "jitter": jitter, "spur": spur,
         "error_before": errors[correct_row],
         "error_after": mismatch.largest_magnitude(errors[first:first + rows]),
         "step": step["correction_step_v"],
@@ -328,8 +336,8 @@ def analyse(work, seed, mode, vdd, output, time, waves, cpu):
             log(result["failure"])
     numpy.savetxt(work / seed / (mode + "_intervals_ps.txt"), 1e12 * spans, fmt="%.3f")
     numpy.savetxt(work / seed / (mode + "_errors_ps.txt"), 1e12 * errors, fmt="%.3f")
-    log("%s %s finished: period jitter %.3f ps, line delay error %.3f ps, cpu %.0f s"
-        % (seed, mode, jitter * 1e12, result["error_after"] * 1e12, cpu))
+    log("%s %s finished: period jitter %.3f ps, spur %.1f dBc, line delay error %.3f ps, cpu %.0f s"
+        % (seed, mode, jitter * 1e12, spur, result["error_after"] * 1e12, cpu))
     return result
 
 
@@ -442,6 +450,8 @@ def report(results, search, couplings, seeds, modes, code, cpu, wall):
         for mode in modes:
             result = results[(seed, mode)]
             figures += [("jitter_%s_%s_ps" % (mode, seed), result["jitter"] * 1e12),
+                        ("spur_%s_%s_dbc" % (mode, seed), result["spur"]),
+                        ("interval_rms_%s_%s_ps" % (mode, seed), result["residual"] * 1e12),
                         ("delay_error_%s_%s_ps" % (mode, seed), result["error_after"] * 1e12),
                         ("cpu_%s_%s_s" % (mode, seed), result["cpu"])]
         if "correction" in modes:
@@ -482,6 +492,10 @@ def report(results, search, couplings, seeds, modes, code, cpu, wall):
             log("smallest fallback ratio: %s" % ratio_seed)
             figures += [("fallback_ratio", ratio),
                         ("fallback_worst_over_correction_worst", mismatch.largest(fallen)[1] / worst)]
+    for mode in modes:
+        spur_seed, spur = mismatch.largest({seed: results[(seed, mode)]["spur"] for seed in seeds})
+        log("largest reference spur in %s: %s, %.1f dBc" % (mode, spur_seed, spur))
+        figures.append(("spur_%s_dbc" % mode, spur))
     after = mismatch.largest_magnitude([result["error_after"] for result in results.values()])
     figures.append(("correction_error_ps", abs(after) * 1e12))
 
