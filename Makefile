@@ -4,7 +4,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup loop test pytest signoff pending blocks pdcp sample edges convarray pulses preset balance line noise model fit logic mismatch corners plots clean
+.PHONY: setup loop test pytest signoff pending blocks pdcp sample edges convarray pulses preset balance line noise model fit logic mismatch ripple corners plots clean
 
 # SET-UP
 $(VENV)/ready: requirements.txt
@@ -59,6 +59,10 @@ balance: setup
 # CI BENCHES ONE AT A TIME, EVERY CORNER
 noise model: setup
 	$(SIGNOFF) sim $(CONFIG) $@
+
+# supply ripple on the held line, clean and rippled runs
+ripple: setup
+	$(SIGNOFF) sim $(CONFIG) ripple
 
 # controller around the model, and its reset test
 logic: setup

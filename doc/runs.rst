@@ -1446,6 +1446,60 @@ the measured cycles after its one vctl correction, over the bench's 3 ps, so
 cycles, c 0.068), and with the stacked stage but the earlier converters
 20.25 ps (converter time constant 180 cycles, c 0.091).
 
+Supply ripple (``make ripple``)
+-------------------------------
+
+``ptap_refbuf``, ``ptap_bias``, ``ptap_line`` (with its converters held at
+mid-scale), ``ptap_comb`` and ``ptap_outbuf`` sit on one vdd that carries a
+10 mV sine at 50 MHz. The reference source (500 ohm behind 2 fF), the clock
+load (a BUFx12f and 20 fF) and the controls stay on clean supplies. The band
+code comes from the stage delays at vmid, as in the loop and mismatch benches,
+and the converters start from the loop bench's held state with start clamps.
+The deck finds the lock point itself with three vctl corrections, and the
+ripple starts with the last of them, so the clean and rippled runs lock at
+the same vctl. vctl is then held, so the loop is open in this bench and does
+not correct the ripple. clk_out is measured over ten reference cycles (100
+periods, one whole ripple period) at 2 ps or less.
+
+The figures are from the schematic, run with ``signoff sim signoff/ptap.toml
+ripple --corner tt`` and ``--corner ss`` on one core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+   * - band code, lock vctl, line gain (ns/V)
+     - 19, 0.3540 V, -8.84
+     - 8, 0.3362 V, -7.36
+   * - line delay error in the clean measured cycles, worst (ps)
+     - -0.28
+     - -0.24
+   * - line delay swing with ripple (ps)
+     - 9.21
+     - 13.91
+   * - period jitter pp, clean (``jitter_pp_clean_ps``)
+     - 1.92
+     - 2.44
+   * - period jitter pp, rippled (``jitter_pp_ps``, stretch, at most 3)
+     - 7.76
+     - 11.95
+   * - CPU and wall time of the bench (s)
+     - 1263, 1265
+     - 1122, 1122
+
+The stretch row misses at tt and ss. At tt the nine inner periods move by
+about +-0.6 ps with the ripple, but the wrap period (last tap10 to tap1)
+moves from -4.6 to +3.1 ps, because it takes the whole line delay swing,
+which nothing corrects with vctl held and the converters in hold.
+
+At ff the clean run stopped with a time step too small on node ``load`` at
+0.536 ns, just after the first reference edge, and the bench failed with it,
+so ff has no figure yet. A run takes about 20 minutes a corner, over the 5
+minutes of the architecture's bench table, because each of the two runs
+spends about 9 minutes on its 20 ns of measured cycles at 2 ps.
+
 Closed loop at three corners (``make corners``)
 -----------------------------------------------
 
