@@ -4,7 +4,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup loop test pytest signoff pending blocks pdcp sample edges convarray pulses preset balance line noise model fit logic mismatch corners plots clean
+.PHONY: setup loop test pytest signoff pending blocks pdcp sample edges convarray pulses preset balance line noise model fit logic flow ctrl-layout mismatch corners plots clean
 
 # SET-UP
 $(VENV)/ready: requirements.txt
@@ -64,6 +64,10 @@ noise model: setup
 logic: setup
 	$(SIGNOFF) sim $(CONFIG) logic
 
+# stock OpenROAD flow on the controller
+flow: setup
+	$(SIGNOFF) sim $(CONFIG) flow
+
 # model parameters alone at the typical corner
 fit: setup
 	$(SIGNOFF) sim $(CONFIG) fit --corner tt
@@ -83,6 +87,12 @@ mismatch: setup
 
 corners: setup
 	$(SIGNOFF) sim $(CONFIG) loop
+
+# LAYOUT PICTURE, from a flow run of its own in build/flow
+ctrl-layout:
+	rm -rf build/flow
+	flow/run.sh build/flow
+	$(PYTHON_EXE) flow/layout_plot.py
 
 # PLOTS, from the records of make line and make noise
 plots: setup
