@@ -406,3 +406,6 @@ array stops the run once the line is longer than one period, so
 The planted fault ``tests/faults/ctrl_false_lock_two_runs.patch`` makes the
 pattern test accept two runs. In a patched copy of the tree it raised
 ``failures`` from 0 to 3, and CI's ``faults`` item catches it.
+
+The routed block, its constraints and its timing on the kit's slow and fast
+libraries are in ``doc/flow.rst``.

@@ -148,7 +148,9 @@ transistor run, each with its CPU time) from `build/loop-progress.log`, prints
 the row table whatever rows are still open, and keeps signoff's exit status.
 `make corners`, `make noise` and `make model` run those benches at every
 corner, `make logic` runs the controller's reset test and its testbench around
-the model, and `make fit` prints the model's parameters at tt. `make
+the model, `make flow` takes the controller through the stock OpenROAD flow
+and judges the routed block (`doc/flow.rst`), and `make fit` prints the
+model's parameters at tt. `make
 line` runs the full sweep of the line bench (every code at both ends of the
 vctl window, the carry and stage-bias cases; bench `line_sweep`), and `make
 mismatch` the five seeds in both modes at ss (bench `mismatch_seeds`, about
@@ -156,7 +158,8 @@ mismatch` the five seeds in both modes at ss (bench `mismatch_seeds`, about
 `make pulses`, `make preset` and `make balance` rerun the block and
 design-review runs recorded in `doc/runs.rst`. `make plots` redraws
 `doc/tuning.png` and `doc/phase_noise.png` from the records of `make line` and
-`make noise` (it installs matplotlib from `requirements-plots.txt`).
+`make noise` (it installs matplotlib from `requirements-plots.txt`), and `make
+ctrl-layout` redraws `doc/ctrl_layout.png` from a flow run of its own.
 `make pending` prints what is not met or not built.
 
 Each bench has a folder under `benches/` with its decks and the script that
