@@ -4,7 +4,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup loop test pytest signoff pending blocks pdcp sample edges convarray pulses preset balance line noise model fit logic mismatch corners plots clean
+.PHONY: setup loop test pytest signoff pending blocks pdcp sample edges convarray pulses preset balance line noise model fit logic mismatch corners wires plots clean
 
 # SET-UP
 $(VENV)/ready: requirements.txt
@@ -83,6 +83,30 @@ mismatch: setup
 
 corners: setup
 	$(SIGNOFF) sim $(CONFIG) loop
+
+# DOUBLED WIRE LOAD, OUTSIDE CI
+# Every corner bench of CI with each local net at 0.3 fF (doc/wire_loads.rst). signoff
+# sim empties a bench's folder on each run, so each run is copied to build/wires, and
+# two runs of one bench never share a tree.
+WIRE_CWIRE := 0.3e-15
+WIRE_RUNS := model-tt model-ss model-ff line-tt line-ss line-ff noise-tt noise-ss noise-ff \
+             loop-tt loop-ss loop-ff mismatch-ss
+
+wires: setup
+	@status=0; \
+	for run in $(WIRE_RUNS); do $(MAKE) --no-print-directory wires-$$run || status=1; done; \
+	for run in $(WIRE_RUNS); do echo "== $$run"; cat build/wires/$$run/spec/table.md || echo "no row table"; done; \
+	exit $$status
+
+# one bench at one corner
+wires-%: setup
+	@mkdir -p build/wires && rm -rf build/wires/$* build/wires/$*.progress
+	@bench=$$(echo $* | cut -d- -f1); corner=$$(echo $* | cut -d- -f2); \
+	PTAP_PROGRESS=$(CURDIR)/build/wires/$*.progress \
+	$(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --at cwire=$(WIRE_CWIRE) > build/wires/$*.log 2>&1; status=$$?; \
+	cp -r build/signoff/ptap.sim.$$bench build/wires/$* || status=1; \
+	echo "$* exit $$status" | tee build/wires/$*.status; \
+	exit $$status
 
 # PLOTS, from the records of make line and make noise
 plots: setup
