@@ -216,7 +216,8 @@ def calibrate(decks):
     vmid = VDD / 2
     target = PERIOD / STAGES
     ends = {}
-    for code, guess in ((0, 130e-12), (63, 450e-12)):
+    # the stop time allows for the stage at ss with twice the wire load (184 ps at code 0)
+    for code, guess in ((0, 200e-12), (63, 560e-12)):
         taps = chain_taps(decks, cal, code, vmid, guess)
         ends[code] = (taps[2] - taps[0]) / 2
     code = int(np.clip(round((target - ends[0]) / ((ends[63] - ends[0]) / 63)), 0, 63))
