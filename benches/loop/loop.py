@@ -249,7 +249,7 @@ def calibrate(decks, start):
 
     def run(code, vctl, stop, name, taps):
         stimulus = controls + band_sources(code) + reference([FIRST_EDGE], stop) + latch_ic(code) + start
-        _, cpu = decks.run("loop_calibrate", name, {"vc": vctl, "stop": stop}, stimulus)
+        _, cpu = decks.run_fine("loop_calibrate", name, {"vc": vctl, "stop": stop}, stimulus)
         seconds.append(cpu)
         t, columns = decks.data(name)
         times = {}

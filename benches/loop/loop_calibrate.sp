@@ -3,6 +3,7 @@ ptap loop calibration: the whole IP with vctl forced
 .include stimulus.inc
 .param vc=0.35
 .param stop=3.1n
+.param maxstep=2p
 
 * SUPPLIES, CONTROLS AND LOAD
 Vdd vdd 0 {vdd}
@@ -32,7 +33,7 @@ Vstartclamp startclamp 0 PWL(0 {vdd} {clamp} {vdd} {clamp+10p} 0)
 .model swclamp sw vt={vdd/2} vh={vdd/4} ron=10 roff=1e15
 
 .options klu
-.tran 2p {stop} uic
+.tran {maxstep} {stop} uic
 .control
 set noaskquit
 run
