@@ -134,6 +134,11 @@ cycles, which carries the transistor record's drift before the step
 `signoff/pending`). Where the corrections give no single decay the bench
 prints the best single exponential of them with `single_decay = 0`.
 
+With every local net's wire load doubled to 0.3 fF (`make wires`), every row
+keeps its status, but the reference spur at ss keeps only 0.42 dB, through the
+detector's offset. The figures at both loads and the proposed mend are in
+`doc/wire_loads.rst`.
+
 ## Commands
 
 Two commands do all set-up (a Python virtual environment in `build/venv`):
@@ -157,6 +162,7 @@ mismatch` the five seeds in both modes at ss (bench `mismatch_seeds`, about
 design-review runs recorded in `doc/runs.rst`. `make plots` redraws
 `doc/tuning.png` and `doc/phase_noise.png` from the records of `make line` and
 `make noise` (it installs matplotlib from `requirements-plots.txt`).
+`make wires` reruns every corner bench of CI at 0.3 fF of wire load.
 `make pending` prints what is not met or not built.
 
 Each bench has a folder under `benches/` with its decks and the script that
