@@ -135,6 +135,11 @@ as gives it the same drift, and `model_agreement` then reads 8.4, 12.9 and
 16.3% (31.6% at ss with the model started in lock). Where the corrections give no single decay the bench
 prints the best single exponential of them with `single_decay = 0`.
 
+With every local net's wire load doubled to 0.3 fF (`make wires`), every row
+keeps its status, but the reference spur at ss keeps only 0.42 dB, through the
+detector's offset. The figures at both loads and the proposed mend are in
+`doc/wire_loads.rst`.
+
 ## Commands
 
 Two commands do all set-up (a Python virtual environment in `build/venv`):
@@ -161,6 +166,7 @@ design-review runs recorded in `doc/runs.rst`. `make plots` redraws
 `doc/tuning.png` and `doc/phase_noise.png` from the records of `make line` and
 `make noise` (it installs matplotlib from `requirements-plots.txt`), and `make
 ctrl-layout` redraws `doc/ctrl_layout.png` from a flow run of its own.
+`make wires` reruns every corner bench of CI at 0.3 fF of wire load.
 `make pending` prints what is not met or not built.
 
 Each bench has a folder under `benches/` with its decks and the script that
