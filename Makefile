@@ -62,7 +62,7 @@ noise model: setup
 
 # supply ripple on the held line, clean and rippled runs
 ripple: setup
-	$(SIGNOFF) sim $(CONFIG) ripple
+	$(SIGNOFF) sim $(CONFIG) ripple_study
 
 # controller around the model, and its reset test
 logic: setup

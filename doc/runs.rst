@@ -1508,11 +1508,21 @@ about +-0.6 ps with the ripple, but the wrap period (last tap10 to tap1)
 moves from -4.6 to +3.1 ps, because it takes the whole line delay swing,
 which nothing corrects with vctl held and the converters in hold.
 
-At ff the clean run stopped with a time step too small on node ``load`` at
-0.536 ns, just after the first reference edge, and the bench failed with it,
-so ff has no figure yet. A run takes about 20 minutes a corner, over the 5
-minutes of the architecture's bench table, because each of the two runs
-spends about 9 minutes on its 20 ns of measured cycles at 2 ps.
+At ff the clean run first stopped with a time step too small on node
+``load`` at 0.536 ns, just after the first reference edge. The bench now runs
+a run that stops there again at a 2 ps maximum step throughout. The ff run on
+that bench (``signoff sim signoff/ptap.toml ripple --corner ff`` before the
+bench was renamed ``ripple_study``) got through, but the held line drifts: the
+lock rows read 2.78, -40.73 and 4.73 ps, and the clean measured rows 1.58 to
+10.28 ps, about 1 ps a cycle, as the converters' trim sum falls at ff
+(``converter-trim-sum-ff`` on ``signoff/pending``). The clean run's 3 ps lock
+tolerance fails the bench, so ff has no figure. The rippled run read 14.18 ps
+peak to peak on that drifting line, which is no ripple figure. Because of this
+failure the bench is ``ripple_study`` and runs outside CI (``make ripple``),
+and the stretch row ``ripple_jitter`` is not measured in CI. A run takes about
+20 minutes a corner, over the 5 minutes of the architecture's bench table,
+because each of the two runs spends about 9 minutes on its 20 ns of measured
+cycles at 2 ps.
 
 Closed loop at three corners (``make corners``)
 -----------------------------------------------

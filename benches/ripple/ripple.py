@@ -131,7 +131,17 @@ def stage_delay(env, work, held, vdd, code):
 def locked_run(env, work, held, vdd, code, ripple):
     name = "ripple" if ripple else "clean"
     values = plan(vdd, code, ripple)
-    output, time, waves, cpu = line_run(env, work, name, values, held)
+    # At ff ngspice stopped on its step just after the first reference edge, so a run that
+    # stops there is made again with the fine step throughout.
+    try:
+        output, time, waves, cpu = line_run(env, work, name, values, held)
+    except spice.SimulationError as error:
+        if not spice.stopped_on_step(work / name, name, error):
+            raise
+        log("%s: ngspice stopped with a time step too small; run again at a %.0f ps maximum step"
+            % (name, FINE_STEP * 1e12))
+        values["max_step"] = FINE_STEP
+        output, time, waves, cpu = line_run(env, work, name, values, held)
     found = spice.measures(output, ["first_delay_s", "first_step_v", "second_delay_s", "found_gain_s_per_v",
                                     "third_delay_s", "vctl_offset_v"])
 
