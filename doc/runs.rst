@@ -207,6 +207,47 @@ appear as a static reference spur (listed on ``signoff/pending``). The runs
 did not set vctl for 500 MHz at ss or 400 MHz at ff, so they are not yet the
 end-code cases of the design review at those corners.
 
+Edges bench on the line's present wiring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench above still combined taps 0 to 9, with each detector copying the
+next stage. It now wires the detectors as ``ptap_line`` does: taps 1 to 10
+feed the combiner, detectors 1 to 9 copy the next stage, detector 10 copies
+stage 10 on stage 10's diode node and code, and tap0 carries a detector with
+its switches off. The measured period is the second whole one, because the
+first one's wrap interval (tap10 to the next tap1) still holds the slow first
+edge. ``signoff sim signoff/ptap.toml edges --corner tt`` on this tree,
+schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt code 0
+     - tt code 63
+   * - clk_out edges per reference period
+     - 10
+     - 10
+   * - duty, min and max (%)
+     - 49.4, 52.9
+     - 45.4, 46.2
+   * - shortest low time (ps)
+     - 72.4
+     - 266.7
+   * - pulse width, share of the copied stage's delay (%)
+     - 50.3 to 55.3
+     - 45.8 to 47.0
+   * - output period spread, all ten and the nine without the wrap (ps)
+     - 4.55, 0.42
+     - 4.61, 0.60
+   * - CPU (s)
+     - 94
+     - 473
+
+Every pulse stays inside 40 to 60% of its stage. The spread again comes from
+the wrap period, which holds stage 1, whose input the bench drives from the
+ideal source. ss and ff were not rerun on this wiring.
+
 Converter array (``make convarray``)
 -------------------------------------
 

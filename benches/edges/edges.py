@@ -19,7 +19,7 @@ STAGE_BOUND = 1.2e-9  # limits the first run, which must see the tap3 edge
 MEASURED_PERIODS = 1
 
 TAPS = ["tap%d_p" % k for k in range(STAGES + 1)]
-PULSES = ["pulse%d" % k for k in range(STAGES)]
+PULSES = ["pulse%d" % k for k in range(1, STAGES + 1)]
 OUTPUTS = ["comb", "clk_out"]
 
 
@@ -86,11 +86,15 @@ def deck(env, code, vdd, toggles, stop, stages=STAGES):
         codes = " ".join("q%d_%d" % (k, bit) for bit in range(6))
         lines.append("Xstage%d tap%d_p tap%d_n tap%d_p tap%d_n vp trim%d load %s %s vdd vss ptap_stage"
                      % (k, k - 1, k - 1, k, k, k, bands, codes))
-    lines += ["", "* EDGES"]
-    for k in range(stages + 1):
-        codes = " ".join("q%d_%d" % (k + 1, bit) for bit in range(6))
-        pulse = "pulse%d" % k if k < STAGES else "pulse_load"
-        lines.append("Xedge%d tap%d_p tap%d_n trim%d %s %s trig_%s vdd vss ptap_edge" % (k, k, k, k + 1, codes, pulse, pulse))
+    # As in ptap_line, the detectors of taps 1 to 9 copy the next stage, detector 10
+    # copies stage 10, and tap0 carries a detector with its switches off.
+    lines += ["", "* EDGES",
+              "Xedge0 tap0_p tap0_n vss %s pulse_dummy trig_dummy vdd vss ptap_edge" % " ".join(["vss"] * 6)]
+    for k in range(1, stages + 1):
+        copied = min(k + 1, STAGES)
+        codes = " ".join("q%d_%d" % (copied, bit) for bit in range(6))
+        lines.append("Xedge%d tap%d_p tap%d_n trim%d %s pulse%d trig%d vdd vss ptap_edge"
+                     % (k, k, k, copied, codes, k, k))
 
     probes = TAPS[:stages + 1]
     if stages == STAGES:
@@ -193,7 +197,7 @@ def analyse(time, waves, vdd, period, first):
         tap0 = first_after(taps[0], first + (n - 0.5) * period, "tap0")
 
         # Output edges of one reference period, between midpoints of the output grid
-        lead = first_after(rise["clk_out"], tap0, "clk_out")
+        lead = first_after(rise["clk_out"], first_after(taps[1], tap0, "tap1"), "clk_out")
         begin, end = lead - stage / 2, lead - stage / 2 + period
         window = rise["clk_out"][(rise["clk_out"] >= begin) & (rise["clk_out"] < end)]
         counts.append(window.size)
@@ -204,21 +208,22 @@ def analyse(time, waves, vdd, period, first):
                 raise spice.SimulationError("clk_out does not fall between %.1f and %.1f ps"
                                             % (start * 1e12, stop * 1e12))
             periods.append(stop - start)
-            if window.size == STAGES and 0 < index < STAGES - 1:
+            if window.size == STAGES and index < STAGES - 1:
                 inner.append(stop - start)
             duties.append((falling - start) / (stop - start))
             lows.append(stop - falling)
 
         # Pulse width against the interval that its replica copies
         starts = [first_after(taps[k], tap0 + (k - 0.5) * stage, TAPS[k]) for k in range(STAGES + 1)]
-        for k in range(STAGES):
-            up = first_after(rise[PULSES[k]], starts[k], PULSES[k])
-            down = first_after(fall[PULSES[k]], up, PULSES[k] + " falling")
-            widths.append((down - up) / (starts[k + 1] - starts[k]))
+        for k, pulse in enumerate(PULSES, start=1):
+            copied = min(k + 1, STAGES)
+            up = first_after(rise[pulse], starts[k], pulse)
+            down = first_after(fall[pulse], up, pulse + " falling")
+            widths.append((down - up) / (starts[copied] - starts[copied - 1]))
         wraps.append(starts[STAGES] - first_after(taps[0], tap0 + period / 2, "tap0"))
 
-    # The inner periods neither start nor end on the edge of tap0, which the ideal
-    # source drives with a sharper edge than a stage gives.
+    # The inner periods leave out the wrap period, which holds stage 1, whose input the
+    # ideal source drives with a sharper edge than a stage gives.
     if not inner:
         raise spice.SimulationError("no reference period with %d output edges" % STAGES)
     return {
@@ -240,8 +245,10 @@ def run_code(env, code, vdd):
 
     # The first reference pulse is stretched so that the slow first rising edge
     # leaves the line before a falling edge can catch it.
+    # The measured period is the second whole one, because the first one's wrap interval
+    # (its tap10 to the next tap1) still holds the slow first edge.
     high = period / 2 + max(0, STAGES * start - period)
-    first = LEAD + high + period / 2
+    first = LEAD + high + period / 2 + period
     toggles = [LEAD, LEAD + high]
     while toggles[-1] < first + (MEASURED_PERIODS + 1) * period:
         toggles.append(toggles[-1] + period / 2)
