@@ -103,7 +103,8 @@ that no test or run covers the case in this tree.
      - No design change; the datasheet must state it.
      - The logic bench's calibration-failure cases run with references of
        125 MHz and 1.2 GHz, which still clock the controller: cal_fail and
-       fallback held. The datasheet is not written.
+       fallback held. The datasheet states it (``doc/datasheet.rst``,
+       start-up).
    * - R11
      - The loop run left out the samplers, divider and comparators.
      - Minor

@@ -18,6 +18,10 @@ real-number SystemVerilog model (`model/`), fitted from block runs at each
 corner, shows cold start, band search, the temperature ramp and the loop
 bandwidth. `signoff/pending` lists every row that is still open.
 
+`doc/datasheet.rst` is the datasheet: ports, modes, start-up, registers,
+every row at each corner with its run, the doubled wire-load margins and the
+estimated area.
+
 ## Block diagram
 
 ```
