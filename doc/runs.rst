@@ -480,7 +480,7 @@ the solver's voltage tolerance across a 100 Mohm sense resistor; a held vctl
 reads 5.5 pA for them.
 
 Balance point of the detector and pump (``benches/balance/balance.py``)
-----------------------------------------------------------------
+-----------------------------------------------------------------------
 
 vctl is held at 0.35 V, so the charge entering it each cycle is read, and its
 zero is found against the measured tap10 minus tap0 skew (-10, 0 and +10 ps,
@@ -1242,7 +1242,7 @@ points, in 128 to 175 CPU s a point, and the ``faults`` item passed in 321 s
 (68.4 minutes in all, SIGNOFF OPEN).
 
 Mismatch jitter at ss (``benches/mismatch/mismatch.py``)
------------------------------------------------
+--------------------------------------------------------
 
 The line is built from ``ptap_refbuf``, ``ptap_bias``, ``ptap_line``,
 ``ptap_comb`` and ``ptap_outbuf``, driving a BUFx12f input and 20 fF. Every
