@@ -4,7 +4,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup loop test pytest signoff pending blocks pdcp sample edges convarray pulses preset balance line noise model fit logic mismatch corners plots clean
+.PHONY: setup loop test pytest signoff pending blocks pdcp sample edges convarray pulses preset balance line noise model fit logic mismatch corners crossings plots clean
 
 # SET-UP
 $(VENV)/ready: requirements.txt
@@ -83,6 +83,32 @@ mismatch: setup
 
 corners: setup
 	$(SIGNOFF) sim $(CONFIG) loop
+
+# CORNER CROSSINGS
+# Each leaf block's shortest bench at the crossings that the specification's
+# ranges allow beside the three corners, then the converter array and the edge
+# benches that work the converters and the edge pulses. Run with
+# make -j2 -k crossings, one ngspice run a core; each run's printed figures stay
+# in build/crossings.
+CROSSING_BENCHES := pdcp preset sample line convarray edges
+# one reference-offset case of the array, 20 cycles
+CROSSING_ENV_convarray := CONVARRAY_CASES=long_reference
+CROSSINGS := ss_cold ff_hot_low ss_low_passives ff_high_passives
+CROSSING_ss_cold := --corner ss --at temp=-40
+CROSSING_ff_hot_low := --corner ff --at temp=105 --at vdd=0.665
+CROSSING_ss_low_passives := --corner ss --at rscale=0.85 --at cscale=0.85
+CROSSING_ff_high_passives := --corner ff --at rscale=1.15 --at cscale=1.15
+
+define crossing_run
+crossing-$(1)-$(2): setup
+	@mkdir -p build/crossings
+	$$(CROSSING_ENV_$(1)) $$(SIGNOFF) sim $$(CONFIG) $(1) $$(CROSSING_$(2)) -j 1 --out build/crossings/$(1)-$(2) \
+		> build/crossings/$(1)-$(2).log 2>&1; status=$$$$?; cat build/crossings/$(1)-$(2).log; exit $$$$status
+endef
+
+$(foreach bench,$(CROSSING_BENCHES),$(foreach crossing,$(CROSSINGS),$(eval $(call crossing_run,$(bench),$(crossing)))))
+
+crossings: $(foreach bench,$(CROSSING_BENCHES),$(addprefix crossing-$(bench)-,$(CROSSINGS)))
 
 # PLOTS, from the records of make line and make noise
 plots: setup

@@ -26,6 +26,14 @@ OFFSET_SEED = 7
 OFFSET_DRAWS = 10
 OFFSET_SPAN = 0.03
 OFFSET_CYCLES = 30
+# ngspice finds no operating point for ptap_sample at ss and -40 C (gmin and source stepping
+# fail), so a sampler deck that stops on it runs again from a supply ramp, with its first
+# tap0 edge after the followers have settled. That run has no DC state at time zero, so it
+# gives no vctl DC current.
+SUPPLY_RAMP = "PWL(0 0 100p {vdd})"
+NO_OPERATING_POINT = "operating point could not be simulated"
+FIRST_EDGE = 0.5 * NS
+RAMP_FIRST_EDGE = 2.5 * NS
 
 
 # DECK PIECES
@@ -165,13 +173,13 @@ def run_refbuf(env):
 
 # SAMPLE
 
-def sample_deck(env, title, offsets_ps, vctl_levels, period):
-    first = 0.5 * NS
+def sample_deck(env, title, offsets_ps, vctl_levels, period, ramp=False):
+    first = RAMP_FIRST_EDGE if ramp else FIRST_EDGE
     edges = [first + n * period for n in range(len(offsets_ps))]
     stop = edges[-1] + 0.95 * period
     high = period / 2
 
-    deck = preamble(env, title)
+    deck = preamble(env, title, SUPPLY_RAMP if ramp else "{vdd}")
     deck += pulse_pwl("tap0", "tap0", [(t, t + high) for t in edges], TAP_EDGE, stop)
     for k in range(1, 10):
         rises = [first - period + 0.1 * k * period + n * period for n in range(len(edges) + 1)]
@@ -188,13 +196,28 @@ def sample_deck(env, title, offsets_ps, vctl_levels, period):
     return deck, edges, stop, outputs
 
 
+def run_sampler(env, name, title, offsets_ps, vctl_levels, period, probes, extra=()):
+    """Log, tap0 edges and outputs of a sampler deck, from a supply ramp where it has no operating point."""
+    for ramp in (False, True):
+        deck, edges, stop, outputs = sample_deck(env, title, offsets_ps, vctl_levels, period, ramp)
+        wanted = probes(outputs)
+        try:
+            text = spice.run(deck + control(stop, wanted, name + ".txt", () if ramp else extra),
+                             name, env["SIGNOFF_DIR"])
+            return text, edges, outputs, ramp
+        except spice.SimulationError:
+            log = Path(env["SIGNOFF_DIR"]) / (name + ".log")
+            if ramp or not log.exists() or NO_OPERATING_POINT not in log.read_text():
+                raise
+            print("%s: no operating point, run again from a supply ramp" % name, file=sys.stderr)
+
+
 def run_sample(env):
-    deck, edges, stop, outputs = sample_deck(
-        env, "sampler outputs", TAP10_OFFSETS_PS, VCTL_STEPS, TAP_PERIOD)
     extra = ["meas tran vctl_current find i(Vvctl) at=0"]
-    text = spice.run(deck + control(stop, ["vdd"] + outputs, "sample.txt", extra),
-                     "sample", env["SIGNOFF_DIR"])
-    current = spice.measures(text, ["vctl_current"])["vctl_current"]
+    text, edges, outputs, ramp = run_sampler(
+        env, "sample", "sampler outputs", TAP10_OFFSETS_PS, VCTL_STEPS, TAP_PERIOD,
+        lambda outputs: ["vdd"] + outputs, extra)
+    current = None if ramp else spice.measures(text, ["vctl_current"])["vctl_current"]
 
     time, columns = read(env, "sample.txt", len(outputs) + 1)
     vdd = columns[0][-1]
@@ -212,8 +235,10 @@ def run_sample(env):
         for name, value in wanted.items():
             if level_at(time, waves[name], *window, vdd) != value:
                 comparator_errors += 1
-    return {"sample_errors": sample_errors, "comparator_errors": comparator_errors,
-            "vctl_dc_current_na": abs(current) / 1e-9}
+    figures = {"sample_errors": sample_errors, "comparator_errors": comparator_errors}
+    if current is not None:
+        figures["vctl_dc_current_na"] = abs(current) / 1e-9
+    return figures
 
 
 def run_windows(env):
@@ -223,11 +248,9 @@ def run_windows(env):
     period = 1 * NS
     for step in range(BISECTION_STEPS):
         middles = [sum(brackets[name]) / 2 for name in names]
-        deck, edges, stop, outputs = sample_deck(
-            env, "window bisection", middles, [VHI] * len(names), period)
         label = "window%d" % step
-        spice.run(deck + control(stop, ["vdd", "early", "q10", "late"], label + ".txt"),
-                  label, env["SIGNOFF_DIR"])
+        _, edges, _, _ = run_sampler(env, label, "window bisection", middles, [VHI] * len(names), period,
+                                     lambda outputs: ["vdd", "early", "q10", "late"])
         time, (vdd, early, q10, late) = read(env, label + ".txt", 4)
         waves = {"early": early, "q10": q10, "late": late}
         for name, edge, middle in zip(names, edges, middles):
@@ -310,7 +333,7 @@ def run_refdiv(env):
 
     # The kit flop has no DC operating point at ff (-40 C), so the supply ramps up from 0,
     # which also starts the counter from whatever state power-up leaves.
-    deck = preamble(env, "divide by four", "PWL(0 0 100p {vdd})")
+    deck = preamble(env, "divide by four", SUPPLY_RAMP)
     deck += pulse_pwl("tap0", "tap0", [(t, t + TAP_PERIOD / 2) for t in edges], TAP_EDGE, stop)
     deck += "Xdiv tap0 clk_ctrl vdd 0 ptap_refdiv\nCload clk_ctrl 0 2f\n"
     spice.run(deck + control(stop, ["vdd", "clk_ctrl"], "refdiv.txt"), "refdiv", env["SIGNOFF_DIR"])
