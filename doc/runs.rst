@@ -2497,3 +2497,403 @@ Its calibration took 427 s against 501 s, the settling run 1489 s against
 1495 s, and the transistor run 1400 s against 1398 s on that busier machine,
 so the whole-run gain of the 8 ns test was not seen there; the bench took
 4010 s of CPU and 3927 s of wall time.
+
+Corner crossings (``make crossings``)
+-------------------------------------
+
+The three corners pair slow transistors with heat, low supply and high
+passives, and fast transistors with cold, high supply and low passives. The
+specification's ranges (0.7 V +-5%, -40 to 105 C, passives +-15%) also allow
+the crossings below, and each leaf block's shortest bench ran once at each of
+them. Every figure here is from the schematic. ``make -j2 -k crossings`` runs
+target ``crossing-BENCH-CROSSING`` for each bench and crossing, which is
+``signoff sim signoff/ptap.toml BENCH`` with these options and ``--out
+build/crossings/BENCH-CROSSING``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Options
+     - Transistors, supply, temperature, passives
+   * - ``ss_cold``
+     - ``--corner ss --at temp=-40``
+     - ss, 0.665 V, -40 C, 1.15
+   * - ``ff_hot_low``
+     - ``--corner ff --at temp=105 --at vdd=0.665``
+     - ff, 0.665 V, 105 C, 0.85
+   * - ``ss_low_passives``
+     - ``--corner ss --at rscale=0.85 --at cscale=0.85``
+     - ss, 0.665 V, 105 C, 0.85
+   * - ``ff_high_passives``
+     - ``--corner ff --at rscale=1.15 --at cscale=1.15``
+     - ff, 0.735 V, -40 C, 1.15
+
+The shortest bench that holds each block, by its ``minutes`` in
+``signoff/ptap.toml``:
+
+* ``ptap_pd``, ``ptap_cp`` and ``ptap_filter`` in ``pdcp`` (20), and
+  ``ptap_bias``, ``ptap_cp`` and ``ptap_filter`` in ``preset`` (20).
+* ``ptap_refbuf``, ``ptap_sample`` and ``ptap_refdiv`` in ``sample`` (30).
+* ``ptap_stage``, ``ptap_edge``, ``ptap_conv``, ``ptap_convbias``,
+  ``ptap_comb`` and ``ptap_outbuf`` in ``line`` (40), whose CI form holds the
+  converters idle.
+
+The line bench's rows carry both temperature ends, so at the passive
+crossings it ran at -40 and 105 C. We also ran the converter array with its
+``long_reference`` case alone (``CONVARRAY_CASES=long_reference``, 20 cycles,
+against 120 minutes for both default cases) and the edges bench at codes 0
+and 63, because the line bench does not work the converters or the edge
+pulses. The pulses, loop, noise, mismatch, model and balance benches were not
+run at the crossings. The bars below are the blocks' first-cut targets of the
+architecture, the design review's and the specification's rows, since these
+benches print none of their own. The tt, ss and ff columns are runs of
+``signoff sim signoff/ptap.toml BENCH --corner C`` on the same tree.
+
+Phase detector, pump and filter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bar)
+     - ss_cold
+     - ff_hot_low
+     - ss_low_passives
+     - ff_high_passives
+     - tt, ss, ff
+   * - reset pulse (15 to 25 ps)
+     - 22.91
+     - 19.28
+     - 26.72
+     - 14.95
+     - 19.71, 26.72, 14.95
+   * - detector and pump gain (fC/ps)
+     - 0.02006
+     - 0.02077
+     - 0.02036
+     - 0.02043
+     - 0.02041, 0.02037, 0.02041
+   * - dead zone (none, ps)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0, 0, 0
+   * - offset (ps)
+     - -0.74
+     - -0.23
+     - -0.78
+     - -0.06
+     - -0.41, -0.78, -0.06
+   * - pump current (10 to 40 uA)
+     - 19.44
+     - 20.07
+     - 19.55
+     - 19.96
+     - 19.79, 19.55, 19.96
+   * - up/dn mismatch, 0.2 to 0.5 V, at 20 uA and 40 uA (5%)
+     - -0.12, -0.36
+     - -0.06, -0.57
+     - -0.21, -3.33
+     - -0.06, -0.18
+     - -0.08 and -0.30, -0.21 and -3.33, -0.06 and -0.18
+   * - filter leakage as static error (0.3 ps)
+     - 0.0003
+     - 0.0041
+     - 0.0026
+     - 0.0005
+     - 0.0004, 0.0019, 0.0007
+
+Every crossing meets its bars except the reset pulse, which misses its
+target at the two passive crossings exactly as at ss and ff, because the
+pulse is set by gates alone (``pd-reset-pulse`` on ``signoff/pending``).
+
+Preset settling and filter leakage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bar)
+     - ss_cold
+     - ff_hot_low
+     - ss_low_passives
+     - ff_high_passives
+     - ss, ff
+   * - slowest preset within 5 mV (100 ns)
+     - 69.5
+     - 36.7
+     - 40.3
+     - 65.0
+     - 69.3, 36.7
+   * - presets that did not settle
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0, 0
+   * - vmid (V)
+     - 0.3325
+     - 0.3325
+     - 0.3325
+     - 0.3675
+     - 0.3325, 0.3675
+   * - off leakage as static error (0.3 ps)
+     - 0.0026
+     - 0.0438
+     - 0.0280
+     - 0.0050
+     - 0.0281, 0.0050
+
+Every crossing meets its bars. The run at tt stopped in case ``mid_from_0``,
+where the bench takes ngspice's warning that dynamic gmin stepping failed
+for a failure (``preset-tt-gmin`` on ``signoff/pending``).
+
+Reference buffer, samplers and divider
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bar)
+     - ss_cold
+     - ff_hot_low
+     - ss_low_passives
+     - ff_high_passives
+     - tt, ss, ff
+   * - refbuf edge, 20 to 80% (30 ps)
+     - 18.29
+     - 14.87
+     - 21.53
+     - 11.82
+     - 15.79, 21.53, 11.82
+   * - refbuf p/n skew (2 ps)
+     - 0.36
+     - 0.35
+     - 0.12
+     - 0.28
+     - 0.17, 0.12, 0.28
+   * - sampling errors
+     - 1
+     - 0
+     - 2
+     - 0
+     - 0, 2, 0
+   * - comparator errors at +-10 mV (0)
+     - **2**
+     - 0
+     - 0
+     - 0
+     - 0, 0, 0
+   * - early and late window (+-20 ps)
+     - -23.9, +24.4
+     - -19.5, +19.5
+     - -26.6, +27.1
+     - -15.7, +15.7
+     - -20.0 and +20.6, -28.8 and +28.8, -14.6 and +14.6
+   * - comparator offset, rms and worst (mV)
+     - 2.82, 6.69
+     - 3.90, 10.74
+     - 3.67, 10.74
+     - 3.13, 6.69
+     - 3.20 and 8.72, 3.67 and 10.74, 3.13 and 6.69
+   * - divider errors, period (ns)
+     - 0, 8.00
+     - 0, 8.00
+     - 0, 8.00
+     - 0, 8.00
+     - 0 and 8.00 at each
+
+The first ``make crossings`` run stopped at ``ss_cold`` before the sampler
+deck, because ngspice found no operating point for ``ptap_sample``. The
+bench now runs such a deck again from a supply ramp, with its first tap0
+edge at 2.5 ns, and the ``ss_cold`` column comes from that form
+(``signoff sim signoff/ptap.toml sample --corner ss --at temp=-40``), which
+prints no vctl DC current. The other columns come from the first run, and
+the decks at the other points are unchanged, since they find their
+operating point. As at ss, the windows widen past +-20 ps at the slow
+crossings, so the -25 ps case reads inside (the sampling errors).
+
+The two comparator errors at ``ss_cold`` are vc_lo decisions that come 143
+and 146 ps after the tap0 edge, where the bench reads from 150 ps. Two mends
+reached the crossing but lost at a corner, so the block is unchanged and
+``sample-vc-lo-cold`` stands on ``signoff/pending``
+(``doc/failures/sample-vc-lo-late-cold.md``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - block as drawn, tt, ss, ff
+     - NANDs 3 up and 2 down, tt, ss, ff
+     - followers at 8 fF, tt, ss, ff
+   * - comparator errors
+     - 0, 0, 0
+     - 0, 0, 0
+     - 0, **1**, 0
+   * - comparator offset, rms (mV)
+     - 3.20, 3.67, 3.13
+     - **3.86, 4.44, 3.59**
+     - 3.20, 3.67, 3.13
+   * - comparator offset, worst (mV)
+     - 8.72, 10.74, 6.69
+     - **10.74, 12.77, 8.72**
+     - 8.72, 10.74, 6.69
+   * - comparator errors at ``ss_cold``
+     - 2
+     - 0
+     - 0
+
+Every other figure of the bench was unchanged at tt, ss and ff by either
+mend.
+
+Band coverage (line bench, CI form)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - fmin (4.0 GHz or less)
+     - fmax (5.0 GHz or more)
+     - overlap (10% or more)
+     - codes measured
+     - CPU (s)
+   * - ss_cold
+     - 0.8981
+     - 7.5154
+     - 97.21
+     - 9
+     - 69
+   * - ff_hot_low
+     - 2.9304
+     - 13.294
+     - 97.29
+     - 13
+     - 57
+   * - ss_low_passives, -40 C
+     - 1.3830
+     - 10.017
+     - 97.48
+     - 9
+     - 59
+   * - ss_low_passives, 105 C
+     - 2.1692
+     - 9.8243
+     - 95.17
+     - 13
+     - 61
+   * - ff_high_passives, -40 C
+     - 1.1676
+     - 9.4531
+     - 97.03
+     - 9
+     - 63
+   * - ff_high_passives, 105 C
+     - 1.8204
+     - 10.393
+     - 95.76
+     - 11
+     - 60
+
+Every point meets the three rows.
+
+Converter array, long reference case
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bar)
+     - ff_hot_low
+     - ss_low_passives
+     - ff_high_passives
+   * - held line delay (ps)
+     - 1600.6
+     - 1362.2
+     - 3003.0
+   * - line delay step at release (2 ps)
+     - **-3.28**
+     - -0.41
+     - +0.95
+   * - line delay move after that (ps)
+     - -9.44
+     - +1.57
+     - +9.01
+   * - converter 1 reading error in hold, at the end (ps)
+     - 0.33, -0.19
+     - **-38.95**, -0.30
+     - 2.63, -0.03
+   * - gap from the last tap10 to the next tap0, start and end (ps)
+     - +21.3, +33.5
+     - +20.1, +19.0
+     - +13.2, +3.9
+   * - interval spread, start and end (ps)
+     - 17.9, 5.8
+     - 24.4, 4.7
+     - 14.5, 1.8
+   * - trim sum change (uA)
+     - +2.64
+     - +0.11
+     - -0.50
+   * - converter time constant (cycles)
+     - 1.47
+     - 3.07
+     - 1.76
+   * - CPU of the case (min)
+     - 8.9
+     - 9.8
+     - 15.2
+
+At ``ss_cold`` the held-delay run found no operating point (trouble with node
+vp), so the case did not run. The bench holds the corner's band code and vctl
+(ss code 5 and 0.318 V, ff code 34 and 0.364 V), so the held line is far
+from 2000 ps at these crossings. These figures are listed as
+``convarray-crossings``; the case has no tt, ss or ff run on this tree.
+
+Edge detectors, combiner and output buffer
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bar), code 0 and code 63
+     - ss_cold
+     - ff_hot_low
+     - ss_low_passives
+     - ff_high_passives
+   * - clk_out edges per reference period (10)
+     - 10, 10
+     - 10, 10
+     - 10, 10
+     - 10, 10
+   * - pulse width, share of the stage delay (40 to 60%)
+     - 52.7 to 53.8, 46.8 to 47.4
+     - 47.5 to 47.6, 44.7 to 44.8
+     - 49.7 to 50.2, 45.7 to 46.1
+     - 50.8 to 51.3, 46.1 to 46.4
+   * - duty, min and max (%)
+     - 51.6 and 52.7, 46.3 and 46.9
+     - 46.3 and 47.3, 44.1 and 44.6
+     - 49.0 and 50.6, 45.3 and 46.0
+     - 49.9 and 50.3, 45.7 and 45.9
+   * - shortest low time (ps)
+     - 101.3, 395.7
+     - 51.3, 164.5
+     - 61.5, 207.2
+     - 91.0, 344.7
+   * - output period spread (ps)
+     - 8.59, 16.76
+     - 2.47, 6.44
+     - 4.92, 9.75
+     - 4.70, 10.64
+   * - CPU (s)
+     - 98, 490
+     - 51, 152
+     - 58, 244
+     - 84, 368
+
+Every crossing meets the edge bars. As at the corners, the period spread
+comes from tap0, which the bench drives with a sharper edge than a stage
+gives; the periods that do not touch tap0 spread by under 0.05 ps.
