@@ -127,7 +127,11 @@ Sign-off runs three corners: tt (typical process, 0.70 V, 25 C, passives
 nominal), ss (slow, 0.665 V, 105 C, passives +15%) and ff (fast, 0.735 V,
 -40 C, passives -15%). The crossings of these ranges (slow and cold, fast and
 hot at low supply, passives against transistors) were run on each block's
-shortest bench (``doc/runs.rst``, corner crossings).
+shortest bench (``doc/runs.rst``, corner crossings). There the vc_lo
+comparator decides late at ss and -40 C, the converter array's long reference
+case misses its bars at three of the four crossings, and the detector's reset
+pulse leaves 15 to 25 ps as it does at ss and ff. These are open on
+``signoff/pending``.
 
 Operating modes
 ---------------
