@@ -16,7 +16,22 @@ of the first loop. The loop locks on transistors at all three corners. The
 controller (`rtl/ptap_ctrl.sv`) starts, calibrates and tracks the loop, and a
 real-number SystemVerilog model (`model/`), fitted from block runs at each
 corner, shows cold start, band search, the temperature ramp and the loop
-bandwidth. `signoff/pending` lists every row that is still open.
+bandwidth. The controller goes through the kit's stock OpenROAD flow with no
+violation and positive slack at its slow and fast libraries
+(`doc/flow.rst`), every corner bench has been rerun with each local net's
+wire load doubled (`doc/wire_loads.rst`), and each block's shortest bench has
+run at the crossings of the specification's ranges (`doc/runs.rst`).
+`signoff/pending` lists every row that is still open.
+
+A release needs SIGNOFF PASS. Between this tree and it stand two rows with
+mismatch at ss, `jitter_pp` (19.20 ps against 14) and `mismatch_correction`
+(3.14 ps against 3), both set by the converters' residual of 4.9 ps rms
+against the 0.8 ps budget, whose integrators reach a DC gain of about 30 where
+100 is needed. The parts and faults that are not finished are listed on
+`signoff/pending` too: the supply ripple bench fails at ff and runs outside
+CI, the first correction after the period step is 13 to 21% over the loop's
+own, and the crossings left misses in the sampler, the converter array and the
+detector's reset pulse.
 
 `doc/datasheet.rst` is the datasheet: ports, modes, start-up, registers,
 every row at each corner with its run, the doubled wire-load margins and the
@@ -179,7 +194,15 @@ the sign-off tool installed on this machine (`signoff help`), and ngspice with
 the ASAP7 BSIM-CMG OSDI model under `$PDK_ROOT/asap7`. Only a last line of
 SIGNOFF PASS from `signoff run signoff/ptap.toml` is signed off.
 
-CI (`.ci/run` on a clean clone of the commit that moved detector 10 onto
+CI (`.ci/run` on a clean clone of the commit that names the crossings'
+misses in the datasheet, `../shared` beside it, empty HOME, 8 cores) took
+about 39 minutes and ended SIGNOFF OPEN with exit 0: spec 23 of 25 items
+passed, the two failures (`jitter_pp` 19.20 ps and `mismatch_correction`
+3.14 ps at ss) are on `signoff/pending`, and faults 4 of 4 passed (363 s).
+`model_agreement` read 8.6, 12.8 and 16.3% at tt, ss and ff, and the three
+flow rows were met. The commit after it adds only this text.
+
+The earlier CI (`.ci/run` on a clean clone of the commit that moved detector 10 onto
 stage 10's diode node, `../shared` beside it, empty HOME, 8 cores) took 43.6
 minutes (2614 s) and ended SIGNOFF OPEN with exit 0: every row that failed is
 on `signoff/pending` (`model_agreement` at ss, `jitter_pp`,
