@@ -334,7 +334,7 @@ transistor run, near the lock vctl that the model's own tables give for the
 calibrated code.
 
 The transistor record is still settling when the step comes (R36), so its
-correction over the cycles after the step holds that lead's decay too. The
+correction over the cycles after the step holds that settling decay too. The
 model is therefore started off its lock vctl by as much as gives its error the
 transistor run's drift over the four cycles before the step. The model's vctl
 is one integrator, so the drift is linear in the start, and two short runs

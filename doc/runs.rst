@@ -2256,7 +2256,7 @@ calibration read the line slow and the transistor run started 35 ps (tt) to
 at ss read ``jitter_pp`` 19.39 ps, ``mismatch_correction`` 1.73 ps and c
 0.2015 for hazel (0.149 without), so ``mismatch_coupling`` read 0.2504
 against 0.25, from held runs that also start inside that time. The capacitor
-needs bench starts from the nodes' own level (an operating point or a lead of
+needs bench starts from the nodes' own level (an operating point or a settling time of
 about 2 ns in the loop, mismatch, line, edges, converter-array and balance
 benches, which start their first edges 0.05 to 0.5 ns after the start) before
 it can go in; ``stage1-trim-kick`` on ``signoff/pending``.
@@ -2318,7 +2318,7 @@ once. Schematic.
 with residuals of 0.028, 0.014 and 0.085 ps, and K within 13.2%, 11.8% and
 6.3% of the settling run's. The first correction is still 20.5%, 14.4% and
 12.8% over the settling run's K times the step, over R37's 10%, and the
-lead still drifts by 0.08 to 0.19 ps a cycle before the step.
+record still drifts by 0.08 to 0.19 ps a cycle before the step.
 ``model_agreement`` reads 9.8% at tt and 16.3% at ff. At ss
 ``model_agreement`` misses on the change of error over the eight cycles: the
 transistor record carries that drift and the model, started in lock, does
@@ -2469,12 +2469,12 @@ In CI (clean clone of the commit that added the model) the comparison read
 0.0994, and 2.9% and 5.5% from the second correction on. At ff the transistor
 corrections give no single decay, so no figure is printed.
 
-The model started with the lead
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The model started with the drift before the step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With detector 10 on stage 10's node the transistor record still drifts by
 +0.084, +0.155 and +0.193 ps a cycle over cycles 8 to 11 at tt, ss and ff, the
-loop still settling from its start (R36). That lead's decay adds to the
+loop still settling from its start (R36). That settling decay adds to the
 transistors' correction after the step, while the model, started in lock, had
 none. At ss this gave a change of error over the eight cycles after the step
 of 3.32 ps against the transistors' 4.85 ps (-31.6%), while K differed by only
