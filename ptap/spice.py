@@ -105,6 +105,16 @@ def measures(text, names):
     return values
 
 
+def set_params(text, values, name="deck"):
+    """The deck text with each named .param set to its value; every name must stand in exactly one .param line."""
+    for key, value in values.items():
+        pattern = re.compile(r"(^\.param .*\b%s=)(\S+)" % re.escape(key), re.M)
+        text, count = pattern.subn(lambda found: found.group(1) + "%.9g" % value, text)
+        if count != 1:
+            raise SimulationError("%s has no single .param %s" % (name, key))
+    return text
+
+
 def read_wrdata(path):
     """Columns of an ngspice wrdata file (pairs of time and value) as numpy arrays."""
     import numpy

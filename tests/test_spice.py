@@ -98,3 +98,23 @@ def test_stopped_on_step_reads_the_log(tmp_path):
 def test_stopped_on_step_without_a_log_reads_the_error(tmp_path):
     assert spice.stopped_on_step(tmp_path, "gone", spice.SimulationError("gone: TRAN: Timestep too small"))
     assert not spice.stopped_on_step(tmp_path, "gone", spice.SimulationError("gone: ngspice exited with 1"))
+
+
+def test_set_params_sets_each_named_param_once():
+    deck = "* title\n.param period=2n stop=10n\n.param vctl=0.35\nR1 a b 1k\n"
+    text = spice.set_params(deck, {"stop": 12e-9, "vctl": 0.3})
+    assert ".param period=2n stop=1.2e-08\n" in text
+    assert ".param vctl=0.3\n" in text
+    assert "R1 a b 1k" in text
+
+
+def test_set_params_refuses_a_missing_or_repeated_param():
+    with pytest.raises(spice.SimulationError, match="vdd"):
+        spice.set_params(".param period=2n\n", {"vdd": 0.7}, "bench.sp")
+    with pytest.raises(spice.SimulationError, match="period"):
+        spice.set_params(".param period=2n\n.param period=3n\n", {"period": 1e-9})
+
+
+def test_set_params_takes_whole_names():
+    text = spice.set_params(".param first_edge=1n edge=20p\n", {"edge": 3e-11})
+    assert text == ".param first_edge=1n edge=3e-11\n"

@@ -564,7 +564,7 @@ def calibration(env, decks):
 MODEL_TOP = "ptap_model_tb"
 MODEL_AFTER = 40           # model cycles after the step cycle for its own fit; the comparison uses AFTER_STEP
 MODEL_PROBE_V = 1e-3       # start off lock of the model run that gives the drift's slope
-MODEL_LEAD_MAX = 20e-3     # largest start off lock the comparison accepts
+MODEL_START_MAX = 20e-3     # largest start off lock the comparison accepts
 
 
 def model_parameters(env, decks):
@@ -587,7 +587,7 @@ def model_step(model, vctl, code, name):
     return errors, cpu
 
 
-def model_lead(model, vctl, code, drift):
+def model_start(model, vctl, code, drift):
     """The model's start off its lock vctl that gives its error the transistor run's drift
     before the step, found from a run in lock and a run MODEL_PROBE_V off it: the model's
     vctl is one integrator, so the drift is linear in the start. Returns the offset in V,
@@ -596,17 +596,17 @@ def model_lead(model, vctl, code, drift):
     probe, cpu_probe = model_step(model, vctl + MODEL_PROBE_V, code, "model_step_probe")
     base = measure.drift_before(in_lock, STEP_CYCLE, DRIFT_CYCLES)
     slope = (measure.drift_before(probe, STEP_CYCLE, DRIFT_CYCLES) - base) / MODEL_PROBE_V
-    if not np.isfinite(slope) or abs(slope) < 1e-3 / MODEL_LEAD_MAX:
+    if not np.isfinite(slope) or abs(slope) < 1e-3 / MODEL_START_MAX:
         raise spice.SimulationError("the model's drift before the step does not follow its start (%.4g ps a cycle"
                                     " per V)" % slope)
-    lead = (drift - base) / slope
+    offset = (drift - base) / slope
     log("model on the period step: drift before the step %+.4f ps a cycle in lock, %+.4f ps a cycle per mV of"
         " start; the transistors' %+.4f ps a cycle asks a start %+.3f mV off lock"
-        % (base, slope * 1e-3, drift, lead * 1e3))
-    if abs(lead) > MODEL_LEAD_MAX:
+        % (base, slope * 1e-3, drift, offset * 1e3))
+    if abs(offset) > MODEL_START_MAX:
         raise spice.SimulationError("the model would start %.1f mV off lock to drift as the transistors do, over"
-                                    " the %.0f mV allowed" % (lead * 1e3, MODEL_LEAD_MAX * 1e3))
-    return lead, in_lock, cpu_lock + cpu_probe
+                                    " the %.0f mV allowed" % (offset * 1e3, MODEL_START_MAX * 1e3))
+    return offset, in_lock, cpu_lock + cpu_probe
 
 
 def compare_step(errors, transistor, transistor_gain):
@@ -620,7 +620,7 @@ def compare_step(errors, transistor, transistor_gain):
 
 
 def model_comparison(model, cal, run):
-    """The model on the transistor run's period step, at the same code, with the same lead.
+    """The model on the transistor run's period step, at the same code, with the same drift before the step.
 
     The transistor record is still settling with the loop's own K when the step comes
     (R36), so the model is started off its lock vctl by as much as gives its error the
@@ -634,9 +634,9 @@ def model_comparison(model, cal, run):
     vctl = loopgain.lock_vctl(tables, cal["code"], temp, PERIOD / STAGES * 1e12)
     if vctl is None:
         raise spice.SimulationError("the model's tables give code %d no lock point inside the window" % cal["code"])
-    lead, in_lock, lead_cpu = model_lead(model, vctl, cal["code"], run["drift"])
-    errors, cpu = model_step(model, vctl + lead, cal["code"], "model_step")
-    cpu += lead_cpu
+    offset, in_lock, probe_cpu = model_start(model, vctl, cal["code"], run["drift"])
+    errors, cpu = model_step(model, vctl + offset, cal["code"], "model_step")
+    cpu += probe_cpu
     drift = measure.drift_before(errors, STEP_CYCLE, DRIFT_CYCLES)
     transistor = run["errors"] * 1e12
     model_fitted, model_fault, gain_signed, model_change, change_signed = compare_step(errors, transistor,
@@ -663,7 +663,7 @@ def model_comparison(model, cal, run):
     log("model on the period step: lock vctl %.4f V at code %d, started %+.3f mV off it, drift before the step"
         " %+.4f ps a cycle (transistors %+.4f); K %.4f (transistors %.4f, %+.1f%%), change over cycles %d to %d"
         " %.3f ps (transistors %.3f ps, %+.1f%%), cpu %.1f s"
-        % (vctl, cal["code"], lead * 1e3, drift, run["drift"], model_fitted.gain, run["fit"].gain,
+        % (vctl, cal["code"], offset * 1e3, drift, run["drift"], model_fitted.gain, run["fit"].gain,
            gain_signed * 100, STEP_CYCLE, CYCLES - 1, model_change, transistor[CYCLES - 1] - transistor[STEP_CYCLE],
            change_signed * 100, cpu))
     log("model on the period step: started in lock instead, change %.3f ps (%+.1f%%), K %+.1f%%, the larger %.1f%%"
@@ -671,7 +671,7 @@ def model_comparison(model, cal, run):
     log("model on the period step: K from the second correction on, model against transistors %.1f%%" % (later * 100))
     return {"gain": model_fitted.gain, "single": not model_fault, "gain_error": abs(gain_signed),
             "later_error": later, "change_error": abs(change_signed),
-            "error": max(abs(gain_signed), abs(change_signed)), "lock_error": lock_error, "lead": lead,
+            "error": max(abs(gain_signed), abs(change_signed)), "lock_error": lock_error, "offset": offset,
             "drift": drift, "vctl": vctl, "cpu": cpu}
 
 
@@ -772,7 +772,7 @@ def main():
             ("model_gain_error_second_on_pct", compared["later_error"] * 100, "model K against the transistors'"
              " K, both fitted from the second correction after the step"),
             ("model_lock_vctl_v", compared["vctl"], "model tables at the corner temperature and the band code"),
-            ("model_start_off_lock_mv", compared["lead"] * 1e3, "model on the period step, start off the lock vctl"
+            ("model_start_off_lock_mv", compared["offset"] * 1e3, "model on the period step, start off the lock vctl"
              " that gives the transistor run's drift before the step"),
             ("model_drift_before_step_ps_per_cycle", compared["drift"], "model on the period step, mean error change"
              " a cycle over the cycles before the step"),

@@ -1,5 +1,4 @@
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -85,16 +84,6 @@ def nominal(path, fins):
 
 # DECK AND RUNS
 
-def deck_text(template, values):
-    text = template
-    for name, value in values.items():
-        pattern = re.compile(r"(^\.param .*\b%s=)(\S+)" % name, re.M)
-        text, count = pattern.subn(lambda found: found.group(1) + "%.9g" % value, text)
-        if count != 1:
-            raise spice.SimulationError("deck has no single .param %s" % name)
-    return text
-
-
 def code_values(code):
     return {"bit%d" % bit: (code >> bit) & 1 for bit in range(CODE_BITS)}
 
@@ -126,7 +115,7 @@ def line_run(env, drawn, name, values):
     """One run of the line deck in a folder of its own beside the drawn copies."""
     folder = drawn / name
     write_netlist(env, folder, drawn)
-    output, cpu = simulate(folder, name, deck_text(DECK.read_text(), values))
+    output, cpu = simulate(folder, name, spice.set_params(DECK.read_text(), values, DECK.name))
     time, columns = spice.read_wrdata(folder / "waves.txt")
     if columns.shape[1] != len(PROBES):
         raise spice.SimulationError("%s: %d columns for %d probes" % (name, columns.shape[1], len(PROBES)))

@@ -1,4 +1,3 @@
-import re
 import sys
 from pathlib import Path
 from time import monotonic
@@ -43,16 +42,6 @@ def log(text):
 
 # DECK AND RUNS
 
-def deck_text(values):
-    text = DECK.read_text()
-    for name, value in values.items():
-        pattern = re.compile(r"(^\.param .*\b%s=)(\S+)" % name, re.M)
-        text, count = pattern.subn(lambda found: found.group(1) + "%.9g" % value, text)
-        if count != 1:
-            raise spice.SimulationError("ripple.sp has no single .param %s" % name)
-    return text
-
-
 def write_inputs(env, folder, held):
     folder.mkdir(parents=True, exist_ok=True)
     includes = [env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], spice.ROOT / "spice" / "ptap_line.sp"]
@@ -72,7 +61,7 @@ def simulate(env, work, name, text, held):
 
 
 def line_run(env, work, name, values, held):
-    output, folder, cpu = simulate(env, work, name, deck_text(values), held)
+    output, folder, cpu = simulate(env, work, name, spice.set_params(DECK.read_text(), values, DECK.name), held)
     time, columns = spice.read_wrdata(folder / "waves.txt")
     if columns.shape[1] != len(PROBES):
         raise spice.SimulationError("%s: %d columns for %d probes" % (name, columns.shape[1], len(PROBES)))

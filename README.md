@@ -200,7 +200,9 @@ about 39 minutes and ended SIGNOFF OPEN with exit 0: spec 23 of 25 items
 passed, the two failures (`jitter_pp` 19.20 ps and `mismatch_correction`
 3.14 ps at ss) are on `signoff/pending`, and faults 4 of 4 passed (363 s).
 `model_agreement` read 8.6, 12.8 and 16.3% at tt, ss and ff, and the three
-flow rows were met. The commit after it adds only this text.
+flow rows were met. The commits after it add this text and failure notes,
+and move the deck parameter setter of the mismatch and ripple benches into
+`ptap.spice.set_params` (pytest passes, no CI run of their own).
 
 The earlier CI (`.ci/run` on a clean clone of the commit that moved detector 10 onto
 stage 10's diode node, `../shared` beside it, empty HOME, 8 cores) took 43.6
