@@ -127,7 +127,7 @@ Sign-off runs three corners: tt (typical process, 0.70 V, 25 C, passives
 nominal), ss (slow, 0.665 V, 105 C, passives +15%) and ff (fast, 0.735 V,
 -40 C, passives -15%). The crossings of these ranges (slow and cold, fast and
 hot at low supply, passives against transistors) were run on each block's
-shortest bench (``doc/runs.rst``, corner crossings). There the vc_lo
+shortest bench (``benches/*/runs.rst``, corner crossings). There the vc_lo
 comparator decides late at ss and -40 C, the converter array's long reference
 case misses its bars at three of the four crossings, and the detector's reset
 pulse leaves 15 to 25 ps as it does at ss and ff. These are open on
@@ -177,7 +177,7 @@ tree: the line, converters, detectors, combiner and buffer with fixed-seed
 threshold offsets (12 mV on one fin, over the root of the fin count) on every
 device and on the converters, seed hazel, the worst of the five seeds that
 ``make mismatch`` runs. Over the five seeds the jitter in correction mode was
-4.91 to 19.48 ps on the tree before detector 10 moved (``doc/runs.rst``). The
+4.91 to 19.48 ps on the tree before detector 10 moved (``benches/mismatch/runs.rst``). The
 jitter row is not met, because the converters leave 4.9 ps rms between
 intervals where the budget is 0.8 ps (their integrators' DC gain is about 30 at
 ss, against the 100 the design needs). The fallback over correction ratio, a
@@ -285,7 +285,8 @@ Performance
 Every row of the specification and the project's own rows, at each corner
 they apply to. "CI" is the CI run of the commit that moved detector 10 onto
 stage 10's diode node. The loop and mismatch figures are from ``signoff sim``
-runs of this tree's circuits (``doc/runs.rst``), and the flow figures from
+runs of this tree's circuits (``benches/loop/runs.rst``,
+``benches/mismatch/runs.rst``), and the flow figures from
 ``signoff sim signoff/ptap.toml flow`` (``doc/flow.rst``). The flow's setup and
 hold slack are the worse of its slow and fast library corners.
 

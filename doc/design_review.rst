@@ -27,7 +27,7 @@ that no test or run covers the case in this tree.
        line bench reports range with vctl inside 0.27 to 0.43 V.
      - The line bench (``make line``): fmin, fmax and overlap with vctl held
        at 0.27 and 0.43 V, at every corner and both temperature ends
-       (``doc/runs.rst``).
+       (``benches/line/runs.rst``).
    * - R2
      - The integrating trims had no common-mode control, so their sum walked
        with the converters' offsets until a trim railed.
@@ -37,7 +37,7 @@ that no test or run covers the case in this tree.
        mean integrator voltage (see R15).
      - ``make convarray`` (offsets of one sign: trim sum and mean integrator
        held, line delay moved 1.06 ps against a 1 ps bar, see
-       ``doc/runs.rst``); the loop bench prints each trim's distance to its
+       ``benches/convarray/runs.rst``); the loop bench prints each trim's distance to its
        rail.
    * - R3
      - False lock as an exact tap pattern flagged a true lock.
@@ -54,7 +54,7 @@ that no test or run covers the case in this tree.
      - Serious
      - ``ptap_edge`` times its pulse with a half-scale replica of the next
        stage, switched by that stage's latched code.
-     - ``make edges`` at code 0 and code 63 (``doc/runs.rst``).
+     - ``make edges`` at code 0 and code 63 (``benches/edges/runs.rst``).
    * - R5
      - The bandwidth claim left out the capacitor spread and the sampled loop.
      - Serious
@@ -142,7 +142,7 @@ that no test or run covers the case in this tree.
      - ``make convarray`` with offsets of one sign (mean integrator 0.3271 V
        to 0.3255 V over 30 cycles). The model's ramps carry +0.8 ps on every
        converter and fail on any trim at its rail: the largest trim is 0.64,
-       1.15 and 0.42 ps at tt, ss and ff (``doc/runs.rst``).
+       1.15 and 0.42 ps at tt, ss and ff (``benches/model/runs.rst``).
    * - R16
      - At the slow corner a very slow line swallows a 40% duty reference, so
        band search reads it as too fast and ends in cal_fail.
@@ -184,7 +184,7 @@ that no test or run covers the case in this tree.
        correction: 22.8% at tt, from R37 (2.9% from the second correction
        on). With detector 10 on stage 10's node and the model started with
        the transistor run's drift before the step: 8.4, 12.9 and 16.3% at
-       tt, ss and ff (``doc/runs.rst``).
+       tt, ss and ff (``benches/loop/runs.rst``).
    * - R20
      - Converter 1's pulse started at tap0, so the shared charging source
        stored the gap from tap10 to the next tap0 (the loop's phase error)
@@ -215,7 +215,7 @@ that no test or run covers the case in this tree.
        to 90 ps into its ramp and one at tap10's fall split a cycle between two
        sets of trims (``doc/failures/conv-refresh-stage-straddle.md``).
      - The loop bench's rows ``step_gain_agreement`` and ``step_residual`` on
-       the period step (R28, ``doc/runs.rst``). In CI the residual is 0.063
+       the period step (R28, ``benches/loop/runs.rst``). In CI the residual is 0.063
        and 0.042 ps at tt and ss and 0.601 ps at ff, and K is +28.8%, +19.0%
        and -14.7% off the settling run's. Open at tt and ff, where the
        converter array answers the step (R31 to R34).
@@ -287,7 +287,7 @@ that no test or run covers the case in this tree.
        correction after the step of the right sign, inside the 20 ps
        window, a settled settling run), and the one-mode test is two rows of
        its own, ``step_gain_agreement`` and ``step_residual``.
-     - The loop bench at tt, ss and ff (``doc/runs.rst``, period step). In
+     - The loop bench at tt, ss and ff (``benches/loop/runs.rst``, period step). In
        CI the loop is locked at all three corners.
    * - R29
      - With the offset free, nine cycles at K near 0.1 trade the offset
@@ -308,7 +308,7 @@ that no test or run covers the case in this tree.
        bench logs each integrator's move a cycle over those cycles. Four
        cycles were tried first and left the ss converters still equalizing
        the wrap interval (-29.5 dBc).
-     - The loop bench at tt, ss and ff (``doc/runs.rst``, period step):
+     - The loop bench at tt, ss and ff (``benches/loop/runs.rst``, period step):
        -50.2, -37.4 and -48.7 dBc on the repaired converters, where the
        earlier CI read -31.0 dBc at ff.
    * - R31
@@ -325,7 +325,7 @@ that no test or run covers the case in this tree.
        at any corner (22 to 115% at ff before). g at ff is over the 0.25 aim
        (``converter-gain-ff``).
      - The converter array's stage-step case at tt, ss and ff before and
-       after (``doc/runs.rst``), and the loop bench at ff: lock, and the
+       after (``benches/convarray/runs.rst``), and the loop bench at ff: lock, and the
        spur at -48.7 dBc over the cycles before the step.
    * - R32
      - The converter is a leaky integrator with a DC gain near ten, so a
@@ -352,7 +352,7 @@ that no test or run covers the case in this tree.
        what is left going as 1/(R C) squared. The trim tail still follows
        the stage's current.
      - The converter array's stage-step case at three corners
-       (``doc/runs.rst``, ``doc/failures/conv-gain-spread-over-corners.md``).
+       (``benches/convarray/runs.rst``, ``doc/failures/conv-gain-spread-over-corners.md``).
    * - R34
      - Mismatched trim mirrors couple converter 1 into the loop's total
        delay, raising K by up to 1/(1 - 0.9 c).
@@ -399,7 +399,7 @@ that no test or run covers the case in this tree.
      - ``tests/test_measure.py`` (a record 1 ps off its level at the step:
        K within 3% from the corrections, over 10% off with d given; a
        factor of 2; both signs; garbled records refused). The loop bench at
-       tt, ss and ff (``doc/runs.rst``, corrections after the period step):
+       tt, ss and ff (``benches/loop/runs.rst``, corrections after the period step):
        ss K +18.2%; tt +31.4% because of R37. The model comparison starts
        the model with the transistor run's drift before the step, on the
        same record: 8.4, 12.9 and 16.3% at tt, ss and ff (31.6% at ss with
@@ -422,7 +422,7 @@ that no test or run covers the case in this tree.
        the loop's own at tt, ss and ff (``first-correction-excess``).
      - ``signoff sim`` of the loop bench at tt, ss and ff: one decay at every
        corner, K within 13.2%, 11.8% and 6.3% of the settling run's,
-       residual 0.028, 0.014 and 0.085 ps (``doc/runs.rst``, detector 10 on
+       residual 0.028, 0.014 and 0.085 ps (``benches/loop/runs.rst``, detector 10 on
        stage 10's diode node); the saved-node reruns; ``tests/test_measure.py``
        for the best single exponential that the bench prints where there is
        no single decay (a first correction 1.3 ps too large, both signs).

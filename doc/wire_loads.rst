@@ -50,7 +50,8 @@ Sources of the 0.15 fF figures:
   current loop bench, which starts the model with the transistor run's drift
   before the step, computed from those runs' transistor records.
 - Mismatch rows come from ``signoff sim signoff/ptap.toml mismatch --corner
-  ss`` on the tree with detector 10 on stage 10's node (``doc/runs.rst``). That
+  ss`` on the tree with detector 10 on stage 10's node
+  (``benches/mismatch/runs.rst``). That
   record gives no ``settle_time_constants``, so it is taken from ``make
   mismatch`` (66 settle cycles over hazel's 3.95-cycle time constant).
 

@@ -1,0 +1,117 @@
+CI runs
+=======
+
+CI runs ``.ci/run`` on a clean clone of one commit with an empty HOME, and
+``signoff`` runs its benches eight at a time. Each entry gives the wall time,
+the verdict and each bench's CPU. The figures the benches read in CI are in
+each bench's own record, ``benches/NAME/runs.rst``.
+
+Controller and model
+--------------------
+
+``.ci/run`` on 0baab6b, recorded in 9a92d74 on 2026-12-22.
+
+``.ci/run`` on a clean clone of 0baab6b, the commit that added the controller,
+the model and their benches (empty HOME, 8 cores): 33.2 minutes (1989 s),
+SIGNOFF OPEN with exit 0, faults 3 of 3. Every bench used about 45% of the CPU
+of the run before on the same work, with the same figures (loop at ss 1831 CPU
+s against 3910), so the machine is about twice as fast and the times below are
+not comparable with this one.
+
+Record of the CPU cut
+---------------------
+
+``.ci/run`` on 5f12e6a, recorded in 707c424 on 2026-12-22.
+
+The same CI on 5f12e6a, the commit that records the CPU-cut run, took 62.0
+minutes (3717 s) and read the same figures. The line points took 713 to 1028
+CPU seconds, the noise bench 555 to 587 s and the mismatch bench 2715 s of wall
+time.
+
+CPU cut of the line, noise and mismatch benches
+-----------------------------------------------
+
+``.ci/run`` on c206e10, recorded in 5f12e6a on 2026-12-22.
+
+``.ci/run`` on a clean clone of c206e10, the commit that cut the line, noise
+and mismatch benches' CPU, with an empty HOME, on 8 cores: 61.7 minutes (3702
+s), SIGNOFF OPEN with exit 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU a run (s)
+     - Wall a run (s)
+   * - loop
+     - tt, ss, ff
+     - 3253, 3798, 3198
+     - 3132, 3672, 2983
+   * - line, CI form, one worker
+     - tt, ss, ff at -40 and 105 C
+     - 947, 779, 963, 724, 941, 629
+     -
+   * - noise
+     - tt, ss, ff
+     - 538, 487, 539
+     -
+   * - mismatch, seed alder, two workers
+     - ss
+     - 3335 (correction 2553, fallback 408)
+     - 2820
+
+The line points took about 14 minutes of wall time beside the loop at tt and
+ss, and the loop at ff and the mismatch bench started as they ended. Every
+figure at tt and ss read as in the period-step CI runs within a few
+thousandths. At ff the transistor run's record rings, and with KLU in the
+whole-IP decks its fit residual read 0.658 ps (0.601 ps on Sparse 1.3), K
+-15.4% off the settling run's (-14.7%) and the spur -31.02 dBc (-31.04 dBc).
+
+Period step, second run
+-----------------------
+
+``.ci/run`` on the commit after d3671a8, recorded in be092a5 on 2026-12-21.
+
+The same CI as on d3671a8, on the commit after it, which changes no deck and no
+figure, took 74.8 minutes (4489 s) and read every figure of the d3671a8 run
+unchanged. Every bench took 12 to 20% more CPU (loop 3707, 4124 and 3520 s;
+line 947 to 1428 s; noise 763 to 795 s; mismatch 3949 s and 3379 s wall), so
+the machine, not the tree, moved the time.
+
+Period step
+-----------
+
+``.ci/run`` on d3671a8, recorded in 308192a on 2026-12-21.
+
+``.ci/run`` on a clean clone of d3671a8, the commit that brought the period
+step, with an empty HOME, on 8 cores: 66.4 minutes (3986 s), SIGNOFF OPEN.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU a run (s)
+     - Wall a run (s)
+   * - loop
+     - tt, ss, ff
+     - 3294, 3667, 3158
+     - 3153, 3534, 2936
+   * - line, CI form, one worker
+     - tt, ss, ff at -40 and 105 C
+     - 1210, 1005, 1055, 818, 1229, 820
+     -
+   * - noise
+     - tt, ss, ff
+     - 666, 641, 637
+     -
+   * - mismatch, seed alder, two workers
+     - ss
+     - 3567 (correction 2793, fallback 435)
+     - 3063
+
+signoff starts the benches in the order of the rows, eight at a time. The six
+line points and the loop at tt and ss start first, and the loop at ff, the
+mismatch bench and the noise bench as line points end, so the mismatch bench
+starts about 15 minutes in. It and the loop at ss set the wall time.
