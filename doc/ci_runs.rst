@@ -6,6 +6,12 @@ CI runs ``.ci/run`` on a clean clone of one commit with an empty HOME, and
 the verdict and each bench's CPU. The figures the benches read in CI are in
 each bench's own record, ``benches/NAME/runs.rst``.
 
+A bench's own CPU figure may not count every ngspice run: ``ptap.spice.run_timed``
+gives no CPU for a run that fails, so where a bench adds up its runs' CPU a run
+repeated at a finer step is counted once. Where an entry gives CI's total CPU,
+it is the user and system time that ``time`` reports for the whole of
+``.ci/run``.
+
 Controller and model
 --------------------
 

@@ -360,3 +360,7 @@ What the model leaves out
   coupling of mismatched trim mirrors into the loop (R34) is not modelled.
 - The pump current is taken at the corner's temperature only, and leakage,
   noise and supply are not modelled.
+- The fit's converter run times its refresh by an ideal pulse half a stage
+  after tap9, not by edge detector 9.
+- The model's processes miss a reference edge at time zero, so the logic
+  testbench starts its reference at 1 ns.
