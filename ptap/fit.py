@@ -53,6 +53,18 @@ PD_MAX_STEP = "2p"         # at 5 ps the run stopped on its step at the first re
 FINE_STEP = "1p"           # after a stop on the step (the detector run at ff, as in the balance bench)
 SHARE_SPREAD = 0.05        # largest difference of the held trim share between the stage runs
 
+# SLOT LENGTHS
+# The table runs' slots follow the slowest table, ss at -40 C, as (340 + 12.8 code) ps
+# times a factor in vctl, scaled down for a faster corner and for 105 C. Every point of
+# the earlier fits lies below it, and a point whose slot still comes out short is run
+# again with longer slots.
+SLOT_BASE = 340e-12
+SLOT_PER_CODE = 12.8e-12
+SLOT_VCTL = (1.0, 0.56, 0.42)        # at GRID_VCTL
+SLOT_HOT = (0.68, 0.85, 0.97)        # 105 C against -40 C, at GRID_VCTL
+SLOT_CORNER = {"tt": 0.75, "ff": 0.6}   # any other corner takes the ss slots
+TRIM_ZERO_SLOT = 1.4       # the stage without trim current is slower by the converter's range
+
 HEAD = ("vdd_v", "temp_corner_c")
 SCALARS = ("cap_ff", "pd_offset_ps", "vmid_v", "vfast_v", "vlo_v", "vhi_v", "preset_ohms",
            "conv_gain", "conv_dc_gain", "conv_trim_ps")
@@ -297,6 +309,14 @@ def loop_gain(pump, line_gain, capacitor):
 
 # STIMULUS
 
+def slot_estimate(code, vctl, temp, corner):
+    """Expected stage delay of a table point, for its slot length."""
+    delay = (SLOT_BASE + SLOT_PER_CODE * code) * np.interp(vctl, GRID_VCTL, SLOT_VCTL)
+    if temp > GRID_TEMPS[0]:
+        delay *= np.interp(vctl, GRID_VCTL, SLOT_HOT)
+    return delay * SLOT_CORNER.get(corner, 1.0)
+
+
 def clock_points(rises, high, low, edge, period):
     points = [(0.0, low)]
     for rise in rises:
@@ -416,11 +436,8 @@ class Runs:
             bench.includes += ".temp %g\n" % temp
         return bench
 
-    def estimate(self, code, vctl):
-        """Slot length guess: the line bench's guesses at the window ends, linear in vctl between them."""
-        low, high = GRID_VCTL[0], GRID_VCTL[-1]
-        slow, fast = self.line.guess(code, low), self.line.guess(code, high)
-        return fast + (slow - fast) * (high - vctl) / (high - low)
+    def estimate(self, code, vctl, temp=GRID_TEMPS[0]):
+        return slot_estimate(code, vctl, temp, spice.corner())
 
     def bench_runs(self, bench, prefix, temp):
         for name, seconds in bench.run_cpu.items():
@@ -435,10 +452,13 @@ class Runs:
                   + [(code, GRID_VCTL[1]) for code in reversed(GRID_CODES)]
                   + [(code, GRID_VCTL[2]) for code in GRID_CODES])
         # each vctl step keeps the code, and the first slot is never measured
-        slots = [self.line.tight(code, vctl, self.estimate(code, vctl)) for code, vctl in points[:1] + points]
+        def estimate(code, vctl):
+            return self.estimate(code, vctl, temp)
+
+        slots = [self.line.tight(code, vctl, estimate(code, vctl)) for code, vctl in points[:1] + points]
         delays = bench.stage_run("points", slots, checked=True)[1:]
         measured = dict(zip(points, delays))
-        measured.update(self.line.retry_short(bench, measured, self.estimate, checked=True))
+        measured.update(self.line.retry_short(bench, measured, estimate, checked=True))
         self.bench_runs(bench, prefix, temp)
         table = np.array([[measured[(code, vctl)] for vctl in GRID_VCTL] for code in GRID_CODES])
         if np.any(np.isnan(table)):
@@ -446,11 +466,10 @@ class Runs:
         log("%s: stage delays (ps) %s" % (prefix, " ".join("%.2f" % value for value in table.ravel() / PS)))
         return table
 
-    def trim_delay(self, trim_end, code, vctl, name):
+    def trim_delay(self, trim_end, code, vctl, length, name):
         """Stage delay at a code and vctl with the trim held, none or twice the held share, and
-        that share's current, at the corner temperature."""
+        that share's current, at the corner temperature; length is the expected delay."""
         bench = self.stage_bench("trim")
-        length = self.estimate(code, vctl)
         slots = [self.line.tight(code, vctl, length), self.line.tight(code, vctl, length)]
         run = name
         delay = bench.stage_run(run, slots, trim_end=trim_end, checked=True)[1]
@@ -569,15 +588,17 @@ def measure(env, workdir):
     # picked at the ladder's vmid, as the loop bench calibrates
     here = interpolate_temperature(tables, GRID_TEMPS, runs.temp)
     code, vctl, line_gain = lock_point(here, GRID_CODES, ops["vmid_level"])
+    expected = stage_delay(here, GRID_CODES, code, vctl)[0]
     log("converter, trim and detector runs at code %d and vctl %.4f V, where the table gives %.1f ps"
-        % (code, vctl, stage_delay(here, GRID_CODES, code, vctl)[0] / PS))
+        % (code, vctl, expected / PS))
 
     def held_and_detector():
-        delay, share = runs.trim_delay(0, code, vctl, "trim_held")
+        delay, share = runs.trim_delay(0, code, vctl, expected, "trim_held")
         return delay, share, runs.detector(code, vctl, delay, share)
 
     def ends():
-        return runs.trim_delay(1, code, vctl, "trim_zero"), runs.trim_delay(2, code, vctl, "trim_twice")
+        return (runs.trim_delay(1, code, vctl, TRIM_ZERO_SLOT * expected, "trim_zero"),
+                runs.trim_delay(2, code, vctl, expected, "trim_twice"))
 
     (held, share, (pd_zero, pd_slope, pd_repeat)), conv, ((zero, zero_share), (twice, twice_share)) = \
         spice.side_by_side([(held_and_detector,), (runs.converters, vctl), (ends,)], WORKERS)

@@ -324,3 +324,23 @@ def test_detector_charges_missing_edge_fails():
     time, columns, rises, vdd = detector_record(lags, 0.019e-3 * lags, drop=fit.PD_MEASURED[1])
     with pytest.raises(spice.SimulationError):
         fit.detector_charges(time, columns, rises, vdd, balance)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_slots_cover_the_earlier_tables(corner):
+    line = fit.bench_module("line", "line")
+    values = fit.read_params(CASES / ("model_params_%s.txt" % corner))
+    for i, temp in enumerate(fit.GRID_TEMPS):
+        for j, code in enumerate(fit.GRID_CODES):
+            for k, vctl in enumerate(fit.GRID_VCTL):
+                delay = values["stage_ps_t%d_c%d_v%d" % (i, j, k)] * fit.PS
+                slot = line.tight(code, vctl, fit.slot_estimate(code, vctl, temp, corner))
+                assert delay + line.GUARD < slot.high
+
+
+def test_slot_estimate_order():
+    cold = fit.slot_estimate(31, 0.35, -40.0, "ss")
+    assert fit.slot_estimate(31, 0.35, -40.0, "nokit") == cold
+    assert fit.slot_estimate(31, 0.35, 105.0, "ss") < cold
+    assert fit.slot_estimate(31, 0.35, -40.0, "ff") < fit.slot_estimate(31, 0.35, -40.0, "tt") < cold
+    assert fit.slot_estimate(63, 0.27, -40.0, "ss") > fit.slot_estimate(0, 0.43, -40.0, "ss")
