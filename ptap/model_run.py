@@ -13,6 +13,9 @@ WITH_CONTROLLER = ("ptap_model_tb",)
 MAX_JOBS = 2
 # -O1 builds in about the time of Verilator's default -Os and runs the ramp about a third faster.
 OPTIMIZE = "OPT_FAST=-O1 OPT_SLOW=-O0 OPT_GLOBAL=-O1"
+# For a model run of a few hundred cycles only, as the period step. It builds in two
+# thirds of the CPU, and the ramp runs seven times slower on it.
+OPTIMIZE_SHORT = "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0"
 
 # Records the testbenches print: "@kind key=value ...", with exactly these keys in this order.
 RECORDS = {
@@ -54,14 +57,16 @@ def _child(command, log, cwd):
     return os.waitstatus_to_exitcode(status), usage.ru_utime + usage.ru_stime
 
 
-def build(top, workdir, jobs=MAX_JOBS):
-    """Verilate and compile testbench top in workdir; return the binary and the CPU seconds."""
+def build(top, workdir, jobs=MAX_JOBS, short=False):
+    """Verilate and compile testbench top in workdir, unoptimised where only short runs
+    follow; return the binary and the CPU seconds."""
     if not 1 <= jobs <= MAX_JOBS:
         raise ValueError("jobs must be 1 to %d" % MAX_JOBS)
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     objects = workdir / ("obj_" + top)
-    command = ["verilator", "--binary", "--timing", "--assert", "-Wno-fatal", "-j", str(jobs), "-MAKEFLAGS", OPTIMIZE,
+    command = ["verilator", "--binary", "--timing", "--assert", "-Wno-fatal", "-j", str(jobs), "-MAKEFLAGS",
+               OPTIMIZE_SHORT if short else OPTIMIZE,
                "--top-module", top, "-Mdir", str(objects), "-o", top] + [str(path) for path in sources(top)]
     log = workdir / ("build_%s.log" % top)
     try:

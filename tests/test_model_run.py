@@ -145,3 +145,29 @@ def test_sources_put_the_package_first_and_the_controller_last():
 def test_unknown_testbench_fails():
     with pytest.raises(mr.ModelError):
         mr.sources("no_such_tb")
+
+
+# BUILD
+
+@pytest.mark.parametrize("short, level", [(False, "OPT_FAST=-O1"), (True, "OPT_FAST=-O0")])
+def test_build_optimisation(tmp_path, monkeypatch, short, level):
+    commands = []
+
+    def child(command, log, cwd):
+        commands.append(command)
+        binary = tmp_path / "obj_ptap_model_tb" / "ptap_model_tb"
+        binary.parent.mkdir(exist_ok=True)
+        binary.write_text("")
+        return 0, 1.0
+
+    monkeypatch.setattr(mr, "_child", child)
+    mr.build("ptap_model_tb", tmp_path, jobs=1, short=short)
+    flags = commands[0][commands[0].index("-MAKEFLAGS") + 1]
+    assert flags.split()[0] == level
+    assert not any("march" in word for word in commands[0])
+
+
+def test_failed_build_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(mr, "_child", lambda command, log, cwd: (2, 1.0))
+    with pytest.raises(mr.ModelError):
+        mr.build("ptap_model_tb", tmp_path, jobs=1, short=True)
