@@ -151,6 +151,7 @@ def stage_pattern(slots, vdd, load=None, carry_events=()):
                                      for index, name in enumerate(("xdriver", "xstage", "xnext")) for bit in range(6)))
     lines.append(".ic %s" % " ".join("v(tap%d_p)=0 v(tap%d_n)=%g" % (tap, tap, vdd) for tap in range(4)))
     lines.append(".tran 1p %.6g 0 %s uic" % (stop, MAX_STEP))
+    lines.append(".csparam last_fall=%.6g" % (slots[-1].rise + slots[-1].high))
     return "\n".join(lines) + "\n"
 
 

@@ -138,8 +138,14 @@ Cw_next_band4 next_band4 vss {cwire}
 Cw_next_band5 next_band5 vss {cwire}
 
 .options method=trap klu minbreak=0.1p
+.csparam half={vdd/2}
 
+* END OF THE RUN
+* Only the last slot's rising delay is read, so the run ends at the first point after
+* tap1 falls in that slot, which closes its window. The stop time of the .tran line is the
+* slot's scheduled end. A pause leaves the time steps as they were.
 .control
+stop when time > $&last_fall when v(tap1_p) < $&half
 save v(tap1_p) v(tap1_n) v(tap2_p) v(tap2_n) v(vctl) i(Vtrim) v(q2_0) v(q2_1) v(q2_2) v(q2_3) v(q2_4) v(q2_5)
 run
 wrdata line_stage.dat v(tap1_p) v(tap1_n) v(tap2_p) v(tap2_n) v(vctl) i(Vtrim) v(q2_0) v(q2_1) v(q2_2) v(q2_3) v(q2_4) v(q2_5)

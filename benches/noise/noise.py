@@ -216,7 +216,8 @@ def calibrate(decks):
     vmid = VDD / 2
     target = PERIOD / STAGES
     ends = {}
-    # the stop time allows for the stage at ss with twice the wire load (184 ps at code 0)
+    # The stop time allows for the stage at ss with twice the wire load (184 ps at code 0).
+    # The run itself ends at tap3's edge.
     for code, guess in ((0, 200e-12), (63, 560e-12)):
         taps = chain_taps(decks, cal, code, vmid, guess)
         ends[code] = (taps[2] - taps[0]) / 2

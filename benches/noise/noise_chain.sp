@@ -102,10 +102,24 @@ Vstartclamp startclamp 0 PWL(0 {vdd} {clamp} {vdd} {clamp+10p} 0)
 * and left the steering gain unchanged to 0.1 ps/V.
 .options method=trap klu
 .tran 3p {stop} uic
+.csparam edge_at={edge_at}
+.csparam half={vdd/2}
+
+* STOP AT TAP3'S EDGE
+* stop is only a bound for the slowest code. The run pauses once tap3 is low after the
+* reference edge (it can still be high from the uic start), and ends at the first point
+* past its rising edge. The pause keeps the time points of a run to stop, and the tap
+* edges of the steering run at tt moved by under 0.0001 ps.
 .control
 set noaskquit
+save v(tap1_p) v(tap2_p) v(tap3_p)
+stop when time > $&edge_at when v(tap3_p) < $&half
 run
+delete all
+stop when v(tap3_p) > $&half
+resume
 wrdata chain.dat v(tap1_p) v(tap2_p) v(tap3_p)
+rusage all
 echo PTAP_END
 .endc
 .end

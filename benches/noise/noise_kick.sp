@@ -94,8 +94,10 @@ Vstartclamp startclamp 0 PWL(0 {vdd} {clamp} {vdd} {clamp+10p} 0)
 .tran 2p {stop} uic
 .control
 set noaskquit
+save v(tap0_p) v(tap1_p) v(tap2_p) v(tap3_p) v(tap4_p) v(tap5_p) v(tap6_p) v(tap7_p) v(tap8_p) v(tap9_p) v(tap10_p) v(clk_out) v(xline.vhold)
 run
 wrdata kick.dat v(tap0_p) v(tap1_p) v(tap2_p) v(tap3_p) v(tap4_p) v(tap5_p) v(tap6_p) v(tap7_p) v(tap8_p) v(tap9_p) v(tap10_p) v(clk_out) v(xline.vhold)
+rusage all
 echo PTAP_END
 .endc
 .end
