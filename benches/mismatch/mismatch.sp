@@ -131,11 +131,21 @@ Cw_comb comb 0 {cwire}
 .ic v(xline.xconv10.integ)={vhold_start} v(xline.xconv10.steer)={vhold_start}
 
 * TIME STEP
-* The settling rows run at max_step. From fine_from on, Vfine puts a corner every 3.6 ps,
-* and since ngspice restarts at a tenth of the spacing after a corner and at most doubles
-* its step, no step there exceeds 2 ps. Corners every 2 ps would cost twice the points.
-Vfine fine 0 pwl(0 0 3.6p 1 7.2p 0) td={fine_from} r=0
-Rfine fine 0 1meg
+* The settling rows run at max_step. From fine_from on, three 75 GHz sines 60 degrees
+* apart on 1 pF hold ngspice's truncation-error step at 1.8 ps or less, about 600
+* points a ns with next to no rejected points. They start 20 ps early, since the first
+* steps after their start are not yet held. Fewer phases leave the step to swing with
+* the phase, which rejects a point in five, and a source with corners every 3.6 ps
+* takes 1240 points a ns, since ngspice restarts at a tenth of the spacing after a corner.
+Vfine0 fine0 0 sin(0 1 75g {fine_from-20p} 0 0)
+Vfine1 fine1 0 sin(0 1 75g {fine_from-20p} 0 60)
+Vfine2 fine2 0 sin(0 1 75g {fine_from-20p} 0 120)
+Rfine0 fine0 fine0_held 1
+Rfine1 fine1 fine1_held 1
+Rfine2 fine2 fine2_held 1
+Cfine0 fine0_held 0 1p
+Cfine1 fine1_held 0 1p
+Cfine2 fine2_held 0 1p
 .options method=trap
 .tran 2p {stop_at} 0 {max_step} uic
 
