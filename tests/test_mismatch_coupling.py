@@ -212,3 +212,21 @@ def test_schedule_refuses_a_garbled_time_constant(monkeypatch, text):
     monkeypatch.setenv("PTAP_MISMATCH_TIME_CONSTANT", text)
     with pytest.raises(SimulationError):
         load_bench().schedule("correction")
+
+
+def test_a_seed_settles_on_its_own_time_constant(monkeypatch):
+    monkeypatch.delenv("PTAP_MISMATCH_TIME_CONSTANT", raising=False)
+    bench = load_bench()
+    own = bench.schedule("correction", "hazel")
+    common = bench.schedule("correction", "alder")
+    assert own["correct_row"] == bench.HELD_ROWS + 34
+    assert (own["correct_row"] + 1 - (bench.HELD_ROWS + 1)) / bench.SEED_TIME_CONSTANTS["hazel"] >= 8
+    assert common["correct_row"] == bench.HELD_ROWS + 66
+    assert own["recorrect_row"] - own["correct_row"] == common["recorrect_row"] - common["correct_row"]
+    assert own["stop"] < common["stop"]
+
+
+def test_a_stated_time_constant_holds_for_every_seed(monkeypatch):
+    monkeypatch.setenv("PTAP_MISMATCH_TIME_CONSTANT", "7.78")
+    bench = load_bench()
+    assert bench.schedule("correction", "hazel") == bench.schedule("correction", "alder")

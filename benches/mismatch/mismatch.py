@@ -26,6 +26,7 @@ SEARCH_STEP = 0.015        # vctl either side of vmid in the search runs
 HELD_ROWS = 1              # the first edge is slow, so the converters wait one cycle
 RELEASE_AFTER = 0.1e-9     # past the second tap0 edge, as in the loop bench
 TIME_CONSTANT = 7.78       # cycles, converter loop at ss (alder, CI form)
+SEED_TIME_CONSTANTS = {"hazel": 3.95}   # cycles, the larger of the five-seed run's and the CI form's
 SETTLED = 8                # time constants before the first vctl correction
 SETTLE_TIME_CONSTANTS = 8.4   # SETTLED, and 5% for a seed slower than the stated time constant
 RESETTLE_TIME_CONSTANTS = 1.75  # the converters work off the first correction's own step
@@ -168,11 +169,14 @@ def search_point(env, work, seed, vhold, vdd, code, vctl):
     return table[1, -1] - table[1, 0], cpu
 
 
-def stated_time_constant():
-    """Converter time constant in cycles that the schedule follows, PTAP_MISMATCH_TIME_CONSTANT if set."""
+def stated_time_constant(seed=None):
+    """Converter time constant in cycles that the schedule follows, PTAP_MISMATCH_TIME_CONSTANT if set.
+
+    A seed with a time constant of its own settles on it, the others on TIME_CONSTANT.
+    """
     text = os.environ.get("PTAP_MISMATCH_TIME_CONSTANT", "")
     if not text:
-        return TIME_CONSTANT
+        return SEED_TIME_CONSTANTS.get(seed, TIME_CONSTANT)
     try:
         value = float(text)
     except ValueError:
@@ -202,7 +206,7 @@ def coupling(seed, runs):
     return mismatch.coupling(more, less, COUPLING_ROWS), cpu_more + cpu_less
 
 
-def schedule(mode):
+def schedule(mode, seed=None):
     """Rows of the corrections and of the measurement, and the run's timing.
 
     Correction mode steps vctl twice, after the settling rows and again just before the
@@ -210,9 +214,11 @@ def schedule(mode):
     converters, steps vctl once and runs at FINE_STEP throughout.
     """
     if mode == "correction":
-        tau = stated_time_constant()
-        correct_row = HELD_ROWS + mismatch.rows_for(tau, SETTLE_TIME_CONSTANTS)
-        recorrect_row = correct_row + 2 + mismatch.rows_for(tau, RESETTLE_TIME_CONSTANTS, RESETTLE_LEAST)
+        # The settling rows follow the seed's own time constant. The resettling rows stay on
+        # the common one, so every seed is measured as far from its first correction.
+        correct_row = HELD_ROWS + mismatch.rows_for(stated_time_constant(seed), SETTLE_TIME_CONSTANTS)
+        recorrect_row = correct_row + 2 + mismatch.rows_for(stated_time_constant(), RESETTLE_TIME_CONSTANTS,
+                                                            RESETTLE_LEAST)
         first_measured = recorrect_row + 2
     else:
         correct_row = HELD_ROWS + HELD_SETTLE_ROWS
@@ -235,7 +241,7 @@ def schedule(mode):
 
 
 def main_run(env, work, seed, mode, vhold, vdd, code, vctl, gain):
-    plan = schedule(mode)
+    plan = schedule(mode, seed)
     values = base_values(vhold, code, vctl, plan["stop"])
     values.update({name: plan[name] for name in ("release", "correct_at", "recorrect_at", "walk_rows", "max_step")})
     values["line_gain"] = gain
@@ -253,7 +259,7 @@ def check_reading(seed, mode, name, deck, waves):
 
 
 def analyse(work, seed, mode, vdd, output, time, waves, cpu):
-    plan = schedule(mode)
+    plan = schedule(mode, seed)
     table = tap_table(time, waves, vdd)
     errors = mismatch.line_delay_errors(table, PERIOD)
     spans = mismatch.intervals(table)
@@ -350,13 +356,14 @@ def main():
     write_drawn(work / "nominal", blocks, nominal)
     vhold = hold_level(env, work)
     log("mid-scale hold level %.4f V, %d parallel workers" % (vhold, max(1, min(WORKERS, 10))))
-    if "correction" in modes:
-        plan = schedule("correction")
-        resettle = plan["recorrect_row"] - plan["correct_row"] - 2
-        log("converter time constant taken as %.2f cycles: %d settle rows, %d resettle rows"
-            % (stated_time_constant(), plan["correct_row"] - HELD_ROWS, resettle))
-    for mode in modes:
-        log("%s runs simulate %.1f ns each" % (mode, schedule(mode)["stop"] * 1e9))
+    for seed in seeds:
+        if "correction" in modes:
+            plan = schedule("correction", seed)
+            resettle = plan["recorrect_row"] - plan["correct_row"] - 2
+            log("%s: converter time constant taken as %.2f cycles: %d settle rows, %d resettle rows"
+                % (seed, stated_time_constant(seed), plan["correct_row"] - HELD_ROWS, resettle))
+        for mode in modes:
+            log("%s %s run simulates %.1f ns" % (seed, mode, schedule(mode, seed)["stop"] * 1e9))
     cpu = {}
 
     # Band code on the nominal line
