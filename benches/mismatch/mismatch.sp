@@ -133,10 +133,11 @@ Cw_comb comb 0 {cwire}
 * TIME STEP
 * The settling rows run at max_step. From fine_from on, three 75 GHz sines 60 degrees
 * apart on 1 pF hold ngspice's truncation-error step at 1.8 ps or less, about 600
-* points a ns with next to no rejected points. They start 20 ps early, since the first
-* steps after their start are not yet held. Fewer phases leave the step to swing with
-* the phase, which rejects a point in five, and a source with corners every 3.6 ps
-* takes 1240 points a ns, since ngspice restarts at a tenth of the spacing after a corner.
+* points a ns with next to no rejected points, and the bench fails a run with a step
+* over 2 ps there. The sines start 20 ps early, since the first steps after their start
+* are not yet held. Two phases let the step swing with the phase and reject a point in
+* five, and a source with corners every 3.6 ps takes 1240 points a ns, since ngspice
+* restarts at a tenth of the spacing after a corner.
 Vfine0 fine0 0 sin(0 1 75g {fine_from-20p} 0 0)
 Vfine1 fine1 0 sin(0 1 75g {fine_from-20p} 0 60)
 Vfine2 fine2 0 sin(0 1 75g {fine_from-20p} 0 120)
