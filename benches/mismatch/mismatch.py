@@ -34,7 +34,7 @@ RESETTLE_LEAST = 4         # rows the second correction's readings need
 HELD_SETTLE_ROWS = 4       # the held line still drifts by about 1 ps a cycle after power-up
 MEASURED_ROWS = 2          # whole reference cycles of clk_out periods
 CORRECT_AFTER = 0.15       # of a period after the tap10 edge
-STOP_AFTER = 0.3           # of a period after the last measured row
+STOP_AFTER = 0.1           # of a period after the last measured row, whose last edge comes 40 ps in
 FINE_BEFORE = 0.25         # of a period of fine time points before the first measured row
 FINE_STEP = 2e-12
 MAX_STEP = 4e-12           # settling rows of the correction run
@@ -189,7 +189,7 @@ def stated_time_constant(seed=None):
 def coupling_run(env, work, seed, vhold, vdd, code, vctl, move):
     """Held run with converter 1's steering gate moved by move, at the seed's vctl."""
     name = "steer_%+.0fmv" % (move * 1e3)
-    stop = FIRST_EDGE + (max(COUPLING_ROWS) + 1.25) * PERIOD
+    stop = FIRST_EDGE + (max(COUPLING_ROWS) + 1 + STOP_AFTER) * PERIOD
     values = base_values(vhold, code, vctl, stop)
     values["steer_move"] = move
     _, time, waves, cpu = line_run(env, work / seed / "moved", name, values)
