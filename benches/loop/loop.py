@@ -20,6 +20,7 @@ FIRST_EDGE = 0.5e-9        # after the uic power-up has settled
 EDGE = 30e-12              # reference edge, 0 to 100%
 SOURCE_OHMS = 500
 HALF = 0.5                 # of vdd, for every crossing
+ENDED = 0.9                # of vdd, where a calibration run may stop after its last edge
 START_ERROR = 45e-12       # settling run's preset phase error; its first cycle reads 31 to 33 ps at 40
 SETTLE_MIN_CYCLES = 40
 SETTLE_TIME_CONSTANTS = 6  # the settling run lasts at least 6/K cycles
@@ -40,12 +41,18 @@ CODE_BITS = 6
 STAGES = 10
 WINDOW = (0.27, 0.43)      # vctl range that band search and tracking may use
 SETTLED_PS = 0.25
+# The behavioural line's fit stops once it is this close at every calibration point. At ff
+# two steps left 0.008 ps and a third 0.001 ps, against the 0.5 ps it must meet.
+FIT_CLOSE = 0.01e-12
 SMALL_SIGNAL = 10e-12
 LOCK_WINDOW = 20e-12
 WORST_CSCALE = 0.85
 DRIVER_OHMS = 1000         # controller outputs, a small kit gate
 SPUR_TAIL = PERIOD / 4     # run time after the last reference edge
 MAX_STEP = 2e-12           # 100 points a stage interval
+# At ff the transistor run stops at 2 ps 67 ps after the second reference edge, as the
+# late sampler's latch resolves, with conv_en held or moved and with the reference edges
+# moved by 0.24 ps, so run_fine goes on to FINE_STEP there.
 FINE_STEP = 1e-12
 # The reference breakpoints sit off the whole-picosecond grid. On it, the ff settling
 # run stopped with a time step too small on ref_in just after the second edge.
@@ -56,6 +63,7 @@ PROGRESS = os.environ.get("PTAP_PROGRESS")
 # correction can be read without them (R37). CI runs correction.
 MODE = os.environ.get("PTAP_LOOP_MODE", "correction")
 END_STATE = "* state prints"  # the line in loop_settle.sp that the bench replaces
+BREAKPOINT = "* breakpoint"    # the line before run in loop_calibrate.sp
 
 
 def cpu_seconds():
@@ -87,12 +95,13 @@ class Decks:
         includes += [ROOT / "spice" / name for name in ("ptap_line.sp", "ptap_top.sp", "ptap_behline.sp")]
         (self.work / "signoff.inc").write_text("".join(".include %s\n" % path for path in includes))
 
-    def run(self, deck, name, params=None, stimulus="", prints=""):
+    def run(self, deck, name, params=None, stimulus="", prints="", breakpoint=""):
         text = (BENCHES / (deck + ".sp")).read_text()
-        if prints:
-            if END_STATE not in text:
-                raise spice.SimulationError("%s has no line '%s'" % (deck, END_STATE))
-            text = text.replace(END_STATE, prints.rstrip("\n"))
+        for line, lines in ((END_STATE, prints), (BREAKPOINT, breakpoint)):
+            if lines:
+                if line not in text:
+                    raise spice.SimulationError("%s has no line '%s'" % (deck, line))
+                text = text.replace(line, lines.rstrip("\n"))
         for key, value in (params or {}).items():
             pattern = re.compile(r"^(\.param\s.*?\b%s\s*=\s*)(\S+)" % re.escape(key), re.M)
             text, count = pattern.subn(lambda match: match.group(1) + "%.9g" % value, text)
@@ -110,16 +119,16 @@ class Decks:
             raise spice.SimulationError("%s writes %d wrdata files" % (deck, count))
         return spice.run_timed(text, name, self.work)
 
-    def run_fine(self, deck, name, params, stimulus, prints=""):
+    def run_fine(self, deck, name, params, stimulus, prints="", breakpoint=""):
         """Run at the bench's step, and once more at half of it if ngspice stops on its step."""
         try:
-            return self.run(deck, name, dict(params, maxstep=MAX_STEP), stimulus, prints)
+            return self.run(deck, name, dict(params, maxstep=MAX_STEP), stimulus, prints, breakpoint)
         except spice.SimulationError as exc:
             if not spice.stopped_on_step(self.work, name, exc):
                 raise
             log("%s: ngspice stopped with a time step too small; run again at a %g ps maximum step"
                 % (name, FINE_STEP * 1e12))
-            return self.run(deck, name, dict(params, maxstep=FINE_STEP), stimulus, prints)
+            return self.run(deck, name, dict(params, maxstep=FINE_STEP), stimulus, prints, breakpoint)
 
     def data(self, name):
         """The waveforms of the run of that name."""
@@ -249,7 +258,9 @@ def calibrate(decks, start):
 
     def run(code, vctl, stop, name, taps):
         stimulus = controls + band_sources(code) + reference([FIRST_EDGE], stop) + latch_ic(code) + start
-        _, cpu = decks.run_fine("loop_calibrate", name, {"vc": vctl, "stop": stop}, stimulus)
+        # the run ends once the last tap it measures has risen, so stop is only a bound
+        breakpoint = "stop when time > %.6g when v(xtop.tap%d_p) > %.6g\n" % (FIRST_EDGE, max(taps), ENDED * vdd)
+        _, cpu = decks.run_fine("loop_calibrate", name, {"vc": vctl, "stop": stop}, stimulus, breakpoint=breakpoint)
         seconds.append(cpu)
         t, columns = decks.data(name)
         times = {}
@@ -346,7 +357,9 @@ def behavioural_delays(decks, coefficients, points):
     decks.run("loop_behfit", "behfit", params)
     t, columns = decks.data("behfit")
     vdd = spice.parameter("vdd", 0.7)
-    start = measure.edges(t, columns[:, 0], HALF * vdd)[2]
+    # The first edge sees the ramps' operating point and arrives up to 0.9 ps early.
+    # From the second edge on, the delays agree within 0.0001 ps.
+    start = measure.edges(t, columns[:, 0], HALF * vdd)[1]
     delays = []
     for column in range(1, 4):
         out = measure.edges(t, columns[:, column], HALF * vdd)
@@ -371,15 +384,18 @@ def fit_behavioural(decks, cal):
     steps = np.array([5e-12, 0.05 * a1, 1e-9])
     for _ in range(3):
         residual = behavioural_delays(decks, guess, points) - targets
+        if np.all(np.abs(residual) < FIT_CLOSE):
+            break
         jacobian = np.empty((3, 3))
         for column in range(3):
             moved = guess.copy()
             moved[column] += steps[column]
             jacobian[:, column] = (behavioural_delays(decks, moved, points) - targets - residual) / steps[column]
         guess = guess - np.linalg.solve(jacobian, residual)
-    residual = behavioural_delays(decks, guess, points) - targets
+    else:
+        residual = behavioural_delays(decks, guess, points) - targets
     log("behavioural line fitted: %s ps from the transistor line at the calibration points"
-        % ", ".join("%.2f" % r for r in residual * 1e12))
+        % ", ".join("%.3f" % r for r in residual * 1e12))
     if np.any(np.abs(residual) > 0.5e-12):
         raise spice.SimulationError("behavioural line does not fit the transistor line")
     return guess

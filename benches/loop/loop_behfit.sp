@@ -15,7 +15,7 @@ X1 in a1 a2 a3 a4 a5 a6 a7 a8 a9 out1 vctl1 vdd 0 ptap_behline_tapped a0={a0} a1
 X2 in b1 b2 b3 b4 b5 b6 b7 b8 b9 out2 vctl2 vdd 0 ptap_behline_tapped a0={a0} a1={a1} a2={a2}
 X3 in c1 c2 c3 c4 c5 c6 c7 c8 c9 out3 vctl3 vdd 0 ptap_behline_tapped a0={a0} a1={a1} a2={a2}
 
-.tran 2p 8n
+.tran 2p 6n
 .control
 set noaskquit
 run
