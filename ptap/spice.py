@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -21,6 +22,15 @@ def environment():
     if missing:
         raise SimulationError("not run by signoff: %s unset" % ", ".join(missing))
     return {name: os.environ[name] for name in names}
+
+
+def bench_cpu():
+    """User and system seconds of this process and of every child it has waited for."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
 
 
 def corner():

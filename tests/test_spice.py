@@ -118,3 +118,11 @@ def test_set_params_refuses_a_missing_or_repeated_param():
 def test_set_params_takes_whole_names():
     text = spice.set_params(".param first_edge=1n edge=20p\n", {"edge": 3e-11})
     assert text == ".param first_edge=1n edge=3e-11\n"
+
+
+def test_bench_cpu_counts_a_waited_child():
+    import subprocess
+    import sys
+    before = spice.bench_cpu()
+    subprocess.run([sys.executable, "-c", "sum(range(3000000))"], check=True)
+    assert spice.bench_cpu() > before

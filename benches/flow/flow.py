@@ -2,6 +2,7 @@ import json
 import math
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -156,6 +157,8 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+        print("flow bench: cpu %.1f s" % sum(u.ru_utime + u.ru_stime for u in used), file=sys.stderr)
     except BenchError as error:
         print("flow bench: %s" % error, file=sys.stderr)
         sys.exit(1)

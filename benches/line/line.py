@@ -671,6 +671,7 @@ def serving_sweep(bench, delay):
 if __name__ == "__main__":
     try:
         main()
+        print("line bench: cpu %.1f s" % spice.bench_cpu(), file=sys.stderr)
     except (spice.SimulationError, ValueError, KeyError, IndexError) as exc:
         print("line bench failed: %s" % exc, file=sys.stderr)
         sys.exit(1)

@@ -177,6 +177,8 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+        print("logic bench: cpu %.1f s" % sum(u.ru_utime + u.ru_stime for u in used), file=sys.stderr)
     except BenchError as error:
         print("logic bench: %s" % error, file=sys.stderr)
         sys.exit(1)

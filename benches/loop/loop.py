@@ -589,7 +589,7 @@ def model_parameters(env, decks):
     values = model_fit.measure(env, folder / "fit")
     params = (folder / "model_params.txt").resolve()
     model_fit.write_params(values, params)
-    binary, build_cpu = model_run.build(MODEL_TOP, folder, jobs=1)
+    binary, build_cpu = model_run.build(MODEL_TOP, folder, jobs=1, short=True)
     cpu = sum(values.cpu.values()) + build_cpu
     log("model: block fits and build, cpu %.0f s" % cpu)
     return {"params": params, "binary": binary, "folder": folder, "cpu": cpu}

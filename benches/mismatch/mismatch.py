@@ -531,6 +531,7 @@ def report(results, search, couplings, seeds, modes, code, cpu, wall):
 if __name__ == "__main__":
     try:
         main()
+        print("mismatch bench: cpu %.1f s" % spice.bench_cpu(), file=sys.stderr)
     except (spice.SimulationError, ValueError, KeyError) as error:
         print("mismatch bench failed: %s" % error, file=sys.stderr)
         sys.exit(1)
