@@ -12,6 +12,73 @@ repeated at a finer step is counted once. Where an entry gives CI's total CPU,
 it is the user and system time that ``time`` reports for the whole of
 ``.ci/run``.
 
+Landed tree with the crossings and the flow
+-------------------------------------------
+
+``time bash .ci/run`` on a clean clone of 0693b5f, the landed tree after the
+crossings, the flow and the datasheet.
+
+48.7 minutes of wall time and 226 CPU minutes (user and system), SIGNOFF OPEN,
+spec 23 of 25, faults 4 of 4. A machine of two cores would need at least 113
+minutes for it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU (s)
+   * - loop, tt, ss, ff
+     - 1987, 2255, 2517 (transistor run 702, 691, 1320, the ff one again at
+       1 ps after ngspice stopped on its 2 ps step; calibration about 260;
+       the two held states about 170; the model's block fits, build and step
+       about 300)
+   * - mismatch, seed hazel, both modes
+     - 1913 (correction 1283)
+   * - noise, three corners
+     - about 950
+   * - model, three corners
+     - about 800
+   * - line, six points
+     - about 620
+   * - faults, four patched copies
+     - 444 s of wall
+
+The flow bench, run alone on the same tree (``signoff sim signoff/ptap.toml
+flow``), took 590 CPU s and 384 s of wall time, 360 CPU s of it in the detailed
+router; the logic bench took 57 CPU s. The flow and logic faults rerun them.
+
+Crossings and datasheet
+-----------------------
+
+``.ci/run`` on a clean clone of 33c9049, recorded in 1dc8096.
+
+About 39 minutes, SIGNOFF OPEN with exit 0: spec 23 of 25 items passed, and
+the two failures (``jitter_pp`` 19.20 ps and ``mismatch_correction`` 3.14 ps
+at ss) were on ``signoff/pending``. Faults 4 of 4 passed (363 s).
+``model_agreement`` read 8.6, 12.8 and 16.3% at tt, ss and ff, and the three
+flow rows were met.
+
+Detector 10 on stage 10's node
+------------------------------
+
+``.ci/run`` on a clean clone of 8cd121a, the commit that moved detector 10
+onto stage 10's diode node.
+
+43.6 minutes (2614 s), SIGNOFF OPEN with exit 0. Every row that failed was on
+``signoff/pending`` (``model_agreement`` at ss, ``jitter_pp``,
+``mismatch_correction`` and the three flow rows), faults 3 of 3. The
+specification's benches took 2288 s of wall time, set by the loop at ff (2185
+s, its transistor run again at 1 ps after ngspice stopped on its step at 2 ps)
+and at ss (2009 s), and the faults 317 s. The run before it, of the commit that
+first printed the step rows from the best single exponential, took 38.3
+minutes and ended SIGNOFF OPEN too. The run before that, on the commit that
+repaired the converters, ended SIGNOFF FAIL (37.9 minutes), on
+``mismatch_correction`` before it was put on ``signoff/pending`` and on the
+three step rows, which printed no figure while the corrections gave no single
+decay. The run on record for the commit after it (42.8 minutes, exit 2) also
+failed the pending row of the stretch row ``fallback_ratio``, which has none
+now because a missed stretch row does not fail.
+
 Controller and model
 --------------------
 

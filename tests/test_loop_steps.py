@@ -12,43 +12,6 @@ loop = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(loop)
 
 
-# CALIBRATION BREAKPOINT
-
-class Written(loop.Decks):
-    def __init__(self, work):
-        self.work = Path(work)
-
-
-def deck_text(monkeypatch, tmp_path, deck, **lines):
-    written = {}
-
-    def run_timed(text, name, work):
-        written["text"] = text
-        return "", 0.0
-
-    monkeypatch.setattr(spice, "run_timed", run_timed)
-    Written(tmp_path).run(deck, "run", {}, "* stimulus\n", **lines)
-    return written["text"]
-
-
-def test_breakpoint_goes_before_run(monkeypatch, tmp_path):
-    line = "stop when time > 5e-10 when v(xtop.tap3_p) > 0.63"
-    text = deck_text(monkeypatch, tmp_path, "loop_calibrate", breakpoint=line + "\n")
-    control = text[text.index(".control"):].splitlines()
-    assert control.index(line) == control.index("run") - 1
-    assert loop.BREAKPOINT not in text
-
-
-def test_no_breakpoint_leaves_the_comment(monkeypatch, tmp_path):
-    text = deck_text(monkeypatch, tmp_path, "loop_calibrate")
-    assert "stop when" not in text
-
-
-def test_breakpoint_in_a_deck_without_the_line_fails(monkeypatch, tmp_path):
-    with pytest.raises(spice.SimulationError):
-        deck_text(monkeypatch, tmp_path, "loop_transistor", breakpoint="stop when time > 1e-9\n")
-
-
 # BEHAVIOURAL LINE FIT
 
 CAL = {"points": [(0.34, 2.30e-9), (0.36, 2.10e-9), (0.37, 2.00e-9)],

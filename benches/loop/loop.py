@@ -20,7 +20,6 @@ FIRST_EDGE = 0.5e-9        # after the uic power-up has settled
 EDGE = 30e-12              # reference edge, 0 to 100%
 SOURCE_OHMS = 500
 HALF = 0.5                 # of vdd, for every crossing
-ENDED = 0.9                # of vdd, where a calibration run may stop after its last edge
 START_ERROR = 45e-12       # settling run's preset phase error; its first cycle reads 31 to 33 ps at 40
 SETTLE_MIN_CYCLES = 40
 SETTLE_TIME_CONSTANTS = 6  # the settling run lasts at least 6/K cycles
@@ -63,7 +62,6 @@ PROGRESS = os.environ.get("PTAP_PROGRESS")
 # correction can be read without them (R37). CI runs correction.
 MODE = os.environ.get("PTAP_LOOP_MODE", "correction")
 END_STATE = "* state prints"  # the line in loop_settle.sp that the bench replaces
-BREAKPOINT = "* breakpoint"    # the line before run in loop_calibrate.sp
 
 
 def cpu_seconds():
@@ -95,13 +93,12 @@ class Decks:
         includes += [ROOT / "spice" / name for name in ("ptap_line.sp", "ptap_top.sp", "ptap_behline.sp")]
         (self.work / "signoff.inc").write_text("".join(".include %s\n" % path for path in includes))
 
-    def run(self, deck, name, params=None, stimulus="", prints="", breakpoint=""):
+    def run(self, deck, name, params=None, stimulus="", prints=""):
         text = (BENCHES / (deck + ".sp")).read_text()
-        for line, lines in ((END_STATE, prints), (BREAKPOINT, breakpoint)):
-            if lines:
-                if line not in text:
-                    raise spice.SimulationError("%s has no line '%s'" % (deck, line))
-                text = text.replace(line, lines.rstrip("\n"))
+        if prints:
+            if END_STATE not in text:
+                raise spice.SimulationError("%s has no line '%s'" % (deck, END_STATE))
+            text = text.replace(END_STATE, prints.rstrip("\n"))
         for key, value in (params or {}).items():
             pattern = re.compile(r"^(\.param\s.*?\b%s\s*=\s*)(\S+)" % re.escape(key), re.M)
             text, count = pattern.subn(lambda match: match.group(1) + "%.9g" % value, text)
@@ -119,16 +116,16 @@ class Decks:
             raise spice.SimulationError("%s writes %d wrdata files" % (deck, count))
         return spice.run_timed(text, name, self.work)
 
-    def run_fine(self, deck, name, params, stimulus, prints="", breakpoint=""):
+    def run_fine(self, deck, name, params, stimulus, prints=""):
         """Run at the bench's step, and once more at half of it if ngspice stops on its step."""
         try:
-            return self.run(deck, name, dict(params, maxstep=MAX_STEP), stimulus, prints, breakpoint)
+            return self.run(deck, name, dict(params, maxstep=MAX_STEP), stimulus, prints)
         except spice.SimulationError as exc:
             if not spice.stopped_on_step(self.work, name, exc):
                 raise
             log("%s: ngspice stopped with a time step too small; run again at a %g ps maximum step"
                 % (name, FINE_STEP * 1e12))
-            return self.run(deck, name, dict(params, maxstep=FINE_STEP), stimulus, prints, breakpoint)
+            return self.run(deck, name, dict(params, maxstep=FINE_STEP), stimulus, prints)
 
     def data(self, name):
         """The waveforms of the run of that name."""
@@ -258,9 +255,7 @@ def calibrate(decks, start):
 
     def run(code, vctl, stop, name, taps):
         stimulus = controls + band_sources(code) + reference([FIRST_EDGE], stop) + latch_ic(code) + start
-        # the run ends once the last tap it measures has risen, so stop is only a bound
-        breakpoint = "stop when time > %.6g when v(xtop.tap%d_p) > %.6g\n" % (FIRST_EDGE, max(taps), ENDED * vdd)
-        _, cpu = decks.run_fine("loop_calibrate", name, {"vc": vctl, "stop": stop}, stimulus, breakpoint=breakpoint)
+        _, cpu = decks.run_fine("loop_calibrate", name, {"vc": vctl, "stop": stop}, stimulus)
         seconds.append(cpu)
         t, columns = decks.data(name)
         times = {}

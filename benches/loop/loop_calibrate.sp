@@ -36,7 +36,6 @@ Vstartclamp startclamp 0 PWL(0 {vdd} {clamp} {vdd} {clamp+10p} 0)
 .tran {maxstep} {stop} uic
 .control
 set noaskquit
-* breakpoint
 run
 wrdata calibrate.dat v(xtop.tap0_p) v(xtop.tap1_p) v(xtop.tap3_p) v(xtop.tap10_p)
 echo PTAP_END
