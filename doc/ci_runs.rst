@@ -12,6 +12,47 @@ repeated at a finer step is counted once. Where an entry gives CI's total CPU,
 it is the user and system time that ``time`` reports for the whole of
 ``.ci/run``.
 
+Calibration stopped at its start-up level
+-----------------------------------------
+
+``time bash .ci/run`` on a clean clone of 4525843, the commit with the cuts of
+the fit, noise, line, mismatch and loop benches.
+
+48.6 minutes of wall time and 167 CPU minutes (164.5 user, 2.5 system),
+SIGNOFF FAIL with exit 2: the loop bench at tt and ss stopped in its
+calibration (``doc/failures/loop-calibration-stop-early.md``), so eight loop
+rows gave no figure there and those two runs took little CPU. Every other row
+read as on ``signoff/pending`` or met, and faults 4 of 4 passed (437 s). The
+CPU of each bench, as it printed it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU (s)
+   * - loop, ff
+     - 2609 (calibration 205, settling 353, transistor 1490 with its 1 ps
+       rerun, model 212)
+   * - mismatch, seed hazel, both modes
+     - 1685
+   * - noise, tt, ss, ff
+     - 346, 339, 345
+   * - model, tt, ss, ff
+     - 212, 238, 241
+   * - line, tt, ss, ff at -40 and 105 C
+     - 100, 96, 111, 103, 90, 84
+   * - flow
+     - 513
+   * - logic
+     - 51
+
+The same benches read less CPU when the machine is quiet: the line point at tt
+and -40 C took 65 s and the noise bench at tt 262 s beside one other run, and
+the loop at ff read 2609 s here against 2517 s in the CI of 0693b5f, where it
+had no cut. Eight benches at once, with the loop and the fits running two
+ngspice each, put the load at 13 on 8 cores in the first 15 minutes, so much of
+what the cuts saved was lost to the machine's contention.
+
 Landed tree with the crossings and the flow
 -------------------------------------------
 
