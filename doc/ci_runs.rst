@@ -12,6 +12,54 @@ repeated at a finer step is counted once. Where an entry gives CI's total CPU,
 it is the user and system time that ``time`` reports for the whole of
 ``.ci/run``.
 
+Cuts of the fit, noise, line, mismatch and loop benches
+-------------------------------------------------------
+
+``time bash .ci/run`` on a clean clone of ce38dd0 (empty HOME, 8 cores).
+
+49.8 minutes of wall time and 226.3 CPU minutes (223.5 user, 2.9 system),
+SIGNOFF OPEN with exit 0: spec 23 of 25 items (2472 s), the two failures
+``jitter_pp`` (19.397 ps) and ``mismatch_correction`` (3.143 ps) at ss on
+``signoff/pending``, and faults 4 of 4 (505 s). The CPU of each bench, as it
+printed it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU (s)
+   * - loop, tt, ss, ff
+     - 1977, 2324, 2581 (transistor run 759, 764, 1429 with the ff 1 ps
+       rerun; settling 464, 765, 322; calibration 286, 267, 274; model 208,
+       223, 238); wall 1822, 2144, 2362
+   * - mismatch, seed hazel, both modes
+     - 1575
+   * - noise, tt, ss, ff
+     - 326, 312, 325
+   * - model, tt, ss, ff
+     - 242, 223, 231
+   * - line, tt, ss, ff at -40 and 105 C
+     - 87, 91, 99, 96, 81, 83
+   * - flow
+     - 509
+   * - logic
+     - 47
+
+The benches' sum is 11208 CPU s, and the faults about 1800 more. Against the
+CI of 0693b5f the mismatch bench fell from 1913 to 1575 s and the line points
+from about 620 to 537 s, the noise bench stayed near 960 s, and the loop rose
+from 6759 to 6882 s, with its calibration and held states as before and its
+transistor runs 60 to 110 s each longer on the loaded machine. Every row read
+as in that CI within its wiggle, or as its bench's record explains (the
+mismatch jitter 19.397 against 19.198 ps, the model rows), but three loop
+figures at tt: K off the
+settling run's 11.0% against 13.2%, the model's error 6.5% against 8.6%, and
+the drift before the step +0.077 against +0.084 ps a cycle. The settling
+run's K (0.0962) and the static error (-1.693 ps) are unchanged, so the
+transistor run starts from a slightly different state since the behavioural
+line is fitted on its second edge and its fit stops within 0.01 ps, and the K
+fitted on the corrections moves with that drift (R36).
+
 Calibration stopped at its start-up level
 -----------------------------------------
 

@@ -156,24 +156,23 @@ on one output period.
      - Fallback
      - Limit
    * - peak-to-peak period jitter at 5 GHz (ps)
-     - 19.20
+     - 19.40
      - 24.95
      - 14, correction
    * - rms difference between the ten output periods (ps)
-     - 4.92
+     - 4.97
      - 7.00
      - 0.8 budget, correction
    * - first reference spur from both edges (dBc)
-     - -29.8
+     - -30.0
      - -24.8
      -
    * - line delay error after the vctl correction (ps)
-     - 0.23
+     - 0.07
      - 3.14
      - 3
 
-These come from ``signoff sim signoff/ptap.toml mismatch --corner ss`` on this
-tree: the line, converters, detectors, combiner and buffer with fixed-seed
+These come from the mismatch bench in CI of ce38dd0: the line, converters, detectors, combiner and buffer with fixed-seed
 threshold offsets (12 mV on one fin, over the root of the fin count) on every
 device and on the converters, seed hazel, the worst of the five seeds that
 ``make mismatch`` runs. Over the five seeds the jitter in correction mode was
@@ -181,10 +180,10 @@ device and on the converters, seed hazel, the worst of the five seeds that
 jitter row is not met, because the converters leave 4.9 ps rms between
 intervals where the budget is 0.8 ps (their integrators' DC gain is about 30 at
 ss, against the 100 the design needs). The fallback over correction ratio, a
-stretch row of at least 2, is 1.30.
+stretch row of at least 2, is 1.29.
 
-With nominal matching the loop bench's reference spur is -50.4, -36.4 and
--56.6 dBc at tt, ss and ff. With mismatch the spur follows the rms difference
+With nominal matching the loop bench's reference spur is -50.3, -36.4 and
+-56.5 dBc at tt, ss and ff. With mismatch the spur follows the rms difference
 between the output periods. For ten intervals with independent errors of rms
 sigma, the expected power of the first sideband is
 
@@ -283,11 +282,9 @@ Performance
 -----------
 
 Every row of the specification and the project's own rows, at each corner
-they apply to. "CI" is the CI run of the commit that moved detector 10 onto
-stage 10's diode node. The loop and mismatch figures are from ``signoff sim``
-runs of this tree's circuits (``benches/loop/runs.rst``,
-``benches/mismatch/runs.rst``), and the flow figures from
-``signoff sim signoff/ptap.toml flow`` (``doc/flow.rst``). The flow's setup and
+they apply to. "CI" is ``.ci/run`` on a clean clone of ce38dd0
+(``doc/ci_runs.rst``), and every figure below without another run named is
+from it. The ripple figures come from ``make ripple``, outside CI. The flow's setup and
 hold slack are the worse of its slow and fast library corners.
 
 .. list-table::
@@ -322,49 +319,49 @@ hold slack are the worse of its slow and fast library corners.
      - 1
      - 1
      - 1
-     - loop bench
+     - loop bench, CI
      - schematic
    * - step_gain_agreement: K on the period step off the settling run's (%, at most 20)
-     - 13.2
+     - 11.0
      - 11.8
-     - 6.3
-     - loop bench
+     - 6.6
+     - loop bench, CI
      - schematic
    * - step_residual: rms residual of one exponential (ps, at most 0.1)
      - 0.028
      - 0.014
      - 0.085
-     - loop bench
+     - loop bench, CI
      - schematic
    * - static_phase_error (ps, at most 15)
      - 1.69
      - 4.08
      - 3.82
-     - loop bench
+     - loop bench, CI
      - schematic
    * - ref_spur, nominal matching (dBc, at most -35)
-     - -50.4
+     - -50.3
      - -36.4
-     - -56.6
-     - loop bench
+     - -56.5
+     - loop bench, CI
      - schematic
    * - power at 5 GHz (mW, at most 20, tt)
      - 0.41
      - 0.35
      - 0.52
-     - loop bench
+     - loop bench, CI
      - schematic
    * - model_agreement: model against transistors on the period step (%, at most 20)
-     - 8.4
-     - 12.9
-     - 16.3
+     - 6.5
+     - 12.7
+     - 16.4
      - loop bench, model part on its transistor records
      - model and schematic
    * - jitter_pp: period jitter with mismatch after trim (ps, at most 14, ss)
      -
-     - 19.20, not met
+     - 19.40, not met
      -
-     - mismatch bench, seed hazel
+     - mismatch bench, seed hazel, CI
      - schematic
    * - random_jitter, 10 kHz to 100 MHz (ps rms, at most 4)
      - 3.63
@@ -374,14 +371,14 @@ hold slack are the worse of its slow and fast library corners.
      - estimate
    * - lock_time from reset with band search, 400 and 500 MHz, longer (ns, at most 2000)
      - 1014
-     - 996
+     - 994
      - 1251
      - model bench, CI
      - model
    * - drift_phase_error through -40 to 105 C in 200 us and back (ps, at most 25)
-     - 0.55
-     - 1.09
-     - 0.66
+     - 0.56
+     - 1.14
+     - 0.68
      - model bench, CI
      - model
    * - drift_lock_loss: loss-of-lock flags in the ramp (at most 0)
@@ -391,9 +388,9 @@ hold slack are the worse of its slow and fast library corners.
      - model bench, CI
      - model
    * - loop_bandwidth at the worst K, C at cscale 0.85 (MHz, at most 25)
-     - 14.46
-     - 13.17
-     - 14.56
+     - 14.34
+     - 13.18
+     - 14.51
      - model bench, CI
      - model
    * - logic_bench failures, logic_reset unknown outputs (at most 0 each)
@@ -406,31 +403,31 @@ hold slack are the worse of its slow and fast library corners.
      - 0, 5.913, 0.024
      -
      -
-     - flow bench
+     - flow bench, CI
      - routed controller
    * - mismatch_settle: converter time constants before the vctl correction (at least 8, ss)
      -
-     - 17.2
+     - 8.85
      -
-     - mismatch bench
+     - mismatch bench, CI
      - schematic
    * - mismatch_correction: line delay error after the vctl correction (ps, at most 3, ss)
      -
      - 3.14, not met
      -
-     - mismatch bench, seed hazel, fallback
+     - mismatch bench, seed hazel, fallback, CI
      - schematic
    * - mismatch_coupling: K/(1 - 0.9 c) (at most 0.25, ss)
      -
      - 0.243
      -
-     - mismatch bench
+     - mismatch bench, CI
      - schematic
    * - fallback_ratio, stretch (at least 2, ss)
      -
-     - 1.30
+     - 1.29
      -
-     - mismatch bench
+     - mismatch bench, CI
      - schematic
    * - ripple_jitter, stretch: 10 mV at 50 MHz on vdd, loop open (ps, at most 3)
      - 7.76
