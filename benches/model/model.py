@@ -1,5 +1,4 @@
 import os
-import resource
 import shutil
 import sys
 import time
@@ -31,18 +30,12 @@ def log(text):
     print(text, flush=True)
 
 
-def own_cpu():
-    usage = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime + children.ru_utime + children.ru_stime
-
-
 # PARAMETERS
 
 def parameters(env, workdir):
     """The corner's parameter file, from the block fits unless PTAP_MODEL_PARAMS names one."""
     path = workdir / "model_params.txt"
-    began = own_cpu()
+    began = spice.bench_cpu()
     details = {}
     if PARAMS_OVERRIDE:
         log("parameters: %s (PTAP_MODEL_PARAMS), no block fits run" % PARAMS_OVERRIDE)
@@ -53,7 +46,7 @@ def parameters(env, workdir):
         fit.write_params(values, path)
         details = dict(getattr(values, "details", {}))
         log("parameters: fitted at %s, written to %s" % (spice.corner(), path))
-    return path, details, own_cpu() - began
+    return path, details, spice.bench_cpu() - began
 
 
 # CLOSED RUNS
@@ -127,7 +120,7 @@ def main():
     workdir = Path(env["SIGNOFF_DIR"])
     workdir.mkdir(parents=True, exist_ok=True)
     cscale = spice.parameter("cscale")
-    began, wall = own_cpu(), time.time()
+    began, wall = spice.bench_cpu(), time.time()
 
     params, details, fit_cpu = parameters(env, workdir)
     tables = loopgain.Tables(loopgain.read_params(params))
@@ -182,7 +175,7 @@ def main():
         ("cpu_lock_s", sum(cpu for _, cpu in locks.values()), "lock runs"),
         ("cpu_ramp_s", sum(ramp["cpu"] for ramp in ramps.values()), "ramp runs"),
         ("cpu_step_s", step_cpu, "step run"),
-        ("cpu_bench_s", own_cpu() - began, "whole bench"),
+        ("cpu_bench_s", spice.bench_cpu() - began, "whole bench"),
         ("wall_bench_s", time.time() - wall, "whole bench"),
     ]
     for name, value, source in figures:
