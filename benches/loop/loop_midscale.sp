@@ -88,8 +88,10 @@ Xdiode8 trim8 vp vdd 0 held_stage_diode
 Xdiode9 trim9 vp vdd 0 held_stage_diode
 Xdiode10 trim10 vp vdd 0 held_stage_diode
 
+* At 2 ps the integrators and steering gates end within 0.07 mV of a 1 ps run at tt, ss
+* and ff, against about 1 mV that they still move in the last cycle at ff, for half the CPU.
 .options klu
-.tran 1p {stop}
+.tran 2p {stop}
 .control
 set noaskquit
 run

@@ -63,10 +63,10 @@ OUTPUT_NODES = {"pb": "xline.xedge{k}.pb", "wired": "xcomb.wired", "comb": "comb
                 "s1": "xoutbuf.s1", "s2": "xoutbuf.s2", "s3": "xoutbuf.s3"}
 REFBUF_KICKS = {5: ("ai", -6), 6: ("bp", 0)}   # ps after the baseline tap0 edge
 REFBUF_WINDOW = 10e-12      # assumed width of a refbuf node's sensitivity, one kick each
-# The loop bench runs its held-state deck at a 1 ps maximum step. Here the held state only
-# starts the chain and kick runs, so the deck runs at 3 ps, at under half the CPU. The
-# steering gates then move by 0.10 mV at tt. At 4 ps they moved by 0.39 mV, which is added
-# to converter 2's step in the steering run and raised the steering gain by 1.6%.
+# The loop bench runs its held-state deck at a 2 ps maximum step. Here the held state only
+# starts the chain and kick runs, so the deck runs at 3 ps. Against a 1 ps run the steering
+# gates then moved by 0.10 mV at tt. At 4 ps they moved by 0.39 mV, which is added to
+# converter 2's step in the steering run and raised the steering gain by 1.6%.
 HELD_STEP = "3p"
 # At ff, code 0 and 0.3675 V the chain run stopped 0.48 ns in with a time step too small
 # (ref_in), where 1.5 and 1 ps both ran to the end, so a chain run that stops is run again
