@@ -12,6 +12,88 @@ repeated at a finer step is counted once. Where an entry gives CI's total CPU,
 it is the user and system time that ``time`` reports for the whole of
 ``.ci/run``.
 
+Held state at 2 ps and KLU on the settling and mismatch decks
+-------------------------------------------------------------
+
+``time bash .ci/run`` on a clean clone of 907e633 (empty HOME, 8 cores).
+
+48.9 minutes of wall time and 202.0 CPU minutes (199.6 user, 2.4 system),
+SIGNOFF OPEN with exit 0: spec 23 of 25 items (2465 s), the two failures
+``jitter_pp`` (19.400 ps) and ``mismatch_correction`` (3.143 ps) at ss on
+``signoff/pending``, and faults 4 of 4 (458 s). From its sixth minute on,
+three other workers ran up to one ngspice run each beside it. The CPU of each
+bench, as it printed it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU (s)
+   * - loop, tt, ss, ff
+     - 1779, 2064, 2290 (transistor run 702, 652, 1290 with the ff 1 ps
+       rerun; settling 465, 752, 308; calibration 244, 234, 251; model 186,
+       204, 202; held states 94, 97, 92)
+   * - mismatch, seed hazel, both modes
+     - 1384
+   * - noise, tt, ss, ff
+     - 300, 287, 304
+   * - model, tt, ss, ff
+     - 224, 226, 226
+   * - line, tt, ss, ff at -40 and 105 C
+     - 87, 88, 99, 92, 85, 83
+   * - flow
+     - 486
+   * - logic
+     - 51
+   * - faults: line (six points), model (three corners), flow, logic
+     - 621, 590, 661, 45
+
+Every row read as in the CI of ce38dd0 within its last digits but two at tt,
+K off the settling run's (13.1% against 11.0%) and the model's error (8.3%
+against 6.5%), which follow the transistor run's drift before the step
+(``benches/loop/runs.rst``).
+
+Of the 24 minutes saved against ce38dd0, about 8 come from the changes (the
+held states about 270 CPU s, the mismatch deck's KLU about 9% of its runs, the
+settling run's about 6%). The rest is the machine: the loop's transistor runs,
+whose decks did not change, took 8 to 15% less CPU than in the CI of ce38dd0,
+and the flow bench 486 against 509 s. The CPU of one deck moves by up to 10%
+between hours on this machine (the settling run at tt took 464 s in that CI and
+504 s alone two hours later).
+
+The load of eight benches does not raise a run's CPU. Eight copies of the
+loop bench's code 0 calibration run at tt, started together beside one other
+job, took 32.6 to 37.5 s of user time each, against 35.4 s for the same run
+alone. The entry below put a 25 to 35% rise on that load, but its pairs were
+run hours apart, and the machine's speed moves as much between hours.
+
+Where the CPU floor lies
+^^^^^^^^^^^^^^^^^^^^^^^^
+
+Three attempts at 150 CPU minutes are recorded: the calibration stop of
+4525843 (failed in CI and taken back), the cuts of ce38dd0 (226.3 minutes) and
+these of 907e633 (202.0 minutes). What is left is work that every row,
+corner, seed and fault needs at the step its own accuracy check allows:
+
+- the loop's transistor runs, 21 reference cycles of the whole IP at 2 ps, and
+  at 1 ps at ff, where the 2 ps run stops on the late sampler's latch and reads
+  other figures (``loop-step-size``), 2644 s;
+- the loop's settling runs, 40 to 104 cycles with every time point at the
+  2 ps maximum, 1525 s;
+- the model's block fits and builds in the loop and model benches at three
+  corners, 1268 s;
+- the faults, which rerun their benches in full (the pump fault the model
+  bench at three corners), 1917 s.
+
+These alone are about 123 CPU minutes. The mismatch, noise, line and flow
+benches, the loop's calibration and held states and the logic add about 79
+more, so 150 minutes is out of reach without dropping a row, corner, seed or
+fault, or coarsening a step past its check. A machine of two cores would
+take about 101 minutes for this CI (the CPU over two) and somewhat more where
+the packing of benches leaves a core idle. The loop at ff, 38 CPU minutes, fits
+inside that when it starts in the first hour. That is under the 120 minutes
+after which a landing is refused, with little margin.
+
 Cuts of the fit, noise, line, mismatch and loop benches
 -------------------------------------------------------
 

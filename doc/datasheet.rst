@@ -172,7 +172,7 @@ on one output period.
      - 3.14
      - 3
 
-These come from the mismatch bench in CI of ce38dd0: the line, converters, detectors, combiner and buffer with fixed-seed
+These come from the mismatch bench in CI of 907e633: the line, converters, detectors, combiner and buffer with fixed-seed
 threshold offsets (12 mV on one fin, over the root of the fin count) on every
 device and on the converters, seed hazel, the worst of the five seeds that
 ``make mismatch`` runs. Over the five seeds the jitter in correction mode was
@@ -182,8 +182,8 @@ intervals where the budget is 0.8 ps (their integrators' DC gain is about 30 at
 ss, against the 100 the design needs). The fallback over correction ratio, a
 stretch row of at least 2, is 1.29.
 
-With nominal matching the loop bench's reference spur is -50.3, -36.4 and
--56.5 dBc at tt, ss and ff. With mismatch the spur follows the rms difference
+With nominal matching the loop bench's reference spur is -50.4, -36.4 and
+-56.6 dBc at tt, ss and ff. With mismatch the spur follows the rms difference
 between the output periods. For ten intervals with independent errors of rms
 sigma, the expected power of the first sideband is
 
@@ -282,7 +282,7 @@ Performance
 -----------
 
 Every row of the specification and the project's own rows, at each corner
-they apply to. "CI" is ``.ci/run`` on a clean clone of ce38dd0
+they apply to. "CI" is ``.ci/run`` on a clean clone of 907e633
 (``doc/ci_runs.rst``), and every figure below without another run named is
 from it. The ripple figures come from ``make ripple``, outside CI. The flow's setup and
 hold slack are the worse of its slow and fast library corners.
@@ -322,27 +322,27 @@ hold slack are the worse of its slow and fast library corners.
      - loop bench, CI
      - schematic
    * - step_gain_agreement: K on the period step off the settling run's (%, at most 20)
-     - 11.0
-     - 11.8
-     - 6.6
+     - 13.1
+     - 11.9
+     - 6.5
      - loop bench, CI
      - schematic
    * - step_residual: rms residual of one exponential (ps, at most 0.1)
      - 0.028
      - 0.014
-     - 0.085
+     - 0.084
      - loop bench, CI
      - schematic
    * - static_phase_error (ps, at most 15)
-     - 1.69
+     - 1.68
      - 4.08
      - 3.82
      - loop bench, CI
      - schematic
    * - ref_spur, nominal matching (dBc, at most -35)
-     - -50.3
+     - -50.4
      - -36.4
-     - -56.5
+     - -56.6
      - loop bench, CI
      - schematic
    * - power at 5 GHz (mW, at most 20, tt)
@@ -352,7 +352,7 @@ hold slack are the worse of its slow and fast library corners.
      - loop bench, CI
      - schematic
    * - model_agreement: model against transistors on the period step (%, at most 20)
-     - 6.5
+     - 8.3
      - 12.7
      - 16.4
      - loop bench, model part on its transistor records

@@ -33,7 +33,7 @@ tap0 -> refdiv /4 -> clk_ctrl;  taps, vctl -> sample -> tap_q, early, late, vc_h
 ## Results
 
 Each figure names its run and whether it comes from the schematic, the model
-or an estimate. "CI" is `.ci/run` on a clean clone of ce38dd0 (see CI cost
+or an estimate. "CI" is `.ci/run` on a clean clone of 907e633 (see CI cost
 below). Limits are the specification's, and a row marked pending is on
 `signoff/pending`.
 
@@ -43,11 +43,11 @@ below). Limits are the specification's, and a row marked pending is on
 | highest output frequency, fastest code at 0.43 V, worse of -40 and 105 C (GHz, at least 5.0) | 10.08 | 7.52 | 13.33 | line bench, CI | schematic |
 | least band overlap, 4 to 5 GHz (%, at least 10) | 95.86 | 93.86 | 97.52 | line bench, CI | schematic |
 | closed loop on transistors locks (1) | 1 | 1 | 1 | loop bench, CI | schematic |
-| static phase error (ps, at most 15) | 1.69 | 4.08 | 3.82 | loop bench, CI | schematic |
-| reference spur, nominal matching (dBc, at most -35) | -50.3 | -36.4 | -56.5 | loop bench, CI | schematic |
+| static phase error (ps, at most 15) | 1.68 | 4.08 | 3.82 | loop bench, CI | schematic |
+| reference spur, nominal matching (dBc, at most -35) | -50.4 | -36.4 | -56.6 | loop bench, CI | schematic |
 | power at 5 GHz (mW, at most 20 at tt) | 0.41 | 0.35 | 0.52 | loop bench, CI | schematic |
-| K on the period step off the settling run's (%, at most 20) | 11.0 | 11.8 | 6.6 | loop bench, CI | schematic |
-| model against transistors on the period step (%, at most 20) | 6.5 | 12.7 | 16.4 | loop bench, CI | model and schematic |
+| K on the period step off the settling run's (%, at most 20) | 13.1 | 11.9 | 6.5 | loop bench, CI | schematic |
+| model against transistors on the period step (%, at most 20) | 8.3 | 12.7 | 16.4 | loop bench, CI | model and schematic |
 | random jitter, 10 kHz to 100 MHz (ps rms, at most 4) | 3.63 | 3.59 | 3.38 | noise bench, CI | estimate |
 | period jitter with mismatch after trim, seed hazel (ps, at most 14) | | 19.40, pending | | mismatch bench, CI | schematic |
 | fallback over correction jitter (stretch, at least 2) | | 1.29 | | mismatch bench, CI | schematic |
@@ -89,33 +89,35 @@ what is not met or not built.
 
 CI is `.ci/run` on a clean clone: it installs what it needs, runs pytest on
 the measurement code, then `signoff run signoff/ptap.toml`, whose benches run
-eight at a time. On ce38dd0 (empty HOME, 8 cores) it ended SIGNOFF OPEN with
-exit 0 in 49.8 minutes of wall time and 226.3 CPU minutes (223.5 user, 2.9
-system, from `time bash .ci/run`): spec 23 of 25 items, faults 4 of 4 (505 s).
-A machine of two cores needs at least 113 minutes for the same work (the CPU
-over two), and more where the loop at ff, 43 CPU minutes alone, runs on after
-the rest. That is over the 150 CPU minutes and the 30 minutes of wall time that
-CI must fit (`ci-time` on `signoff/pending`).
+eight at a time. On 907e633 (empty HOME, 8 cores) it ended SIGNOFF OPEN with
+exit 0 in 48.9 minutes of wall time and 202.0 CPU minutes (199.6 user, 2.4
+system, from `time bash .ci/run`): spec 23 of 25 items, faults 4 of 4 (458 s).
+A machine of two cores needs about 101 minutes for the same work (the CPU over
+two), and somewhat more where the packing of benches leaves a core idle. The
+loop at ff, 38 CPU minutes, fits inside that when it starts in the first hour.
+That is under the 120 minutes at which a landing is refused, but over the 150
+CPU minutes and the 30 minutes of wall time that CI aims at (`ci-time` on
+`signoff/pending`).
 
 | Bench | Runs | CPU (s) |
 |---|---|---|
-| loop | tt, ss, ff | 1977, 2324, 2581 (transistor run 759, 764, 1429; settling run 464, 765, 322; calibration 286, 267, 274; model 208, 223, 238) |
-| mismatch | ss, seed hazel, both modes | 1575 |
-| noise | tt, ss, ff | 326, 312, 325 |
-| model | tt, ss, ff | 242, 223, 231 |
-| line | tt, ss, ff at -40 and 105 C | 87, 91, 99, 96, 81, 83 |
-| flow | one run | 509 |
-| logic | one run | 47 |
-| faults | band bits (line, six points), pump mirror (model, three corners), false lock (logic), SDC period (flow) | 505 s of wall |
+| loop | tt, ss, ff | 1779, 2064, 2290 (transistor run 702, 652, 1290; settling run 465, 752, 308; calibration 244, 234, 251; model 186, 204, 202) |
+| mismatch | ss, seed hazel, both modes | 1384 |
+| noise | tt, ss, ff | 300, 287, 304 |
+| model | tt, ss, ff | 224, 226, 226 |
+| line | tt, ss, ff at -40 and 105 C | 87, 88, 99, 92, 85, 83 |
+| flow | one run | 486 |
+| logic | one run | 51 |
+| faults | band bits (line, six points), pump mirror (model, three corners), SDC period (flow), false lock (logic) | 621, 590, 661, 45 |
 
-Each figure is the bench's own print of its CPU and its children's. The cuts
-made on this tree (the fit's table and trim slots, the mismatch bench's
-settling and step, the noise chain and line stage runs ended at their last
-edge, the loop's behavioural fit) each saved 3 to 45% of their own runs' CPU or
-time points, measured in pairs beside other runs, with the figures recorded in each
-bench's `runs.rst`. In CI the total did not move from the landed tree's 226
-CPU minutes: the same runs take 25 to 35% more CPU with eight benches and
-their inner workers on 8 cores than beside one other run (`doc/ci_runs.rst`).
+Each figure is the bench's own print of its CPU and its children's. Three
+attempts at the 150 minutes are recorded in `doc/ci_runs.rst` and the benches'
+`runs.rst`, the last (907e633) with the held state at 2 ps and KLU on the
+settling and mismatch decks. What remains is work that every row, corner, seed
+and fault needs at the step its own accuracy check allows: the loop's
+transistor and settling runs, the model's fits and the faults alone take about
+123 CPU minutes. The CPU of one deck moves by up to 10% between hours on this
+machine, while eight benches at once do not raise it.
 
 ## Blocks
 
