@@ -216,6 +216,17 @@ def drift_before(errors, start, cycles):
     return float(np.mean(np.diff(record)))
 
 
+def common_mode_move(levels):
+    """Mean change a cycle of the mean of several nodes, from their levels at successive
+    marks (one row a mark, one column a node)."""
+    array = np.asarray(levels, dtype=float)
+    if array.ndim != 2 or array.shape[0] < 2 or array.shape[1] < 1:
+        raise ValueError("levels need at least two marks of at least one node")
+    if not np.all(np.isfinite(array)):
+        raise ValueError("levels are not finite")
+    return float(np.mean(np.diff(array.mean(axis=1))))
+
+
 def step_corrections(errors, offset, start):
     """Each cycle's move of the error from errors[start] on, and whether it was toward offset.
 

@@ -1,8 +1,9 @@
 import numpy as np
 import pytest
 
-from ptap.measure import (best_corrections, cycle_errors, edges, first_correction_excess, fit_corrections, fit_decay,
-                          fit_step, drift_before, period_jitter_pp, period_jitter_rms, spur_dbc, step_corrections)
+from ptap.measure import (best_corrections, common_mode_move, cycle_errors, edges, first_correction_excess,
+                          fit_corrections, fit_decay, fit_step, drift_before, period_jitter_pp, period_jitter_rms,
+                          spur_dbc, step_corrections)
 
 REFERENCE = 2000.0  # ps
 OUTPUT = REFERENCE / 10
@@ -451,3 +452,28 @@ def test_best_corrections_reports_no_decay():
 def test_best_corrections_rejects_bad_record(errors, start):
     with pytest.raises(ValueError):
         best_corrections(errors, start)
+
+
+def test_common_mode_move_known_answer():
+    # ten nodes spread by 20 mV, all rising 0.8 mV a cycle, one also moving on its own
+    levels = 0.30 + np.linspace(0, 0.02, 10)[None, :] + 0.8e-3 * np.arange(3)[:, None]
+    levels[:, 4] += np.array([0.0, 1e-3, 0.0])
+    assert common_mode_move(levels) == pytest.approx(0.8e-3, rel=1e-9)
+    assert common_mode_move(levels[::-1]) == pytest.approx(-0.8e-3, rel=1e-9)
+    assert common_mode_move(2 * levels) == pytest.approx(1.6e-3, rel=1e-9)
+
+
+def test_common_mode_move_mean_over_cycles():
+    levels = np.array([[0.0, 0.0], [1.0, 3.0], [1.0, 3.0]])
+    assert common_mode_move(levels) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("levels", [
+    np.zeros((1, 10)),
+    np.zeros(10),
+    np.zeros((3, 0)),
+    np.where(np.arange(20).reshape(2, 10) == 7, np.nan, 0.0),
+])
+def test_common_mode_move_rejects_bad_levels(levels):
+    with pytest.raises(ValueError):
+        common_mode_move(levels)

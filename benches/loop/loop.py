@@ -556,11 +556,14 @@ def analyse(t, columns, cpu):
     for k in range(STAGES):
         log("transistor run: converter %d integrator moves %s mV a cycle over cycles %d and %d"
             % ((k + 1, " and ".join("%+.3f" % move for move in trim_moves[:, k])) + LOCK_CYCLES))
+    common_mode = measure.common_mode_move(levels) * 1e3
+    log("transistor run: integrators' mean moves %+.3f mV a cycle over cycles %d and %d"
+        % ((common_mode,) + LOCK_CYCLES))
     return {
         "errors": errors, "offset": offset, "fit": fit, "single": fit is not None and not fault, "given": given,
         "drift": drift, "moves": moves,
         "right": right, "counts": counts,
-        "spur": spur, "power_w": power, "trim_end": trims[-1], "trim_moves": trim_moves,
+        "spur": spur, "power_w": power, "trim_end": trims[-1], "trim_moves": trim_moves, "common_mode": common_mode,
         "in_window": bool(np.all(np.abs(errors) < LOCK_WINDOW)), "cpu": cpu,
     }
 
@@ -749,6 +752,8 @@ def main():
          " times the step cycle's error less d, signed"),
         ("trim_move_largest_mv", largest_move, "transistor run, largest integrator move a cycle over the cycles in"
          " lock before the step"),
+        ("integrator_cm_move_mv", run["common_mode"], "transistor run, mean move a cycle of the ten integrators' mean"
+         " over the cycles in lock before the step, signed"),
         ("cpu_calibration_s", cal["cpu"], "calibration"),
         ("cpu_settle_s", settle["cpu"], "settling run"),
         ("cpu_transistor_s", run["cpu"], "transistor run"),
