@@ -4,7 +4,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup loop test pytest signoff pending blocks pdcp sample edges convarray pulses preset balance line noise model fit logic flow ctrl-layout mismatch ripple corners wires crossings plots clean
+.PHONY: setup loop test pytest signoff pending blocks pdcp sample edges convarray pulses preset balance line noise model fit logic flow ctrl-layout mismatch held ripple corners wires crossings plots clean
 
 # SET-UP
 $(VENV)/ready: requirements.txt
@@ -87,6 +87,19 @@ MISMATCH_LOG := build/signoff/ptap.sim.mismatch_seeds/spec/mismatch_seeds/ss/com
 mismatch: setup
 	$(SIGNOFF) sim $(CONFIG) mismatch_seeds --corner ss; status=$$?; \
 	echo; sed -n '/^seed /,/^bars:/p' $(MISMATCH_LOG) | grep . || echo "no per-seed record was written"; \
+	exit $$status
+
+# converters in hold on the nominal line and seed hazel's copy, 400 and 500 MHz, at ss then ff,
+# two ngspice runs at a time; each corner's printed figures stay in build/held-CORNER.log
+HELD_CORNERS := ss ff
+
+held: setup
+	@status=0; \
+	for corner in $(HELD_CORNERS); do \
+	  PTAP_HELD_SET=full PTAP_HELD_WORKERS=2 $(SIGNOFF) sim $(CONFIG) held --corner $$corner --out build/held-$$corner \
+	    > build/held-$$corner.log 2>&1 || status=1; \
+	  echo "== held at $$corner"; cat build/held-$$corner.log; \
+	done; \
 	exit $$status
 
 corners: setup
