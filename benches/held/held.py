@@ -12,7 +12,7 @@ from ptap.measure import edges  # noqa: E402
 
 ROOT = spice.ROOT
 DECK = ROOT / "benches" / "held" / "held.sp"
-HOLD_DECK = ROOT / "benches" / "mismatch" / "mismatch_hold.sp"
+HOLD_DECK = ROOT / "benches" / "held" / "held_hold.sp"
 TOPS = ("ptap_refbuf", "ptap_bias", "ptap_line", "ptap_comb", "ptap_outbuf")
 FREQUENCIES = (500e6, 400e6)
 SETS = {"ci": ((500e6,), ("nominal",)), "full": (FREQUENCIES, ("nominal", "hazel"))}
@@ -265,6 +265,7 @@ def main():
     if "nominal" not in lines:
         write_drawn(work / "nominal", blocks, nominal)
     vhold = hold_level(env, work)
+    log("mid-scale hold level %.4f V" % vhold)
     cpu = {}
 
     # Band code on the nominal line
