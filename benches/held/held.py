@@ -22,7 +22,7 @@ STAGES = 10
 CODE_BITS = 6
 WINDOW = (0.27, 0.43)      # vctl that band search and tracking may use
 SEARCH_STEP = 0.015        # vctl either side of vmid in the search runs
-MEASURED_ROW = 3           # the held line drifts for a few cycles after the uic start
+MEASURED_ROW = 3           # line delay and hold bus still walk here, and the run prints both
 LOCK_TOLERANCE = 2e-12     # line delay error of the measured row
 MAX_STEP = 2e-12
 WORKERS = int(os.environ.get("PTAP_HELD_WORKERS", "1"))
@@ -159,6 +159,7 @@ def measured_run(env, work, line, frequency, vhold, vdd, code, vctl, name):
         raise spice.SimulationError("%s at %.0f MHz: %s" % (line, frequency / 1e6, error))
     now["opening_drift"] = float(numpy.abs(now["delays"] - before["delays"]).max())
     now["start_drift"] = float(numpy.abs(now["starts"] - before["starts"]).max())
+    now["integ_drift"] = float(now["integ"].mean() - before["integ"].mean())
     now["row_errors"] = mismatch.line_delay_errors(table, period)
     now["cpu"] = cpu
     return now
@@ -304,8 +305,8 @@ def report(corner, cases, codes, locks, results, cpu, wall):
         log("ctail %.4f V (%.4f to %.4f V), chg %.4f to %.4f V over the cycle"
             % (tuple(result["ctail"]) + (result["chg_least"], result["chg_peak"])))
         log("line delay error by row: %s ps" % ", ".join("%.2f" % (error * 1e12) for error in result["row_errors"]))
-        log("row to row: openings moved %.3f ps, starting levels %.2f mV at most"
-            % (result["opening_drift"] * 1e12, result["start_drift"] * 1e3))
+        log("row to row: openings moved %.3f ps, starting levels %.2f mV at most, integrators %+.2f mV on average"
+            % (result["opening_drift"] * 1e12, result["start_drift"] * 1e3, result["integ_drift"] * 1e3))
         log("conv  start mV  held V  integ V  vds least V  vds mean V  opening ps  latch ps")
         for k in range(STAGES):
             log("%4d  %8.2f  %6.4f  %7.4f  %11.4f  %10.4f  %10.3f  %8.3f"
@@ -325,6 +326,7 @@ def report(corner, cases, codes, locks, results, cpu, wall):
                     ("ramp_held_min_%s_v" % name, result["helds"].min()),
                     ("ramp_start_max_%s_mv" % name, result["starts"].max() * 1e3),
                     ("ramp_start_spread_%s_mv" % name, result["start_spread"] * 1e3),
+                    ("integ_drift_%s_mv" % name, result["integ_drift"] * 1e3),
                     ("ctail_mean_%s_v" % name, result["ctail"][0]),
                     ("ctail_max_%s_v" % name, result["ctail"][2]),
                     ("vctl_%s_v" % name, locks[(frequency, line)]),
