@@ -5,7 +5,8 @@ The plan was reviewed before any design work by reviewers who had only the
 requirements and the plan, each working concrete cases by hand. Their findings
 (R1 to R14), the cases of a second reading of the plan (R15 to R19) and the
 findings of the review of the first closed loop (R20 to R27), of the
-corner work (R28 to R35) and of the period-step work (R36, R37) are kept
+corner work (R28 to R35), of the period-step work (R36, R37) and of the
+converter loop (R38 to R44) are kept
 here with the fix and the test or run that covers each. "None yet" means
 that no test or run covers the case in this tree.
 
@@ -426,3 +427,72 @@ that no test or run covers the case in this tree.
        stage 10's diode node); the saved-node reruns; ``tests/test_measure.py``
        for the best single exponential that the bench prints where there is
        no single decay (a first correction 1.3 ps too large, both signs).
+   * - R38
+     - The integrator's input devices sit in triode on a high ramp. The
+       charging mirror runs 41% high on seed hazel and nothing sets the
+       ramp's level, so the ramps hold at 0.47 to 0.52 V at ss and the
+       converter loop's DC gain is near 0.45.
+     - Serious
+     - Open (``converter-dc-gain``, ``converter-residual``). A slow loop
+       that sets the charging current from the ramps' mean held level, then
+       a cascoded input, is the planned fix.
+     - The held bench (``make held``, ``benches/held/runs.rst``) on this
+       tree: hazel's held ramps 0.470 to 0.508 V and least input
+       drain-source voltage 15 mV at ss and 500 MHz (7 mV at ff), the
+       nominal line 0.116 V at ss, against 0.15 V.
+   * - R39
+     - The ramp reset is incomplete at ss and leaves 20 to 59 mV, about
+       2.15 ps rms of converter offset on hazel.
+     - Serious
+     - Open (``converter-residual``). A larger reset device is the planned
+       fix, then the hold droop at 105 C.
+     - The held bench on this tree: the nominal line's ramps start 20.6 to
+       22.1 mV above ground at ss and about 1 mV below at tt; hazel's 27.6
+       to 62.8 mV at ss.
+   * - R40
+     - The charging source leaves compliance in the gap between windows, so
+       each reading starts at its own switch and carries the latch's p-to-n
+       skew (1.74 ps rms on hazel).
+     - Serious
+     - Open (``converter-residual``). A larger chg node and a faster
+       window gate are the planned fix.
+     - The held bench on this tree: chg peaks at 0.619 V on the nominal line
+       and 0.657 V on hazel at ss (0.50 V is the bar), and hazel's openings
+       after ``tap_{k-1}_p`` spread 1.74 ps rms.
+   * - R41
+     - tap10_n drives no stage input, so stage 10's latch is 2.58 ps quicker
+       at ss and converter 1's window opens about 3 ps early, which sets the
+       wrap period short and most likely the spur's thin margin at ss.
+     - Serious
+     - Open (the spur at ss reads -36.4 dBc in CI). A dummy stage input
+       on tap10_n is the planned fix.
+     - The held bench on this tree: converter 1 opens 3.07 ps before the
+       others' mean on the nominal line at ss, 2.44 ps at tt and 1.95 ps at
+       ff; stage 10's latch 2.59 ps short at ss.
+   * - R42
+     - The edge detectors' and combiner's rising path mismatches by 0.95 ps
+       rms a path on hazel against the 0.7 ps budget.
+     - Serious
+     - Open. About four times the gate area on the rising path is the
+       planned fix.
+     - None yet.
+   * - R43
+     - At ff the integrators' common mode climbs about 0.8 mV a cycle and
+       the trim sum falls, so the loop is read while it drifts 0.19 ps a
+       cycle.
+     - Serious
+     - Open (``converter-trim-sum-ff``).
+     - The loop bench's ``integrator_cm_move_mv``, from its analysis on the
+       transistor records of the CI of 907e633: +0.042, +0.060 and +0.810 mV
+       a cycle at tt, ss and ff against 0.05 mV; the drift before the step
+       +0.083, +0.155 and +0.193 ps a cycle (``benches/loop/runs.rst``).
+   * - R44
+     - The converter's gain and coupling depend on the seed: its time
+       constant runs from 3.95 to 153.6 cycles over the five seeds, and c
+       reaches 0.21 on a seed outside them.
+     - Serious
+     - Open (``mismatch-seeds``). The schedule follows each seed's own time
+       constant (hazel's 3.95 cycles in CI); the rest follows R38.
+     - The mismatch bench prints each seed's time constant and c (CI:
+       hazel 8.85 time constants, c 0.174); ``make mismatch`` for the five
+       seeds (``benches/mismatch/runs.rst``).
