@@ -175,7 +175,7 @@ def test_ends_deck_loads_the_last_tap_with_an_extra_stage_and_probes_the_supplie
 def test_drawn_deck_takes_each_instance_copy():
     text, _ = edges.deck(ENV, 0, 0.7, [1e-10], 1e-9, drawn="drawn.spice")
     assert ".include drawn.spice" in text
-    assert re.search(r"^Xstage4 .* ptap_stage_xstage4$", text, re.M)
+    assert re.search(r"^Xstage4 .* ptap_stage$", text, re.M)
     assert re.search(r"^Xedge8 tap8_p .* ptap_edge_xedge8$", text, re.M)
     assert re.search(r"^Xcomb .* ptap_comb_drawn$", text, re.M)
     assert re.search(r"^Xoutbuf comb clk_out vdd vss ptap_outbuf_drawn$", text, re.M)
@@ -191,9 +191,10 @@ def test_drawn_copies_use_the_line_device_paths():
         return 0.0
 
     text = edges.drawn_copies(blocks, offset)
-    assert "xedge8.nan" in drawn and "xstage3.xb5.nsp" in drawn and "nd8" in drawn
-    assert "xstage11.nin_n" in drawn and "xedge0.nan" in drawn
+    assert "xedge8.nan" in drawn and "xedge8.xb5.nsw" in drawn and "nd8" in drawn and "nn4" in drawn
+    assert "xedge0.nan" in drawn and not any(path.startswith("xstage") for path in drawn)
     names = re.findall(r"^\.subckt (\S+)", text, re.M)
     assert len(names) == len(set(names))
-    assert {"ptap_stage_xstage11", "ptap_edge_xedge0", "ptap_comb_drawn", "ptap_outbuf_drawn"} <= set(names)
+    assert {"ptap_edge_xedge0", "ptap_edge_xedge10", "ptap_comb_drawn", "ptap_outbuf_drawn"} <= set(names)
+    assert not any(name.startswith("ptap_stage") for name in names)
 

@@ -53,7 +53,7 @@ def deck(env, code, vdd, toggles, stop, stages=STAGES, drawn=None, line_load=Fal
     """Deck text and probe names.
 
     drawn is the file of threshold-drawn copies (see drawn_copies), whose subcircuits each
-    instance then takes. With line_load the last tap is loaded as in ptap_line and the
+    detector, the combiner and the buffer then take. With line_load the last tap is loaded as in ptap_line and the
     combiner is left out.
     """
     bits = code_bits(code)
@@ -104,8 +104,8 @@ def deck(env, code, vdd, toggles, stop, stages=STAGES, drawn=None, line_load=Fal
     bands = " ".join("band%d" % bit for bit in range(6))
     for k in range(1, last + 1):
         codes = " ".join("q%d_%d" % (k, bit) for bit in range(6))
-        lines.append("Xstage%d tap%d_p tap%d_n tap%d_p tap%d_n vp trim%d load %s %s vdd vss %s"
-                     % (k, k - 1, k - 1, k, k, k, bands, codes, block("ptap_stage", "xstage%d" % k)))
+        lines.append("Xstage%d tap%d_p tap%d_n tap%d_p tap%d_n vp trim%d load %s %s vdd vss ptap_stage"
+                     % (k, k - 1, k - 1, k, k, k, bands, codes))
 
     # As in ptap_line, the detectors of taps 1 to 9 copy the next stage, detector 10
     # copies stage 10, and tap0 carries a detector with its switches off.
@@ -155,15 +155,16 @@ def deck(env, code, vdd, toggles, stop, stages=STAGES, drawn=None, line_load=Fal
 
 
 def drawn_copies(blocks, offset, stages=STAGES):
-    """Text of a threshold-drawn copy of every block instance in the deck.
+    """Text of a threshold-drawn copy of each detector, the combiner and the buffer.
 
-    Each device path is the one it has in ptap_line (xstage3.nin_p, xedge8.nan) or in the
-    combiner and buffer (nd8), so a seed draws the same offsets as in the mismatch bench.
-    The copies are named block_instance, and the combiner's and buffer's block_drawn.
+    The stages stay nominal, so the taps keep equal intervals and the line's delay stays
+    on the reference period. A drawn line runs off its period without the loop, and on
+    one seed the wrap interval closed so far that two combiner pulses merged.
+    Each device path is the one it has in ptap_line (xedge8.nan) or in the combiner
+    and buffer (nd8), so a seed draws the same offsets as in the mismatch bench. The
+    copies are named block_instance, and the combiner's and buffer's block_drawn.
     """
     texts = []
-    for k in range(1, stages + 2):
-        texts += mismatch.mismatch_copy(blocks, "ptap_stage", "xstage%d" % k, offset, "xstage%d" % k)[1]
     for k in range(stages + 1):
         texts += mismatch.mismatch_copy(blocks, "ptap_edge", "xedge%d" % k, offset, "xedge%d" % k)[1]
     for name in ("ptap_comb", "ptap_outbuf"):
@@ -432,7 +433,7 @@ def run_code(env, code, vdd):
 
 
 def run_seed(env, blocks, seed, code, vdd, period, schedule_times):
-    """Path delays of one seed's drawn copy of every block, on the nominal line's period."""
+    """Path delays of one seed's drawn detectors, combiner and buffer on the nominal line."""
     toggles, first, stop = schedule_times
     folder = Path(env["SIGNOFF_DIR"]) / seed
     folder.mkdir(parents=True, exist_ok=True)
