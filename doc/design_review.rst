@@ -464,18 +464,23 @@ that no test or run covers the case in this tree.
        at ss and converter 1's window opens about 3 ps early, which sets the
        wrap period short and most likely the spur's thin margin at ss.
      - Serious
-     - Open (the spur at ss reads -36.4 dBc in CI). A dummy stage input
-       on tap10_n is the planned fix.
-     - The held bench on this tree: converter 1 opens 3.07 ps before the
-       others' mean on the nominal line at ss, 2.44 ps at tt and 1.95 ps at
-       ff; stage 10's latch 2.59 ps short at ss.
+     - A dummy copy of a stage's n-side input on tap10_n in ``ptap_line``
+       (``doc/failures/line-tap10-n-light.md``).
+     - The edges bench's taps form (``benches/edges/runs.rst``): stage 10's
+       latch 2.56, 3.28 and 2.07 ps short of the others at tt, ss and ff
+       before, 0.17, 0.29 and 0.05 ps with the dummy input. The held bench
+       before the dummy: converter 1 opened 3.07 ps early at ss. The spur at
+       ss comes from the loop bench in CI.
    * - R42
      - The edge detectors' and combiner's rising path mismatches by 0.95 ps
        rms a path on hazel against the 0.7 ps budget.
      - Serious
-     - Open. About four times the gate area on the rising path is the
-       planned fix.
-     - None yet.
+     - Open (``edge-path-mismatch``). Four times the gate area on the rising
+       path met the budget but nearly doubled the stage latch's p-to-n
+       delay, so it waits for the converters' window timing (R40).
+     - The edges bench's drawn form at ss on five seeds
+       (``benches/edges/runs.rst``): 0.672 to 1.003 ps rms a path on this
+       tree, 0.338 to 0.460 ps with the wider rising path.
    * - R43
      - At ff the integrators' common mode climbs about 0.8 mV a cycle and
        the trim sum falls, so the loop is read while it drifts 0.19 ps a
