@@ -103,6 +103,26 @@ def mismatch_copy(blocks, name, suffix, offset, path="", values=None):
     return copy_name, texts
 
 
+def drawn_copies(blocks, tops, offset):
+    """Drawn copies of the blocks under each of tops, as one netlist text."""
+    texts = []
+    for name in tops:
+        texts += mismatch_copy(blocks, name, "drawn", offset)[1]
+    return "\n\n".join(texts) + "\n"
+
+
+def write_netlist(header, cells, folder, drawn):
+    """netlist.spice in folder: the corner header, the cell netlist and drawn/drawn.spice."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "netlist.spice").write_text(".include %s\n.include %s\n.include %s\n"
+                                          % (header, cells, drawn / "drawn.spice"))
+
+
+def nominal(path, fins):
+    """No offset on any device."""
+    return 0.0
+
+
 def gaussian_offsets(seed, sigma_one_fin):
     """Threshold draw of sigma_one_fin / sqrt(nfin) for each device path.
 

@@ -45,20 +45,11 @@ def log(text):
 
 def write_drawn(folder, blocks, offset):
     folder.mkdir(parents=True, exist_ok=True)
-    texts = []
-    for name in TOPS:
-        texts += mismatch.mismatch_copy(blocks, name, "drawn", offset)[1]
-    (folder / "drawn.spice").write_text("\n\n".join(texts) + "\n")
+    (folder / "drawn.spice").write_text(mismatch.drawn_copies(blocks, TOPS, offset))
 
 
 def write_netlist(env, folder, drawn):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "netlist.spice").write_text(".include %s\n.include %s\n.include %s\n"
-                                          % (env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], drawn / "drawn.spice"))
-
-
-def nominal(path, fins):
-    return 0.0
+    mismatch.write_netlist(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], folder, drawn)
 
 
 def probes(deck):
@@ -262,9 +253,9 @@ def main():
     blocks = mismatch.parse_subcircuits(Path(env["SIGNOFF_NETLIST"]).read_text())
     blocks.update(mismatch.parse_subcircuits((ROOT / "spice" / "ptap_line.sp").read_text()))
     for line in lines:
-        write_drawn(work / line, blocks, nominal if line == "nominal" else mismatch.gaussian_offsets(line, sigma))
+        write_drawn(work / line, blocks, mismatch.nominal if line == "nominal" else mismatch.gaussian_offsets(line, sigma))
     if "nominal" not in lines:
-        write_drawn(work / "nominal", blocks, nominal)
+        write_drawn(work / "nominal", blocks, mismatch.nominal)
     vhold = hold_level(env, work)
     log("mid-scale hold level %.4f V" % vhold)
     cpu = {}

@@ -64,23 +64,14 @@ def write_drawn(folder, blocks, offset, moved=False):
     With moved, converter 1's steering gate sits steer_move above its held node.
     """
     folder.mkdir(parents=True, exist_ok=True)
-    texts = []
-    for name in TOPS:
-        texts += mismatch.mismatch_copy(blocks, name, "drawn", offset)[1]
-    text = "\n\n".join(texts) + "\n"
+    text = mismatch.drawn_copies(blocks, TOPS, offset)
     if moved:
         text = mismatch.move_gate(text, "ptap_conv_drawn_xconv1", "Nsteer", COUPLING_SOURCE, "{steer_move}")
     (folder / "drawn.spice").write_text(text)
 
 
 def write_netlist(env, folder, drawn):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "netlist.spice").write_text(".include %s\n.include %s\n.include %s\n"
-                                          % (env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], drawn / "drawn.spice"))
-
-
-def nominal(path, fins):
-    return 0.0
+    mismatch.write_netlist(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], folder, drawn)
 
 
 # DECK AND RUNS
@@ -353,7 +344,7 @@ def main():
     log("seeds %s, modes %s" % (", ".join(seeds), ", ".join(modes)))
     blocks = mismatch.parse_subcircuits(Path(env["SIGNOFF_NETLIST"]).read_text())
     blocks.update(mismatch.parse_subcircuits((ROOT / "spice" / "ptap_line.sp").read_text()))
-    write_drawn(work / "nominal", blocks, nominal)
+    write_drawn(work / "nominal", blocks, mismatch.nominal)
     vhold = hold_level(env, work)
     log("mid-scale hold level %.4f V, %d parallel workers" % (vhold, max(1, min(WORKERS, 10))))
     for seed in seeds:
