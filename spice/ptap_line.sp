@@ -53,12 +53,6 @@ Xedge10 tap10_p tap10_n trim10 q10_0 q10_1 q10_2 q10_3 q10_4 q10_5 epulse10 etri
 * phase detector. Its pulse output drives nothing.
 Xedge0 tap0_p tap0_n vss vss vss vss vss vss vss dummy_pulse dummy_trig vdd vss ptap_edge
 
-* TAP10_N STAGE INPUT
-* tap10_n drives no stage, so it carries a dummy copy of a stage's n-side input. Stage 10's
-* latch then switches into the load of every other latch, and converter 1 reads the wrap
-* interval as the others read theirs.
-Xtap10_n_load tap10_n vdd vss ptap_line_input
-
 * WIRE LOAD
 Cw_tap1_n tap1_n vss {cwire}
 Cw_tap2_n tap2_n vss {cwire}
@@ -160,10 +154,3 @@ Cw_refresh refresh vss {cwire}
 Cw_refresh_n refresh_n vss {cwire}
 Cw_dummy_pulse dummy_pulse vss {cwire}
 .ends ptap_line
-
-.subckt ptap_line_input in_n vdd vss
-Npre xd in_n vdd vdd pmos_lvt nfin=2          $ as Npre_n
-Nin  xd in_n vss vss nmos_lvt nfin=3          $ as Nin_n
-Cfix xd vss {2f*cscale}                       $ as Cfix_n
-Cw_xd xd vss {cwire}
-.ends ptap_line_input

@@ -161,8 +161,6 @@ def test_line_load_deck_leaves_out_the_extra_stage_and_the_combiner():
     text, probes = edges.deck(ENV, 0, 0.7, [1e-10], 1e-9, line_load=True)
     assert re.search(r"^Xstage10 tap9_p tap9_n tap10_p tap10_n ", text, re.M)
     assert "Xstage11" not in text and "Xcomb" not in text
-    assert re.search(r"^\.include .*/spice/ptap_line\.sp$", text, re.M)
-    assert "Xtap10_n_load tap10_n vdd vss ptap_line_input" in text
     assert "v(tap10_n)" in text and "tap10_n" in probes
 
 
@@ -200,13 +198,3 @@ def test_drawn_copies_use_the_line_device_paths():
     assert {"ptap_edge_xedge0", "ptap_edge_xedge10", "ptap_comb_drawn", "ptap_outbuf_drawn"} <= set(names)
     assert not any(name.startswith("ptap_stage") for name in names)
 
-
-def test_line_defines_the_tap10_n_input_it_instantiates():
-    text = (ROOT / "spice" / "ptap_line.sp").read_text()
-    blocks = parse_subcircuits(text)
-    assert re.search(r"^Xtap10_n_load tap10_n vdd vss ptap_line_input$", "\n".join(blocks["ptap_line"]), re.M)
-    stage = parse_subcircuits((ROOT / "spice" / "ptap_stage.sp").read_text())["ptap_stage"]
-    fins = {line.split()[0]: re.search(r"nfin=(\d+)", line).group(1) for line in stage if line.startswith("N") and " in_n " in line}
-    dummy = {line.split()[0]: re.search(r"nfin=(\d+)", line).group(1)
-             for line in blocks["ptap_line_input"] if line.startswith("N") and " in_n " in line}
-    assert sorted(fins.values()) == sorted(dummy.values())

@@ -59,8 +59,6 @@ def deck(env, code, vdd, toggles, stop, stages=STAGES, drawn=None, line_load=Fal
     bits = code_bits(code)
     source_p, source_n = reference(vdd, toggles)
     includes = [env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]]
-    if line_load:
-        includes.append(spice.ROOT / "spice" / "ptap_line.sp")
     if drawn is not None:
         includes.append(drawn)
 
@@ -108,8 +106,6 @@ def deck(env, code, vdd, toggles, stop, stages=STAGES, drawn=None, line_load=Fal
         codes = " ".join("q%d_%d" % (k, bit) for bit in range(6))
         lines.append("Xstage%d tap%d_p tap%d_n tap%d_p tap%d_n vp trim%d load %s %s vdd vss ptap_stage"
                      % (k, k - 1, k - 1, k, k, k, bands, codes))
-    if line_load:
-        lines.append("Xtap%d_n_load tap%d_n vdd vss ptap_line_input" % (stages, stages))
 
     # As in ptap_line, the detectors of taps 1 to 9 copy the next stage, detector 10
     # copies stage 10, and tap0 carries a detector with its switches off.
