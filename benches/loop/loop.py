@@ -49,10 +49,11 @@ WORST_CSCALE = 0.85
 DRIVER_OHMS = 1000         # controller outputs, a small kit gate
 SPUR_TAIL = PERIOD / 4     # run time after the last reference edge
 MAX_STEP = 2e-12           # 100 points a stage interval
-# At ff the transistor run stops at 2 ps 67 ps after the second reference edge, as the
-# late sampler's latch resolves, with conv_en held or moved and with the reference edges
-# moved by 0.24 ps, so run_fine goes on to FINE_STEP there.
+# A run that stops on its step goes on at FINE_STEP. The fast process's transistor run starts
+# there: at 2 ps its static error, spur, K and first correction moved by 0.19 ps, 4.6 dB,
+# 9 and 6 points against 1 ps (benches/loop/runs.rst).
 FINE_STEP = 1e-12
+FINE_PROCESSES = ("ff",)
 # The reference breakpoints sit off the whole-picosecond grid. On it, the ff settling
 # run stopped with a time step too small on ref_in just after the second edge.
 GRID_OFFSET = 0.37e-12
@@ -116,10 +117,12 @@ class Decks:
             raise spice.SimulationError("%s writes %d wrdata files" % (deck, count))
         return spice.run_timed(text, name, self.work)
 
-    def run_fine(self, deck, name, params, stimulus, prints=""):
-        """Run at the bench's step, and once more at half of it if ngspice stops on its step."""
+    def run_fine(self, deck, name, params, stimulus, prints="", step=MAX_STEP):
+        """Run at the given step, and once more at FINE_STEP if ngspice stops on its step."""
+        if step <= FINE_STEP:
+            return self.run(deck, name, dict(params, maxstep=FINE_STEP), stimulus, prints)
         try:
-            return self.run(deck, name, dict(params, maxstep=MAX_STEP), stimulus, prints)
+            return self.run(deck, name, dict(params, maxstep=step), stimulus, prints)
         except spice.SimulationError as exc:
             if not spice.stopped_on_step(self.work, name, exc):
                 raise
@@ -470,7 +473,11 @@ def transistor_run(decks, cal, settle, start):
         " before its end (vctl %.4f V), %s, static error and spur over cycles %d and %d,"
         " reference period %g ps longer from edge %d"
         % (CYCLES, settle["state"]["vctl"], held, LOCK_CYCLES[0], LOCK_CYCLES[1], STEP * 1e12, STEP_CYCLE))
-    _, cpu = decks.run_fine("loop_transistor", "transistor", {"stop": stop}, stimulus)
+    fine = os.environ.get("SIGNOFF_PROCESS", "") in FINE_PROCESSES
+    if fine:
+        log("transistor run: %g ps maximum step for the %s process" % (FINE_STEP * 1e12, os.environ["SIGNOFF_PROCESS"]))
+    _, cpu = decks.run_fine("loop_transistor", "transistor", {"stop": stop}, stimulus,
+                            step=FINE_STEP if fine else MAX_STEP)
     t, columns = decks.data("transistor")
     return analyse(t, columns, cpu)
 

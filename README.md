@@ -80,7 +80,7 @@ their parameters, runs them and measures, and its record (`runs.rst`, newest
 first). Runs outside CI are make targets: `make corners`, `noise`, `model`,
 `logic`, `flow` and `fit` run single CI benches; `make line` and `make
 mismatch` the full sweep and the five seeds; `make pdcp`, `sample`, `edges`,
-`convarray`, `pulses`, `preset`, `balance` and `ripple` the block runs; `make
+`convarray`, `held`, `pulses`, `preset`, `balance` and `ripple` the block runs; `make
 crossings` and `make wires` the corner crossings and the doubled wire loads;
 `make plots` and `make ctrl-layout` the pictures under `doc/`; `make pending`
 what is not met or not built.
