@@ -12,6 +12,60 @@ repeated at a finer step is counted once. Where an entry gives CI's total CPU,
 it is the user and system time that ``time`` reports for the whole of
 ``.ci/run``.
 
+tap10_n's dummy stage input
+---------------------------
+
+``bash .ci/run`` on a clean clone of 965e8e8, the commit that put a dummy
+stage input on tap10_n, with the edges bench's drawn and taps forms and the
+held bench.
+
+The spec part ended FAIL after 2496 s, 22 of 25 items: ``ref_spur`` read
+-33.12 dBc at ss against -35, besides the two listed misses (``jitter_pp``
+19.393 ps, ``mismatch_correction`` 3.150 ps). The run was stopped in its
+faults, so it gives no total CPU and no faults figure. The dummy was taken
+back (``doc/failures/line-tap10-n-light.md``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loop figure
+     - tt
+     - ss
+     - ff (2 ps, ran through)
+   * - spur (dBc)
+     - -46.47
+     - -33.12
+     - -49.48
+   * - static error d (ps)
+     - -1.665
+     - -4.023
+     - +3.641
+   * - K off the settling run's (%), residual (ps)
+     - +11.0, 0.033
+     - -16.5, 0.024
+     - -3.2, 0.096
+   * - model's error (%)
+     - 6.5
+     - 7.8
+     - 7.8
+   * - first correction's excess (%)
+     - 20.3
+     - 14.8
+     - 6.4
+   * - integrators' mean move (mV a cycle)
+     - +0.042
+     - +0.060
+     - +0.809
+   * - bench CPU (s)
+     - 1952
+     - 2207
+     - 1820
+
+With the dummy the ff transistor run no longer stopped at 2 ps and ran
+through in 885 CPU s. Its figures sit where the 2 ps run with fine steps
+around its stop put them on the tree before (``loop-step-size``), so the
+bench now runs ff at 1 ps from the start.
+
 Held state at 2 ps and KLU on the settling and mismatch decks
 -------------------------------------------------------------
 

@@ -464,13 +464,15 @@ that no test or run covers the case in this tree.
        at ss and converter 1's window opens about 3 ps early, which sets the
        wrap period short and most likely the spur's thin margin at ss.
      - Serious
-     - A dummy copy of a stage's n-side input on tap10_n in ``ptap_line``
+     - Open (``tap10-n-light``). A dummy copy of a stage's n-side input on
+       tap10_n balanced stage 10's latch but raised the loop's spur at every
+       corner (-33.1 dBc at ss against -35), so it was taken back
        (``doc/failures/line-tap10-n-light.md``).
      - The edges bench's taps form (``benches/edges/runs.rst``): stage 10's
-       latch 2.56, 3.28 and 2.07 ps short of the others at tt, ss and ff
-       before, 0.17, 0.29 and 0.05 ps with the dummy input. The held bench
-       before the dummy: converter 1 opened 3.07 ps early at ss. The spur at
-       ss comes from the loop bench in CI.
+       latch 2.56, 3.28 and 2.07 ps short of the others at tt, ss and ff,
+       0.17, 0.29 and 0.05 ps with the dummy input. The held bench: converter
+       1 opens 3.07 ps early at ss. The loop bench in the CI of 965e8e8, with
+       the dummy: spur -46.5, -33.1 and -49.5 dBc at tt, ss and ff.
    * - R42
      - The edge detectors' and combiner's rising path mismatches by 0.95 ps
        rms a path on hazel against the 0.7 ps budget.
