@@ -12,6 +12,48 @@ repeated at a finer step is counted once. Where an entry gives CI's total CPU,
 it is the user and system time that ``time`` reports for the whole of
 ``.ci/run``.
 
+The fast process's transistor run at 1 ps from the start
+--------------------------------------------------------
+
+``time bash .ci/run`` on a clean clone of 2d44f90 (empty HOME, 8 cores), the
+tree of 907e633 with the held bench, the edges bench's drawn and taps forms,
+the loop's common-mode print and its ff transistor run at 1 ps from the start.
+
+42.5 minutes of wall time and 196.1 CPU minutes (193.6 user, 2.6 system),
+SIGNOFF OPEN with exit 0: spec 23 of 25 items (2083 s), the two failures
+``jitter_pp`` (19.400 ps) and ``mismatch_correction`` (3.143 ps) at ss on
+``signoff/pending``, and faults 4 of 4 (454 s). Nothing else ran beside it.
+Every row read as in the CI of 907e633 to the printed digit. The CPU of each
+bench, as it printed it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU (s)
+   * - loop, tt, ss, ff
+     - 1712, 1978, 2148 (transistor run 701, 624, 1248; settling 452, 754,
+       316; calibration 229, 215, 233; model 170, 188, 189)
+   * - mismatch, seed hazel, both modes
+     - 1372
+   * - noise, tt, ss, ff
+     - 276, 264, 288
+   * - model, tt, ss, ff
+     - 195, 196, 209
+   * - line, tt, ss, ff at -40 and 105 C
+     - 74, 78, 94, 82, 74, 71
+   * - flow
+     - 536
+   * - logic
+     - 44
+   * - faults: line (six points), model (three corners), flow, logic
+     - 670, 579, 746, 43
+
+The ff bench no longer spends the stopped 2 ps attempt, and it ends about
+eight minutes sooner, which sets the wall time. The other benches' CPU moved
+by up to 10% on unchanged decks, as between hours before. This is the best of
+the attempts at 150 CPU minutes recorded below.
+
 tap10_n's dummy stage input
 ---------------------------
 

@@ -172,7 +172,7 @@ on one output period.
      - 3.14
      - 3
 
-These come from the mismatch bench in CI of 907e633: the line, converters, detectors, combiner and buffer with fixed-seed
+These come from the mismatch bench in CI of 2d44f90: the line, converters, detectors, combiner and buffer with fixed-seed
 threshold offsets (12 mV on one fin, over the root of the fin count) on every
 device and on the converters, seed hazel, the worst of the five seeds that
 ``make mismatch`` runs. Over the five seeds the jitter in correction mode was
@@ -282,7 +282,7 @@ Performance
 -----------
 
 Every row of the specification and the project's own rows, at each corner
-they apply to. "CI" is ``.ci/run`` on a clean clone of 907e633
+they apply to. "CI" is ``.ci/run`` on a clean clone of 2d44f90
 (``doc/ci_runs.rst``), and every figure below without another run named is
 from it. The ripple figures come from ``make ripple``, outside CI. The flow's setup and
 hold slack are the worse of its slow and fast library corners.

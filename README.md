@@ -33,7 +33,7 @@ tap0 -> refdiv /4 -> clk_ctrl;  taps, vctl -> sample -> tap_q, early, late, vc_h
 ## Results
 
 Each figure names its run and whether it comes from the schematic, the model
-or an estimate. "CI" is `.ci/run` on a clean clone of 907e633 (see CI cost
+or an estimate. "CI" is `.ci/run` on a clean clone of 2d44f90 (see CI cost
 below). Limits are the specification's, and a row marked pending is on
 `signoff/pending`.
 
@@ -89,35 +89,36 @@ what is not met or not built.
 
 CI is `.ci/run` on a clean clone: it installs what it needs, runs pytest on
 the measurement code, then `signoff run signoff/ptap.toml`, whose benches run
-eight at a time. On 907e633 (empty HOME, 8 cores) it ended SIGNOFF OPEN with
-exit 0 in 48.9 minutes of wall time and 202.0 CPU minutes (199.6 user, 2.4
-system, from `time bash .ci/run`): spec 23 of 25 items, faults 4 of 4 (458 s).
-A machine of two cores needs about 101 minutes for the same work (the CPU over
+eight at a time. On 2d44f90 (empty HOME, 8 cores) it ended SIGNOFF OPEN with
+exit 0 in 42.5 minutes of wall time and 196.1 CPU minutes (193.6 user, 2.6
+system, from `time bash .ci/run`): spec 23 of 25 items, faults 4 of 4 (454 s).
+A machine of two cores needs about 98 minutes for the same work (the CPU over
 two), and somewhat more where the packing of benches leaves a core idle. The
-loop at ff, 38 CPU minutes, fits inside that when it starts in the first hour.
+loop at ff, 36 CPU minutes, fits inside that when it starts in the first hour.
 That is under the 120 minutes at which a landing is refused, but over the 150
 CPU minutes and the 30 minutes of wall time that CI aims at (`ci-time` on
 `signoff/pending`).
 
 | Bench | Runs | CPU (s) |
 |---|---|---|
-| loop | tt, ss, ff | 1779, 2064, 2290 (transistor run 702, 652, 1290; settling run 465, 752, 308; calibration 244, 234, 251; model 186, 204, 202) |
-| mismatch | ss, seed hazel, both modes | 1384 |
-| noise | tt, ss, ff | 300, 287, 304 |
-| model | tt, ss, ff | 224, 226, 226 |
-| line | tt, ss, ff at -40 and 105 C | 87, 88, 99, 92, 85, 83 |
-| flow | one run | 486 |
-| logic | one run | 51 |
-| faults | band bits (line, six points), pump mirror (model, three corners), SDC period (flow), false lock (logic) | 621, 590, 661, 45 |
+| loop | tt, ss, ff | 1712, 1978, 2148 (transistor run 701, 624, 1248; settling run 452, 754, 316; calibration 229, 215, 233; model 170, 188, 189) |
+| mismatch | ss, seed hazel, both modes | 1372 |
+| noise | tt, ss, ff | 276, 264, 288 |
+| model | tt, ss, ff | 195, 196, 209 |
+| line | tt, ss, ff at -40 and 105 C | 74, 78, 94, 82, 74, 71 |
+| flow | one run | 536 |
+| logic | one run | 44 |
+| faults | band bits (line, six points), pump mirror (model, three corners), SDC period (flow), false lock (logic) | 670, 579, 746, 43 |
 
 Each figure is the bench's own print of its CPU and its children's. Three
 attempts at the 150 minutes are recorded in `doc/ci_runs.rst` and the benches'
-`runs.rst`, the last (907e633) with the held state at 2 ps and KLU on the
-settling and mismatch decks. What remains is work that every row, corner, seed
-and fault needs at the step its own accuracy check allows: the loop's
-transistor and settling runs, the model's fits and the faults alone take about
-123 CPU minutes. The CPU of one deck moves by up to 10% between hours on this
-machine, while eight benches at once do not raise it.
+`runs.rst` (the last, 907e633, with the held state at 2 ps and KLU on the
+settling and mismatch decks), and 2d44f90 runs the loop's ff transistor run at
+1 ps from the start instead of after a stopped 2 ps attempt. What remains is
+work that every row, corner, seed and fault needs at the step its own accuracy
+check allows: the loop's transistor and settling runs, the model's fits and the
+faults alone take about 123 CPU minutes. The CPU of one deck moves by up to 10%
+between hours on this machine, while eight benches at once do not raise it.
 
 ## Blocks
 
@@ -159,6 +160,7 @@ interval's load) keeps their loop gain far under the 100 it needs. The next
 work is that operating point. `signoff/pending` also lists every part not yet
 built or not yet met: the misses at the corner crossings (the sampler at cold
 ss, the converter array, the detector's reset pulse, the preset bench at tt),
-the spur's margin at ss with doubled wire loads, the ripple bench at ff, the
+the spur's margin at ss (a dummy input that balances stage 10's latch
+raised the spur past -35 dBc and was taken back) and with doubled wire loads, the ripple bench at ff, the
 drift case that moves band codes, the step size of the loop's ff run, and CI's
 own cost.
