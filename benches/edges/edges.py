@@ -167,9 +167,7 @@ def drawn_copies(blocks, offset, stages=STAGES):
     texts = []
     for k in range(stages + 1):
         texts += mismatch.mismatch_copy(blocks, "ptap_edge", "xedge%d" % k, offset, "xedge%d" % k)[1]
-    for name in ("ptap_comb", "ptap_outbuf"):
-        texts += mismatch.mismatch_copy(blocks, name, "drawn", offset)[1]
-    return "\n\n".join(texts) + "\n"
+    return "\n\n".join(texts) + "\n\n" + mismatch.drawn_copies(blocks, ("ptap_comb", "ptap_outbuf"), offset)
 
 
 def load_gate():
@@ -313,8 +311,7 @@ def worst_seed(per_seed, name):
         if name not in figures or not numpy.isfinite(figures[name]):
             raise ValueError("seed %s has no %s" % (seed, name))
         values[seed] = figures[name]
-    seed = max(values, key=values.get)
-    return seed, values[seed]
+    return mismatch.largest(values)
 
 
 def p_to_n_delays(starts, falls):
