@@ -12,6 +12,19 @@ repeated at a finer step is counted once. Where an entry gives CI's total CPU,
 it is the user and system time that ``time`` reports for the whole of
 ``.ci/run``.
 
+Edges bench helpers shared with the mismatch bench
+--------------------------------------------------
+
+``time bash .ci/run`` on a clean clone of ff75d5a (empty HOME, 8 cores),
+which changes only the edges bench (outside CI) and a failure note against
+2d44f90.
+
+46.5 minutes of wall time and 207.2 CPU minutes (204.4 user, 2.8 system),
+SIGNOFF OPEN with exit 0: spec 23 of 25 items (2268 s), the misses
+``jitter_pp`` (19.400 ps) and ``mismatch_correction`` (3.143 ps) at ss on
+``signoff/pending``, and faults 4 of 4 (516 s). The same benches took 11 CPU
+minutes more than on 2d44f90 an hour before, the machine's own variation.
+
 The fast process's transistor run at 1 ps from the start
 --------------------------------------------------------
 
