@@ -462,11 +462,15 @@ def report(results, search, couplings, seeds, modes, code, cpu, wall):
         corrected = {seed: results[(seed, "correction")]["jitter"] for seed in seeds}
         worst_seed, worst = mismatch.largest(corrected)
         pooled = numpy.concatenate([results[(seed, "correction")]["measured"] for seed in seeds])
-        residual = mismatch.residual_rms(pooled)
+        pooled_residual = mismatch.residual_rms(pooled)
+        residual_seed, residual = mismatch.largest({seed: results[(seed, "correction")]["residual"]
+                                                    for seed in seeds})
         log("worst seed in correction: %s, %.3f ps" % (worst_seed, worst * 1e12))
-        log("converter residual over %s %.3f ps rms, budget %.1f ps"
-            % (", ".join(seeds), residual * 1e12, RESIDUAL_BUDGET * 1e12))
-        figures += [("jitter_pp_ps", worst * 1e12), ("converter_residual_ps", residual * 1e12)]
+        log("converter residual, worst seed %s %.3f ps rms, pooled over %s %.3f ps rms, budget %.1f ps"
+            % (residual_seed, residual * 1e12, ", ".join(seeds), pooled_residual * 1e12,
+               RESIDUAL_BUDGET * 1e12))
+        figures += [("jitter_pp_ps", worst * 1e12), ("converter_residual_ps", residual * 1e12),
+                    ("converter_residual_pooled_ps", pooled_residual * 1e12)]
         rails = [min(results[(seed, "correction")]["rails"]) for seed in seeds]
         figures.append(("trim_rail_min_mv", min(rails) * 1e3))
         if not failures:
