@@ -400,6 +400,8 @@ def largest(values):
     """Name and value of the largest entry of a mapping."""
     if not values:
         raise ValueError("no values")
+    if not all(np.isfinite(value) for value in values.values()):
+        raise ValueError("values must be finite")
     name = max(values, key=lambda key: values[key])
     return name, values[name]
 
@@ -407,6 +409,8 @@ def largest(values):
 def smallest(values):
     if not values:
         raise ValueError("no values")
+    if not all(np.isfinite(value) for value in values.values()):
+        raise ValueError("values must be finite")
     name = min(values, key=lambda key: values[key])
     return name, values[name]
 

@@ -311,6 +311,15 @@ def test_empty_seed_set_fails():
         smallest({})
 
 
+@pytest.mark.parametrize("values", [{"alder": float("nan"), "birch": 1.0}, {"alder": 1.0, "birch": float("nan")},
+                                    {"alder": 1.0, "birch": float("inf")}])
+def test_seed_pick_rejects_a_value_that_is_not_finite(values):
+    with pytest.raises(ValueError):
+        largest(values)
+    with pytest.raises(ValueError):
+        smallest(values)
+
+
 def test_rail_distance_from_either_rail():
     assert rail_distance(0.2, 0.7) == pytest.approx(0.2)
     assert rail_distance(0.6, 0.7) == pytest.approx(0.1)
