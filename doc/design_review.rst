@@ -433,9 +433,11 @@ that no test or run covers the case in this tree.
        ramp's level, so the ramps hold at 0.47 to 0.52 V at ss and the
        converter loop's DC gain is near 0.45.
      - Serious
-     - Open (``converter-dc-gain``, ``converter-residual``). A slow loop
-       that sets the charging current from the ramps' mean held level, then
-       a cascoded input, is the planned fix.
+     - Open (``converter-dc-gain``, ``converter_residual``). A slow loop
+       that sets the charging current from the ramps' mean held level and a
+       cascoded input are built on branch ``converter-bias``, not landed
+       (``converter-operating-point``): held ramps 0.28 to 0.32 V at every
+       corner and an integrator DC gain of 118 at ss there.
      - The held bench (``make held``, ``benches/held/runs.rst``) on this
        tree: hazel's held ramps 0.470 to 0.508 V and least input
        drain-source voltage 15 mV at ss and 500 MHz (7 mV at ff), the
@@ -444,8 +446,9 @@ that no test or run covers the case in this tree.
      - The ramp reset is incomplete at ss and leaves 20 to 59 mV, about
        2.15 ps rms of converter offset on hazel.
      - Serious
-     - Open (``converter-residual``). A larger reset device is the planned
-       fix, then the hold droop at 105 C.
+     - Open (``converter_residual``). An 8-fin reset is built on branch
+       ``converter-bias`` (ramps start within 2 mV at ss), not landed; the
+       hold droop at 105 C is not run.
      - The held bench on this tree: the nominal line's ramps start 20.6 to
        22.1 mV above ground at ss and about 1 mV below at tt; hazel's 27.6
        to 62.8 mV at ss.
@@ -454,8 +457,11 @@ that no test or run covers the case in this tree.
        each reading starts at its own switch and carries the latch's p-to-n
        skew (1.74 ps rms on hazel).
      - Serious
-     - Open (``converter-residual``). A larger chg node and a faster
-       window gate are the planned fix.
+     - Open (``converter_residual``). On branch ``converter-bias``, not
+       landed: a 4-fin window gate pull-up, 12 fF on chg with the charging
+       switch's gate at ctail, and 60 fF on each cascode node. chg stays
+       under 0.49 V from the third row on, but the cascode node adds a second
+       pole that the model's converter fit cannot take.
      - The held bench on this tree: chg peaks at 0.619 V on the nominal line
        and 0.657 V on hazel at ss (0.50 V is the bar), and hazel's openings
        after ``tap_{k-1}_p`` spread 1.74 ps rms.
@@ -467,7 +473,10 @@ that no test or run covers the case in this tree.
      - Open (``tap10-n-light``). A dummy copy of a stage's n-side input on
        tap10_n balanced stage 10's latch but raised the loop's spur at every
        corner (-33.1 dBc at ss against -35), so it was taken back
-       (``doc/failures/line-tap10-n-light.md``).
+       (``doc/failures/line-tap10-n-light.md``). A trace on the new
+       converters puts the spur at ss on stage 10's interval, which starts
+       9.4 ps long on tap10_p's heavier load, not on converter 1
+       (``doc/failures/loop-stage10-tap10p-load.md``).
      - The edges bench's taps form (``benches/edges/runs.rst``): stage 10's
        latch 2.56, 3.28 and 2.07 ps short of the others at tt, ss and ff,
        0.17, 0.29 and 0.05 ps with the dummy input. The held bench: converter
@@ -488,7 +497,11 @@ that no test or run covers the case in this tree.
        the trim sum falls, so the loop is read while it drifts 0.19 ps a
        cycle.
      - Serious
-     - Open (``converter-trim-sum-ff``).
+     - Open (``converter-trim-sum-ff``). On branch ``converter-bias``, not
+       landed, release from hold moves the line's total delay by 8 and 11 ps
+       at tt and ff on the cascoded converters, as the integrators' mean
+       moves and the trim tail follows it. 2 pF on the hold bus is built
+       there; the trim tail and the common-mode loop are not changed.
      - The loop bench's ``integrator_cm_move_mv``, from its analysis on the
        transistor records of the CI of 907e633: +0.042, +0.060 and +0.810 mV
        a cycle at tt, ss and ff against 0.05 mV; the drift before the step

@@ -151,16 +151,28 @@ note under `doc/failures/`.
 
 ## Between this tree and SIGNOFF PASS
 
-Two rows miss, both with mismatch at ss and both on `signoff/pending`:
-`jitter_pp` (19.40 ps against 14 on seed hazel) and `mismatch_correction`
-(3.14 ps against 3). Both are set by the converters, which leave 1.5 to 4.9 ps
-rms between intervals against their 0.8 ps budget, because their operating
-point (the ramp level, the input pair's headroom, the ramp reset and the wrap
-interval's load) keeps their loop gain far under the 100 it needs. The next
-work is that operating point. `signoff/pending` also lists every part not yet
-built or not yet met: the misses at the corner crossings (the sampler at cold
-ss, the converter array, the detector's reset pulse, the preset bench at tt),
-the spur's margin at ss (a dummy input that balances stage 10's latch
-raised the spur past -35 dBc and was taken back) and with doubled wire loads, the ripple bench at ff, the
-drift case that moves band codes, the step size of the loop's ff run, and CI's
-own cost.
+Three rows miss, all with mismatch at ss and all on `signoff/pending`:
+`jitter_pp` (19.40 ps against 14 on seed hazel), `mismatch_correction`
+(3.14 ps against 3) and `converter_residual` (4.97 ps rms between intervals
+against 0.8). All three are set by the converters, whose operating point (the
+ramp level, the input pair's headroom, the ramp reset and the wrap interval's
+load) keeps their loop gain far under the 100 it needs.
+
+The converters' new operating point is built on the branch `converter-bias`
+and not landed (`converter-operating-point` on the pending list). There a
+slow loop sets the ramps' held level, the input is cascoded and the reset is
+complete. The mismatch bench on hazel at ss (`signoff sim` on that branch's
+718dd8d, settled on hazel's new 6.49-cycle time constant, schematic) then
+reads 8.16 ps of period jitter, 0.295 ps of delay error after correction and
+1.63 ps rms between intervals. But the loop bench misses `ref_spur` at ss (-32.85 dBc, from stage
+10's interval on tap10_p's heavier load), `step_gain_agreement` at tt and
+`model_agreement` at every corner, because release from hold moves the
+line's total delay at tt and ff. The branch's latest converters also stop the
+model's converter fit on a second pole. The branch lands when the loop rows
+hold on it.
+
+`signoff/pending` also lists every part not yet built or not yet met: the
+misses at the corner crossings (the sampler at cold ss, the converter array,
+the detector's reset pulse, the preset bench at tt), the spur's margin with
+doubled wire loads, the ripple bench at ff, the drift case that moves band
+codes, the step size of the loop's ff run, and CI's own cost.
