@@ -12,6 +12,46 @@ repeated at a finer step is counted once. Where an entry gives CI's total CPU,
 it is the user and system time that ``time`` reports for the whole of
 ``.ci/run``.
 
+The converters' residual row, with other runs beside CI
+-------------------------------------------------------
+
+``time bash .ci/run`` on a clean clone of 8ab1828 (empty HOME, 8 cores), which
+adds the ``converter_residual`` row and a finite-value check on the mismatch
+bench's seed picks to ff75d5a. Up to four other ngspice runs (a mismatch run
+and converter array runs on another tree) shared the machine for most of it,
+so the machine carried up to twelve runs on eight cores.
+
+54.8 minutes of wall time and 231.5 CPU minutes (228.8 user, 2.7 system),
+SIGNOFF OPEN with exit 0: spec 23 of 26 items (2780 s), the misses
+``jitter_pp`` (19.400 ps), ``mismatch_correction`` (3.143 ps) and
+``converter_residual`` (4.973 ps rms) at ss on ``signoff/pending``, and faults
+4 of 4 (496 s). Every other row read as in the CI of ff75d5a to the printed
+digit. Each bench took 10 to 25% more CPU than on 2d44f90 on the same decks,
+so a machine with more runs than cores does raise the CPU, where eight benches
+on eight cores did not. The CPU of each bench, as it printed it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU (s)
+   * - loop, tt, ss, ff
+     - 2095, 2366, 2591 (transistor run 824, 731, 1487; settling run 567,
+       878, 396; calibration 269, 253, 277; model 223, 238, 223)
+   * - mismatch, ss, seed hazel
+     - 1614
+   * - noise, tt, ss, ff
+     - 337, 320, 335
+   * - model, tt, ss, ff
+     - 238, 266, 261
+   * - line, tt, ss, ff at -40 and 105 C
+     - 102, 105, 123, 108, 99, 90
+   * - flow, logic
+     - 595, 52
+   * - faults: band bits (line), pump mirror (model), SDC period (flow),
+       false lock (logic)
+     - 692, 661, 731, 58
+
 Edges bench helpers shared with the mismatch bench
 --------------------------------------------------
 

@@ -284,7 +284,7 @@ Performance
 Every row of the specification and the project's own rows, at each corner
 they apply to. "CI" is ``.ci/run`` on a clean clone of 2d44f90
 (``doc/ci_runs.rst``), and every figure below without another run named is
-from it. The ripple figures come from ``make ripple``, outside CI. The flow's setup and
+from it. The CI of 8ab1828 read every one of them again to the printed digit. The ripple figures come from ``make ripple``, outside CI. The flow's setup and
 hold slack are the worse of its slow and fast library corners.
 
 .. list-table::
@@ -363,6 +363,12 @@ hold slack are the worse of its slow and fast library corners.
      -
      - mismatch bench, seed hazel, CI
      - schematic
+   * - converter_residual: rms of the tap intervals about their mean in correction (ps, at most 0.8, ss)
+     -
+     - 4.97, not met
+     -
+     - mismatch bench, seed hazel, CI of 8ab1828
+     - schematic
    * - random_jitter, 10 kHz to 100 MHz (ps rms, at most 4)
      - 3.63
      - 3.59
@@ -436,8 +442,8 @@ hold slack are the worse of its slow and fast library corners.
      - ripple_study bench, outside CI
      - schematic
 
-Two rows are not met, both with mismatch at ss: ``jitter_pp`` and
-``mismatch_correction``. The ripple bench runs outside CI, because its ff run
+Three rows are not met, all with mismatch at ss: ``jitter_pp``,
+``mismatch_correction`` and ``converter_residual``. The ripple bench runs outside CI, because its ff run
 fails on the held line's drift.
 
 Doubled wire loads
@@ -525,5 +531,8 @@ Open items
 A release needs a last line of SIGNOFF PASS from ``signoff run
 signoff/ptap.toml``. ``signoff/pending`` lists every row and part that stands
 between this tree and it. The peak-to-peak period jitter with mismatch
-(``jitter_pp``) and the line delay error after the mismatch bench's vctl
-correction (``mismatch_correction``) are not met.
+(``jitter_pp``), the line delay error after the mismatch bench's vctl
+correction (``mismatch_correction``) and the converters' interval residual
+(``converter_residual``) are not met. The converters' new operating point,
+which meets the first two on seed hazel, is on a branch until the loop's rows
+hold with it (``converter-operating-point`` on the pending list).

@@ -340,7 +340,7 @@ that no test or run covers the case in this tree.
        V where 0.14 V is left (``converter-dc-gain``).
      - The stage's current spread over 60 seeds, and ``make mismatch``, five
        seeds at ss: 4.91 to 19.48 ps in correction (hazel worst), residual
-       1.54 to 4.89 ps rms (``jitter_pp`` and ``converter-residual`` on
+       1.54 to 4.89 ps rms (``jitter_pp`` and ``converter_residual`` on
        ``signoff/pending``).
    * - R33
      - The converter gain spreads over corners (6 to 7 cycles at ss, a ring

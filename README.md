@@ -119,6 +119,10 @@ work that every row, corner, seed and fault needs at the step its own accuracy
 check allows: the loop's transistor and settling runs, the model's fits and the
 faults alone take about 123 CPU minutes. The CPU of one deck moves by up to 10%
 between hours on this machine, while eight benches at once do not raise it.
+More runs than cores do: the CI of 8ab1828, which adds the
+`converter_residual` row (spec 23 of 26 items, the same figures otherwise), took
+231.5 CPU minutes and 54.8 minutes of wall time with up to four other ngspice
+runs beside it (`doc/ci_runs.rst`).
 
 ## Blocks
 
