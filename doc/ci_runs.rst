@@ -12,6 +12,42 @@ repeated at a finer step is counted once. Where an entry gives CI's total CPU,
 it is the user and system time that ``time`` reports for the whole of
 ``.ci/run``.
 
+The converters' residual row, alone on the machine
+--------------------------------------------------
+
+``time bash .ci/run`` on a clean clone of 6a70ccd (empty HOME, 8 cores), the
+tree of 8ab1828 with records, failure notes and pending reasons only. Nothing
+else ran beside it.
+
+39.0 minutes of wall time and 181.2 CPU minutes (178.8 user, 2.4 system),
+SIGNOFF OPEN with exit 0: spec 23 of 26 items (1912 s), the misses
+``jitter_pp`` (19.400 ps), ``mismatch_correction`` (3.143 ps) and
+``converter_residual`` (4.973 ps rms) at ss on ``signoff/pending``, and faults
+4 of 4 (422 s). Every row read as in the CI of 8ab1828 to the printed digit.
+The CPU of each bench, as it printed it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU (s)
+   * - loop, tt, ss, ff
+     - 1566, 1859, 1966 (transistor run 641, 627, 1163; settling run 403,
+       660, 264; calibration 206, 202, 214; model 164, 177, 167)
+   * - mismatch, ss, seed hazel
+     - 1213
+   * - noise, tt, ss, ff
+     - 255, 245, 259
+   * - model, tt, ss, ff
+     - 173, 188, 210
+   * - line, tt, ss, ff at -40 and 105 C
+     - 75, 73, 85, 76, 72, 70
+   * - flow, logic
+     - 461, 43
+   * - faults: band bits (line), pump mirror (model), SDC period (flow),
+       false lock (logic)
+     - 614, 596, 683, 52
+
 The converters' residual row, with other runs beside CI
 -------------------------------------------------------
 

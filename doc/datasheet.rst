@@ -284,7 +284,8 @@ Performance
 Every row of the specification and the project's own rows, at each corner
 they apply to. "CI" is ``.ci/run`` on a clean clone of 2d44f90
 (``doc/ci_runs.rst``), and every figure below without another run named is
-from it. The CI of 8ab1828 read every one of them again to the printed digit. The ripple figures come from ``make ripple``, outside CI. The flow's setup and
+from it. The CIs of 8ab1828 and 6a70ccd read every one of them again to the
+printed digit. The ripple figures come from ``make ripple``, outside CI. The flow's setup and
 hold slack are the worse of its slow and fast library corners.
 
 .. list-table::
@@ -367,7 +368,7 @@ hold slack are the worse of its slow and fast library corners.
      -
      - 4.97, not met
      -
-     - mismatch bench, seed hazel, CI of 8ab1828
+     - mismatch bench, seed hazel, CI of 6a70ccd
      - schematic
    * - random_jitter, 10 kHz to 100 MHz (ps rms, at most 4)
      - 3.63

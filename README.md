@@ -33,7 +33,7 @@ tap0 -> refdiv /4 -> clk_ctrl;  taps, vctl -> sample -> tap_q, early, late, vc_h
 ## Results
 
 Each figure names its run and whether it comes from the schematic, the model
-or an estimate. "CI" is `.ci/run` on a clean clone of 2d44f90 (see CI cost
+or an estimate. "CI" is `.ci/run` on a clean clone of 6a70ccd (see CI cost
 below). Limits are the specification's, and a row marked pending is on
 `signoff/pending`.
 
@@ -89,40 +89,36 @@ what is not met or not built.
 
 CI is `.ci/run` on a clean clone: it installs what it needs, runs pytest on
 the measurement code, then `signoff run signoff/ptap.toml`, whose benches run
-eight at a time. On 2d44f90 (empty HOME, 8 cores) it ended SIGNOFF OPEN with
-exit 0 in 42.5 minutes of wall time and 196.1 CPU minutes (193.6 user, 2.6
-system, from `time bash .ci/run`): spec 23 of 25 items, faults 4 of 4 (454 s).
-A machine of two cores needs about 98 minutes for the same work (the CPU over
-two), and somewhat more where the packing of benches leaves a core idle. The
-loop at ff, 36 CPU minutes, fits inside that when it starts in the first hour.
-That is under the 120 minutes at which a landing is refused, but over the 150
-CPU minutes and the 30 minutes of wall time that CI aims at (`ci-time` on
-`signoff/pending`).
+eight at a time. On 6a70ccd (empty HOME, 8 cores, nothing else running) it
+ended SIGNOFF OPEN with exit 0 in 39.0 minutes of wall time and 181.2 CPU
+minutes (178.8 user, 2.4 system, from `time bash .ci/run`): spec 23 of 26
+items, faults 4 of 4 (422 s). A machine of two cores needs about 91 minutes
+for the same work (the CPU over two), and somewhat more where the packing of
+benches leaves a core idle. That is under the 120 minutes at which a landing
+is refused, but over the 150 CPU minutes and the 30 minutes of wall time that
+CI aims at (`ci-time` on `signoff/pending`).
 
 | Bench | Runs | CPU (s) |
 |---|---|---|
-| loop | tt, ss, ff | 1712, 1978, 2148 (transistor run 701, 624, 1248; settling run 452, 754, 316; calibration 229, 215, 233; model 170, 188, 189) |
-| mismatch | ss, seed hazel, both modes | 1372 |
-| noise | tt, ss, ff | 276, 264, 288 |
-| model | tt, ss, ff | 195, 196, 209 |
-| line | tt, ss, ff at -40 and 105 C | 74, 78, 94, 82, 74, 71 |
-| flow | one run | 536 |
-| logic | one run | 44 |
-| faults | band bits (line, six points), pump mirror (model, three corners), SDC period (flow), false lock (logic) | 670, 579, 746, 43 |
+| loop | tt, ss, ff | 1566, 1859, 1966 (transistor run 641, 627, 1163; settling run 403, 660, 264; calibration 206, 202, 214; model 164, 177, 167) |
+| mismatch | ss, seed hazel, both modes | 1213 |
+| noise | tt, ss, ff | 255, 245, 259 |
+| model | tt, ss, ff | 173, 188, 210 |
+| line | tt, ss, ff at -40 and 105 C | 75, 73, 85, 76, 72, 70 |
+| flow | one run | 461 |
+| logic | one run | 43 |
+| faults | band bits (line, six points), pump mirror (model, three corners), SDC period (flow), false lock (logic) | 614, 596, 683, 52 |
 
 Each figure is the bench's own print of its CPU and its children's. Three
 attempts at the 150 minutes are recorded in `doc/ci_runs.rst` and the benches'
-`runs.rst` (the last, 907e633, with the held state at 2 ps and KLU on the
-settling and mismatch decks), and 2d44f90 runs the loop's ff transistor run at
-1 ps from the start instead of after a stopped 2 ps attempt. What remains is
-work that every row, corner, seed and fault needs at the step its own accuracy
-check allows: the loop's transistor and settling runs, the model's fits and the
-faults alone take about 123 CPU minutes. The CPU of one deck moves by up to 10%
-between hours on this machine, while eight benches at once do not raise it.
-More runs than cores do: the CI of 8ab1828, which adds the
-`converter_residual` row (spec 23 of 26 items, the same figures otherwise), took
-231.5 CPU minutes and 54.8 minutes of wall time with up to four other ngspice
-runs beside it (`doc/ci_runs.rst`).
+`runs.rst` (ce38dd0, 907e633 and 2d44f90, which runs the loop's ff transistor
+run at 1 ps from the start). What remains is work that every row, corner,
+seed and fault needs at the step its own accuracy check allows: the loop's
+transistor and settling runs, the model's fits and the faults alone take about
+123 CPU minutes. The CPU of one deck moves by up to 10% between hours on this
+machine, and more runs than cores raise it: the CI of 8ab1828, with up to four
+other ngspice runs beside it, took 231.5 CPU minutes on the same decks
+(`doc/ci_runs.rst`).
 
 ## Blocks
 
