@@ -164,12 +164,14 @@ slow loop sets the ramps' held level, the input is cascoded and the reset is
 complete. The mismatch bench on hazel at ss (`signoff sim` on that branch's
 718dd8d, settled on hazel's new 6.49-cycle time constant, schematic) then
 reads 8.16 ps of period jitter, 0.295 ps of delay error after correction and
-1.63 ps rms between intervals. But the loop bench misses `ref_spur` at ss (-32.85 dBc, from stage
-10's interval on tap10_p's heavier load), `step_gain_agreement` at tt and
-`model_agreement` at every corner, because release from hold moves the
-line's total delay at tt and ff. The branch's latest converters also stop the
-model's converter fit on a second pole. The branch lands when the loop rows
-hold on it.
+1.63 ps rms between intervals. But the loop bench (`signoff sim` on f9ec4e5,
+schematic) misses `ref_spur` at ss (-32.85 dBc, from stage 10's interval on
+tap10_p's heavier load), `step_gain_agreement` at tt (35.2%) and
+`model_agreement` at every corner (21.3 to 26.8%), because release from hold
+moves the line's total delay at tt and ff. A later circuit on the branch
+(7c11311) stopped the model's converter fit on a second pole; its successor
+(f3d7a2d) removes the pole and is not yet run in the loop. The branch lands
+when the loop rows hold on it.
 
 `signoff/pending` also lists every part not yet built or not yet met: the
 misses at the corner crossings (the sampler at cold ss, the converter array,
