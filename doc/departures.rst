@@ -22,12 +22,17 @@ The design started from the plan in the architecture notes. These changes follow
   ngspice stops on its step, which the ff settling run needs.
 - The output edges are taps 1 to 10 and converter 1 times the last tap10 to
   tap1, so the converters equalize exactly the ten output periods. A detector
-  with its switches off sits on tap0 as a load, so tap0 and tap10 carry 26 gate
+  with its switches off sits on tap0 as a load, so tap0 and tap10 carry 27 gate
   fins each.
 - The trims reach the line once a cycle: each steering gate is held on 5 fF and
   refreshed just after tap10 rises.
 - The detector's inputs pass a 4:7 inverter first, whose low threshold cancels
   the later answer to tap10's slow edge (``doc/failures/pd-edge-rate.md``).
+- The sampler's tap0 and tap10 inputs pass a 1-fin rvt pmos over a 2-fin slvt
+  nmos for the same reason, so the early/late window is centred on the in-lock
+  tap10 edge (``doc/failures/sample-window-slope-delay.md``). Its width follows
+  the delay chains over the corners, about +-20 ps at tt, +-29 ps at ss and
+  +-15 ps at ff, where the plan gives +-20 ps.
 - The vctl comparators see vctl through followers instead of an RC filter,
   whose stored kick reached vctl as charge
   (``doc/failures/sample-sense-filter-charge.md``).

@@ -3,12 +3,14 @@
 .subckt ptap_sample tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 vctl vhi vlo q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 early late vc_hi vc_lo vdd vss
 
 * INPUT INVERTERS
-* tap0 and tap10 enter through identical inverters, and every other tap meets the
-* two data gates of a flop, so each tap carries two fins.
-Nck_p clkb tap0 vdd vdd pmos_lvt nfin=1    $ two fins on tap0, as on every tap
-Nck_n clkb tap0 vss vss nmos_lvt nfin=1    $ two fins on tap0, as on every tap
-Nd10_p d10b tap10 vdd vdd pmos_lvt nfin=1  $ copy of the tap0 inverter
-Nd10_n d10b tap10 vss vss nmos_lvt nfin=1  $ copy of the tap0 inverter
+* tap0 arrives with edges near 5 ps and tap10 with 45 to 65 ps. Mid-supply inverters
+* answered the slow edge 11 to 14 ps late and put the whole window early by as much, so
+* both inputs meet the same low-threshold inverter, which cancels its own slope delay
+* as the detector's input inverters do.
+Nck_p clkb tap0 vdd vdd pmos_rvt nfin=1    $ rvt against slvt sets the low threshold
+Nck_n clkb tap0 vss vss nmos_slvt nfin=2   $ centres q10 on the in-lock tap10 edge
+Nd10_p d10b tap10 vdd vdd pmos_rvt nfin=1  $ copy of the tap0 inverter
+Nd10_n d10b tap10 vss vss nmos_slvt nfin=2 $ copy of the tap0 inverter
 Cw_clkb clkb vss {cwire}
 Cw_d10b d10b vss {cwire}
 

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from ptap import fit as model_fit, loopgain, measure, model_run, spice  # noqa: E402
+from ptap import fit as model_fit, loopgain, measure, model_run, spice, window as sampler  # noqa: E402
 
 ROOT = spice.ROOT
 BENCHES = Path(__file__).resolve().parent
@@ -57,6 +57,10 @@ FINE_PROCESSES = ("ff",)
 # The reference breakpoints sit off the whole-picosecond grid. On it, the ff settling
 # run stopped with a time step too small on ref_in just after the second edge.
 GRID_OFFSET = 0.37e-12
+
+# TRANSISTOR RECORD
+TAP0_COLUMN, TAP10_COLUMN, EARLY_COLUMN, LATE_COLUMN = 0, 1, 21, 22
+RECORD_COLUMNS = 24
 
 PROGRESS = os.environ.get("PTAP_PROGRESS")
 # Fallback keeps the converters held through the transistor run, so that the step's first
@@ -555,6 +559,24 @@ def analyse(t, columns, cpu):
     window = (t >= first) & (t <= last)
     power = -np.trapezoid(columns[window, 4], t[window]) / (t[window][-1] - t[window][0]) * vdd
 
+    # window flags: a cycle's decision is made on the tap0 edge that closes it
+    if columns.shape[1] != RECORD_COLUMNS:
+        raise spice.SimulationError("transistor record has %d columns, %d expected"
+                                    % (columns.shape[1], RECORD_COLUMNS))
+    held_cycles = list(range(0, RELEASE_EDGE + 1))
+    lock_cycles = list(range(RELEASE_EDGE + 1, STEP_CYCLE))
+    try:
+        share, raised = sampler.flag_share(t, columns[:, EARLY_COLUMN], columns[:, LATE_COLUMN], ref,
+                                          [n + 1 for n in lock_cycles], vdd)
+        held_share, _ = sampler.flag_share(t, columns[:, EARLY_COLUMN], columns[:, LATE_COLUMN], ref,
+                                          [n + 1 for n in held_cycles], vdd)
+    except sampler.WindowError as exc:
+        raise spice.SimulationError("transistor run: window flags not read (%s)" % exc)
+    log("transistor run: early or late high in %d of %d cycles in lock after release (cycles %d to %d; early %d,"
+        " late %d), and in %d of the %d held cycles before it"
+        % (raised["either"], len(lock_cycles), lock_cycles[0], lock_cycles[-1], raised["early"], raised["late"],
+           round(held_share * len(held_cycles)), len(held_cycles)))
+
     # trims at the reference edges that bound the cycles in lock
     trims = columns[:, 5:5 + STAGES]
     marks = [ref[n] for n in LOCK_CYCLES] + [ref[LOCK_CYCLES[-1] + 1]]
@@ -572,7 +594,40 @@ def analyse(t, columns, cpu):
         "right": right, "counts": counts,
         "spur": spur, "power_w": power, "trim_end": trims[-1], "trim_moves": trim_moves, "common_mode": common_mode,
         "in_window": bool(np.all(np.abs(errors) < LOCK_WINDOW)), "cpu": cpu,
+        "flag_share": share, "flags": raised, "held_flag_share": held_share, "lock_errors": errors[lock_cycles],
+        "tap_edges": (ref, fb),
     }
+
+
+def sampler_window(env, decks, run, vctl):
+    """Early and late edges of the sampler on the transistor run's tap0_p and tap10_p edges, in ps."""
+    vdd = spice.parameter("vdd", 0.7)
+    t, columns = decks.data("transistor")
+    ref, fb = run["tap_edges"]
+    last = LOCK_CYCLES[-1]
+    rounds = []
+
+    def run_deck(deck, name):
+        text, cpu = spice.run_timed(deck, name, decks.work)
+        rounds.append(cpu)
+        return text
+
+    try:
+        tap0 = sampler.edge_segment(t, columns[:, TAP0_COLUMN], ref[last + 1], *sampler.TAP0_SPAN)
+        tap10 = sampler.edge_segment(t, columns[:, TAP10_COLUMN], fb[last], *sampler.TAP10_SPAN)
+        edges, unsure, _ = sampler.read_window(run_deck, [env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]], tap0, tap10,
+                                              {"vctl": vctl, "vlo": WINDOW[0], "vhi": WINDOW[1]}, vdd)
+    except sampler.WindowError as exc:
+        raise spice.SimulationError("sampler window: %s" % exc)
+    errors = run["lock_errors"] * 1e12
+    early_margin, late_margin = sampler.margins(edges, errors)
+    log("sampler window on the transistor run's edges of cycle %d: early edge %+.2f ps, late edge %+.2f ps"
+        " (each within %.2f ps), %d reads with no valid level; error in lock %+.3f to %+.3f ps, static error %+.3f"
+        " ps; margins %.2f ps early and %.2f ps late, %d runs, cpu %.0f s"
+        % (last, edges["early"][0], edges["late"][0], max(width for _, width in edges.values()), unsure,
+           min(errors), max(errors), run["offset"], early_margin, late_margin, len(rounds), sum(rounds)))
+    return {"early": edges["early"][0], "late": edges["late"][0], "early_margin": early_margin,
+            "late_margin": late_margin, "unsure": unsure, "cpu": sum(rounds)}
 
 
 def calibration(env, decks):
@@ -589,15 +644,26 @@ MODEL_START_MAX = 20e-3     # largest start off lock the comparison accepts
 
 
 def model_parameters(env, decks):
-    """Block fits at the corner, the same that the model bench makes, and the model built."""
+    """Block fits at the corner, the same that the model bench makes, and the model built.
+
+    The sampler window is left out of the fits, because the parameter file takes the
+    window that sampler_window reads on the transistor run's own edges (model_window).
+    """
     folder = decks.work / "model"
-    values = model_fit.measure(env, folder / "fit")
+    values = model_fit.measure(env, folder / "fit", window_edges=False)
     params = (folder / "model_params.txt").resolve()
-    model_fit.write_params(values, params)
     binary, build_cpu = model_run.build(MODEL_TOP, folder, jobs=1, short=True)
     cpu = sum(values.cpu.values()) + build_cpu
     log("model: block fits and build, cpu %.0f s" % cpu)
-    return {"params": params, "binary": binary, "folder": folder, "cpu": cpu}
+    return {"values": values, "params": params, "binary": binary, "folder": folder, "cpu": cpu}
+
+
+def model_window(model, sampled):
+    """The parameter file, with the window read on the transistor run's edges."""
+    values = model["values"]
+    values["window_early_ps"] = sampled["early"]
+    values["window_late_ps"] = sampled["late"]
+    model_fit.write_params(values, model["params"])
 
 
 def model_step(model, vctl, code, name):
@@ -710,6 +776,8 @@ def main():
     settle, held = together((settling_run, decks, cal, gain), (held_state, decks, cal["vctl"], "held_lock"))
     run = transistor_run(decks, cal, settle, held)
     fit = run["fit"]
+    sampled = sampler_window(env, decks, run, settle["state"]["vctl"])
+    model_window(model, sampled)
     compared = model_comparison(model, cal, run) if fit is not None else None
 
     edges_ok = bool(run["counts"]) and min(run["counts"]) == STAGES and max(run["counts"]) == STAGES
@@ -761,6 +829,21 @@ def main():
          " lock before the step"),
         ("integrator_cm_move_mv", run["common_mode"], "transistor run, mean move a cycle of the ten integrators' mean"
          " over the cycles in lock before the step, signed"),
+        ("window_flag_share", run["flag_share"], "transistor run, share of the cycles in lock after release and"
+         " before the step with early or late high"),
+        ("window_flag_share_held", run["held_flag_share"], "transistor run, share of the cycles before release,"
+         " converters held, with early or late high"),
+        ("window_early_ps", sampled["early"], "ptap_sample on the transistor run's tap0_p and tap10_p edges in"
+         " lock, tap10 lag at which early falls"),
+        ("window_late_ps", sampled["late"], "ptap_sample on the transistor run's tap0_p and tap10_p edges in"
+         " lock, tap10 lag at which late rises"),
+        ("window_early_margin_ps", sampled["early_margin"], "least error over the cycles in lock after release"
+         " less the early edge"),
+        ("window_late_margin_ps", sampled["late_margin"], "late edge less the largest error over the cycles in"
+         " lock after release"),
+        ("window_margin_ps", min(sampled["early_margin"], sampled["late_margin"]), "the smaller of the two"
+         " margins"),
+        ("cpu_window_s", sampled["cpu"], "sampler window runs"),
         ("cpu_calibration_s", cal["cpu"], "calibration"),
         ("cpu_settle_s", settle["cpu"], "settling run"),
         ("cpu_transistor_s", run["cpu"], "transistor run"),

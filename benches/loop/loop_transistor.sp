@@ -43,6 +43,7 @@ wrdata transistor.dat v(xtop.tap0_p) v(xtop.tap10_p) v(clk_out) v(vctl) i(vdd)
 + v(xtop.xline.xconv10.integ)
 + v(xtop.xline.xconv1.steer) v(xtop.xline.xconv2.steer) v(xtop.xline.xconv9.steer) v(xtop.xline.xconv10.steer)
 + v(xtop.xline.ttail) v(xtop.xline.refresh)
++ v(early) v(late) v(tq10)
 echo PTAP_END
 .endc
 .end

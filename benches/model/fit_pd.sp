@@ -54,12 +54,12 @@ Nload10n_n load10n tap10_n 0 0 nmos_lvt nfin=8
 
 * SAMPLER INPUTS
 * ptap_sample's tap0 and tap10 inverters, each into a copy of its clock-tree inverter.
-Nck_p clkb tap0_p vdd vdd pmos_lvt nfin=1
-Nck_n clkb tap0_p 0 0 nmos_lvt nfin=1
+Nck_p clkb tap0_p vdd vdd pmos_rvt nfin=1
+Nck_n clkb tap0_p 0 0 nmos_slvt nfin=2
 Nclk_p clk clkb vdd vdd pmos_lvt nfin=6
 Nclk_n clk clkb 0 0 nmos_lvt nfin=3
-Nd10_p d10b tap10_p vdd vdd pmos_lvt nfin=1
-Nd10_n d10b tap10_p 0 0 nmos_lvt nfin=1
+Nd10_p d10b tap10_p vdd vdd pmos_rvt nfin=1
+Nd10_n d10b tap10_p 0 0 nmos_slvt nfin=2
 Ndum_p dumo d10b vdd vdd pmos_lvt nfin=6
 Ndum_n dumo d10b 0 0 nmos_lvt nfin=3
 
