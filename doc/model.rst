@@ -53,7 +53,8 @@ fires stops the run with a non-zero exit.
      - tap10 edges in turn
    * - ``ptap_params`` (package)
      - Reads ``+params=FILE`` and holds the table equations.
-     - every name present, numbers only, grids ascending
+     - every name present, numbers only, grids ascending, the sampler
+       window around the tap0 edge
 
 Line
 ~~~~
@@ -130,10 +131,20 @@ Samplers and divider
 
 At each tap0 rising edge ``tap_q[k-1]`` takes the level of tap k, except that
 a tap with an edge within 15 ps of the sampling edge reads randomly (from
-``+seed``). ``early`` is tap10 high 20 ps before the edge and ``late`` is tap10
-low 20 ps after it, and the outputs change 20 ps after the tap0 edge, once that
-window has passed. ``vc_hi`` and ``vc_lo`` compare vctl with vhi and vlo at the
-tap0 edge. ``clk_ctrl`` toggles on every second tap0 rising edge.
+``+seed``). ``early`` is tap10 already high at ``window_early_ps`` from the
+edge (a negative time, so before it) and ``late`` is tap10 still low at
+``window_late_ps`` after it. The outputs change once the wider side of that
+window has passed after the tap0 edge. ``vc_hi`` and ``vc_lo`` compare vctl
+with vhi and vlo at the tap0 edge. ``clk_ctrl`` toggles on every second tap0
+rising edge.
+
+The two window edges are fitted per corner, because the drawn sampler's window
+is neither symmetric nor the same at every corner. The fit reads them on the
+tap0_p and tap10_p edges of its own detector run, where tap10 comes from one
+stage with estimated loads (``benches/model/fit_pd.sp``) and not from the whole
+IP. The loop bench reads the window on the whole IP's edges itself
+(``loop.window_early_ps`` and ``loop.window_late_ps``), and that is the figure
+the lock margin is judged on.
 
 Parameters
 ----------
@@ -169,9 +180,38 @@ name is fatal. ``ptap/fit.py`` measures each at the corner:
        the stage's delay per unit of trim current
    * - ``conv_trim_ps``
      - the stage delay with no trim current less that with the held share
+   * - ``window_early_ps``, ``window_late_ps``
+     - ``ptap_sample`` on the detector run's tap0_p and tap10_p edges of the
+       second cycle at zero lag, with tap10 moved against tap0 and each flag's
+       edge bisected to 0.5 ps (``ptap.window.bisect_edges``), vctl at the
+       fit's lock point and vlo and vhi from the ladder. Each must lie within
+       60 ps of the tap0 edge, early before it and late after it.
 
 ``tests/cases/model_params_tt.txt``, ``_ss.txt`` and ``_ff.txt`` are the files
 the model bench wrote at each corner.
+
+The fitted window in those files, from ``signoff sim signoff/ptap.toml model
+--corner C`` at each corner (``benches/model/runs.rst``, "Sampler window fitted
+at the corner"), read on the schematic with the fit's estimated stage-10 loads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss
+     - ff
+   * - ``window_early_ps``
+     - -18.05
+     - -26.02
+     - -12.42
+   * - ``window_late_ps``
+     - +23.05
+     - +31.95
+     - +17.42
+
+On the whole IP the loop bench reads both edges 1.5 to 3.5 ps earlier, so the
+model's window leans late against the drawn one.
 
 Testbench
 ---------

@@ -20,6 +20,8 @@ package ptap_params;
   real conv_gain;
   real conv_dc_gain;
   real conv_trim_ps;
+  real window_early_ps;  // tap10 high before this flags early
+  real window_late_ps;   // tap10 low until this flags late
   bit  loaded = 1'b0;
 
   real file_value [string];
@@ -111,6 +113,8 @@ package ptap_params;
     conv_gain = required("conv_gain");
     conv_dc_gain = required("conv_dc_gain");
     conv_trim_ps = required("conv_trim_ps");
+    window_early_ps = required("window_early_ps");
+    window_late_ps = required("window_late_ps");
     check();
     loaded = 1'b1;
   endfunction
@@ -141,6 +145,8 @@ package ptap_params;
     assert (conv_gain > 0.0 && conv_gain < 2.0) else $fatal(1, "conv_gain = %g, outside the stable range", conv_gain);
     assert (conv_dc_gain > 1.0) else $fatal(1, "conv_dc_gain = %g", conv_dc_gain);
     assert (conv_trim_ps > 0.0) else $fatal(1, "conv_trim_ps = %g", conv_trim_ps);
+    assert (window_early_ps < 0.0 && window_early_ps >= -60.0 && window_late_ps > 0.0 && window_late_ps <= 60.0)
+      else $fatal(1, "sampler window %g to %g ps", window_early_ps, window_late_ps);
   endfunction
 
   // VCTL TABLES

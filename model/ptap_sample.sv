@@ -13,7 +13,6 @@ module ptap_sample (
 );
 
   localparam real UNSURE_PS = 15.0;  // an edge this close to the sampling edge reads randomly
-  localparam real WINDOW_PS = 20.0;  // early/late window on tap10
   localparam int  HISTORY = 4;       // edges kept a tap
 
   real  edge_ps [1:10][HISTORY];
@@ -57,19 +56,21 @@ module ptap_sample (
   endfunction
 
   // SAMPLING
-  // The outputs change once the window after the tap0 edge has passed, so an edge
-  // just after it is known.
+  // The outputs change once the wider side of the window after the tap0 edge has passed,
+  // so an edge just after it is known.
   always @(posedge taps[0]) begin
     automatic real sample_ps = $realtime;
+    automatic real early_ps = ptap_params::window_early_ps;
+    automatic real late_ps = ptap_params::window_late_ps;
     automatic logic hi = vctl > vhi;
     automatic logic lo = vctl < vlo;
     automatic logic [9:0] q;
-    #(WINDOW_PS);
+    #(-early_ps > late_ps ? -early_ps : late_ps);
     for (int k = 1; k <= 10; k++)
       q[k - 1] = near_edge(k, sample_ps) ? 1'($random(seed)) : level_at(k, sample_ps);
     tap_q = q;
-    early = level_at(10, sample_ps - WINDOW_PS);
-    late = !level_at(10, sample_ps + WINDOW_PS);
+    early = level_at(10, sample_ps + early_ps);
+    late = !level_at(10, sample_ps + late_ps);
     vc_hi = hi;
     vc_lo = lo;
   end

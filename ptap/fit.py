@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ptap import loopgain, spice
+from ptap import loopgain, spice, window
 from ptap.measure import edges
 
 ROOT = spice.ROOT
@@ -53,6 +53,8 @@ PD_MAX_STEP = "2p"         # at 5 ps the run stopped on its step at the first re
 FINE_STEP = "1p"           # after a stop on the step (the detector run at ff, as in the balance bench)
 SHARE_SPREAD = 0.05        # largest difference of the held trim share between the stage runs
 
+WINDOW_LIMIT_PS = 60.0     # widest sampler window edge the model takes
+
 # SLOT LENGTHS
 # The table runs' slots follow the slowest table, ss at -40 C, as (340 + 12.8 code) ps
 # times a factor in vctl, scaled down for a faster corner and for 105 C. Every point of
@@ -67,7 +69,7 @@ TRIM_ZERO_SLOT = 1.4       # the stage without trim current is slower by the con
 
 HEAD = ("vdd_v", "temp_corner_c")
 SCALARS = ("cap_ff", "pd_offset_ps", "vmid_v", "vfast_v", "vlo_v", "vhi_v", "preset_ohms",
-           "conv_gain", "conv_dc_gain", "conv_trim_ps")
+           "conv_gain", "conv_dc_gain", "conv_trim_ps", "window_early_ps", "window_late_ps")
 NAME = re.compile(r"^[A-Za-z_]\w*$")
 
 
@@ -138,6 +140,10 @@ def check_params(values):
         series = [values[kind % index] for index in range(size)]
         if any(later <= earlier for earlier, later in zip(series, series[1:])):
             raise ParameterError("%s is not ascending" % (kind.replace("%d", "N")))
+    early, late = values["window_early_ps"], values["window_late_ps"]
+    if not -WINDOW_LIMIT_PS <= early < 0 < late <= WINDOW_LIMIT_PS:
+        raise ParameterError("sampler window %g to %g ps does not hold tap0's edge or is wider than %g ps"
+                             % (early, late, WINDOW_LIMIT_PS))
     return names
 
 
@@ -528,7 +534,8 @@ class Runs:
     # DETECTOR
 
     def detector(self, code, vctl, advance, share):
-        """Charge into vctl per cycle against the measured tap10 lag, and the lag of no net charge."""
+        """Charge into vctl per cycle against the measured tap10 lag, the lag of no net charge, and
+        the kept run's tap0_p and tap10_p edges for the sampler window."""
         for attempt in range(2):
             text, rises, stop = pd_edges(self.vdd, advance)
             name = "pd" if attempt == 0 else "pd_again"
@@ -544,11 +551,35 @@ class Runs:
             log("%s: largest change of charge from the cycle before at the same lag %.4f fC" % (name, repeat * 1e15))
             if np.all(np.abs(skews) < PD_RANGE):
                 zero, slope = self.balance.balance_zero(skews, charges)
-                return zero, slope, repeat
+                return zero, slope, repeat, window_segments(time, columns, rises, self.vdd, self.balance)
             advance += float(np.mean(skews))
             log("%s: lags outside the detector's range, advance set to %.1f ps" % (name, advance / PS))
         raise spice.SimulationError("pd: tap10 lags %s ps outside the detector's range"
                                     % ", ".join("%.1f" % (s / PS) for s in skews))
+
+    # SAMPLER WINDOW
+
+    def sampler_window(self, edges, vctl, vlo, vhi):
+        """Early and late edges of ptap_sample on recorded tap0_p and tap10_p edges, in ps, and the
+        number of reads with no valid level."""
+        rounds = []
+
+        def run(deck, name):
+            text, cpu = spice.run_timed(deck, name, self.work)
+            rounds.append(cpu)
+            check_temperature(text, self.temp, name)
+            return text
+
+        try:
+            found, unsure, _ = window.read_window(run, [self.work / "fit_models.inc"], edges["tap0"], edges["tap10"],
+                                                  {"vctl": vctl, "vlo": vlo, "vhi": vhi}, self.vdd)
+        except window.WindowError as exc:
+            raise spice.SimulationError("sampler window: %s" % exc) from None
+        self.cpu["window"] = sum(rounds)
+        width = max(bracket for _, bracket in found.values())
+        log("window: early edge %+.2f ps, late edge %+.2f ps (each within %.2f ps), %d reads with no valid level,"
+            " %d runs, cpu %.0f s" % (found["early"][0], found["late"][0], width, unsure, len(rounds), sum(rounds)))
+        return found["early"][0], found["late"][0], width, unsure
 
 
 def detector_charges(time, columns, rises, vdd, balance):
@@ -570,10 +601,35 @@ def detector_charges(time, columns, rises, vdd, balance):
     return np.array(skews), np.array(charges), repeat
 
 
+def window_segments(time, columns, rises, vdd, balance):
+    """tap0_p and tap10_p of the detector run around the tap0 edge of the second cycle at zero lag."""
+    ref = balance.crossings(time, columns[:, 0], vdd / 2)
+    fb = balance.crossings(time, columns[:, 1], vdd / 2)
+    cycle = PD_MEASURED[0]
+    near = ref[np.abs(ref - rises[cycle]) < PERIOD / 4]
+    if near.size != 1:
+        raise spice.SimulationError("window: no single tap0 edge in cycle %d" % cycle)
+    if fb.size == 0:
+        raise spice.SimulationError("window: the detector run has no tap10 edge")
+    nearest = fb[np.argmin(np.abs(fb - near[0]))]
+    if abs(nearest - near[0]) > PERIOD / 4:
+        raise spice.SimulationError("window: no tap10 edge within a quarter period of tap0 in cycle %d" % cycle)
+    try:
+        tap0 = window.edge_segment(time, columns[:, 0], near[0], *window.TAP0_SPAN)
+        tap10 = window.edge_segment(time, columns[:, 1], nearest, *window.TAP10_SPAN)
+    except window.WindowError as exc:
+        raise spice.SimulationError("window: %s" % exc) from None
+    return {"tap0": tap0, "tap10": tap10, "lag": nearest - near[0]}
+
+
 # FIT
 
-def measure(env, workdir):
-    """Every model parameter at the corner, from block runs through the signoff header and netlist."""
+def measure(env, workdir, window_edges=True):
+    """Every model parameter at the corner, from block runs through the signoff header and netlist.
+
+    Without window_edges the sampler window is not run and the caller must add
+    window_early_ps and window_late_ps before the parameters are written.
+    """
     runs = Runs(env, workdir)
     loop = bench_module("loop", "loop")
     fit = Fit()
@@ -592,16 +648,24 @@ def measure(env, workdir):
     log("converter, trim and detector runs at code %d and vctl %.4f V, where the table gives %.1f ps"
         % (code, vctl, expected / PS))
 
+    # The sampler window runs on the detector run's edges in the same thread, so the fit
+    # still has two ngspice runs at a time.
     def held_and_detector():
         delay, share = runs.trim_delay(0, code, vctl, expected, "trim_held")
-        return delay, share, runs.detector(code, vctl, delay, share)
+        detector = runs.detector(code, vctl, delay, share)
+        if not window_edges:
+            return delay, share, detector[:3], None
+        edges = detector[3]
+        sampled = runs.sampler_window(edges, vctl, ops["vlo_level"], ops["vhi_level"])
+        return delay, share, detector[:3], sampled + (edges["lag"],)
 
     def ends():
         return (runs.trim_delay(1, code, vctl, TRIM_ZERO_SLOT * expected, "trim_zero"),
                 runs.trim_delay(2, code, vctl, expected, "trim_twice"))
 
-    (held, share, (pd_zero, pd_slope, pd_repeat)), conv, ((zero, zero_share), (twice, twice_share)) = \
+    detected, conv, ((zero, zero_share), (twice, twice_share)) = \
         spice.side_by_side([(held_and_detector,), (runs.converters, vctl), (ends,)], WORKERS)
+    held, share, (pd_zero, pd_slope, pd_repeat), sampled = detected
     if max(abs(zero_share - share), abs(twice_share - share)) > SHARE_SPREAD * share:
         raise spice.SimulationError("the held trim share differs between the stage runs: %.3f, %.3f, %.3f uA"
                                     % (share / UA, zero_share / UA, twice_share / UA))
@@ -640,7 +704,18 @@ def measure(env, workdir):
     fit["conv_gain"] = figures["gain"]
     fit["conv_dc_gain"] = figures["dc_gain"]
     fit["conv_trim_ps"] = (zero - held) / PS
-    check_params(fit)
+    if sampled is not None:
+        early, late, window_width, window_unsure, tap10_lag = sampled
+        fit["window_early_ps"] = early
+        fit["window_late_ps"] = late
+        fit.details.update({
+            "fit_window_early_ps": early,
+            "fit_window_late_ps": late,
+            "fit_window_bracket_ps": window_width,
+            "fit_window_unsure": window_unsure,
+            "fit_window_tap10_lag_ps": tap10_lag / PS,
+        })
+        check_params(fit)
 
     # FIGURES BEHIND THEM
     pump = (np.polyval(np.polyfit(GRID_VCTL, up, 2), vctl) + np.polyval(np.polyfit(GRID_VCTL, down, 2), vctl)) / 2

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ptap import fit, spice
+from ptap import fit, spice, window
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -23,7 +23,7 @@ def full_values(codes=(0, 31, 63), temps=(-40.0, 105.0)):
                 values["stage_ps_t%d_c%d_v%d" % (i, j, k)] = 100.0 + 5.0 * code - 40.0 * k + 0.123456789 * i
     values.update({"cap_ff": 1200.0, "pd_offset_ps": -0.628, "vmid_v": 0.35, "vfast_v": 0.46, "vlo_v": 0.27,
                    "vhi_v": 0.43, "preset_ohms": 8016.1, "conv_gain": 0.4635, "conv_dc_gain": 55.1,
-                   "conv_trim_ps": 61.3})
+                   "conv_trim_ps": 61.3, "window_early_ps": -20.6, "window_late_ps": 20.6})
     return values
 
 
@@ -57,9 +57,10 @@ def test_hand_typed_case_reads():
     assert values["fit_note_ps"] == pytest.approx(1.5)   # unknown names are kept, the model ignores them
 
 
-@pytest.mark.parametrize("case", ["fit_params_missing.txt", "fit_params_garbled.txt"])
-def test_broken_cases_fail(case):
-    with pytest.raises(fit.ParameterError):
+@pytest.mark.parametrize("case, reason", [("fit_params_missing.txt", "no value for conv_trim_ps$"),
+                                          ("fit_params_garbled.txt", "conv_gain 0.12 0.13")])
+def test_broken_cases_fail(case, reason):
+    with pytest.raises(fit.ParameterError, match=reason):
         fit.read_params(CASES / case)
 
 
@@ -81,7 +82,8 @@ def test_value_not_finite_fails(tmp_path):
         fit.read_params(path)
 
 
-@pytest.mark.parametrize("name", ["conv_trim_ps", "stage_ps_t1_c2_v2", "grid_codes", "pump_dn_ua_v0", "grid_temp_1_c"])
+@pytest.mark.parametrize("name", ["conv_trim_ps", "stage_ps_t1_c2_v2", "grid_codes", "pump_dn_ua_v0", "grid_temp_1_c",
+                                  "window_early_ps", "window_late_ps"])
 def test_missing_name_fails_on_both_sides(tmp_path, name):
     values = full_values()
     del values[name]
@@ -101,6 +103,23 @@ def test_unusable_grid_fails(tmp_path, change):
     values.update(change)
     with pytest.raises(fit.ParameterError):
         fit.write_params(values, tmp_path / "params.txt")
+
+
+@pytest.mark.parametrize("early, late", [(0.0, 20.6), (-20.6, 0.0), (20.6, -20.6), (-60.5, 20.6), (-20.6, 61.0),
+                                         (5.0, 30.0), (-30.0, -5.0)])
+def test_window_outside_its_range_fails(tmp_path, early, late):
+    values = full_values()
+    values.update(window_early_ps=early, window_late_ps=late)
+    with pytest.raises(fit.ParameterError, match="sampler window"):
+        fit.write_params(values, tmp_path / "params.txt")
+
+
+def test_window_at_its_limits_reads(tmp_path):
+    values = full_values()
+    values.update(window_early_ps=-fit.WINDOW_LIMIT_PS, window_late_ps=fit.WINDOW_LIMIT_PS)
+    path = tmp_path / "params.txt"
+    fit.write_params(values, path)
+    assert fit.read_params(path)["window_early_ps"] == -fit.WINDOW_LIMIT_PS
 
 
 # RUN CHECKS
@@ -344,3 +363,26 @@ def test_slot_estimate_order():
     assert fit.slot_estimate(31, 0.35, 105.0, "ss") < cold
     assert fit.slot_estimate(31, 0.35, -40.0, "ff") < fit.slot_estimate(31, 0.35, -40.0, "tt") < cold
     assert fit.slot_estimate(63, 0.27, -40.0, "ss") > fit.slot_estimate(0, 0.43, -40.0, "ss")
+
+
+# SAMPLER WINDOW EDGES
+
+def test_window_segments_from_the_second_zero_lag_cycle():
+    balance = fit.bench_module("balance", "balance")
+    lags = np.array(fit.PD_SKEWS) + 3e-12
+    lags[fit.PD_MEASURED[0]] = 4.5e-12
+    time, columns, rises, vdd = detector_record(lags, 0.019e-3 * lags)
+    edges = fit.window_segments(time, columns, rises, vdd, balance)
+    assert edges["lag"] == pytest.approx(4.5e-12, abs=1e-15)
+    for name, (before, after) in (("tap0", window.TAP0_SPAN), ("tap10", window.TAP10_SPAN)):
+        times, values = edges[name]
+        assert times[0] == pytest.approx(-before) and times[-1] == pytest.approx(after)
+        assert np.interp(0.0, times, values) == pytest.approx(vdd / 2, abs=1e-3)
+
+
+def test_window_segments_without_tap10_fail():
+    balance = fit.bench_module("balance", "balance")
+    lags = np.array(fit.PD_SKEWS) + 3e-12
+    time, columns, rises, vdd = detector_record(lags, 0.019e-3 * lags, drop=fit.PD_MEASURED[0])
+    with pytest.raises(spice.SimulationError):
+        fit.window_segments(time, columns, rises, vdd, balance)
