@@ -387,7 +387,7 @@ most of it the Verilator build.
        of the samples
      - pass; ``tap_q`` changed in 7458 to 7494 samples
    * - ``drift_across_bands``
-     - 400 MHz, 105 to -40 C with the period shortened to 2150 ps, then back
+     - 400 MHz, 105 to -40 C with the period shortened to 2000 ps, then back
        to 105 C with 3500 ps, 40 us each; no flag, lock held, at least ten
        moves each way, TRACK equal to the moves seen
      - pass; common code 36 to 32 to 35, 34 moves down and 33 up, error

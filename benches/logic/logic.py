@@ -40,7 +40,7 @@ CASES = (
     ("duty_50", "tt", ("+case=duty", "+ref_mhz=500", "+duty=0.5", "+samples=10000", "+seed=12")),
     ("duty_60", "tt", ("+case=duty", "+ref_mhz=500", "+duty=0.6", "+samples=10000", "+seed=13")),
     ("drift_across_bands", "tt", MISMATCH + ("+case=drift", "+ref_mhz=400", "+temp_c=105", "+cold_c=-40",
-                                             "+short_ps=2150", "+long_ps=3500", "+ramp_us=40", "+seed=8")),
+                                             "+short_ps=2000", "+long_ps=3500", "+ramp_us=40", "+seed=8")),
     ("registers", "tt", MISMATCH + ("+case=registers", "+ref_mhz=500", "+code=13", "+seed=9")),
 )
 LIMIT_US = 400
