@@ -12,6 +12,48 @@ repeated at a finer step is counted once. Where an entry gives CI's total CPU,
 it is the user and system time that ``time`` reports for the whole of
 ``.ci/run``.
 
+The sampler's window, alone on the machine
+-----------------------------------------
+
+``time bash .ci/run`` on a clean clone of e807636 (empty HOME, 8 cores), which
+gives the sampler low-threshold inputs, reads its flags and window in the loop
+bench and fits the model's window. Nothing else ran beside it.
+
+66.4 minutes of wall time and 280.8 CPU minutes (278.0 user, 2.8 system),
+SIGNOFF FAIL with exit 1: spec 24 of 28 items (3379 s), with
+``model_agreement`` at ss (23.47%) missed and not on the pending list, besides
+the three misses already there, and faults 4 of 4 (591 s). The new rows
+``window_flags`` (0 at every corner) and ``window_margin`` (17.83, 23.53 and
+11.50 ps) are met. ``model_agreement`` at ss is now on the pending list.
+
+Every bench took 40 to 55% more CPU than in the CI of 6a70ccd, on decks that
+the change did not touch as well (noise, line, mismatch, flow), so the machine
+ran slower that day. The sampler window's own runs are 56 to 80 s in each loop
+bench and 71 to 74 s in each model bench and in each pump-mirror fault run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU (s)
+   * - loop, tt, ss, ff
+     - 2391, 2710, 3443 (transistor run 975, 950, 1839; settling run 566,
+       949, 632; calibration 315, 302, 341; model 240, 263, 271; sampler
+       window 64, 56, 80)
+   * - mismatch, ss, seed hazel
+     - 1738
+   * - noise, tt, ss, ff
+     - 391, 370, 391
+   * - model, tt, ss, ff
+     - 349, 341, 338
+   * - line, tt, ss, ff at -40 and 105 C
+     - 109, 111, 128, 116, 108, 101
+   * - flow, logic
+     - 593, 60
+   * - faults: band bits (line), pump mirror (model), SDC period (flow),
+       false lock (logic)
+     - 894, 1076, 962, 61
+
 The converters' residual row, alone on the machine
 --------------------------------------------------
 

@@ -33,7 +33,8 @@ Ports
    * - ``early``, ``late``
      - in
      - 1
-     - tap10 more than 20 ps before or after the tap0 edge it is compared with
+     - tap10 outside the sampler's window about the tap0 edge it is compared with
+       (edges below)
    * - ``vc_hi``, ``vc_lo``
      - in
      - 1
@@ -173,7 +174,37 @@ Lock, loss of lock and false lock
 ---------------------------------
 
 Lock is 16 consecutive samples with ``early`` and ``late`` both low, together
-with a tap pattern judged true on the last 4 samples. Loss of lock is
+with a tap pattern judged true on the last 4 samples. The window's edges follow
+the sampler's delay chains over the corners. The loop bench reads them on the
+whole IP's own tap0_p and tap10_p edges in lock (schematic, CI of e807636):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - early below (ps)
+     - late above (ps)
+     - error in lock (ps)
+     - least margin (ps)
+   * - tt
+     - -20.39
+     - +20.70
+     - -2.56 to -1.70
+     - 17.83
+   * - ss
+     - -29.30
+     - +28.67
+     - -5.77 to -4.18
+     - 23.53
+   * - ff
+     - -14.30
+     - +15.55
+     - -0.02 to +4.05
+     - 11.50
+
+The error is read over the ten cycles after the converters' release, and at
+ff it still climbs about 0.2 ps a cycle at the end of them, so the settled ff
+error and its margin are not measured. Loss of lock is
 ``early`` or ``late`` on 8 of the last 16 samples while tracking. Either a loss
 of lock or a false lock sets its status flag, disarms the detector, returns
 the converters to fallback and reruns start-up from the presets. A reference

@@ -282,10 +282,11 @@ Performance
 -----------
 
 Every row of the specification and the project's own rows, at each corner
-they apply to. "CI" is ``.ci/run`` on a clean clone of 2d44f90
+they apply to. "CI" is ``.ci/run`` on a clean clone of e807636
 (``doc/ci_runs.rst``), and every figure below without another run named is
-from it. The CIs of 8ab1828 and 6a70ccd read every one of them again to the
-printed digit. The ripple figures come from ``make ripple``, outside CI. The flow's setup and
+from it. That tree puts the sampler's low-threshold inputs on tap0_p and
+tap10_p, which moved the loop bench's figures and the model bench's ramp from
+those of the CIs of 2d44f90 to 6a70ccd. The ripple figures come from ``make ripple``, outside CI. The flow's setup and
 hold slack are the worse of its slow and fast library corners.
 
 .. list-table::
@@ -323,39 +324,51 @@ hold slack are the worse of its slow and fast library corners.
      - loop bench, CI
      - schematic
    * - step_gain_agreement: K on the period step off the settling run's (%, at most 20)
-     - 13.1
-     - 11.9
-     - 6.5
+     - 15.3
+     - 1.2
+     - 13.4
      - loop bench, CI
      - schematic
    * - step_residual: rms residual of one exponential (ps, at most 0.1)
-     - 0.028
-     - 0.014
-     - 0.084
+     - 0.031
+     - 0.024
+     - 0.074
      - loop bench, CI
      - schematic
    * - static_phase_error (ps, at most 15)
-     - 1.68
-     - 4.08
-     - 3.82
+     - 1.75
+     - 4.26
+     - 3.94
      - loop bench, CI
      - schematic
    * - ref_spur, nominal matching (dBc, at most -35)
-     - -50.4
-     - -36.4
-     - -56.6
+     - -51.4
+     - -35.5
+     - -53.6
+     - loop bench, CI
+     - schematic
+   * - window_flags: early or late high in lock after release (share of cycles, at most 0)
+     - 0
+     - 0
+     - 0
+     - loop bench, CI
+     - schematic
+   * - window_margin: error in lock inside the sampler's early/late window, least margin (ps, at least 5)
+     - 17.83
+     - 23.53
+     - 11.50
      - loop bench, CI
      - schematic
    * - power at 5 GHz (mW, at most 20, tt)
      - 0.41
      - 0.35
-     - 0.52
+     - 0.51
      - loop bench, CI
      - schematic
    * - model_agreement: model against transistors on the period step (%, at most 20)
-     - 8.3
-     - 12.7
-     - 16.4
+     - 12.2
+     - 23.5, not met
+     - 17.7
      - loop bench, model part on its transistor records
      - model and schematic
    * - jitter_pp: period jitter with mismatch after trim (ps, at most 14, ss)
@@ -371,8 +384,8 @@ hold slack are the worse of its slow and fast library corners.
      - mismatch bench, seed hazel, CI of 6a70ccd
      - schematic
    * - random_jitter, 10 kHz to 100 MHz (ps rms, at most 4)
-     - 3.63
-     - 3.59
+     - 3.64
+     - 3.60
      - 3.38
      - noise bench, CI
      - estimate
@@ -383,9 +396,9 @@ hold slack are the worse of its slow and fast library corners.
      - model bench, CI
      - model
    * - drift_phase_error through -40 to 105 C in 200 us and back (ps, at most 25)
-     - 0.56
-     - 1.14
-     - 0.68
+     - 0.33
+     - 1.13
+     - 0.79
      - model bench, CI
      - model
    * - drift_lock_loss: loss-of-lock flags in the ramp (at most 0)
@@ -486,6 +499,10 @@ its margin, and ``mismatch_correction`` at ss moves inside its limit (1.14 ps).
 
 The spur at ss follows the static phase error (-4.08 to -5.42 ps), whose move
 starts in the phase detector's reset pulse and switch skew.
+The wire-load study ran before the sampler's inputs took one fin more on tap0_p
+and tap10_p, which moved the spur at ss from -36.43 to -35.51 dBc at 0.15 fF,
+so its 0.3 fF figures are not those of this tree (``wire-load-study`` on the
+pending list).
 
 Area
 ----
@@ -534,6 +551,8 @@ signoff/ptap.toml``. ``signoff/pending`` lists every row and part that stands
 between this tree and it. The peak-to-peak period jitter with mismatch
 (``jitter_pp``), the line delay error after the mismatch bench's vctl
 correction (``mismatch_correction``) and the converters' interval residual
-(``converter_residual``) are not met. The converters' new operating point,
+(``converter_residual``) are not met, nor is the model's agreement with the
+transistors on the period step at ss (``model_agreement``, 23.5% against 20%),
+which the sampler's low-threshold inputs moved from 12.7%. The converters' new operating point,
 which meets the first two on seed hazel, is on a branch until the loop's rows
 hold with it (``converter-operating-point`` on the pending list).

@@ -210,8 +210,9 @@ at the corner"), read on the schematic with the fit's estimated stage-10 loads:
      - +31.95
      - +17.42
 
-On the whole IP the loop bench reads both edges 1.5 to 3.5 ps earlier, so the
-model's window leans late against the drawn one.
+On the whole IP the loop bench reads both edges 1.9 to 3.3 ps earlier, so the
+model bench's window leans late against the drawn one. The loop bench's own
+model takes the window it reads on its transistor run.
 
 Testbench
 ---------
