@@ -12,6 +12,19 @@ repeated at a finer step is counted once. Where an entry gives CI's total CPU,
 it is the user and system time that ``time`` reports for the whole of
 ``.ci/run``.
 
+The sampler's window with model_agreement on the pending list
+-------------------------------------------------------------
+
+``time bash .ci/run`` on a clean clone of 34bb5c1 (empty HOME, 8 cores), the
+tree of e807636 with records, docs and pending rows only. Nothing else ran
+beside it.
+
+68.2 minutes of wall time and 293.3 CPU minutes (290.3 user, 2.9 system),
+SIGNOFF OPEN with exit 0: spec 24 of 28 items (3461 s), the misses
+``jitter_pp``, ``mismatch_correction``, ``converter_residual`` and
+``model_agreement`` (23.47% at ss) all on ``signoff/pending``, and faults 4 of
+4 (620 s). Every row read as in the CI of e807636 to the printed digit.
+
 The sampler's window, alone on the machine
 -----------------------------------------
 

@@ -99,7 +99,9 @@ it now, and faults 4 of 4 (591 s). Every bench took 40 to 55% more CPU than in
 the CI of 6a70ccd (181.2 CPU minutes), also on decks the change did not touch,
 so the machine ran slower that day. The sampler window itself adds 56 to 80 s
 to each loop bench and 71 to 74 s to each model bench and each pump-mirror
-fault run. A machine of two cores needs about 140 minutes for the same work.
+fault run. The CI of 34bb5c1, which adds records and the pending row, ended
+SIGNOFF OPEN with exit 0 in 68.2 minutes and 293.3 CPU minutes, with every
+row as before. A machine of two cores needs about 145 minutes for the same work.
 That is over the 150 CPU minutes and the 30 minutes of wall time that CI aims
 at (`ci-time` on `signoff/pending`).
 
