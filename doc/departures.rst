@@ -31,8 +31,9 @@ The design started from the plan in the architecture notes. These changes follow
 - The sampler's tap0 and tap10 inputs pass a 1-fin rvt pmos over a 2-fin slvt
   nmos for the same reason, so the early/late window is centred on the in-lock
   tap10 edge (``doc/failures/sample-window-slope-delay.md``). Its width follows
-  the delay chains over the corners, about +-20 ps at tt, +-29 ps at ss and
-  +-15 ps at ff, where the plan gives +-20 ps.
+  the delay chains over the corners: -20.4 to +20.7 ps at tt, -29.3 to +28.7 ps
+  at ss and -14.3 to +15.6 ps at ff (loop bench, CI of e807636, schematic),
+  where the plan gives +-20 ps.
 - The vctl comparators see vctl through followers instead of an RC filter,
   whose stored kick reached vctl as charge
   (``doc/failures/sample-sense-filter-charge.md``).

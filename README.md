@@ -101,9 +101,10 @@ so the machine ran slower that day. The sampler window itself adds 56 to 80 s
 to each loop bench and 71 to 74 s to each model bench and each pump-mirror
 fault run. The CI of 34bb5c1, which adds records and the pending row, ended
 SIGNOFF OPEN with exit 0 in 68.2 minutes and 293.3 CPU minutes, with every
-row as before. A machine of two cores needs about 145 minutes for the same work.
-That is over the 150 CPU minutes and the 30 minutes of wall time that CI aims
-at (`ci-time` on `signoff/pending`).
+row as before. A machine of two cores needs about 147 minutes for the same work
+(the CPU over two), over the 120 minutes at which a landing is refused, and the
+CPU is nearly twice the 150 minutes that CI aims at (`ci-time` on
+`signoff/pending`).
 
 | Bench | Runs | CPU (s) |
 |---|---|---|
