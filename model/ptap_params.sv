@@ -15,6 +15,7 @@ package ptap_params;
   real pump_dn_ua [3];
   real cap_ff;
   real pd_offset_ps;
+  real pd_gain;          // detector and pump charge per ps of lag over the DC pump current
   real vmid_v, vfast_v, vlo_v, vhi_v;
   real preset_ohms;
   real conv_gain;
@@ -105,6 +106,7 @@ package ptap_params;
     end
     cap_ff = required("cap_ff");
     pd_offset_ps = required("pd_offset_ps");
+    pd_gain = required("pd_gain");
     vmid_v = required("vmid_v");
     vfast_v = required("vfast_v");
     vlo_v = required("vlo_v");
@@ -139,6 +141,7 @@ package ptap_params;
     for (int k = 0; k < 3; k++)
       assert (pump_up_ua[k] > 0.0 && pump_dn_ua[k] > 0.0) else $fatal(1, "pump currents at vctl %0d", k);
     assert (cap_ff > 0.0) else $fatal(1, "cap_ff = %g", cap_ff);
+    assert (pd_gain >= 0.5 && pd_gain <= 2.0) else $fatal(1, "pd_gain = %g", pd_gain);
     assert (0.0 < vlo_v && vlo_v < vmid_v && vmid_v < vhi_v && vhi_v < vdd_v && 0.0 < vfast_v && vfast_v < vdd_v)
       else $fatal(1, "ladder levels vlo %g, vmid %g, vhi %g, vfast %g", vlo_v, vmid_v, vhi_v, vfast_v);
     assert (preset_ohms > 0.0) else $fatal(1, "preset_ohms = %g", preset_ohms);

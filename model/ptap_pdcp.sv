@@ -51,9 +51,20 @@ module ptap_pdcp (
   // The source and sink lose headroom near their rails, so the current follows vctl while
   // a pulse lasts. Held at its value at the pulse's start, a long dn through a reference
   // pause pulled vctl under 0 V.
+  // Each current is pd_gain times the table's DC current, so that the charge per ps of lag
+  // is the detector run's, fitted over tap10 lags of -4 to +16 ps. A long pulse takes the
+  // same factor.
+  function automatic real source_ua();
+    return ptap_params::pd_gain * ptap_params::pump_up_current(vctl);
+  endfunction
+
+  function automatic real sink_ua();
+    return ptap_params::pd_gain * ptap_params::pump_dn_current(vctl);
+  endfunction
+
   always @(vctl)
-    if (up) pump_ua = ptap_params::pump_up_current(vctl);
-    else if (dn) pump_ua = -ptap_params::pump_dn_current(vctl);
+    if (up) pump_ua = source_ua();
+    else if (dn) pump_ua = -sink_ua();
 
   // STATES
   function automatic void reference_edge();
@@ -63,7 +74,7 @@ module ptap_pdcp (
       pump_ua = 0.0;
     end else if (!up) begin
       up = 1'b1;
-      pump_ua = ptap_params::pump_up_current(vctl);
+      pump_ua = source_ua();
     end
   endfunction
 
@@ -74,7 +85,7 @@ module ptap_pdcp (
       pump_ua = 0.0;
     end else if (!dn) begin
       dn = 1'b1;
-      pump_ua = -ptap_params::pump_dn_current(vctl);
+      pump_ua = -sink_ua();
     end
   endfunction
 

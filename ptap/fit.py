@@ -54,6 +54,7 @@ FINE_STEP = "1p"           # after a stop on the step (the detector run at ff, a
 SHARE_SPREAD = 0.05        # largest difference of the held trim share between the stage runs
 
 WINDOW_LIMIT_PS = 60.0     # widest sampler window edge the model takes
+PD_GAIN_RANGE = (0.5, 2.0)  # detector charge per ps of lag over the DC pump current that the model takes
 
 # SLOT LENGTHS
 # The table runs' slots follow the slowest table, ss at -40 C, as (340 + 12.8 code) ps
@@ -68,7 +69,7 @@ SLOT_CORNER = {"tt": 0.75, "ff": 0.6}   # any other corner takes the ss slots
 TRIM_ZERO_SLOT = 1.4       # the stage without trim current is slower by the converter's range
 
 HEAD = ("vdd_v", "temp_corner_c")
-SCALARS = ("cap_ff", "pd_offset_ps", "vmid_v", "vfast_v", "vlo_v", "vhi_v", "preset_ohms",
+SCALARS = ("cap_ff", "pd_offset_ps", "pd_gain", "vmid_v", "vfast_v", "vlo_v", "vhi_v", "preset_ohms",
            "conv_gain", "conv_dc_gain", "conv_trim_ps", "window_early_ps", "window_late_ps")
 NAME = re.compile(r"^[A-Za-z_]\w*$")
 
@@ -140,6 +141,8 @@ def check_params(values):
         series = [values[kind % index] for index in range(size)]
         if any(later <= earlier for earlier, later in zip(series, series[1:])):
             raise ParameterError("%s is not ascending" % (kind.replace("%d", "N")))
+    if not PD_GAIN_RANGE[0] <= values["pd_gain"] <= PD_GAIN_RANGE[1]:
+        raise ParameterError("pd_gain = %g is outside %g to %g" % ((values["pd_gain"],) + PD_GAIN_RANGE))
     early, late = values["window_early_ps"], values["window_late_ps"]
     if not -WINDOW_LIMIT_PS <= early < 0 < late <= WINDOW_LIMIT_PS:
         raise ParameterError("sampler window %g to %g ps does not hold tap0's edge or is wider than %g ps"
@@ -695,6 +698,10 @@ def measure(env, workdir, window_edges=True):
     capacitor = loop.loop_capacitor(env)
     fit["cap_ff"] = capacitor * 1e15
     fit["pd_offset_ps"] = pd_zero / PS
+    # the detector run's charge per second of lag is a current; over the pump's DC current
+    # at the same vctl it is the factor that the model's pump takes
+    pump = (np.polyval(np.polyfit(GRID_VCTL, up, 2), vctl) + np.polyval(np.polyfit(GRID_VCTL, down, 2), vctl)) / 2
+    fit["pd_gain"] = pd_slope / pump
     for name in ("vmid", "vfast", "vlo", "vhi"):
         fit[name + "_v"] = ops[name + "_level"]
     mid = source_resistance((ops["mid_up"], ops["mid_up_current"]), (ops["mid_dn"], ops["mid_dn_current"]))
@@ -718,13 +725,13 @@ def measure(env, workdir, window_edges=True):
         check_params(fit)
 
     # FIGURES BEHIND THEM
-    pump = (np.polyval(np.polyfit(GRID_VCTL, up, 2), vctl) + np.polyval(np.polyfit(GRID_VCTL, down, 2), vctl)) / 2
     fit.details.update({
         "fit_lock_code": code,
         "fit_lock_vctl_v": vctl,
         "fit_line_gain_ns_per_v": line_gain * 1e9,
         "fit_pump_ua": pump / UA,
-        "fit_loop_gain": loop_gain(pump, line_gain, capacitor),
+        "fit_loop_gain_dc_pump": loop_gain(pump, line_gain, capacitor),
+        "fit_loop_gain": loop_gain(fit["pd_gain"] * pump, line_gain, capacitor),
         "fit_trim_held_ps": held / PS,
         "fit_trim_twice_ps": (held - twice) / PS,
         "fit_trim_share_ua": share / UA,

@@ -18,8 +18,8 @@ class LockPoint(NamedTuple):
     code: int
     vctl: float
     line_gain_ps_per_v: float   # magnitude, whole line
-    pump_ua: float              # the larger of up and down
-    gain: float                 # K
+    pump_ua: float              # the larger of up and down, DC
+    gain: float                 # K, with the detector's charge per ps of lag (pd_gain times pump_ua)
     bandwidth_hz: float
 
 
@@ -96,11 +96,13 @@ class Tables:
         self.pump_up = np.array([get("pump_up_ua_v%d" % k) for k in range(3)])
         self.pump_dn = np.array([get("pump_dn_ua_v%d" % k) for k in range(3)])
         self.cap_ff = get("cap_ff")
+        self.pd_gain = get("pd_gain")
         self.window = (min(WINDOW_V[0], get("vlo_v")), max(WINDOW_V[1], get("vhi_v")))
         if np.any(np.diff(self.grid_v) <= 0) or np.any(np.diff(self.codes) <= 0) or np.any(np.diff(self.temps) <= 0):
             raise ValueError("table grid is not ascending")
-        if np.any(self.stage_ps <= 0) or np.any(self.pump_up <= 0) or np.any(self.pump_dn <= 0) or self.cap_ff <= 0:
-            raise ValueError("table delays, currents and the capacitor must be positive")
+        if (np.any(self.stage_ps <= 0) or np.any(self.pump_up <= 0) or np.any(self.pump_dn <= 0) or self.cap_ff <= 0
+                or self.pd_gain <= 0):
+            raise ValueError("table delays, currents, the detector gain and the capacitor must be positive")
 
     # QUADRATIC IN VCTL (PUMP)
     def _weights(self, v):
@@ -193,7 +195,7 @@ def lock_points(tables, cscale):
                     raise ValueError("line delay does not fall with vctl at code %d, %.3f V, %g C" % (code, v, temp))
                 line_gain = -STAGES * slope
                 pump = tables.pump_ua(v)
-                gain = pump * line_gain / capacitor * 1e-3   # uA ps/V / fF
+                gain = tables.pd_gain * pump * line_gain / capacitor * 1e-3   # uA ps/V / fF
                 points.append(LockPoint(reference, temp, code, v, line_gain, pump, gain,
                                         bandwidth(gain, reference)))
     return points

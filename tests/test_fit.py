@@ -21,7 +21,7 @@ def full_values(codes=(0, 31, 63), temps=(-40.0, 105.0)):
         for j, code in enumerate(codes):
             for k in range(3):
                 values["stage_ps_t%d_c%d_v%d" % (i, j, k)] = 100.0 + 5.0 * code - 40.0 * k + 0.123456789 * i
-    values.update({"cap_ff": 1200.0, "pd_offset_ps": -0.628, "vmid_v": 0.35, "vfast_v": 0.46, "vlo_v": 0.27,
+    values.update({"cap_ff": 1200.0, "pd_offset_ps": -0.628, "pd_gain": 1.083, "vmid_v": 0.35, "vfast_v": 0.46, "vlo_v": 0.27,
                    "vhi_v": 0.43, "preset_ohms": 8016.1, "conv_gain": 0.4635, "conv_dc_gain": 55.1,
                    "conv_trim_ps": 61.3, "window_early_ps": -20.6, "window_late_ps": 20.6})
     return values
@@ -83,7 +83,7 @@ def test_value_not_finite_fails(tmp_path):
 
 
 @pytest.mark.parametrize("name", ["conv_trim_ps", "stage_ps_t1_c2_v2", "grid_codes", "pump_dn_ua_v0", "grid_temp_1_c",
-                                  "window_early_ps", "window_late_ps"])
+                                  "window_early_ps", "window_late_ps", "pd_gain"])
 def test_missing_name_fails_on_both_sides(tmp_path, name):
     values = full_values()
     del values[name]
@@ -111,6 +111,14 @@ def test_window_outside_its_range_fails(tmp_path, early, late):
     values = full_values()
     values.update(window_early_ps=early, window_late_ps=late)
     with pytest.raises(fit.ParameterError, match="sampler window"):
+        fit.write_params(values, tmp_path / "params.txt")
+
+
+@pytest.mark.parametrize("gain", [0.49, 2.01, 0.0, -1.083])
+def test_detector_gain_outside_its_range_fails(tmp_path, gain):
+    values = full_values()
+    values["pd_gain"] = gain
+    with pytest.raises(fit.ParameterError, match="pd_gain"):
         fit.write_params(values, tmp_path / "params.txt")
 
 

@@ -10,11 +10,12 @@ GRID = (0.27, 0.35, 0.43)
 KNEE = 0.15
 
 
-def starved_params(cold_charge=20.0, hot_charge=11.0, up=20.0, down=25.0):
+def starved_params(cold_charge=20.0, hot_charge=11.0, up=20.0, down=25.0, pd_gain=1.0):
     """One stage's delay fixed_code + charge_T / (v - KNEE) in ps, with fixed 100 ps at code 0
     and 310 ps at code 63, so that it is exactly linear in code."""
     values = {"vdd_v": 0.7, "grid_codes": 2, "grid_code_0": 0, "grid_code_1": 63, "grid_temps": 2,
-              "grid_temp_0_c": -40, "grid_temp_1_c": 105, "cap_ff": 1000.0, "vlo_v": 0.27, "vhi_v": 0.43}
+              "grid_temp_0_c": -40, "grid_temp_1_c": 105, "cap_ff": 1000.0, "vlo_v": 0.27, "vhi_v": 0.43,
+              "pd_gain": pd_gain}
     for k, v in enumerate(GRID):
         values["grid_vctl_%d_v" % k] = v
         values["pump_up_ua_v%d" % k] = up
@@ -106,6 +107,15 @@ def test_capacitor_taken_to_the_worst_cscale(tmp_path):
     assert point.gain == pytest.approx(25.0 * WORST_LINE_GAIN / (1000.0 * 0.85 / 1.15) * 1e-3, rel=1e-6)
 
 
+@pytest.mark.parametrize("pd_gain", [0.8, 1.25])
+def test_detector_gain_scales_k_not_the_pump(tmp_path, pd_gain):
+    base = lg.worst(lg.lock_points(lg.Tables(lg.read_params(write(tmp_path, starved_params()))), cscale=1.0))
+    tables = lg.Tables(lg.read_params(write(tmp_path, starved_params(pd_gain=pd_gain))))
+    point = lg.worst(lg.lock_points(tables, cscale=1.0))
+    assert point.pump_ua == pytest.approx(base.pump_ua)
+    assert point.gain == pytest.approx(pd_gain * base.gain, rel=1e-9)
+
+
 def test_lock_points_only_inside_the_window(tmp_path):
     tables = lg.Tables(lg.read_params(write(tmp_path, starved_params())))
     points = lg.lock_points(tables, cscale=1.0)
@@ -142,7 +152,7 @@ def test_comments_and_blank_lines(tmp_path):
     assert lg.read_params(path)["conv_gain"] == 0.2
 
 
-@pytest.mark.parametrize("missing", ["cap_ff", "stage_ps_t1_c1_v2", "pump_dn_ua_v0", "grid_codes"])
+@pytest.mark.parametrize("missing", ["cap_ff", "stage_ps_t1_c1_v2", "pump_dn_ua_v0", "grid_codes", "pd_gain"])
 def test_missing_name_fails(tmp_path, missing):
     values = starved_params()
     del values[missing]
