@@ -4,7 +4,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup loop test pytest signoff pending blocks pdcp sample edges convarray pulses preset balance line noise model fit logic flow ctrl-layout mismatch held ripple corners wires crossings plots clean
+.PHONY: setup loop loop-gains test pytest signoff pending blocks pdcp sample edges convarray pulses preset balance line noise model fit logic flow ctrl-layout mismatch held ripple corners wires crossings plots clean
 
 # SET-UP
 $(VENV)/ready: requirements.txt
@@ -39,6 +39,11 @@ test: pytest signoff
 
 pending:
 	@cat signoff/pending
+
+# K at each corner from the loop bench's output of the last signoff run: the model's,
+# the transistors', the settling run's and the calibration's, beside model_agreement
+loop-gains: setup
+	@$(PYTHON) benches/loop/gains.py build/signoff/ptap/spec/loop
 
 # BLOCK AND FINDING RUNS, RECORDED OUTSIDE CI
 pdcp sample edges convarray: setup

@@ -96,9 +96,12 @@ measured balance point ``pd_offset_ps`` enters as a delay of the later input,
 so the net charge is zero at that tap10 lag. Arming is retimed on a tap0 edge
 that is itself no event, so the first event after arming is a tap10 edge.
 
-While up (dn) is set the pump drives the up (dn) current of the table at the
-present vctl into the filter, so a long pulse (a reference pause) loses its
-current as vctl nears a rail. Both currents are quadratic in vctl
+While up (dn) is set the pump drives ``pd_gain`` times the up (dn) current of
+the table at the present vctl into the filter, so a long pulse (a reference
+pause) loses its current as vctl nears a rail. ``pd_gain`` is the drawn
+detector and pump's charge per ps of lag over the pump's DC current, so the
+model's charge per ps of lag is the detector run's; a long pulse takes the
+same factor, which the detector run does not measure. Both currents are quadratic in vctl
 through the three table points. Past the grid each holds its end value and then
 falls linearly to zero at its own rail. The filter solves
 
@@ -169,6 +172,10 @@ name is fatal. ``ptap/fit.py`` measures each at the corner:
    * - ``pd_offset_ps``
      - detector and pump with vctl held: charge per cycle against the tap10 lag,
        at the lag of zero charge
+   * - ``pd_gain``
+     - the same run: the slope of the straight line through charge against lag
+       (lags about -4, +6 and +16 ps), over the mean of the table's up and down
+       currents at the fit's lock vctl. Between 0.5 and 2.
    * - ``vmid_v``, ``vfast_v``, ``vlo_v``, ``vhi_v``
      - the ladder's operating point
    * - ``preset_ohms``
@@ -273,7 +280,7 @@ controller, and then:
   200 us and back, with +0.8 ps on every converter. The peak is the largest
   \|e(n)\| of every cycle inside the ramp, code moves included, and the lol
   flags are the rises of ``lol`` inside it.
-- the bandwidth: K = Icp K_DL / C at every lock point the tables allow (codes 0
+- the bandwidth: K = pd_gain Icp K_DL / C at every lock point the tables allow (codes 0
   to 63, vctl within 0.27 to 0.43 V or the corner's ladder window if wider,
   400 and 500 MHz, -40 and 105 C), with C at cscale 0.85 and the larger of the
   two pump currents, and the -3 dB frequency of H(z) = K z^-1 / (1 - (1 - K)
