@@ -1,7 +1,7 @@
 * ptap_filter
 
 .subckt ptap_filter vctl vmid vfast preset_mid preset_fast vdd vss
-Cloop vctl vss {1.2p*cscale}
+Cloop vctl vss {1.3p*cscale}                 $ sets K = pd_gain Icp K_DL / C: worst model K 0.204 at cscale 0.85
 
 * PRESET SWITCHES
 * Open switches sit between 0.2 and 0.5 V with their gates at the rails, so both

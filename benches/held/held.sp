@@ -37,7 +37,7 @@ Rb5 band_source5 band5 1k
 * Rctl and Cctl stand in for the loop filter's impedance at the bias input.
 Vctl vctl_source 0 {vctl_start}
 Rctl vctl_source vctl 100
-Cctl vctl 0 {1.2p*cscale}
+Cctl vctl 0 {1.3p*cscale}
 
 * REFERENCE
 Vref ref_source 0 pulse(0 {vdd} {first_edge} 30p 30p {period/2-30p} {period})

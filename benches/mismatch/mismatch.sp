@@ -54,7 +54,7 @@ Rb5 band_source5 band5 1k
 Vctl vctl_source 0 {vctl_start}
 Vcorrection vctl_set vctl_source 0
 Rctl vctl_set vctl 100
-Cctl vctl 0 {1.2p*cscale}
+Cctl vctl 0 {1.3p*cscale}
 
 * REFERENCE
 Vref ref_source 0 pulse(0 {vdd} {first_edge} 30p 30p {period/2-30p} {period})

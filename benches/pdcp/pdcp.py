@@ -25,7 +25,7 @@ VFAST = 0.5
 LADDER_OHMS = 100e3
 SENSE_OHMS = 100e6
 LINE_GAIN = 9e-9
-LOOP_CAPACITANCE = 1.2e-12
+LOOP_CAPACITANCE = 1.3e-12
 
 # CYCLE PLAN
 # Cycles 0 to 2 see a fast line with the pd disarmed. arm rises in the middle of
