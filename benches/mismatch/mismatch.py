@@ -44,7 +44,7 @@ CORRECTION_LIMIT = 3e-12
 COUPLING_MOVE = 0.01       # V either way on converter 1's steering gate
 COUPLING_ROWS = (1, 2)     # past the slow first edge
 COUPLING_SOURCE = "Vmove"
-LOOP_GAIN = 0.205          # worst model K with C at cscale 0.85 (ff, 400 MHz, -40 C, code 63)
+LOOP_GAIN = 0.204          # worst model K with C at cscale 0.85 (ff, 400 MHz, -40 C, code 63)
 WORKERS = int(os.environ.get("PTAP_MISMATCH_WORKERS", "10"))
 
 TAPS = ["v(tap%d_p)" % k for k in range(STAGES + 1)]
