@@ -519,7 +519,7 @@ and are left out. ``doc/area.py`` writes the table below from the netlists.
 
 .. include:: area.rst
 
-The loop capacitor (1.2 pF) and the ten converters' integrating capacitors
+The loop capacitor (1.3 pF) and the ten converters' integrating capacitors
 (0.52 pF each) are most of the area.
 
 The controller goes through the kit's stock OpenROAD flow

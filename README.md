@@ -145,7 +145,7 @@ behavioural line of the loop bench's settling run and is never part of the IP.
 | ptap_outbuf | 8 | tapered output buffer |
 | ptap_pd | 72 | edge-rate-cancelling input inverters, TSPC phase detector with NOR reset, arming on tap0 |
 | ptap_cp | 21 | charge pump balanced at mid-supply |
-| ptap_filter | 8 | 1.2 pF loop capacitor and preset switches |
+| ptap_filter | 8 | 1.3 pF loop capacitor and preset switches |
 | ptap_bias | 5 + ladder | vctl to current, stage mirror master, pump reference, 28 kohm preset and window ladder |
 | ptap_sample | 238 | low-threshold tap0 and tap10 inputs, tap samplers, early/late window, two vctl comparators behind followers |
 | ptap_refdiv | 2 kit flops | tap0 divided by four for the controller |
