@@ -286,7 +286,10 @@ they apply to. "CI" is ``.ci/run`` on a clean clone of e807636
 (``doc/ci_runs.rst``), and every figure below without another run named is
 from it. That tree puts the sampler's low-threshold inputs on tap0_p and
 tap10_p, which moved the loop bench's figures and the model bench's ramp from
-those of the CIs of 2d44f90 to 6a70ccd. The ripple figures come from ``make ripple``, outside CI. The flow's setup and
+those of the CIs of 2d44f90 to 6a70ccd. The loop, mismatch, noise and model rows
+come from ``signoff sim`` runs of their benches on 700f5ec and 63edb71, which carry
+the model's detector gain (``pd_gain``) and the 1.3 pF loop capacitor of this
+tree (``benches/loop/runs.rst``, ``benches/model/runs.rst``). The ripple figures come from ``make ripple``, outside CI. The flow's setup and
 hold slack are the worse of its slow and fast library corners.
 
 .. list-table::
@@ -321,97 +324,97 @@ hold slack are the worse of its slow and fast library corners.
      - 1
      - 1
      - 1
-     - loop bench, CI
+     - loop bench, ``signoff sim`` on 700f5ec
      - schematic
    * - step_gain_agreement: K on the period step off the settling run's (%, at most 20)
-     - 15.3
-     - 1.2
-     - 13.4
-     - loop bench, CI
+     - 19.1
+     - 3.5
+     - 14.0
+     - loop bench, ``signoff sim`` on 700f5ec
      - schematic
    * - step_residual: rms residual of one exponential (ps, at most 0.1)
-     - 0.031
-     - 0.024
-     - 0.074
-     - loop bench, CI
+     - 0.036
+     - 0.025
+     - 0.082
+     - loop bench, ``signoff sim`` on 700f5ec
      - schematic
    * - static_phase_error (ps, at most 15)
-     - 1.75
-     - 4.26
-     - 3.94
-     - loop bench, CI
+     - 1.84
+     - 4.39
+     - 4.14
+     - loop bench, ``signoff sim`` on 700f5ec
      - schematic
    * - ref_spur, nominal matching (dBc, at most -35)
-     - -51.4
-     - -35.5
-     - -53.6
-     - loop bench, CI
+     - -51.6
+     - -35.4
+     - -52.5
+     - loop bench, ``signoff sim`` on 700f5ec
      - schematic
    * - window_flags: early or late high in lock after release (share of cycles, at most 0)
      - 0
      - 0
      - 0
-     - loop bench, CI
+     - loop bench, ``signoff sim`` on 700f5ec
      - schematic
    * - window_margin: error in lock inside the sampler's early/late window, least margin (ps, at least 5)
-     - 17.83
-     - 23.53
-     - 11.50
-     - loop bench, CI
+     - 17.77
+     - 23.45
+     - 11.29
+     - loop bench, ``signoff sim`` on 700f5ec
      - schematic
    * - power at 5 GHz (mW, at most 20, tt)
      - 0.41
      - 0.35
      - 0.51
-     - loop bench, CI
+     - loop bench, ``signoff sim`` on 700f5ec
      - schematic
    * - model_agreement: model against transistors on the period step (%, at most 20)
-     - 12.2
-     - 23.5, not met
-     - 17.7
-     - loop bench, model part on its transistor records
+     - 7.3
+     - 18.3
+     - 10.8
+     - loop bench, ``signoff sim`` on 700f5ec, model part on its transistor records
      - model and schematic
    * - jitter_pp: period jitter with mismatch after trim (ps, at most 14, ss)
      -
-     - 19.40, not met
+     - 19.42, not met
      -
-     - mismatch bench, seed hazel, CI
+     - mismatch bench, seed hazel, ``signoff sim`` on 700f5ec
      - schematic
    * - converter_residual: rms of the tap intervals about their mean in correction (ps, at most 0.8, ss)
      -
-     - 4.97, not met
+     - 4.98, not met
      -
-     - mismatch bench, seed hazel, CI of 6a70ccd
+     - mismatch bench, seed hazel, ``signoff sim`` on 700f5ec
      - schematic
    * - random_jitter, 10 kHz to 100 MHz (ps rms, at most 4)
      - 3.64
      - 3.60
-     - 3.38
-     - noise bench, CI
+     - 3.39
+     - noise bench, ``signoff sim`` on 700f5ec
      - estimate
    * - lock_time from reset with band search, 400 and 500 MHz, longer (ns, at most 2000)
      - 1014
      - 994
      - 1251
-     - model bench, CI
+     - model bench, ``signoff sim`` on 63edb71
      - model
    * - drift_phase_error through -40 to 105 C in 200 us and back (ps, at most 25)
      - 0.33
      - 1.13
      - 0.79
-     - model bench, CI
+     - model bench, ``signoff sim`` on 63edb71
      - model
    * - drift_lock_loss: loss-of-lock flags in the ramp (at most 0)
      - 0
      - 0
      - 0
-     - model bench, CI
+     - model bench, ``signoff sim`` on 63edb71
      - model
    * - loop_bandwidth at the worst K, C at cscale 0.85 (MHz, at most 25)
-     - 14.34
-     - 13.18
-     - 14.51
-     - model bench, CI
+     - 14.44
+     - 13.32
+     - 14.58
+     - model bench, ``signoff sim`` on 63edb71
      - model
    * - logic_bench failures, logic_reset unknown outputs (at most 0 each)
      - 0, 0
@@ -429,25 +432,25 @@ hold slack are the worse of its slow and fast library corners.
      -
      - 8.85
      -
-     - mismatch bench, CI
+     - mismatch bench, ``signoff sim`` on 700f5ec
      - schematic
    * - mismatch_correction: line delay error after the vctl correction (ps, at most 3, ss)
      -
      - 3.14, not met
      -
-     - mismatch bench, seed hazel, fallback, CI
+     - mismatch bench, seed hazel, fallback, ``signoff sim`` on 700f5ec
      - schematic
    * - mismatch_coupling: K/(1 - 0.9 c) (at most 0.25, ss)
      -
-     - 0.243
+     - 0.242
      -
-     - mismatch bench, CI
+     - mismatch bench, ``signoff sim`` on 700f5ec
      - schematic
    * - fallback_ratio, stretch (at least 2, ss)
      -
-     - 1.29
+     - 1.28
      -
-     - mismatch bench, CI
+     - mismatch bench, ``signoff sim`` on 700f5ec
      - schematic
    * - ripple_jitter, stretch: 10 mV at 50 MHz on vdd, loop open (ps, at most 3)
      - 7.76
@@ -551,8 +554,6 @@ signoff/ptap.toml``. ``signoff/pending`` lists every row and part that stands
 between this tree and it. The peak-to-peak period jitter with mismatch
 (``jitter_pp``), the line delay error after the mismatch bench's vctl
 correction (``mismatch_correction``) and the converters' interval residual
-(``converter_residual``) are not met, nor is the model's agreement with the
-transistors on the period step at ss (``model_agreement``, 23.5% against 20%),
-which the sampler's low-threshold inputs moved from 12.7%. The converters' new operating point,
+(``converter_residual``) are not met. The converters' new operating point,
 which meets the first two on seed hazel, is on a branch until the loop's rows
 hold with it (``converter-operating-point`` on the pending list).

@@ -403,8 +403,9 @@ that no test or run covers the case in this tree.
        tt, ss and ff (``benches/loop/runs.rst``, corrections after the period step):
        ss K +18.2%; tt +31.4% because of R37. The model comparison starts
        the model with the transistor run's drift before the step, on the
-       same record: 8.4, 12.9 and 16.3% at tt, ss and ff (31.6% at ss with
-       the model started in lock).
+       same record. With the detector's measured charge per ps of lag in the
+       model (``pd_gain``) and 1.3 pF: 7.3, 18.3 and 10.8% at tt, ss and ff
+       (``doc/failures/model-detector-gain.md``).
    * - R37
      - The converter array answers the period step in its first cycle, so
        the first correction is about a third larger than the loop gives

@@ -34,32 +34,47 @@ tap0 -> refdiv /4 -> clk_ctrl;  taps, vctl -> sample -> tap_q, early, late, vc_h
 
 Each figure names its run and whether it comes from the schematic, the model
 or an estimate. "CI" is `.ci/run` on a clean clone of e807636 (see CI cost
-below). Limits are the specification's, and a row marked pending is on
-`signoff/pending`.
+below). The loop, mismatch, noise and model rows come from `signoff sim` runs of
+their benches on 700f5ec and 63edb71, which carry the model's detector gain
+(`pd_gain`) and the 1.3 pF loop capacitor of this tree. Limits are the
+specification's, and a row marked pending is on `signoff/pending`.
 
 | Figure (limit) | tt | ss | ff | Run | Kind |
 |---|---|---|---|---|---|
 | lowest output frequency, slowest code at 0.27 V, worse of -40 and 105 C (GHz, at most 4.0) | 2.013 | 1.439 | 2.833 | line bench, CI | schematic |
 | highest output frequency, fastest code at 0.43 V, worse of -40 and 105 C (GHz, at least 5.0) | 10.08 | 7.52 | 13.33 | line bench, CI | schematic |
 | least band overlap, 4 to 5 GHz (%, at least 10) | 95.86 | 93.86 | 97.52 | line bench, CI | schematic |
-| closed loop on transistors locks (1) | 1 | 1 | 1 | loop bench, CI | schematic |
-| static phase error (ps, at most 15) | 1.75 | 4.26 | 3.94 | loop bench, CI | schematic |
-| early or late high in lock after release (share of cycles, at most 0) | 0 | 0 | 0 | loop bench, CI | schematic |
-| error in lock inside the sampler's early/late window, least margin (ps, at least 5) | 17.83 | 23.53 | 11.50 | loop bench, CI | schematic |
-| reference spur, nominal matching (dBc, at most -35) | -51.4 | -35.5 | -53.6 | loop bench, CI | schematic |
-| power at 5 GHz (mW, at most 20 at tt) | 0.41 | 0.35 | 0.51 | loop bench, CI | schematic |
-| K on the period step off the settling run's (%, at most 20) | 15.3 | 1.2 | 13.4 | loop bench, CI | schematic |
-| model against transistors on the period step (%, at most 20) | 12.2 | 23.5, pending | 17.7 | loop bench, CI | model and schematic |
-| random jitter, 10 kHz to 100 MHz (ps rms, at most 4) | 3.64 | 3.60 | 3.38 | noise bench, CI | estimate |
-| period jitter with mismatch after trim, seed hazel (ps, at most 14) | | 19.40, pending | | mismatch bench, CI | schematic |
-| fallback over correction jitter (stretch, at least 2) | | 1.29 | | mismatch bench, CI | schematic |
-| line delay error after the mismatch bench's vctl correction (ps, at most 3) | | 3.14, pending | | mismatch bench, CI | schematic |
-| lock from reset with band search (ns, at most 2000) | 1014 | 994 | 1251 | model bench, CI | model |
-| peak phase error through -40 to 105 C and back (ps, at most 25), loss-of-lock flags | 0.33, 0 | 1.13, 0 | 0.79, 0 | model bench, CI | model |
-| sampled-loop bandwidth at the worst K, C at cscale 0.85 (MHz, at most 25) | 14.34 | 13.18 | 14.51 | model bench, CI | model |
+| closed loop on transistors locks (1) | 1 | 1 | 1 | loop bench, `signoff sim` on 700f5ec | schematic |
+| static phase error (ps, at most 15) | 1.84 | 4.39 | 4.14 | loop bench, `signoff sim` on 700f5ec | schematic |
+| early or late high in lock after release (share of cycles, at most 0) | 0 | 0 | 0 | loop bench, `signoff sim` on 700f5ec | schematic |
+| error in lock inside the sampler's early/late window, least margin (ps, at least 5) | 17.77 | 23.45 | 11.29 | loop bench, `signoff sim` on 700f5ec | schematic |
+| reference spur, nominal matching (dBc, at most -35) | -51.6 | -35.4 | -52.5 | loop bench, `signoff sim` on 700f5ec | schematic |
+| power at 5 GHz (mW, at most 20 at tt) | 0.41 | 0.35 | 0.51 | loop bench, `signoff sim` on 700f5ec | schematic |
+| K on the period step off the settling run's (%, at most 20) | 19.1 | 3.5 | 14.0 | loop bench, `signoff sim` on 700f5ec | schematic |
+| model against transistors on the period step (%, at most 20) | 7.3 | 18.3 | 10.8 | loop bench, `signoff sim` on 700f5ec | model and schematic |
+| random jitter, 10 kHz to 100 MHz (ps rms, at most 4) | 3.64 | 3.60 | 3.39 | noise bench, `signoff sim` on 700f5ec | estimate |
+| period jitter with mismatch after trim, seed hazel (ps, at most 14) | | 19.42, pending | | mismatch bench, `signoff sim` on 700f5ec | schematic |
+| fallback over correction jitter (stretch, at least 2) | | 1.28 | | mismatch bench, `signoff sim` on 700f5ec | schematic |
+| line delay error after the mismatch bench's vctl correction (ps, at most 3) | | 3.14, pending | | mismatch bench, `signoff sim` on 700f5ec | schematic |
+| lock from reset with band search (ns, at most 2000) | 1014 | 994 | 1251 | model bench, `signoff sim` on 63edb71 | model |
+| peak phase error through -40 to 105 C and back (ps, at most 25), loss-of-lock flags | 0.33, 0 | 1.13, 0 | 0.79, 0 | model bench, `signoff sim` on 63edb71 | model |
+| sampled-loop bandwidth at the worst K, C at cscale 0.85 (MHz, at most 25) | 14.44 | 13.32 | 14.58 | model bench, `signoff sim` on 63edb71 | model |
 | supply ripple jitter, 10 mV at 50 MHz (stretch, ps, at most 3) | 7.76 | 11.95 | no figure | `make ripple`, outside CI | schematic |
 | logic bench failures, unknown outputs after reset (0 each) | 0, 0 | | | logic bench, CI | model and RTL |
 | routed controller: violations, setup and hold slack (0, ns at least 0) | 0, 5.913, 0.024 | | | flow bench, CI | routed RTL |
+
+The model takes the drawn detector and pump's charge per ps of lag, 1.09
+times the DC pump current at each corner (`pd_gain`, fitted from the
+detector's block run), and the loop capacitor is 1.3 pF so that the model's
+worst K with it stays at 0.204. CI prints the loop gain K at each corner
+beside `model_agreement`: the model's, the transistors', the settling
+run's and the calibration's (`make loop-gains`, from the loop bench's own
+output). On 700f5ec these read 0.1005, 0.1083, 0.0910 and 0.0917 at tt,
+0.0524, 0.0641, 0.0620 and 0.0531 at ss, and 0.1613, 0.1808, 0.1587 and
+0.1436 at ff. `step_gain_agreement` at tt (19.1%) and `model_agreement` at
+ss (18.3%) keep under 2 points of margin, because the first correction's
+excess (R37) does not scale with the capacitor (`benches/loop/runs.rst`,
+`doc/failures/model-detector-gain.md`).
 
 The datasheet (`doc/datasheet.rst`) gives every row with its notes, the
 doubled wire-load margins (`doc/wire_loads.rst`) and the estimated area.
@@ -69,6 +84,7 @@ doubled wire-load margins (`doc/wire_loads.rst`) and the estimated area.
 ```
 make loop     # the loop bench at tt, with its progress and its row table
 make test     # pytest on the measurement code, then signoff run signoff/ptap.toml, whole
+make loop-gains  # K at each corner from the loop bench's output of the last signoff run
 ```
 
 Both set up a Python virtual environment in `build/venv` first. The project
@@ -91,7 +107,7 @@ what is not met or not built.
 
 CI is `.ci/run` on a clean clone: it installs what it needs, runs pytest on
 the measurement code, then `signoff run signoff/ptap.toml`, whose benches run
-eight at a time. On e807636 (empty HOME, 8 cores, nothing else running) it
+eight at a time, and prints the loop gain table and `signoff/pending`. On e807636 (empty HOME, 8 cores, nothing else running) it
 ended SIGNOFF FAIL in 66.4 minutes of wall time and 280.8 CPU minutes (278.0
 user, 2.8 system, from `time bash .ci/run`): spec 24 of 28 items, the one miss
 not yet on the pending list being `model_agreement` at ss (23.5%), which is on
