@@ -12,6 +12,82 @@ repeated at a finer step is counted once. Where an entry gives CI's total CPU,
 it is the user and system time that ``time`` reports for the whole of
 ``.ci/run``.
 
+The model's detector gain and the 1.3 pF loop capacitor
+-------------------------------------------------------
+
+``time bash .ci/run`` on a clean clone of c7cf9ce (empty HOME, 8 cores), which
+gives the model the detector's charge per ps of lag (``pd_gain``), sizes the
+loop capacitor at 1.3 pF and prints the loop gain table. Nothing else ran
+beside it.
+
+60.2 minutes of wall time and 251.9 CPU minutes (248.7 user, 3.2 system),
+SIGNOFF OPEN with exit 0: spec 25 of 28 items (3096 s), the misses
+``jitter_pp``, ``mismatch_correction`` and ``converter_residual`` at ss on
+``signoff/pending``, and faults 4 of 4 (505 s). ``model_agreement`` read 7.27,
+18.34 and 10.81% at tt, ss and ff. Every row read as the ``signoff sim`` runs
+of the loop, mismatch and noise benches on f34d022 and of the model bench on
+cae960f to the printed digit (``benches/loop/runs.rst``,
+``benches/model/runs.rst``). The loop gain table printed after signoff:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - model
+     - transistors
+     - settling run
+     - calibration
+     - model off transistors
+   * - tt
+     - 0.1005
+     - 0.1083
+     - 0.0910
+     - 0.0917
+     - -7.3%
+   * - ss
+     - 0.0524
+     - 0.0641
+     - 0.0620
+     - 0.0531
+     - -18.3%
+   * - ff
+     - 0.1613
+     - 0.1808
+     - 0.1587
+     - 0.1436
+     - -10.8%
+
+The CPU of each bench, as it printed it (the faults from their own bench
+logs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU (s)
+   * - loop, tt, ss, ff
+     - 2199, 2516, 3169 (transistor run 938, 886, 1731; settling run 521,
+       933, 584; calibration 286, 265, 300; model 195, 223, 234; sampler
+       window 62, 51, 85)
+   * - mismatch, ss, seed hazel
+     - 1556
+   * - noise, tt, ss, ff
+     - 349, 330, 353
+   * - model, tt, ss, ff
+     - 304, 281, 284
+   * - line, tt, ss, ff at -40 and 105 C
+     - 88, 93, 102, 96, 89, 79
+   * - flow, logic
+     - 473, 47
+   * - faults: band bits (line), pump mirror (model), SDC period (flow),
+       false lock (logic)
+     - 839, 998, 752, 58
+
+Every bench and fault took 5 to 22% less CPU than in the CI of 34bb5c1,
+though the settling runs at tt and ss now run 66 and 114 cycles where they
+ran 61 and 105 at 1.2 pF. The decks of the noise, line, flow and logic benches did not
+change, so most of the fall is the machine's speed on the day.
+
 The sampler's window with model_agreement on the pending list
 -------------------------------------------------------------
 

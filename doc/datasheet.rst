@@ -209,7 +209,9 @@ fallback with ``cal_fail`` high, when code 0 at 0.43 V is still too slow,
 code 63 at 0.27 V is still too fast, or lock is not reached in 2 us.
 
 The model's lock from reset at tt gives the timing below (``signoff sim
-signoff/ptap.toml model --corner tt`` on this tree, model). Times run from the
+signoff/ptap.toml model --corner tt`` on an earlier tree, model; the CI of
+c7cf9ce reads the lock times at 757 and 1013.5 ns, and its other events were
+not read again). Times run from the
 release of reset. The preset lasts 13 controller cycles and the lock time-out
 is 200, so both scale with the reference period.
 
@@ -236,7 +238,7 @@ is 200, so both scale with the reference period.
      - 903
      - 1194
 
-The longer of the two lock times is the row: 1014, 996 and 1251 ns at tt, ss
+The longer of the two lock times is the row: 1014, 994 and 1251 ns at tt, ss
 and ff against 2000 ns (model bench in CI).
 
 .. image:: lock.png
@@ -282,14 +284,11 @@ Performance
 -----------
 
 Every row of the specification and the project's own rows, at each corner
-they apply to. "CI" is ``.ci/run`` on a clean clone of e807636
+they apply to. "CI" is ``.ci/run`` on a clean clone of c7cf9ce
 (``doc/ci_runs.rst``), and every figure below without another run named is
-from it. That tree puts the sampler's low-threshold inputs on tap0_p and
-tap10_p, which moved the loop bench's figures and the model bench's ramp from
-those of the CIs of 2d44f90 to 6a70ccd. The loop, mismatch, noise and model rows
-come from ``signoff sim`` runs of their benches on 700f5ec and 63edb71, which carry
-the model's detector gain (``pd_gain``) and the 1.3 pF loop capacitor of this
-tree (``benches/loop/runs.rst``, ``benches/model/runs.rst``). The ripple figures come from ``make ripple``, outside CI. The flow's setup and
+from it. That tree carries the model's detector gain (``pd_gain``) and the
+1.3 pF loop capacitor, which moved the loop bench's figures from those of the
+CI of e807636 (``benches/loop/runs.rst``). The ripple figures come from ``make ripple``, outside CI. The flow's setup and
 hold slack are the worse of its slow and fast library corners.
 
 .. list-table::
@@ -324,97 +323,97 @@ hold slack are the worse of its slow and fast library corners.
      - 1
      - 1
      - 1
-     - loop bench, ``signoff sim`` on 700f5ec
+     - loop bench, CI
      - schematic
    * - step_gain_agreement: K on the period step off the settling run's (%, at most 20)
      - 19.1
      - 3.5
      - 14.0
-     - loop bench, ``signoff sim`` on 700f5ec
+     - loop bench, CI
      - schematic
    * - step_residual: rms residual of one exponential (ps, at most 0.1)
      - 0.036
      - 0.025
      - 0.082
-     - loop bench, ``signoff sim`` on 700f5ec
+     - loop bench, CI
      - schematic
    * - static_phase_error (ps, at most 15)
      - 1.84
      - 4.39
      - 4.14
-     - loop bench, ``signoff sim`` on 700f5ec
+     - loop bench, CI
      - schematic
    * - ref_spur, nominal matching (dBc, at most -35)
      - -51.6
      - -35.4
      - -52.5
-     - loop bench, ``signoff sim`` on 700f5ec
+     - loop bench, CI
      - schematic
    * - window_flags: early or late high in lock after release (share of cycles, at most 0)
      - 0
      - 0
      - 0
-     - loop bench, ``signoff sim`` on 700f5ec
+     - loop bench, CI
      - schematic
    * - window_margin: error in lock inside the sampler's early/late window, least margin (ps, at least 5)
      - 17.77
      - 23.45
      - 11.29
-     - loop bench, ``signoff sim`` on 700f5ec
+     - loop bench, CI
      - schematic
    * - power at 5 GHz (mW, at most 20, tt)
      - 0.41
      - 0.35
      - 0.51
-     - loop bench, ``signoff sim`` on 700f5ec
+     - loop bench, CI
      - schematic
    * - model_agreement: model against transistors on the period step (%, at most 20)
      - 7.3
      - 18.3
      - 10.8
-     - loop bench, ``signoff sim`` on 700f5ec, model part on its transistor records
+     - loop bench, CI, model part on its transistor records
      - model and schematic
    * - jitter_pp: period jitter with mismatch after trim (ps, at most 14, ss)
      -
      - 19.42, not met
      -
-     - mismatch bench, seed hazel, ``signoff sim`` on 700f5ec
+     - mismatch bench, seed hazel, CI
      - schematic
    * - converter_residual: rms of the tap intervals about their mean in correction (ps, at most 0.8, ss)
      -
      - 4.98, not met
      -
-     - mismatch bench, seed hazel, ``signoff sim`` on 700f5ec
+     - mismatch bench, seed hazel, CI
      - schematic
    * - random_jitter, 10 kHz to 100 MHz (ps rms, at most 4)
      - 3.64
      - 3.60
      - 3.39
-     - noise bench, ``signoff sim`` on 700f5ec
+     - noise bench, CI
      - estimate
    * - lock_time from reset with band search, 400 and 500 MHz, longer (ns, at most 2000)
      - 1014
      - 994
      - 1251
-     - model bench, ``signoff sim`` on 63edb71
+     - model bench, CI
      - model
    * - drift_phase_error through -40 to 105 C in 200 us and back (ps, at most 25)
      - 0.33
      - 1.13
      - 0.79
-     - model bench, ``signoff sim`` on 63edb71
+     - model bench, CI
      - model
    * - drift_lock_loss: loss-of-lock flags in the ramp (at most 0)
      - 0
      - 0
      - 0
-     - model bench, ``signoff sim`` on 63edb71
+     - model bench, CI
      - model
    * - loop_bandwidth at the worst K, C at cscale 0.85 (MHz, at most 25)
      - 14.44
      - 13.32
      - 14.58
-     - model bench, ``signoff sim`` on 63edb71
+     - model bench, CI
      - model
    * - logic_bench failures, logic_reset unknown outputs (at most 0 each)
      - 0, 0
@@ -432,25 +431,25 @@ hold slack are the worse of its slow and fast library corners.
      -
      - 8.85
      -
-     - mismatch bench, ``signoff sim`` on 700f5ec
+     - mismatch bench, CI
      - schematic
    * - mismatch_correction: line delay error after the vctl correction (ps, at most 3, ss)
      -
      - 3.14, not met
      -
-     - mismatch bench, seed hazel, fallback, ``signoff sim`` on 700f5ec
+     - mismatch bench, seed hazel, fallback, CI
      - schematic
    * - mismatch_coupling: K/(1 - 0.9 c) (at most 0.25, ss)
      -
      - 0.242
      -
-     - mismatch bench, ``signoff sim`` on 700f5ec
+     - mismatch bench, CI
      - schematic
    * - fallback_ratio, stretch (at least 2, ss)
      -
      - 1.28
      -
-     - mismatch bench, ``signoff sim`` on 700f5ec
+     - mismatch bench, CI
      - schematic
    * - ripple_jitter, stretch: 10 mV at 50 MHz on vdd, loop open (ps, at most 3)
      - 7.76

@@ -33,32 +33,31 @@ tap0 -> refdiv /4 -> clk_ctrl;  taps, vctl -> sample -> tap_q, early, late, vc_h
 ## Results
 
 Each figure names its run and whether it comes from the schematic, the model
-or an estimate. "CI" is `.ci/run` on a clean clone of e807636 (see CI cost
-below). The loop, mismatch, noise and model rows come from `signoff sim` runs of
-their benches on 700f5ec and 63edb71, which carry the model's detector gain
-(`pd_gain`) and the 1.3 pF loop capacitor of this tree. Limits are the
-specification's, and a row marked pending is on `signoff/pending`.
+or an estimate. "CI" is `.ci/run` on a clean clone of c7cf9ce (see CI cost
+below), which carries the model's detector gain (`pd_gain`) and the 1.3 pF
+loop capacitor. Limits are the specification's, and a row marked pending is
+on `signoff/pending`.
 
 | Figure (limit) | tt | ss | ff | Run | Kind |
 |---|---|---|---|---|---|
 | lowest output frequency, slowest code at 0.27 V, worse of -40 and 105 C (GHz, at most 4.0) | 2.013 | 1.439 | 2.833 | line bench, CI | schematic |
 | highest output frequency, fastest code at 0.43 V, worse of -40 and 105 C (GHz, at least 5.0) | 10.08 | 7.52 | 13.33 | line bench, CI | schematic |
 | least band overlap, 4 to 5 GHz (%, at least 10) | 95.86 | 93.86 | 97.52 | line bench, CI | schematic |
-| closed loop on transistors locks (1) | 1 | 1 | 1 | loop bench, `signoff sim` on 700f5ec | schematic |
-| static phase error (ps, at most 15) | 1.84 | 4.39 | 4.14 | loop bench, `signoff sim` on 700f5ec | schematic |
-| early or late high in lock after release (share of cycles, at most 0) | 0 | 0 | 0 | loop bench, `signoff sim` on 700f5ec | schematic |
-| error in lock inside the sampler's early/late window, least margin (ps, at least 5) | 17.77 | 23.45 | 11.29 | loop bench, `signoff sim` on 700f5ec | schematic |
-| reference spur, nominal matching (dBc, at most -35) | -51.6 | -35.4 | -52.5 | loop bench, `signoff sim` on 700f5ec | schematic |
-| power at 5 GHz (mW, at most 20 at tt) | 0.41 | 0.35 | 0.51 | loop bench, `signoff sim` on 700f5ec | schematic |
-| K on the period step off the settling run's (%, at most 20) | 19.1 | 3.5 | 14.0 | loop bench, `signoff sim` on 700f5ec | schematic |
-| model against transistors on the period step (%, at most 20) | 7.3 | 18.3 | 10.8 | loop bench, `signoff sim` on 700f5ec | model and schematic |
-| random jitter, 10 kHz to 100 MHz (ps rms, at most 4) | 3.64 | 3.60 | 3.39 | noise bench, `signoff sim` on 700f5ec | estimate |
-| period jitter with mismatch after trim, seed hazel (ps, at most 14) | | 19.42, pending | | mismatch bench, `signoff sim` on 700f5ec | schematic |
-| fallback over correction jitter (stretch, at least 2) | | 1.28 | | mismatch bench, `signoff sim` on 700f5ec | schematic |
-| line delay error after the mismatch bench's vctl correction (ps, at most 3) | | 3.14, pending | | mismatch bench, `signoff sim` on 700f5ec | schematic |
-| lock from reset with band search (ns, at most 2000) | 1014 | 994 | 1251 | model bench, `signoff sim` on 63edb71 | model |
-| peak phase error through -40 to 105 C and back (ps, at most 25), loss-of-lock flags | 0.33, 0 | 1.13, 0 | 0.79, 0 | model bench, `signoff sim` on 63edb71 | model |
-| sampled-loop bandwidth at the worst K, C at cscale 0.85 (MHz, at most 25) | 14.44 | 13.32 | 14.58 | model bench, `signoff sim` on 63edb71 | model |
+| closed loop on transistors locks (1) | 1 | 1 | 1 | loop bench, CI | schematic |
+| static phase error (ps, at most 15) | 1.84 | 4.39 | 4.14 | loop bench, CI | schematic |
+| early or late high in lock after release (share of cycles, at most 0) | 0 | 0 | 0 | loop bench, CI | schematic |
+| error in lock inside the sampler's early/late window, least margin (ps, at least 5) | 17.77 | 23.45 | 11.29 | loop bench, CI | schematic |
+| reference spur, nominal matching (dBc, at most -35) | -51.6 | -35.4 | -52.5 | loop bench, CI | schematic |
+| power at 5 GHz (mW, at most 20 at tt) | 0.41 | 0.35 | 0.51 | loop bench, CI | schematic |
+| K on the period step off the settling run's (%, at most 20) | 19.1 | 3.5 | 14.0 | loop bench, CI | schematic |
+| model against transistors on the period step (%, at most 20) | 7.3 | 18.3 | 10.8 | loop bench, CI | model and schematic |
+| random jitter, 10 kHz to 100 MHz (ps rms, at most 4) | 3.64 | 3.60 | 3.39 | noise bench, CI | estimate |
+| period jitter with mismatch after trim, seed hazel (ps, at most 14) | | 19.42, pending | | mismatch bench, CI | schematic |
+| fallback over correction jitter (stretch, at least 2) | | 1.28 | | mismatch bench, CI | schematic |
+| line delay error after the mismatch bench's vctl correction (ps, at most 3) | | 3.14, pending | | mismatch bench, CI | schematic |
+| lock from reset with band search (ns, at most 2000) | 1014 | 994 | 1251 | model bench, CI | model |
+| peak phase error through -40 to 105 C and back (ps, at most 25), loss-of-lock flags | 0.33, 0 | 1.13, 0 | 0.79, 0 | model bench, CI | model |
+| sampled-loop bandwidth at the worst K, C at cscale 0.85 (MHz, at most 25) | 14.44 | 13.32 | 14.58 | model bench, CI | model |
 | supply ripple jitter, 10 mV at 50 MHz (stretch, ps, at most 3) | 7.76 | 11.95 | no figure | `make ripple`, outside CI | schematic |
 | logic bench failures, unknown outputs after reset (0 each) | 0, 0 | | | logic bench, CI | model and RTL |
 | routed controller: violations, setup and hold slack (0, ns at least 0) | 0, 5.913, 0.024 | | | flow bench, CI | routed RTL |
@@ -69,7 +68,7 @@ detector's block run), and the loop capacitor is 1.3 pF so that the model's
 worst K with it stays at 0.204. CI prints the loop gain K at each corner
 beside `model_agreement`: the model's, the transistors', the settling
 run's and the calibration's (`make loop-gains`, from the loop bench's own
-output). On 700f5ec these read 0.1005, 0.1083, 0.0910 and 0.0917 at tt,
+output). In the CI of c7cf9ce these read 0.1005, 0.1083, 0.0910 and 0.0917 at tt,
 0.0524, 0.0641, 0.0620 and 0.0531 at ss, and 0.1613, 0.1808, 0.1587 and
 0.1436 at ff. `step_gain_agreement` at tt (19.1%) and `model_agreement` at
 ss (18.3%) keep under 2 points of margin, because the first correction's
@@ -107,31 +106,32 @@ what is not met or not built.
 
 CI is `.ci/run` on a clean clone: it installs what it needs, runs pytest on
 the measurement code, then `signoff run signoff/ptap.toml`, whose benches run
-eight at a time, and prints the loop gain table and `signoff/pending`. On e807636 (empty HOME, 8 cores, nothing else running) it
-ended SIGNOFF FAIL in 66.4 minutes of wall time and 280.8 CPU minutes (278.0
-user, 2.8 system, from `time bash .ci/run`): spec 24 of 28 items, the one miss
-not yet on the pending list being `model_agreement` at ss (23.5%), which is on
-it now, and faults 4 of 4 (591 s). Every bench took 40 to 55% more CPU than in
-the CI of 6a70ccd (181.2 CPU minutes), also on decks the change did not touch,
-so the machine ran slower that day. The sampler window itself adds 56 to 80 s
-to each loop bench and 71 to 74 s to each model bench and each pump-mirror
-fault run. The CI of 34bb5c1, which adds records and the pending row, ended
-SIGNOFF OPEN with exit 0 in 68.2 minutes and 293.3 CPU minutes, with every
-row as before. A machine of two cores needs about 147 minutes for the same work
-(the CPU over two), over the 120 minutes at which a landing is refused, and the
-CPU is nearly twice the 150 minutes that CI aims at (`ci-time` on
-`signoff/pending`).
+eight at a time, and prints the loop gain table and `signoff/pending`.
+On c7cf9ce (empty HOME, 8 cores, nothing else running) it ended SIGNOFF
+OPEN with exit 0 in 60.2 minutes of wall time and 251.9 CPU minutes (248.7
+user, 3.2 system, from `time bash .ci/run`): spec 25 of 28 items, the three
+misses on the pending list (`jitter_pp`, `mismatch_correction` and
+`converter_residual`, all with mismatch at ss), and faults 4 of 4 (505 s).
+The loop benches took 2199, 2516 and 3169 CPU s at tt, ss and ff, the
+largest share; the 1.3 pF capacitor lengthens the settling runs from 61 and
+105 to 66 and 114 cycles at tt and ss (`doc/ci_runs.rst`). Every bench took 5 to
+22% less CPU than in the CI of 34bb5c1 (293.3 CPU minutes), also on decks
+that did not change, so the machine's speed moves between days; the CI of
+6a70ccd took 181.2 CPU minutes. A machine of two cores needs about 126 minutes for the
+same work (the CPU over two), over the 120 minutes at which a landing is
+refused, and the CPU is 1.7 times the 150 minutes that CI aims at (`ci-time`
+on `signoff/pending`).
 
 | Bench | Runs | CPU (s) |
 |---|---|---|
-| loop | tt, ss, ff | 2391, 2710, 3443 (transistor run 975, 950, 1839; settling run 566, 949, 632; calibration 315, 302, 341; model 240, 263, 271; sampler window 64, 56, 80) |
-| mismatch | ss, seed hazel, both modes | 1738 |
-| noise | tt, ss, ff | 391, 370, 391 |
-| model | tt, ss, ff | 349, 341, 338 |
-| line | tt, ss, ff at -40 and 105 C | 109, 111, 128, 116, 108, 101 |
-| flow | one run | 593 |
-| logic | one run | 60 |
-| faults | band bits (line, six points), pump mirror (model, three corners), SDC period (flow), false lock (logic) | 894, 1076, 962, 61 |
+| loop | tt, ss, ff | 2199, 2516, 3169 (transistor run 938, 886, 1731; settling run 521, 933, 584; calibration 286, 265, 300; model 195, 223, 234; sampler window 62, 51, 85) |
+| mismatch | ss, seed hazel, both modes | 1556 |
+| noise | tt, ss, ff | 349, 330, 353 |
+| model | tt, ss, ff | 304, 281, 284 |
+| line | tt, ss, ff at -40 and 105 C | 88, 93, 102, 96, 89, 79 |
+| flow | one run | 473 |
+| logic | one run | 47 |
+| faults | band bits (line, six points), pump mirror (model, three corners), SDC period (flow), false lock (logic) | 839, 998, 752, 58 |
 
 Each figure is the bench's own print of its CPU and its children's. Three
 attempts at the 150 minutes are recorded in `doc/ci_runs.rst` and the benches'
