@@ -62,10 +62,13 @@ on `signoff/pending`.
 | logic bench failures, unknown outputs after reset (0 each) | 0, 0 | | | logic bench, CI | model and RTL |
 | routed controller: violations, setup and hold slack (0, ns at least 0) | 0, 5.913, 0.024 | | | flow bench, CI | routed RTL |
 
-The model takes the drawn detector and pump's charge per ps of lag, 1.09
-times the DC pump current at each corner (`pd_gain`, fitted from the
-detector's block run), and the loop capacitor is 1.3 pF so that the model's
-worst K with it stays at 0.204. CI prints the loop gain K at each corner
+The model takes the drawn detector and pump's charge per ps of lag, 1.090,
+1.094 and 1.088 times the DC pump current at tt, ss and ff (`pd_gain`,
+fitted from the detector's block run on the schematic, `signoff sim` of the
+model bench on cae960f, whose parameter files are `tests/cases`), and the loop
+capacitor is 1.3 pF so that the model's worst K with it stays at 0.204 (ff,
+400 MHz, -40 C; model, same run, whose bandwidth rows the CI of c7cf9ce read
+to the printed digit). CI prints the loop gain K at each corner
 beside `model_agreement`: the model's, the transistors', the settling
 run's and the calibration's (`make loop-gains`, from the loop bench's own
 output). In the CI of c7cf9ce these read 0.1005, 0.1083, 0.0910 and 0.0917 at tt,
